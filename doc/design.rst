@@ -3,9 +3,11 @@ Scaline design
 
 Scaline characterises the sky130_fd_sc_hd lpflow isolation cells and level shifters with ngspice,
 from the kit's own netlists, and writes Liberty with the low-power attributes. This page describes
-what is built today: the chain from the kit's netlist to a signed-off Liberty file, run for
-``lpflow_inputiso0p_1`` and ``lpflow_inputiso1p_1`` at ``tt_025C_1v80`` with the plain netlists.
-Everything else of the plan stands in ``signoff/pending``.
+what is built today: the chain from the kit's netlist to a signed-off Liberty file, run with the
+plain netlists for the isolation gates ``lpflow_inputiso0p_1`` and ``lpflow_inputiso1p_1`` and the
+level shifters ``lpflow_lsbuf_lh_isowell_4`` and ``lpflow_lsbuf_lh_hl_isowell_tap_1`` at
+``tt_025C_1v80``, and for the level shifters at the two-rail typical corners. Everything else of
+the plan stands in ``signoff/pending``.
 
 Flow
 ----
@@ -18,8 +20,9 @@ steps, each a set of independent ngspice jobs that a pool of workers executes:
    what is missing.
 2. The kit header is parsed once with liberty-parser and cached in
    ``build/kit_header.CORNER.json``.
-3. The cell's subcircuit is copied from the kit's SPICE netlist into its run folder, and every
-   device model it names must resolve in the model include set (design review R10).
+3. The cell's subcircuit is copied from the kit's SPICE netlist (or converted from its CDL, see
+   below) into its run folder, and every device model it names must resolve in the model include
+   set (design review R10).
 4. A DC truth table gives the function, and from it each arc's ``timing_sense`` and ``when``.
 5. Leakage is measured per input state and per rail.
 6. Input capacitance and the internal energy of input pins are measured.
@@ -64,6 +67,47 @@ and group it was read from, for example::
 
 The card's function is only the intent. The function that is written is checked against the
 transistors first, and a vector that differs stops the run with that vector.
+
+Level shifters
+--------------
+
+The two level shifters take their input on a rail of their own and drive X from VPWR.
+
+=====================================  ==========  ==========  ====================  =========
+cell                                   input rail  type        netlist               corners
+=====================================  ==========  ==========  ====================  =========
+``lpflow_lsbuf_lh_isowell_4``          LOWLVPWR    LH          kit CDL, converted    equal, LH
+``lpflow_lsbuf_lh_hl_isowell_tap_1``   VPWRIN      HL_LH       kit SPICE (no VNB)    equal, LH,
+                                                                                     HL
+=====================================  ==========  ==========  ====================  =========
+
+The kit's SPICE netlist of ``lpflow_lsbuf_lh_isowell_4`` cannot be simulated. The cell is double
+height and its VGND is drawn in two labelled pieces, and the SPICE netlist gives the lower piece a
+net of its own (``a_424_82#``), so nothing ties the output stage's nfets to ground and X never
+falls below about 0.45 V. The truth table stops on it (A=0, X at 0.45 V), and
+``tests/test_cdl.py`` runs that case. The CDL netlist of the same cell joins the two pieces, so
+the card names the CDL and ``scaline.netlist.cdl_to_spice`` converts it. Each M line becomes an X
+line on the kit's device subcircuit (``pfet_01v8_hvt`` becomes ``sky130_fd_pr__pfet_01v8_hvt``).
+Every parameter that the device subcircuit takes is kept (``w``, ``l``, ``m``, ``mult``, ``sa``,
+``sb``, ``sd`` and the like), and the CDL's layout notes (``area``, ``perim``, ``topography``) are
+dropped. Any other element or parameter stops the conversion. Note that ``sa`` and ``sb`` switch
+on the models' stress terms, which lower an nfet's current by about 6 % at these sizes, so they
+matter. signoff is configured the same way: its cell entry names the kit's CDL as the schematic,
+with ``joined = ["VGND"]``, and each side converts the kit's file itself.
+
+A two-rail corner sets the input rail apart from VPWR. The LH corner ``tt_025C_1v80_in1v40`` puts
+the input rail at 1.40 V under VPWR at 1.80 V, for both cells. The HL corner
+``tt_025C_1v40_in1v80`` puts VPWR at 1.40 V under VPWRIN at 1.80 V, for tap_1 alone, because one
+cell name can carry only one rail pair in a design (design review R2). VPB follows VPWR and the
+grounds sit at 0 V. A two-rail corner takes its header, grids and limits from the kit corner of
+the same process and temperature at equal rails (``kit`` in ``plan.toml``), and every voltage
+from the corner table.
+
+The input is driven between 0 V and its own rail, and its thresholds are fractions of that rail,
+while X's thresholds are fractions of VPWR. The truth table judges each output level against the
+rails that its deck applied, which the deck prints beside the level. Leakage has one
+``leakage_power`` group per input state and per non-zero rail, so VPWR, VPB and the input rail
+each get their own, with ``related_pg_pin``.
 
 Decks
 -----
@@ -162,7 +206,8 @@ Internal energy
 Leakage
     For every input state an operating point at gmin 1e-15 gives each rail's current. The power
     of a rail is its voltage times its current, so only non-zero rails (``VPWR`` and ``VPB`` of
-    the isolation gates) get a ``leakage_power`` group. ``cell_leakage_power`` is the mean over
+    the isolation gates, and the input rail of a level shifter too) get a ``leakage_power``
+    group. ``cell_leakage_power`` is the mean over
     states of the sum over rails.
 
 Liberty
@@ -177,12 +222,19 @@ generator.
 attribute                                    source
 ===========================================  =========================================
 ``pg_pin`` with ``pg_type``, ``voltage_name``  card
+and ``related_bias_pin``
 ``related_power_pin``, ``related_ground_pin``  card, on every signal pin
 ``is_isolation_cell``                        card class
 ``isolation_cell_enable_pin``,               card enable pin and pin roles
 ``isolation_cell_data_pin``
+``is_level_shifter``, ``level_shifter_type``  card
+``input_signal_level``,                      card, on A
+``level_shifter_data_pin``
+``output_signal_level``                      card, on X
+``input_voltage_range``,                     kit cell group, checked to hold the input rail
+``output_voltage_range``                     and VPWR of the corner
 ``function``                                 card, after the truth table agreed
-``power_down_function``                      card rails, ``(!VPWR+VGND)``
+``power_down_function``                      card (the kit's value)
 ``timing_sense``, ``when``, ``sdf_cond``     truth table
 ``internal_power``                           measured, with the arc's ``when``
 ``leakage_power`` per state and rail         measured, with ``when`` and ``related_pg_pin``
@@ -193,21 +245,34 @@ with the header's ``capacitive_load_unit``. Energy is written in capacitance uni
 unit squared (pJ), and leakage in ``leakage_power_unit``. Each table carries its own index, and
 templates named by shape (``delay_8x7``, ``energy_7``) are declared for every shape used.
 
-A sample of the typical library is committed as ``lib/scaline_lpflow__tt_025C_1v80__plain.lib``,
-and signoff's ``rebuilt`` check compares it with the one CI builds.
+Samples of the three libraries that CI builds are committed in ``lib/``, and signoff's ``rebuilt``
+check compares each with the one CI builds.
 
 Sign-off
 --------
 
 ``signoff`` judges every Liberty file against its own fresh simulations, and only a last line of
-``SIGNOFF PASS`` is signed off. ``signoff/ci_lpflow.toml`` names exactly what CI builds (the two
-isolation gates at ``tt_025C_1v80``, plain). ``signoff/lpflow.toml`` is the full configuration
-of the six cells at the four equal-rail corners, and every cell or corner of it that is not
-characterised yet stands in ``signoff/pending``.
+``SIGNOFF PASS`` is signed off. The CI configurations name exactly what CI builds, all plain.
+
+==========================  ========================  ====================================
+configuration               corner                    cells
+==========================  ========================  ====================================
+``ci_lpflow.toml``          ``tt_025C_1v80``          both isolation gates, both shifters
+``ci_lpflow_lh.toml``       ``tt_025C_1v80_in1v40``   both shifters
+``ci_lpflow_hl.toml``       ``tt_025C_1v40_in1v80``   tap_1
+==========================  ========================  ====================================
+
+``lpflow.toml`` is the full configuration of the six cells at the four equal-rail corners, and
+``lpflow_lh.toml`` and ``lpflow_hl.toml`` hold the shifters at every two-rail corner of the plan.
+Every cell or corner of them that is not characterised yet stands in ``signoff/pending``. In the
+two-rail configurations the input rail is a corner parameter (``vin``), each shifter's input rail
+pin is tied to it with ``bias``, and ``unlike_kit`` gives the reason that no kit table is compared
+(the kit ships tables at equal rails only).
 
 The planted faults are patches under ``tests/faults/``. signoff applies each to a copy of the
-project and runs ``python3 -m scaline write`` there, which rewrites the Liberty from the cached
-measurements.
+project and runs the fault's build there. A writer fault rewrites the Liberty from the cached
+measurements (``python3 -m scaline write``), and a deck or netlist fault characterises the one
+cell that it touches again.
 
 =================================  =============================================  ==============
 fault                              patch                                          must fail
@@ -217,6 +282,12 @@ inverted isolation enable          the writer inverts the enable pin in the     
 capacitance in fF written as pF    the capacitance conversion uses the fF scale,  arcs, the
                                    a factor of 1000                               capacitance
                                                                                   items
+output rail on the input rail      the deck of a level shifter binds VPWR's       arcs, isowell_4
+                                   parameter to the input rail, so supply,        delays at the
+                                   levels and thresholds move together and the    LH corner
+                                   run completes (design review R8)
+long output pfet                   netlist preparation doubles ``l`` of tap_1's   arcs, tap_1
+                                   output pfet                                    rise delay
 =================================  =============================================  ==============
 
 ``signoff/pending`` is the one list of what is not met or not built. Rows named ``lpflow:`` are
@@ -229,14 +300,15 @@ CI
 
 ``.ci/run`` checks for ngspice, ``sta``, ``yosys``, ``iverilog`` and ``signoff``, installs the
 system packages it needs, makes a fresh virtual environment and runs ``make test``. Then it
-characterises the CI sample afresh, validates every configuration, runs
-``signoff run signoff/ci_lpflow.toml`` whole, prints the pending list and the run's figures, and
-fails unless signoff ends ``SIGNOFF PASS`` (or ``SIGNOFF OPEN`` with only ``tool:`` rows).
+characterises the CI sample afresh with ``make libs``, validates every configuration, runs
+``signoff run`` whole on each ``signoff/ci_*.toml``, prints the pending list and each run's
+figures, and fails unless every run ends ``SIGNOFF PASS`` (or ``SIGNOFF OPEN`` with only
+``tool:`` rows).
 
 Not built yet
 -------------
 
-The level shifters, ``isobufsrc_8``, the isolation latch, the ss and ff corners, the two-rail
-corners, the extracted flavour, Verilog models, Yosys mapping, the crossing design with its paths
+``isobufsrc_8``, the isolation latch, the ss and ff corners (equal-rail and two-rail), the
+extracted flavour, the measured rail bindings and power-down functions, Verilog models, Yosys mapping, the crossing design with its paths
 and SDF, the datasheets and ``make release`` are not built. Each has its row in
 ``signoff/pending``.

@@ -26,16 +26,21 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - One level shifter cell on two rail pairs in one design is timed at the wrong rails for one
        of its instances.
      - high
-     - isowell_4 carries every LH crossing and tap_1 only the HL crossing. Not built yet.
-     - pending ``plan:view:crossing`` and the level shifter rows
+     - Built in part. Each cell and corner has a file of its own
+       (``build/lib/plain/cells/CORNER/``), and the HL corner holds tap_1 alone, so a session can
+       read isowell_4 from the LH file and tap_1 from the HL file. One direction per shifter is
+       the crossing design's rule, and the crossing design is not built yet.
+     - ``signoff/ci_lpflow_lh.toml``, ``signoff/ci_lpflow_hl.toml``; pending
+       ``plan:view:crossing``
    * - R3
      - A two-rail corner that falls back to the equal-rail kit header writes 1.80 V over tables
        measured at 1.40 V.
      - high
-     - Built for the writer: ``nom_voltage``, the operating conditions and every ``voltage_map``
-       come from the corner table in ``plan.toml``, and a corner names the kit corner whose header
-       it takes. The LH and HL test comes with the two-rail corners.
-     - pending ``plan:corner:tt_025C_1v80_in1v40`` and ``plan:corner:tt_025C_1v40_in1v80``
+     - Fixed: ``nom_voltage``, the operating conditions and every ``voltage_map`` come from the
+       corner table in ``plan.toml``, and a corner names the kit corner whose header it takes.
+       The writer also checks that the kit's voltage ranges hold both rails.
+     - ``tests/test_two_rail.py`` (every ``voltage_map`` entry against the ``.param`` that the
+       deck applied, LH and HL); signoff's liberty check on ``ci_lpflow_lh`` and ``ci_lpflow_hl``
    * - R4
      - CI configurations name files that CI does not build, and the full build does not fit CI.
      - high
@@ -63,10 +68,13 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - A level shifter fault that moves the supply but not the thresholds ends in a crash, which
        signoff does not count as a catch.
      - medium
-     - Built: each pg pin is one deck parameter, and every logic level and threshold of a signal
-       pin is computed in the deck from its related pins' parameters. The fault itself comes with
-       the level shifters.
-     - ``scaline/decks.py``; pending ``plan:fault:level_shifter_output_rail``
+     - Fixed: each pg pin is one deck parameter, and every logic level and threshold of a signal
+       pin is computed in the deck from its related pins' parameters. The truth table judges
+       levels against the rails that the deck printed. The patch binds VPWR's parameter to the
+       input rail, the build completes, and signoff's arcs check fails on isowell_4's delays at
+       the LH corner.
+     - ``tests/faults/level_shifter_output_rail.patch`` in signoff's faults check of
+       ``ci_lpflow_lh``; ``tests/test_faults.py`` (the patched build writes its library)
    * - R9
      - A capacitance fault that skips its scale writes 1e-12 of the value, which prints as zero.
      - medium

@@ -62,6 +62,25 @@ class Card:
             unknown = set(Expression(text).variables()) - set(self.inputs)
             if unknown:
                 raise CardError(f"{path}: function of {output} names {', '.join(sorted(unknown))}")
+        for name, pin in self.pins.items():
+            for key in ("input_signal_level", "output_signal_level"):
+                if key in pin and pin[key] not in self.pg_pins:
+                    raise CardError(f"{path}: pin {name} {key} {pin[key]} is no pg_pin")
+            if pin["direction"] == "output" and "power_down_function" not in pin:
+                raise CardError(f"{path}: output {name} has no power_down_function")
+        for name, pin in self.pg_pins.items():
+            if "related_bias_pin" in pin and pin["related_bias_pin"] not in self.pg_pins:
+                raise CardError(f"{path}: pg_pin {name} related_bias_pin {pin['related_bias_pin']} is no pg_pin")
+        shifter = data.get("level_shifter")
+        self.level_shifter = None
+        if shifter:
+            self.level_shifter = {key: _value(value, f"level_shifter {key}", path) for key, value in shifter.items()}
+            if self.level_shifter.get("type") not in ("LH", "HL", "HL_LH"):
+                raise CardError(f"{path}: level_shifter type must be LH, HL or HL_LH")
+        if (self.cell_class == "level_shifter") != bool(self.level_shifter):
+            raise CardError(f"{path}: class {self.cell_class} and the [level_shifter] table disagree")
+        if self.level_shifter and not any("input_signal_level" in self.pins[pin] for pin in self.inputs):
+            raise CardError(f"{path}: a level shifter needs input_signal_level on its data input")
         enable = data.get("enable")
         self.enable = None
         if enable:
@@ -88,9 +107,12 @@ class Card:
     def ground_of(self, pin):
         return self.pins[pin]["related_ground_pin"]
 
-    def ports(self):
-        """Subcircuit ports as the kit's netlist orders them is not assumed; callers read them from the netlist."""
-        return list(self.pins) + list(self.pg_pins)
+    def input_rail(self):
+        """The rail of a level shifter's data input, or None for a cell on one rail."""
+        for pin in self.inputs:
+            if "input_signal_level" in self.pins[pin]:
+                return self.pins[pin]["input_signal_level"]
+        return None
 
 
 def load(cells_dir, cell):

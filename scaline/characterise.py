@@ -50,11 +50,12 @@ class CellRun:
 
     def truth_job(self):
         self.vectors = logic.vectors(self.card.inputs)
-        return self.job("truth", self.bench.truth(self.vectors), len(self.vectors), self.card.outputs)
+        keys = [f"{prefix}{pin}" for pin in self.card.outputs for prefix in ("", "lo_", "hi_")]
+        return self.job("truth", self.bench.truth(self.vectors), len(self.vectors), keys)
 
-    def level(self, pin, volts, vector):
-        low = self.rails[self.card.ground_of(pin)]
-        high = self.rails[self.card.rail_of(pin)]
+    def level(self, pin, volts, vector, low=None, high=None):
+        low = self.rails[self.card.ground_of(pin)] if low is None else low
+        high = self.rails[self.card.rail_of(pin)] if high is None else high
         share = (volts - low) / (high - low)
         if share >= 0.9:
             return 1
@@ -67,7 +68,8 @@ class CellRun:
     def apply_truth(self, values):
         rows = []
         for vector, measured in zip(self.vectors, values):
-            rows.append((vector, {pin: self.level(pin, measured[pin], vector) for pin in self.card.outputs}))
+            rows.append((vector, {pin: self.level(pin, measured[pin], vector, measured[f"lo_{pin}"],
+                                                  measured[f"hi_{pin}"]) for pin in self.card.outputs}))
         self.table = logic.table_from_rows(self.card.inputs, rows)
         for output in self.card.outputs:
             intended = self.card.functions.get(output)

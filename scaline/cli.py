@@ -13,13 +13,14 @@ def _errors():
     from .characterise import CharacteriseError
     from .grid import GridError
     from .kit import KitError
+    from .liberty import LibertyError
     from .logic import LogicError
     from .netlist import NetlistError
     from .plan import PlanError
     from .report import ReportError
     from .spice import SpiceError
     from .units import UnitError
-    return (CardError, CharacteriseError, GridError, KitError, LogicError, NetlistError, PlanError, ReportError,
+    return (CardError, CharacteriseError, GridError, KitError, LibertyError, LogicError, NetlistError, PlanError, ReportError,
             SpiceError, UnitError)
 
 

@@ -72,6 +72,8 @@ class Bench:
         lines = []
         for pin in self.card.pins:
             lines.append(f".param lo_{pin}={{{self.card.ground_of(pin)}}} hi_{pin}={{{self.card.rail_of(pin)}}}")
+            lines.append(f".csparam lo_{pin}={{lo_{pin}}}")
+            lines.append(f".csparam hi_{pin}={{hi_{pin}}}")
         return lines
 
     def dut(self):
@@ -128,7 +130,9 @@ class Bench:
             for pin, bit in vector.items():
                 lines.append(f"alter {source(pin)}_n dc = {int(bit)}")
             lines.append("op")
-            values = " ".join(f"{pin}=$&v({node(pin)})" for pin in self.card.outputs)
+            # levels are judged against the rails that this deck applied
+            values = " ".join(f"{pin}=$&v({node(pin)}) lo_{pin}=$&lo_{pin} hi_{pin}=$&hi_{pin}"
+                              for pin in self.card.outputs)
             lines.append(f'echo "scaline point={index} {values}"')
             lines.append("destroy all")
         return self.render("truth", "\n".join(lines))

@@ -126,6 +126,10 @@ def _required(group, key, path):
     return value
 
 
+# raised whenever parse_header keeps more, so that an older cache is read again from the kit
+HEADER_FORMAT = 2
+
+
 def parse_header(path, cells):
     """The parts of a kit Liberty that we take over, as plain data. No table value is kept."""
     from liberty.parser import LibertyParser
@@ -144,7 +148,7 @@ def parse_header(path, cells):
         raise KitError(f"kit Liberty {path}: top group is {library.group_name}, not library")
 
     header = {"generator": "scaline (scaline/kit.py parse_header) from the kit Liberty named in source",
-              "source": str(path), "library": _text(library.args[0]), "attributes": {}}
+              "format": HEADER_FORMAT, "source": str(path), "library": _text(library.args[0]), "attributes": {}}
     for key in HEADER_ATTRIBUTES:
         header["attributes"][key] = _plain(_required(library, key, path))
     scale, unit = library.get_attribute("capacitive_load_unit")
@@ -188,6 +192,12 @@ def parse_header(path, cells):
             "cell_footprint": _text(_required(cell, "cell_footprint", path)),
             "pins": {},
         }
+        for key in ("input_voltage_range", "output_voltage_range"):
+            found = cell.get_attributes(key)
+            if found:
+                entry[key] = _floats(found[0])
+                if len(entry[key]) != 2:
+                    raise KitError(f"kit Liberty {path}: cell {name} {key} is not a pair: {found[0]}")
         for pin in cell.get_groups("pin"):
             pin_name = _text(pin.args[0])
             pin_entry = {"direction": _text(pin.get("direction"))}
@@ -224,7 +234,7 @@ def header(corner, cells, root, cache_dir):
     cache = Path(cache_dir) / f"kit_header.{corner}.json"
     if cache.is_file():
         cached = json.loads(cache.read_text())
-        if set(cells) <= set(cached["cells"]):
+        if cached.get("format") == HEADER_FORMAT and set(cells) <= set(cached["cells"]):
             return cached
     parsed = parse_header(liberty_path(root, corner), cells)
     cache.parent.mkdir(parents=True, exist_ok=True)

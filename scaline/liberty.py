@@ -160,11 +160,24 @@ def arc_sense(card, arc):
     return arc["timing_sense"]
 
 
-def power_down_function(card, pin):
-    rails = [name for name, entry in card.pg_pins.items() if entry["pg_type"] in ("primary_power", "backup_power")]
-    grounds = [name for name, entry in card.pg_pins.items() if entry["pg_type"] in ("primary_ground",
-                                                                                       "backup_ground")]
-    return "(" + "+".join([f"!{name}" for name in rails] + grounds) + ")"
+class LibertyError(Exception):
+    pass
+
+
+def voltage_ranges(card, kit_cell, rails):
+    """A level shifter's input and output voltage ranges from the kit, checked to hold the corner's rails."""
+    ranges = []
+    checks = (("input_voltage_range", card.input_rail()),
+              ("output_voltage_range", card.rail_of(card.outputs[0])))
+    for key, rail in checks:
+        bounds = kit_cell.get(key)
+        if bounds is None:
+            raise LibertyError(f"{card.name}: the kit gives no {key}")
+        low, high = bounds
+        if not low <= rails[rail] <= high:
+            raise LibertyError(f"{card.name}: {key} {low:g} to {high:g} V leaves out {rail} at {rails[rail]:g} V")
+        ranges.append(Attribute(key, [number(low), number(high)]))
+    return ranges
 
 
 def cell_group(result, card, header):
@@ -173,12 +186,17 @@ def cell_group(result, card, header):
     attributes = cell.attributes
     attributes.append(Attribute("area", number(kit_cell["area"])))
     attributes.append(Attribute("cell_footprint", quoted(kit_cell["cell_footprint"])))
+    if card.level_shifter:
+        attributes += voltage_ranges(card, kit_cell, result["rails"])
     waveform = header["driver_waveform"]["name"]
     if waveform:
         attributes.append(Attribute("driver_waveform_rise", quoted(waveform)))
         attributes.append(Attribute("driver_waveform_fall", quoted(waveform)))
     if card.cell_class == "isolation":
         attributes.append(Attribute("is_isolation_cell", quoted("true")))
+    if card.level_shifter:
+        attributes.append(Attribute("is_level_shifter", quoted("true")))
+        attributes.append(Attribute("level_shifter_type", quoted(card.level_shifter["type"])))
     power = units.power_scale(header)
     totals = [sum(state["power"].values()) for state in result["leakage"]]
     attributes.append(Attribute("cell_leakage_power", number(sum(totals) / len(totals) / power)))
@@ -189,6 +207,8 @@ def cell_group(result, card, header):
                              Attribute("voltage_name", quoted(entry["voltage_name"]))]
         if entry["pg_type"] in ("nwell", "pwell"):
             group.attributes.append(Attribute("physical_connection", quoted("device_layer")))
+        if "related_bias_pin" in entry:
+            group.attributes.append(Attribute("related_bias_pin", quoted(entry["related_bias_pin"])))
         cell.groups.append(group)
 
     for state in result["leakage"]:
@@ -214,6 +234,10 @@ def cell_group(result, card, header):
         ]
         if kit_cell["pins"].get(pin, {}).get("max_transition") is not None:
             group.attributes.append(Attribute("max_transition", number(kit_cell["pins"][pin]["max_transition"])))
+        if "input_signal_level" in card.pins[pin]:
+            group.attributes.append(Attribute("input_signal_level", quoted(card.pins[pin]["input_signal_level"])))
+        if card.pins[pin].get("level_shifter_data_pin"):
+            group.attributes.append(Attribute("level_shifter_data_pin", quoted("true")))
         if card.cell_class == "isolation":
             if pin == enable:
                 group.attributes.append(Attribute("isolation_cell_enable_pin", quoted("true")))
@@ -238,9 +262,12 @@ def cell_group(result, card, header):
         limits = kit_cell["pins"].get(output, {})
         group.attributes += [Attribute("direction", quoted("output")),
                              Attribute("function", quoted(output_function(card, output))),
-                             Attribute("power_down_function", quoted(power_down_function(card, output))),
+                             Attribute("power_down_function", quoted(card.pins[output]["power_down_function"])),
                              Attribute("related_power_pin", quoted(card.rail_of(output))),
                              Attribute("related_ground_pin", quoted(card.ground_of(output)))]
+        if "output_signal_level" in card.pins[output]:
+            group.attributes.append(Attribute("output_signal_level",
+                                              quoted(card.pins[output]["output_signal_level"])))
         for key in ("max_capacitance", "max_transition"):
             if limits.get(key) is not None:
                 group.attributes.append(Attribute(key, number(limits[key])))

@@ -120,17 +120,60 @@ def check_models(text, root, process, where):
         raise NetlistError(f"{where}: models not defined by the {process} include set: {', '.join(missing)}")
 
 
+# parameters that the kit's device subcircuits take; the CDL's layout notes (area, perim, topography) go
+MODEL_PARAMETERS = {"l", "w", "m", "mult", "nf", "ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd"}
+CDL_ONLY = {"area", "perim", "topography"}
+DEVICE_PREFIX = "sky130_fd_pr__"
+
+
+def cdl_to_spice(text, where):
+    """A CDL subcircuit as SPICE: each M line becomes an X line on the kit's device subcircuit."""
+    out = []
+    for line in _logical_lines(text):
+        fields = line.split()
+        if not fields or line.lstrip().startswith("*"):
+            continue
+        head = fields[0].lower()
+        if head in (".subckt", ".ends"):
+            out.append(" ".join(fields[:2]) if head == ".ends" else line)
+            continue
+        if head[0] != "m":
+            raise NetlistError(f"{where}: {fields[0]} is no MOS device, and only M lines are converted")
+        if len(fields) < 6 or "=" in "".join(fields[1:6]):
+            raise NetlistError(f"{where}: {fields[0]} needs four nets and a model: {line.strip()}")
+        nets, model = fields[1:5], fields[5]
+        kept = []
+        for field in fields[6:]:
+            key, equals, value = field.partition("=")
+            key = key.lower()
+            if not equals or not value:
+                raise NetlistError(f"{where}: {fields[0]} has a parameter that cannot be read: {field}")
+            if key in CDL_ONLY:
+                continue
+            if key not in MODEL_PARAMETERS:
+                raise NetlistError(f"{where}: {fields[0]} has parameter {key}, which the device models do not take")
+            kept.append(f"{key}={value}")
+        if not {"w=", "l="} <= {item[:2] for item in kept}:
+            raise NetlistError(f"{where}: {fields[0]} has no w or l")
+        name = model if model.startswith(DEVICE_PREFIX) else DEVICE_PREFIX + model
+        out.append(" ".join([f"X{fields[0]}", *nets, name, *kept]))
+    return "\n".join(out) + "\n"
+
+
 def prepare(card, root, process, run_dir):
     """Write the cell's netlist into the run folder and return (ports, path)."""
-    if card.netlist != "SPICE":
-        raise NetlistError(f"{card.name}: netlist source {card.netlist} is not built yet")
-    source = views(root)["SPICE"]
+    if card.netlist not in ("SPICE", "CDL"):
+        raise NetlistError(f"{card.name}: netlist source {card.netlist} is not built")
+    source = views(root)[card.netlist]
     ports, text = subcircuit(source, card.name)
+    if card.netlist == "CDL":
+        text = cdl_to_spice(text, f"{card.name} in {source}")
     expected = set(card.pins) | set(card.pg_pins)
     if set(ports) != expected:
         raise NetlistError(f"{card.name}: netlist ports {ports} differ from the card's {sorted(expected)}")
     check_models(text, root, process, f"{card.name} in {source}")
     path = Path(run_dir) / f"{card.name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"* {card.name} from {source}\n" + text)
+    converted = ", converted to SPICE by scaline (scaline/netlist.py)" if card.netlist == "CDL" else ""
+    path.write_text(f"* {card.name} from {source}{converted}\n" + text)
     return ports, path

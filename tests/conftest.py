@@ -5,8 +5,6 @@ import pytest
 from scaline import kit, plan
 
 CORNER = "tt_025C_1v80"
-ISO0 = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
-ISO1 = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 
 
 @pytest.fixture(scope="session")
@@ -23,7 +21,7 @@ def corner():
 def header(root, corner, tmp_path_factory):
     # one folder for the whole session, so the kit Liberty is parsed once
     cache = tmp_path_factory.getbasetemp() / "kit_header"
-    return kit.header(corner["kit"], [ISO0, ISO1], root, cache)
+    return kit.header(corner["kit"], plan.load()["cells"], root, cache)
 
 
 @pytest.fixture(scope="session")

@@ -68,3 +68,40 @@ def test_edited_real_card_fails(tmp_path, old, new, message):
     path.write_text(text.replace(old, new))
     with pytest.raises(CardError, match=message):
         Card(path)
+
+
+@pytest.mark.parametrize("cell, rail, kind, netlist_view, pg_pins", [
+    ("sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4", "LOWLVPWR", "LH", "CDL",
+     {"LOWLVPWR", "VGND", "VNB", "VPB", "VPWR"}),
+    ("sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1", "VPWRIN", "HL_LH", "SPICE",
+     {"VGND", "VPB", "VPWR", "VPWRIN"}),
+])
+def test_level_shifter_cards_load(cell, rail, kind, netlist_view, pg_pins):
+    card = cards.load(CELLS, cell)
+    assert card.cell_class == "level_shifter"
+    assert card.level_shifter == {"type": kind}
+    assert card.netlist == netlist_view
+    assert card.inputs == ["A"] and card.outputs == ["X"]
+    assert card.input_rail() == rail
+    assert card.rail_of("A") == rail and card.rail_of("X") == "VPWR"
+    assert set(card.pg_pins) == pg_pins
+    assert card.pins["X"]["output_signal_level"] == "VPWR"
+    assert rail in card.pins["X"]["power_down_function"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('type = { value = "LH"', 'type = { value = "LL"', "LH, HL or HL_LH"),
+    ('input_signal_level = { value = "LOWLVPWR"', 'input_signal_level = { value = "VDDL"',
+     "input_signal_level VDDL is no pg_pin"),
+    ('class = { value = "level_shifter"', 'class = { value = "isolation"', "disagree"),
+    ('power_down_function = { value = "(!LOWLVPWR+!VPWR+VGND)", source = "Liberty, pin X: power_down_function" }\n',
+     "", "output X has no power_down_function"),
+    ('related_bias_pin = { value = "VNB"', 'related_bias_pin = { value = "VDNW"', "related_bias_pin VDNW"),
+])
+def test_edited_level_shifter_card_fails(tmp_path, old, new, message):
+    text = (CELLS / "lpflow_lsbuf_lh_isowell_4.toml").read_text()
+    assert old in text
+    path = tmp_path / "lpflow_lsbuf_lh_isowell_4.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(CardError, match=message):
+        Card(path)

@@ -17,6 +17,9 @@ FAULTS = ROOT / "tests" / "faults"
 CORNER = "tt_025C_1v80"
 LIBRARY = Path("build") / "lib" / "plain" / f"scaline_lpflow__{CORNER}__plain.lib"
 CELLS = ["sky130_fd_sc_hd__lpflow_inputiso0p_1", "sky130_fd_sc_hd__lpflow_inputiso1p_1"]
+ISOWELL = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+TAP = "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"
+LH = "tt_025C_1v80_in1v40"
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 
@@ -33,13 +36,10 @@ def copy_project(target):
 
     shutil.copytree(ROOT, target, ignore=skip)
 
-    measurements = sorted((MEASURED / "measure" / CORNER / "plain").glob("*.json"))
     header = MEASURED / f"kit_header.{CORNER}.json"
-    assert measurements and header.is_file(), f"{MEASURED} has no committed measurements or kit header for {CORNER}"
-    measure = target / "build" / "measure" / CORNER / "plain"
-    measure.mkdir(parents=True)
-    for path in measurements:
-        shutil.copy(path, measure)
+    assert (MEASURED / "measure" / CORNER / "plain").is_dir() and header.is_file(), \
+        f"{MEASURED} has no committed measurements or kit header for {CORNER}"
+    shutil.copytree(MEASURED / "measure", target / "build" / "measure")
     shutil.copy(header, target / "build")
     return target
 
@@ -91,8 +91,8 @@ def clean(tmp_path_factory):
     return write(copy_project(tmp_path_factory.mktemp("clean") / "project"))
 
 
-def test_clean_write_has_both_cells(clean):
-    assert sorted(clean) == CELLS
+def test_clean_write_has_every_measured_cell(clean):
+    assert sorted(clean) == sorted(CELLS + [ISOWELL, TAP])
     for cell in CELLS:
         assert len(clean[cell]["capacitance"]) == 2 * len(CAPACITANCES)
 
@@ -124,3 +124,74 @@ def test_capacitance_fault_scales_every_pin_by_1000(clean, tmp_path):
         # limits come from the kit header, not through the conversion
         assert after["max_capacitance"] == before["max_capacitance"], cell
         assert after["function"] == before["function"], cell
+
+
+# faults that need the simulator: the copy characterises one cell again and must still write its library
+
+def characterise(copy, corner, cell):
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    result = subprocess.run([sys.executable, "-m", "scaline", "--build", str(copy / "build"), "characterise",
+                             "--corner", corner, "--cells", cell], cwd=copy, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, f"scaline characterise failed in {copy}:\n{result.stderr[-3000:]}"
+    path = copy / "build" / "lib" / "plain" / f"scaline_lpflow__{corner}__plain.lib"
+    assert path.is_file(), f"scaline characterise left no {path}"
+    return path
+
+
+def delay_tables(path, cell):
+    """cell_rise and cell_fall of a one-arc cell as {table: {(slew, load): ns}}."""
+    library = parse_liberty(path.read_text())
+    found = next(group for group in library.get_groups("cell") if text(group.args[0]) == cell)
+    timing = next(group for pin in found.get_groups("pin") for group in pin.get_groups("timing"))
+    tables = {}
+    for name in ("cell_rise", "cell_fall"):
+        table = timing.get_groups(name)[0]
+        slews, loads = ([float(item) for item in text(table.get_attributes(key)[0][0]).split(",")]
+                        for key in ("index_1", "index_2"))
+        rows = [[float(item) for item in text(row).split(",")] for row in table.get_attributes("values")[0]]
+        tables[name] = {(slew, load): rows[i][j] for i, slew in enumerate(slews) for j, load in enumerate(loads)}
+    return tables
+
+
+def relative_changes(before, after):
+    """Changes at the points both tables hold; refinement may add points to either."""
+    shared = before.keys() & after.keys()
+    assert len(shared) >= 49
+    return [after[point] / before[point] - 1 for point in shared]
+
+
+@pytest.fixture(scope="module")
+def clean_libraries(tmp_path_factory):
+    copy = copy_project(tmp_path_factory.mktemp("clean_two_rail") / "project")
+    write(copy)
+    return copy / "build" / "lib" / "plain"
+
+
+@pytest.mark.spice
+def test_output_rail_fault_builds_and_moves_the_lh_delays(clean_libraries, tmp_path):
+    copy = copy_project(tmp_path / "project")
+    apply(FAULTS / "level_shifter_output_rail.patch", copy)
+    faulty = delay_tables(characterise(copy, LH, "lpflow_lsbuf_lh_isowell_4"), ISOWELL)
+    before = delay_tables(clean_libraries / f"scaline_lpflow__{LH}__plain.lib", ISOWELL)
+    for name in ("cell_rise", "cell_fall"):
+        changes = sorted(relative_changes(before[name], faulty[name]))
+        print(f"\n{name}: changes {changes[0]:+.1%} to {changes[-1]:+.1%}, median {changes[len(changes) // 2]:+.1%}")
+        # X swings only to the input rail, so most entries move by more than signoff's 5 %
+        assert changes[len(changes) // 2] > 0.10
+        assert changes[-1] > 0.30
+
+
+@pytest.mark.spice
+def test_long_output_pfet_builds_and_slows_only_the_rise(clean_libraries, tmp_path):
+    copy = copy_project(tmp_path / "project")
+    apply(FAULTS / "output_pfet_length.patch", copy)
+    corner = "tt_025C_1v80"
+    faulty = delay_tables(characterise(copy, corner, "lpflow_lsbuf_lh_hl_isowell_tap_1"), TAP)
+    before = delay_tables(clean_libraries / f"scaline_lpflow__{corner}__plain.lib", TAP)
+    rise = relative_changes(before["cell_rise"], faulty["cell_rise"])
+    fall = relative_changes(before["cell_fall"], faulty["cell_fall"])
+    print(f"\nrise changes {min(rise):+.1%} to {max(rise):+.1%}, fall {min(fall):+.1%} to {max(fall):+.1%}")
+    assert min(rise) > 0.05 and max(rise) > 0.30
+    # the longer gate loads the stage before it too, so the fall moves a little, far less than the rise
+    assert max(abs(change) for change in fall) < max(rise) / 3

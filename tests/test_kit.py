@@ -82,14 +82,40 @@ def test_header_without_delay_model():
 
 
 def test_header_comes_from_cache(tmp_path):
-    cached = {"source": "cache", "cells": {"sky130_fd_sc_hd__lpflow_inputiso0p_1": {}}}
+    cached = {"format": kit.HEADER_FORMAT, "source": "cache", "cells": {"sky130_fd_sc_hd__lpflow_inputiso0p_1": {}}}
     (tmp_path / "kit_header.tt_025C_1v80.json").write_text(json.dumps(cached))
     header = kit.header("tt_025C_1v80", ["sky130_fd_sc_hd__lpflow_inputiso0p_1"], tmp_path / "nokit", tmp_path)
     assert header == cached
 
 
+def test_cache_of_an_older_format_goes_back_to_the_kit(tmp_path):
+    cached = {"format": kit.HEADER_FORMAT - 1, "source": "cache",
+              "cells": {"sky130_fd_sc_hd__lpflow_inputiso0p_1": {}}}
+    (tmp_path / "kit_header.tt_025C_1v80.json").write_text(json.dumps(cached))
+    with pytest.raises(KitError, match="kit Liberty missing"):
+        kit.header("tt_025C_1v80", ["sky130_fd_sc_hd__lpflow_inputiso0p_1"], tmp_path / "nokit", tmp_path)
+
+
 def test_cache_without_the_cell_goes_back_to_the_kit(tmp_path):
-    cached = {"source": "cache", "cells": {"sky130_fd_sc_hd__lpflow_inputiso0p_1": {}}}
+    cached = {"format": kit.HEADER_FORMAT, "source": "cache", "cells": {"sky130_fd_sc_hd__lpflow_inputiso0p_1": {}}}
     (tmp_path / "kit_header.tt_025C_1v80.json").write_text(json.dumps(cached))
     with pytest.raises(KitError, match="kit Liberty missing"):
         kit.header("tt_025C_1v80", [NO_CELL], tmp_path / "nokit", tmp_path)
+
+
+def test_level_shifter_voltage_ranges_are_read(header):
+    for cell in ("sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4", "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"):
+        assert header["cells"][cell]["input_voltage_range"] == [1.2, 2.1]
+        assert header["cells"][cell]["output_voltage_range"] == [1.2, 2.1]
+
+
+def test_voltage_range_that_is_no_pair_fails(root, tmp_path):
+    cell = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+    text = kit.liberty_path(root, "tt_025C_1v80").read_text()
+    start = text.index(f'cell ("{cell}")')
+    old = "input_voltage_range(1.2000000000, 2.1000000000);"
+    at = text.index(old, start)
+    path = tmp_path / "garbled_range.lib"
+    path.write_text(text[:at] + "input_voltage_range(1.2000000000);" + text[at + len(old):])
+    with pytest.raises(KitError, match=f"cell {cell} input_voltage_range is not a pair"):
+        kit.parse_header(path, [cell])

@@ -101,14 +101,21 @@ def iso0p(root, corner, header, tmp_path):
     return run
 
 
-def outputs(*volts):
-    return [{"X": value} for value in volts]
+def outputs(*volts, high=1.8):
+    return [{"X": value, "lo_X": 0.0, "hi_X": high} for value in volts]
 
 
 def test_good_levels_pass(iso0p):
     # vectors in counting order: A=0 SLEEP=0, A=0 SLEEP=1, A=1 SLEEP=0, A=1 SLEEP=1
     iso0p.apply_truth(outputs(0.0, 0.0, 1.8, 0.0))
     assert [arc["related_pin"] for arc in iso0p.arcs] == ["A", "SLEEP"]
+
+
+def test_levels_follow_the_rail_that_the_deck_applied(iso0p):
+    # 1.40 V is a one on a 1.40 V rail, and 1.44 V is no level on a 1.80 V rail
+    iso0p.apply_truth(outputs(0.0, 0.0, 1.4, 0.0, high=1.4))
+    with pytest.raises(CharacteriseError, match="1.440 V"):
+        iso0p.apply_truth(outputs(0.0, 0.0, 1.44, 0.0))
 
 
 def test_mid_rail_output_stops_with_vector(iso0p):

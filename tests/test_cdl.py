@@ -1,0 +1,79 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from scaline import kit, netlist, spice
+from scaline.cards import load as load_card
+from scaline.characterise import CellRun, CharacteriseError
+from scaline.netlist import NetlistError, cdl_to_spice, subcircuit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "netlist"
+ISOWELL = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+
+
+def converted(text):
+    return [line.split() for line in cdl_to_spice(text, "test").splitlines()]
+
+
+def test_devices_become_kit_subcircuits():
+    ports, text = subcircuit(CASES / "two_devices.cdl", "inv_cdl")
+    assert ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    lines = converted(text)
+    assert lines[0][:2] == [".SUBCKT", "inv_cdl"]
+    assert lines[-1] == [".ENDS", "inv_cdl"]
+    assert lines[1] == ["XMI1", "Y", "A", "VPWR", "VPB", "sky130_fd_pr__pfet_01v8_hvt",
+                        "m=2", "w=1.0", "l=0.15", "mult=1", "sa=0.265", "sb=0.265", "sd=0.28"]
+    assert lines[2][:6] == ["XMI2", "Y", "A", "VGND", "VNB", "sky130_fd_pr__nfet_01v8"]
+    assert len(lines) == 4
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("topography=normal area=0.063", "topography=normal flavour=1", "parameter flavour"),
+    ("mult=1 sa=0.265\n", "mult=1 sa=\n", "cannot be read: sa="),
+    ("MI2 Y A VGND VNB nfet_01v8", "RI2 Y A VGND VNB nfet_01v8", "RI2 is no MOS device"),
+    ("MI2 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15", "MI2 Y A VGND VNB nfet_01v8 m=1 w=0.65", "no w or l"),
+    ("MI1 Y A VPWR VPB pfet_01v8_hvt", "MI1 Y A VPWR pfet_01v8_hvt", "four nets and a model"),
+])
+def test_garbled_device_lines_fail(old, new, message):
+    text = (CASES / "two_devices.cdl").read_text()
+    assert old in text
+    with pytest.raises(NetlistError, match=message):
+        cdl_to_spice(text.replace(old, new), "test")
+
+
+def test_isowell_netlist_is_the_kit_cdl(tmp_path):
+    root = kit.kit_root()
+    card = load_card(ROOT / "cells", ISOWELL)
+    ports, path = netlist.prepare(card, root, "tt", tmp_path)
+    assert ports == ["A", "LOWLVPWR", "VGND", "VNB", "VPB", "VPWR", "X"]
+    text = path.read_text()
+    assert str(kit.views(root)["CDL"]) in text.splitlines()[0]
+    devices = netlist.devices(text)
+    assert len(devices) == 10
+    # one VGND: no device of the converted cell sits on the kit SPICE's split piece
+    assert "a_424_82#" not in text
+    output_stage = [line.split() for line in text.splitlines() if line.startswith(("XMI24 ", "XMI25 "))]
+    assert [fields[1] for fields in output_stage] == ["X", "X"]
+    assert all("m=4" in fields for fields in output_stage)
+
+
+@pytest.mark.spice
+def test_kit_spice_of_isowell_stops_the_truth_table(ngspice, root, corner, header, tmp_path):
+    # The same card on the kit's SPICE view: its lower VGND piece floats, so X stays near 0.45 V for A=0.
+    text = (ROOT / "cells" / "lpflow_lsbuf_lh_isowell_4.toml").read_text()
+    assert 'netlist = "CDL"' in text
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "lpflow_lsbuf_lh_isowell_4.toml").write_text(text.replace('netlist = "CDL"', 'netlist = "SPICE"'))
+    run = CellRun(load_card(cells, ISOWELL), corner, "plain", header, root, tmp_path / "build")
+    assert "a_424_82#" in run.bench.netlist.read_text()
+
+    values = spice.run(run.truth_job())
+    with pytest.raises(CharacteriseError) as caught:
+        run.apply_truth(values)
+    message = str(caught.value)
+    assert "A=0" in message and "A=1" not in message
+    volts = float(re.search(r"X settles at ([\d.]+) V", message).group(1))
+    assert 0.3 < volts < 0.6
