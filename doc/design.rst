@@ -84,7 +84,7 @@ cell                                   input rail  type        netlist          
 The kit's SPICE netlist of ``lpflow_lsbuf_lh_isowell_4`` cannot be simulated. The cell is double
 height and its VGND is drawn in two labelled pieces, and the SPICE netlist gives the lower piece a
 net of its own (``a_424_82#``), so nothing ties the output stage's nfets to ground and X never
-falls below about 0.45 V. The truth table stops on it (A=0, X at 0.45 V), and
+falls below about 0.45 V. The truth table stops on it (A=0, X at 0.428 V at tt_025C_1v80), and
 ``tests/test_cdl.py`` runs that case. The CDL netlist of the same cell joins the two pieces, so
 the card names the CDL and ``scaline.netlist.cdl_to_spice`` converts it. Each M line becomes an X
 line on the kit's device subcircuit (``pfet_01v8_hvt`` becomes ``sky130_fd_pr__pfet_01v8_hvt``).

@@ -1,6 +1,9 @@
 """Figures of a run: signoff's report.json and the cached measurements, gathered into build/report/."""
 
+import csv
 import json
+import re
+import statistics
 from pathlib import Path
 
 
@@ -36,6 +39,76 @@ def worst(errors, between):
     return max(chosen, key=lambda entry: abs(entry[1]))
 
 
+def worst_per_cell(errors, between=True):
+    """{cell: (item, error)} of the largest off-grid (or grid) error of each cell."""
+    found = {}
+    for name, error in errors:
+        if name.endswith("/between") != between:
+            continue
+        cell = name.split("/", 1)[0]
+        if cell not in found or abs(error) > abs(found[cell][1]):
+            found[cell] = (name, error)
+    return found
+
+
+INPUT_RAILS = ("LOWLVPWR", "VPWRIN")
+
+
+def shifter_delays(measure_dir, flavour="plain"):
+    """Delays of each level shifter at one point that every corner's tables hold.
+
+    Returns {cell: {"slew": ns, "load": pF, "corners": {corner: {"rails": {...}, "rise": ns, "fall": ns}}}}.
+    """
+    tables = {}
+    for path in sorted(Path(measure_dir).glob(f"*/{flavour}/*.json")):
+        result = json.loads(path.read_text())
+        rail = next((name for name in INPUT_RAILS if name in result["rails"]), None)
+        if rail is None or result["status"] != "pass":
+            continue
+        entries = {entry["edge"]: entry for entry in result["timing"]}
+        if set(entries) != {"rise", "fall"}:
+            raise ReportError(f"{path}: a level shifter needs one rise and one fall table")
+        tables.setdefault(result["cell"], {})[result["corner"]] = (result["rails"], rail, entries)
+    found = {}
+    for cell, corners in tables.items():
+        slews = sorted(set.intersection(*(set(entry["index_1"]) for _, _, entries in corners.values()
+                                          for entry in entries.values())))
+        loads = sorted(set.intersection(*(set(entry["index_2"]) for _, _, entries in corners.values()
+                                          for entry in entries.values())))
+        if not slews or not loads:
+            raise ReportError(f"{cell}: its corners share no grid point")
+        slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
+        found[cell] = {"slew": slew, "load": load, "corners": {}}
+        for corner, (rails, rail, entries) in sorted(corners.items()):
+            row = {"rails": {"input": rails[rail], "VPWR": rails["VPWR"]}}
+            for edge, entry in entries.items():
+                row[edge] = entry["delay"][entry["index_1"].index(slew)][entry["index_2"].index(load)]
+            found[cell]["corners"][corner] = row
+    return found
+
+
+def kit_medians(csv_path):
+    """Median of |ours - kit| / kit in percent, per cell and pooled, from signoff's reference table."""
+    path = Path(csv_path)
+    if not path.is_file():
+        raise ReportError(f"{path} is missing")
+    errors = {}
+    with open(path, newline="") as handle:
+        for number, row in enumerate(csv.DictReader(handle), start=2):
+            try:
+                ours, theirs = float(row["own_ps"]), float(row["kit_ps"])
+            except (KeyError, TypeError, ValueError) as error:
+                raise ReportError(f"{path} line {number} cannot be read: {error}") from error
+            if theirs <= 0:
+                raise ReportError(f"{path} line {number}: kit value {theirs} is not positive")
+            errors.setdefault(row["cell"], []).append(100.0 * abs(ours - theirs) / theirs)
+    if not errors:
+        raise ReportError(f"{path} holds no table entry")
+    found = {cell: statistics.median(values) for cell, values in errors.items()}
+    found["all"] = statistics.median([value for values in errors.values() for value in values])
+    return found
+
+
 def summary(report_path, measure_dir):
     report_path = Path(report_path)
     if not report_path.is_file():
@@ -49,6 +122,21 @@ def summary(report_path, measure_dir):
     lines.append(f"worst off-grid error: {error:+.2f} % ({name})")
     name, error = worst(errors, between=False)
     lines.append(f"worst grid-point difference from signoff's deck: {error:+.2f} % ({name})")
+    for key in sorted(report.get("figures", {})):
+        corner = re.fullmatch(r"kit_median_error_(.+)_(plain|extracted)_pct", key)
+        if not corner:
+            continue
+        medians = kit_medians(report_path.parent / "models" / f"reference.{corner.group(1)}.csv")
+        pooled = medians.pop("all")
+        # our reading of the table must give signoff's own figure, else the per-cell split means nothing
+        if abs(pooled - report["figures"][key]) > 0.01:
+            raise ReportError(f"{key} is {report['figures'][key]:.3f} %, and its reference table gives {pooled:.3f} %")
+        lines.append(f"kit median per cell at {corner.group(1)} (all: {pooled:.2f} %):")
+        for cell, value in sorted(medians.items()):
+            lines.append(f"  {cell}: {value:.2f} %")
+    lines += ["", "worst off-grid error per cell:"]
+    for cell, (name, error) in sorted(worst_per_cell(errors).items()):
+        lines.append(f"  {cell}: {error:+.2f} % ({name})")
     lines += ["", "table points after refinement:"]
     measure_files = sorted(Path(measure_dir).glob("*/*/*.json"))
     if not measure_files:
@@ -59,4 +147,12 @@ def summary(report_path, measure_dir):
             lines.append(f"  {result['cell']} {result['corner']} {entry['related_pin']}->{entry['output']} "
                          f"{entry['edge']}: {len(entry['index_1'])} x {len(entry['index_2'])}, "
                          f"{entry['passes']} passes, {entry['tested']} points tested, {entry['status']}")
+    delays = shifter_delays(measure_dir)
+    if delays:
+        lines += ["", "level shifter delays A->X at one grid point of every corner (ns):"]
+    for cell, entry in sorted(delays.items()):
+        lines.append(f"  {cell} at slew {entry['slew']:g} ns, load {entry['load']:g} pF:")
+        for corner, row in entry["corners"].items():
+            lines.append(f"    {corner} (input {row['rails']['input']:.2f} V, VPWR {row['rails']['VPWR']:.2f} V): "
+                         f"rise {row['rise']:.5f}, fall {row['fall']:.5f}")
     return "\n".join(lines) + "\n"

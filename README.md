@@ -7,13 +7,16 @@ with their `when` conditions, internal power and leakage per state and rail. Eve
 written tables comes from our own ngspice runs. The kit's Liberty supplies only the header, the
 index grids and the limits.
 
-Today the isolation gates `lpflow_inputiso0p_1` and `lpflow_inputiso1p_1` are characterised at
-`tt_025C_1v80` from the plain netlists. signoff/pending lists every cell, corner, view and check of
-the plan that is not built yet.
+Today four cells are characterised from the plain netlists: the isolation gates
+`lpflow_inputiso0p_1` and `lpflow_inputiso1p_1` at `tt_025C_1v80`, and the level shifters
+`lpflow_lsbuf_lh_isowell_4` and `lpflow_lsbuf_lh_hl_isowell_tap_1` at `tt_025C_1v80` and at the
+two-rail corners `tt_025C_1v80_in1v40` (input rail 1.40 V under VPWR 1.80 V, both shifters) and
+`tt_025C_1v40_in1v80` (VPWR 1.40 V under VPWRIN 1.80 V, tap_1). signoff/pending lists every cell,
+corner, view and check of the plan that is not built yet.
 
 ## Set-up on a fresh machine
 
-The main job (characterise and write Liberty into build/):
+The main job (characterise the CI sample at its three corners and write Liberty into build/):
 
     make libs
 
@@ -40,11 +43,11 @@ work is not signed off.
 | `scaline write` | rewrites every Liberty file from build/measure, simulating nothing |
 | `scaline kit-check` | looks for the plan's six cells in every view of the installed kit |
 | `scaline pending` | prints signoff/pending and fails on a row that names an accuracy check |
-| `signoff run signoff/ci_lpflow.toml` | signs off what CI builds |
+| `signoff run signoff/ci_lpflow.toml` | signs off what CI builds at `tt_025C_1v80`; `ci_lpflow_lh.toml` and `ci_lpflow_hl.toml` do the same at the two-rail corners |
 
 Long runs print their progress on the terminal. The written files are build/lib/plain/ with one
-library per corner and one file per cell under build/lib/plain/cells/CORNER/. A small sample of the
-typical library is committed in lib/.
+library per corner and one file per cell under build/lib/plain/cells/CORNER/. Samples of the three
+libraries that CI builds are committed in lib/.
 
 The design is described in doc/design.rst, the design review table is doc/design_review.rst, and
 the measured figures of the last full run are in doc/report.rst.
