@@ -290,8 +290,9 @@ long output pfet                   netlist preparation doubles ``l`` of tap_1's 
                                    output pfet                                    rise delay
 =================================  =============================================  ==============
 
-``signoff/pending`` is the one list of what is not met or not built. Rows named ``lpflow:`` are
-signoff's items of the full configuration; rows named ``plan:`` are ours. ``scaline pending``
+``signoff/pending`` is the one list of what is not met or not built. Rows named ``lpflow``,
+``lpflow_lh`` and ``lpflow_hl`` are signoff's items of the full configurations, and rows named
+``plan`` are ours. ``scaline pending``
 prints the list and fails on any row that names an accuracy check (the kit median, delay or slew
 against direct runs, timed paths), because those can never be pending.
 

@@ -1,11 +1,14 @@
 Run report
 ==========
 
-These are the figures of the CI sample (``lpflow_inputiso0p_1`` and ``lpflow_inputiso1p_1`` at
-``tt_025C_1v80``, plain netlists). They come from one run at commit f682302: ``scaline
-characterise --corner tt_025C_1v80 --cells lpflow_inputiso0p_1 lpflow_inputiso1p_1 --jobs 4``,
-then ``signoff run signoff/ci_lpflow.toml`` (verdict ``SIGNOFF PASS``) and ``scaline report``,
-whose full text lands in ``build/report/ci_lpflow.txt``.
+These are the figures of the CI sample, plain netlists: ``lpflow_inputiso0p_1``,
+``lpflow_inputiso1p_1``, ``lpflow_lsbuf_lh_isowell_4`` and ``lpflow_lsbuf_lh_hl_isowell_tap_1``
+at ``tt_025C_1v80``, both level shifters at ``tt_025C_1v80_in1v40`` and tap_1 at
+``tt_025C_1v40_in1v80``. They come from one build at commit 39ef9b2 (``make libs JOBS=8``), then
+``signoff run`` on ``signoff/ci_lpflow.toml``, ``ci_lpflow_lh.toml`` and ``ci_lpflow_hl.toml``
+(each ``SIGNOFF PASS``), and ``scaline report`` on each, whose full text lands in
+``build/report/CONFIG.txt``. The per-cell medians and the shifter delay table were printed by the
+``scaline report`` of the commit that added them, from that same build.
 
 Accuracy
 --------
@@ -13,7 +16,7 @@ Accuracy
 ==================================================  =========================================
 figure                                              value
 ==================================================  =========================================
-kit median error, tt_025C_1v80 plain                15.42 % (limit 25 %)
+kit median error, tt_025C_1v80 plain, four cells    16.01 % (limit 25 %)
 worst off-grid error that signoff reported          -2.02 %, inputiso0p_1 A->X fall delay
                                                     (limit 5 % or 2 ps)
 worst grid-point difference from signoff's deck     +0.94 %, inputiso0p_1 A->X rise slew
@@ -21,12 +24,42 @@ worst grid-point difference from signoff's deck     +0.94 %, inputiso0p_1 A->X r
 ==================================================  =========================================
 
 The grid-point differences are the difference between our deck and signoff's. They are well
-inside the 40 % of the bound that refinement leaves for them.
+inside the 40 % of the bound that refinement leaves for them. signoff compares no table with the
+kit at the two-rail corners (``unlike_kit``), so they have no kit median.
+
+The kit median of each cell at ``tt_025C_1v80``, read from signoff's reference table (its pooled
+median is signoff's own figure), and the worst off-grid error of each cell at each corner:
+
+=====================  ===========  ===================  ===================  ===================
+cell                   kit median   off-grid, equal      off-grid, LH         off-grid, HL
+=====================  ===========  ===================  ===================  ===================
+inputiso0p_1           17.35 %      -2.02 %              (not planned)        (not planned)
+inputiso1p_1           14.13 %      -1.63 %              (not planned)        (not planned)
+lsbuf_lh_isowell_4     19.59 %      -1.12 %, fall slew   -0.85 %, fall slew   (not planned)
+lsbuf_lh_hl_...tap_1   13.76 %      -1.57 %, fall delay  +0.81 %, rise delay  -1.02 %, rise delay
+=====================  ===========  ===================  ===================  ===================
+
+Level shifter delays
+--------------------
+
+A to X delay at one grid point that every corner's table holds (slew 0.122474 ns, and the middle
+load of each cell's grid), in ns. The change is against the equal-rail corner.
+
+=====================  =====================  ======================  ================  ================
+cell                   corner                 rails (input, VPWR)     rise              fall
+=====================  =====================  ======================  ================  ================
+isowell_4, 16.573 fF   tt_025C_1v80           1.80 V, 1.80 V          0.21518           0.23400
+isowell_4, 16.573 fF   tt_025C_1v80_in1v40    1.40 V, 1.80 V          0.23487 (+9 %)    0.30025 (+28 %)
+tap_1, 8.00574 fF      tt_025C_1v80           1.80 V, 1.80 V          0.23227           0.18325
+tap_1, 8.00574 fF      tt_025C_1v80_in1v40    1.40 V, 1.80 V          0.25164 (+8 %)    0.25731 (+40 %)
+tap_1, 8.00574 fF      tt_025C_1v40_in1v80    1.80 V, 1.40 V          0.37780 (+63 %)   0.23326 (+27 %)
+=====================  =====================  ======================  ================  ================
 
 Table points after refinement
 -----------------------------
 
-The kit's grid is 7 slews by 7 loads. No load axis needed a point.
+The kit's grid is 7 slews by 7 loads. No load axis needed a point, and none of the level
+shifters' tables needed one at any of the three corners.
 
 =====================  =============  ========  ==============  ======
 cell                   arc            edge      slews x loads   passes
@@ -39,12 +72,16 @@ inputiso1p_1           A -> X         rise      9 x 7           1
 inputiso1p_1           A -> X         fall      8 x 7           1
 inputiso1p_1           SLEEP -> X     rise      9 x 7           1
 inputiso1p_1           SLEEP -> X     fall      7 x 7           0
+both level shifters    A -> X         both      7 x 7           0
 =====================  =============  ========  ==============  ======
 
 Second opinions
 ---------------
 
-These come from ``tests/test_second_opinion.py`` on inputiso0p_1 at ``tt_025C_1v80``.
+The isolation gate figures come from ``tests/test_second_opinion.py`` on inputiso0p_1 at
+``tt_025C_1v80``, and the level shifter figures from ``tests/test_second_opinion_shifters.py`` at
+``tt_025C_1v80_in1v40``. Each second simulation is a hand-written deck that reads one rail's
+current, or ramps A in a straight line, with no part of the characteriser's decks.
 
 =============================================  ================  ================  ==========
 figure                                         characteriser     second opinion    difference
@@ -53,6 +90,11 @@ leakage, A=1 SLEEP=0, VPWR                     3.0910e-13 W      3.0910e-13 W   
 leakage, A=1 SLEEP=0, VPB                      8.1376e-12 W      8.1374e-12 W      0.004 %
 supply energy A->X rise, 50 fF less 10 fF      1.2990e-13 J      1.2960e-13 J      +0.23 %
                                                                  ((C2-C1) V^2)
+isowell_4 leakage, A=0, VPWR                   1.0102e-12 W      1.0102e-12 W      0.000 %
+isowell_4 leakage, A=0, LOWLVPWR               2.9148e-14 W      2.9148e-14 W      0.000 %
+tap_1 leakage, A=1, VPWR                       1.1445e-12 W      1.1445e-12 W      0.000 %
+tap_1 leakage, A=1, VPWRIN                     9.7178e-14 W      9.7170e-14 W      +0.009 %
+isowell_4 A->X rise delay, 122 ps, 5.16 fF     0.21373 ns        0.21362 ns        +0.05 %
 =============================================  ================  ================  ==========
 
 Cost

@@ -20,8 +20,8 @@ def _errors():
     from .report import ReportError
     from .spice import SpiceError
     from .units import UnitError
-    return (CardError, CharacteriseError, GridError, KitError, LibertyError, LogicError, NetlistError, PlanError, ReportError,
-            SpiceError, UnitError)
+    return (CardError, CharacteriseError, GridError, KitError, LibertyError, LogicError, NetlistError, PlanError,
+            ReportError, SpiceError, UnitError)
 
 
 def main(argv=None):

@@ -57,19 +57,6 @@ def test_broken_card_raises(name, message):
     assert str(path) in str(caught.value)
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ('source = "Liberty, cell group: is_isolation_cell"', 'source = "data sheet"', "no kit view"),
-    ('value = "A & !SLEEP"', 'value = "A & !SLEEPB"', "SLEEPB"),
-])
-def test_edited_real_card_fails(tmp_path, old, new, message):
-    text = (CELLS / "lpflow_inputiso0p_1.toml").read_text()
-    assert old in text
-    path = tmp_path / "lpflow_inputiso0p_1.toml"
-    path.write_text(text.replace(old, new))
-    with pytest.raises(CardError, match=message):
-        Card(path)
-
-
 @pytest.mark.parametrize("cell, rail, kind, netlist_view, pg_pins", [
     ("sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4", "LOWLVPWR", "LH", "CDL",
      {"LOWLVPWR", "VGND", "VNB", "VPB", "VPWR"}),
@@ -89,19 +76,24 @@ def test_level_shifter_cards_load(cell, rail, kind, netlist_view, pg_pins):
     assert rail in card.pins["X"]["power_down_function"]
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ('type = { value = "LH"', 'type = { value = "LL"', "LH, HL or HL_LH"),
-    ('input_signal_level = { value = "LOWLVPWR"', 'input_signal_level = { value = "VDDL"',
+@pytest.mark.parametrize("card, old, new, message", [
+    ("lpflow_inputiso0p_1", 'source = "Liberty, cell group: is_isolation_cell"', 'source = "data sheet"',
+     "no kit view"),
+    ("lpflow_inputiso0p_1", 'value = "A & !SLEEP"', 'value = "A & !SLEEPB"', "SLEEPB"),
+    ("lpflow_lsbuf_lh_isowell_4", 'type = { value = "LH"', 'type = { value = "LL"', "LH, HL or HL_LH"),
+    ("lpflow_lsbuf_lh_isowell_4", 'input_signal_level = { value = "LOWLVPWR"', 'input_signal_level = { value = "VDDL"',
      "input_signal_level VDDL is no pg_pin"),
-    ('class = { value = "level_shifter"', 'class = { value = "isolation"', "disagree"),
-    ('power_down_function = { value = "(!LOWLVPWR+!VPWR+VGND)", source = "Liberty, pin X: power_down_function" }\n',
+    ("lpflow_lsbuf_lh_isowell_4", 'class = { value = "level_shifter"', 'class = { value = "isolation"', "disagree"),
+    ("lpflow_lsbuf_lh_isowell_4",
+     'power_down_function = { value = "(!LOWLVPWR+!VPWR+VGND)", source = "Liberty, pin X: power_down_function" }\n',
      "", "output X has no power_down_function"),
-    ('related_bias_pin = { value = "VNB"', 'related_bias_pin = { value = "VDNW"', "related_bias_pin VDNW"),
+    ("lpflow_lsbuf_lh_isowell_4", 'related_bias_pin = { value = "VNB"', 'related_bias_pin = { value = "VDNW"',
+     "related_bias_pin VDNW"),
 ])
-def test_edited_level_shifter_card_fails(tmp_path, old, new, message):
-    text = (CELLS / "lpflow_lsbuf_lh_isowell_4.toml").read_text()
+def test_edited_real_card_fails(tmp_path, card, old, new, message):
+    text = (CELLS / f"{card}.toml").read_text()
     assert old in text
-    path = tmp_path / "lpflow_lsbuf_lh_isowell_4.toml"
+    path = tmp_path / f"{card}.toml"
     path.write_text(text.replace(old, new))
     with pytest.raises(CardError, match=message):
         Card(path)
