@@ -5,8 +5,9 @@ VENV := .venv
 JOBS ?= $(shell nproc)
 BUILD ?= build
 
-# the CI sample: four cells at equal rails, both shifters at the LH corner, tap_1 at the HL corner
-CI_CELLS := lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_lsbuf_lh_isowell_4 lpflow_lsbuf_lh_hl_isowell_tap_1
+# the CI sample: the six cells at equal rails, both shifters at the LH corner, tap_1 at the HL corner
+CI_CELLS := lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_isobufsrc_8 lpflow_inputisolatch_1 \
+	lpflow_lsbuf_lh_isowell_4 lpflow_lsbuf_lh_hl_isowell_tap_1
 LH_CELLS := lpflow_lsbuf_lh_isowell_4 lpflow_lsbuf_lh_hl_isowell_tap_1
 HL_CELLS := lpflow_lsbuf_lh_hl_isowell_tap_1
 
@@ -23,6 +24,7 @@ libs: $(VENV)/installed
 	$(VENV)/bin/scaline --build $(BUILD) characterise --corner tt_025C_1v80 --flavour plain --cells $(CI_CELLS) --jobs $(JOBS)
 	$(VENV)/bin/scaline --build $(BUILD) characterise --corner tt_025C_1v80_in1v40 --flavour plain --cells $(LH_CELLS) --jobs $(JOBS)
 	$(VENV)/bin/scaline --build $(BUILD) characterise --corner tt_025C_1v40_in1v80 --flavour plain --cells $(HL_CELLS) --jobs $(JOBS)
+	$(VENV)/bin/scaline --build $(BUILD) check-constraints --corner tt_025C_1v80
 
 write: $(VENV)/installed
 	$(VENV)/bin/scaline --build $(BUILD) write

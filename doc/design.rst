@@ -4,10 +4,11 @@ Scaline design
 Scaline characterises the sky130_fd_sc_hd lpflow isolation cells and level shifters with ngspice,
 from the kit's own netlists, and writes Liberty with the low-power attributes. This page describes
 what is built today: the chain from the kit's netlist to a signed-off Liberty file, run with the
-plain netlists for the isolation gates ``lpflow_inputiso0p_1`` and ``lpflow_inputiso1p_1`` and the
-level shifters ``lpflow_lsbuf_lh_isowell_4`` and ``lpflow_lsbuf_lh_hl_isowell_tap_1`` at
-``tt_025C_1v80``, and for the level shifters at the two-rail typical corners. Everything else of
-the plan stands in ``signoff/pending``.
+plain netlists for all six cells at ``tt_025C_1v80`` (the isolation gates ``lpflow_inputiso0p_1``,
+``lpflow_inputiso1p_1`` and ``lpflow_isobufsrc_8``, the isolation latch
+``lpflow_inputisolatch_1``, and the level shifters ``lpflow_lsbuf_lh_isowell_4`` and
+``lpflow_lsbuf_lh_hl_isowell_tap_1``), and for the level shifters at the two-rail typical corners.
+Everything else of the plan stands in ``signoff/pending``.
 
 Flow
 ----
@@ -67,6 +68,72 @@ and group it was read from, for example::
 
 The card's function is only the intent. The function that is written is checked against the
 transistors first, and a vector that differs stops the run with that vector.
+
+Isolation latch
+---------------
+
+``lpflow_inputisolatch_1`` is transparent while SLEEP_B is high (Q follows D) and holds Q while
+SLEEP_B is low. A closed latch is bistable, so no DC analysis can tell what it does, and the
+latch is handled in four places.
+
+Function and arcs
+    The DC sweep covers only the open rows (SLEEP_B=1) and must give Q=D. The rest comes from four
+    transient runs in one ngspice process. Each run opens the latch at one level, loads the other
+    level or the same one, closes the latch, moves D to the other level and opens the latch again,
+    and Q is read at the end of every 2 ns step. Q must follow D in every open step and keep its
+    level in every closed one, or the run stops with the step. The arcs are derived from the steps in
+    which one input moved: D moves Q on both of its edges, but only while SLEEP_B is high, which
+    gives a combinational, positive unate arc with ``when : "SLEEP_B"``. SLEEP_B moves Q only on its
+    rising edge and in both directions, which gives ``rising_edge``, ``non_unate``. The card's latch
+    group (``IQ``, ``IQ_N``, enable SLEEP_B, data_in D) is written only after these runs agree with
+    it.
+
+Stored state in transients
+    Every transient that starts with the latch closed begins with a prelude of 1 ns. The latch
+    opens at the operating point with D at the level it must hold, SLEEP_B falls at 0.2 ns, and D
+    moves to its start level at 0.6 ns. The measured edge then follows, and every measurement and
+    charge integral starts after the prelude. The SLEEP_B arc is simulated with the latch holding
+    the level opposite to D, and the input energy of SLEEP_B with the latch holding D's level.
+
+Leakage
+    There are six states: two open ones (Q=D) and four closed ones (every D and stored Q). A closed
+    state is an operating point with nodesets on the two nodes of the storage loop, which the card
+    names from the kit's SPICE netlist (``a_476_47#`` is ``IQ_N`` and ``a_629_21#`` is ``IQ``).
+    The nodesets only steer the first iterations, and Q must settle at the stored level or the run
+    stops. We tried two other ways first. A DC sweep that closes the latch and then moves D lands
+    on either level from one point to the next, and a long transient keeps its floating nodes
+    charging for far longer than 2 us. Its end currents for the state !D&!SLEEP_B&!Q gave 12.55 pW,
+against 8.27 pW from signoff's operating point, which failed signoff's leakage item.
+
+Constraints
+    ``scaline/constraints.py`` finds ``setup_falling`` and ``hold_falling`` of D against SLEEP_B
+    on the kit's 3 by 3 grid (SLEEP_B slew by D slew, both edges of D), and ``min_pulse_width`` of a
+    high pulse on SLEEP_B for the kit's three slews. Every search is a bisection in one ngspice
+    process in pipe mode: the deck is loaded once and each trial is sent to it with ``alter`` lines.
+    Both ends of the bracket (2 ns on either side of the closing edge, or pulses of 3 ns and 0 ns)
+    are simulated first and must differ, and 12 halvings follow, so a written value is within
+    1 ps of the boundary (0.98 ps for setup and hold, 0.73 ps for the pulse width).
+
+    Each trial ends with Q's level read 3 ns after the last edge and Q's last crossing of its delay
+    threshold, where it crossed. A setup or pulse trial is captured in time when Q reached the new
+    level and its delay from D's 50 % point (from SLEEP_B's rising 50 % point for a pulse) is within
+    the kit's ``violation_delay_degrade_pct`` (10 %) of the delay at the passing end of the bracket.
+    It is captured late when Q got there later, and not captured when Q did not reach the new level.
+    Only captured in time passes. A hold trial passes when Q stayed within 10 % of its swing from
+    the stored level for the whole trial, a glitch during the closing edge included. A failed solve
+    or a missing level reading is an error, and a missing crossing is one only where Q reached the
+    new level. The pulse width is the wider of the two data levels.
+
+    ``scaline check-constraints`` is our own check of what was written. For the middle entry of
+    every constraint table it reads the value back from the written library, starts a new ngspice
+    session and simulates the trial at that value and one bisection step past it. The written value
+    must pass and the one past it must fail. ``make libs`` runs it, so CI does.
+
+Isolation gate with a strong clamp
+----------------------------------
+
+``lpflow_isobufsrc_8`` is characterised as the other isolation gates are. Its tables reach 0.42 pF,
+and the SLEEP arcs bend in both axes, so refinement adds points in both axes there.
 
 Level shifters
 --------------
@@ -309,7 +376,7 @@ figures, and fails unless every run ends ``SIGNOFF PASS`` (or ``SIGNOFF OPEN`` w
 Not built yet
 -------------
 
-``isobufsrc_8``, the isolation latch, the ss and ff corners (equal-rail and two-rail), the
-extracted flavour, the measured rail bindings and power-down functions, Verilog models, Yosys mapping, the crossing design with its paths
-and SDF, the datasheets and ``make release`` are not built. Each has its row in
+The ss and ff corners (equal-rail and two-rail), the extracted flavour, the measured rail
+bindings and power-down functions, Verilog models, Yosys mapping, the crossing design with its
+paths and SDF, the datasheets and ``make release`` are not built. Each has its row in
 ``signoff/pending``.

@@ -2,7 +2,8 @@ Design review table
 ===================
 
 This table keeps every finding of the design review of the plan (R1 to R12), of the review of the
-corner change (C1 to C5), and the cases of the second review of the plan (S1 to S5). Each row
+corner change (C1 to C5), the cases of the second review of the plan (S1 to S5), and the findings of
+the review of the revised corner plan (V1 to V4). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
 
@@ -56,14 +57,20 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - The latch's constraint searches meet "a threshold never crossed is an error" on every
        passing trial.
      - high
-     - Trials classed by a FIND of Q at a fixed time. Not built yet.
-     - pending ``lpflow:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present``
+     - Fixed: each trial reads Q's level at a fixed time after the last edge and Q's crossing where
+       it moved, and is classed captured in time, captured late or not captured. Only a failed
+       solve or a missing level is an error. Hold passes while Q stays within 10 % of its swing.
+       Both bracket ends are simulated first and must differ.
+     - ``tests/test_constraints.py`` (a trial just past each limit, both bracket orders, a deck
+       that does not converge); ``scaline check-constraints`` in ``make libs``;
+       ``tests/test_latch.py`` (a setup written 30 % too large is caught)
    * - R7
      - The latch's SLEEP_B arc taken from a DC truth table flips with the sweep order.
      - high
-     - Built for the combinational cells: the table builder gives the same arcs for its rows in
-       either order. The latch's transient sequences are not built yet.
-     - ``tests/test_logic.py``; pending row of the latch
+     - Fixed: the latch's arcs come from transient runs that store each level from both starting
+       states, change D while closed and open again. The DC sweep covers only the open rows.
+     - ``tests/test_logic.py`` (the runs in both orders give the same arcs, a latch that does not
+       hold, a step with two outcomes); signoff's logic and arcs checks of ``ci_lpflow``
    * - R8
      - A level shifter fault that moves the supply but not the thresholds ends in a crash, which
        signoff does not count as a catch.
@@ -83,16 +90,19 @@ covers it. A finding whose part is not built yet says so and names its row in ``
    * - R10
      - The latch's ``special_nfet_01v8`` is missing from the continuous includes.
      - high
-     - Built: the decks include signoff's model set with ``corners/PROCESS.spice`` and its
-       specialized cells, and every model that a netlist names must resolve before any run.
-     - ``tests/test_runner.py``
+     - Fixed: the decks include signoff's model set with ``corners/PROCESS.spice`` and its
+       specialized cells, and every model that a netlist names must resolve before any run. The
+       latch is now characterised with it.
+     - ``tests/test_runner.py``; the latch in ``ci_lpflow``
    * - R11
      - Refinement tests edge midpoints, but interpolation misses most at the cell centre, where
        signoff samples.
      - high
-     - Built, with the tested points moved to thirds (see S5): every interval and every cell is
-       tested, at 60 % of the bound, four passes and 25 points per axis at most.
-     - ``tests/test_grid.py``; signoff's arcs items between grid points
+     - Fixed, with the tested points moved to thirds (see S5): every interval and every cell is
+       tested, at 60 % of the bound, four passes and 25 points per axis at most. isobufsrc_8's
+       SLEEP fall table needed two passes and ends at 12 by 13, and signoff's items between grid
+       points pass on it.
+     - ``tests/test_grid.py``; signoff's arcs items between grid points of ``ci_lpflow``
    * - R12
      - A reduction verdict counts the table's own error a second time.
      - medium
@@ -139,9 +149,10 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - Nothing compares the latch's setup, hold and pulse width with a simulation, so swapped or
        halved constraints would ship.
      - high
-     - Not built yet. The rule is in the pending row: at one grid point per edge, a separate
-       transient just inside the written value must capture or hold and one well outside must fail.
-     - pending ``plan:check:latch_constraints``
+     - Fixed, with the rule of V2: at the middle entry of every constraint table a new session
+       simulates the written value and one bisection step past it, and the first must pass and the
+       second fail.
+     - ``scaline check-constraints`` in ``make libs``; ``tests/test_latch.py``
    * - S3
      - ``make release`` runs only the signoff configurations, so the max path and the leakage of
        libraries outside the CI sample are never judged by our own checks.
@@ -166,3 +177,31 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        quoted curve.
      - ``tests/test_grid.py`` (no tested point lies on a final cell centre); signoff's arcs items
        between grid points
+   * - V1
+     - At 15 ms a point the CI sample may not fit 45 minutes on 2 cores once it grows.
+     - high
+     - Measured for every sample we build: the 2-core time of ``.ci/run`` is in
+       ``doc/report.rst`` with the run that made it. The cost of each file at the ss and ff corners
+       comes with those corners, and no sample is sized from them yet.
+     - ``doc/report.rst``; pending rows of the ss and ff corners
+   * - V2
+     - A check that captures inside a constraint and fails 30 % outside it passes a value written
+       30 % too large.
+     - high
+     - Fixed: the check simulates the written value and one bisection step past it, so a setup
+       written 30 % large still captures one step past it and fails the check.
+     - ``tests/test_latch.py`` (a planted fall setup 30 % large is caught, the other four tables
+       pass); ``scaline check-constraints`` in ``make libs``
+   * - V3
+     - Corners that miss the kit median leave the plan with no row that names them.
+     - high
+     - No fix in the pending list, because a row for a corner no configuration names would be
+       refused. The shipped-corner study will print their medians. Not built yet.
+     - pending ``plan:config:candidates``
+   * - V4
+     - A deck that never ends runs CI to its time limit with no deck named.
+     - medium
+     - Fixed for the log: every ngspice run and constraint session prints its deck's path as it
+       starts, so the last deck named without a result is the one that hangs. Runs keep no time
+       limit, because limits are counts.
+     - ``scaline/spice.py`` (``started``); no test starts a deck that never ends

@@ -54,12 +54,30 @@ class Card:
             for key in ("related_power_pin", "related_ground_pin"):
                 if pin[key] not in self.pg_pins:
                     raise CardError(f"{path}: pin {name} {key} {pin[key]} is no pg_pin")
+        latch = data.get("latch")
+        self.latch = None
+        if latch:
+            self.latch = {key: _value(value, f"latch {key}", path) for key, value in latch.items()}
+            for key in ("state", "state_inverted", "enable", "data_in"):
+                if key not in self.latch:
+                    raise CardError(f"{path}: latch has no {key}")
+            storage = self.latch.get("storage", {})
+            if not isinstance(storage, dict) or not storage or any(
+                    variable not in (self.latch["state"], self.latch["state_inverted"]) for variable in storage.values()):
+                raise CardError(f"{path}: latch storage must map nodes to {self.latch['state']} or "
+                                f"{self.latch['state_inverted']}")
+            if self.latch["data_in"] not in self.inputs:
+                raise CardError(f"{path}: latch data_in {self.latch['data_in']} is no input")
+            unknown = set(Expression(self.latch["enable"]).variables()) - set(self.inputs)
+            if unknown:
+                raise CardError(f"{path}: latch enable names {', '.join(sorted(unknown))}")
+        states = [self.latch["state"], self.latch["state_inverted"]] if self.latch else []
         self.functions = {output: _value(entry, f"function {output}", path)
                           for output, entry in data.get("function", {}).items()}
         for output, text in self.functions.items():
             if self.pins.get(output, {}).get("direction") != "output":
                 raise CardError(f"{path}: function given for {output}, which is no output")
-            unknown = set(Expression(text).variables()) - set(self.inputs)
+            unknown = set(Expression(text).variables()) - set(self.inputs) - set(states)
             if unknown:
                 raise CardError(f"{path}: function of {output} names {', '.join(sorted(unknown))}")
         for name, pin in self.pins.items():

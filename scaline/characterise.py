@@ -50,6 +50,10 @@ class CellRun:
 
     def truth_job(self):
         self.vectors = logic.vectors(self.card.inputs)
+        if self.card.latch:
+            # a closed latch holds either level at DC, so only the open rows are swept (R7)
+            enable = logic.Expression(self.card.latch["enable"])
+            self.vectors = [vector for vector in self.vectors if enable(vector)]
         keys = [f"{prefix}{pin}" for pin in self.card.outputs for prefix in ("", "lo_", "hi_")]
         return self.job("truth", self.bench.truth(self.vectors), len(self.vectors), keys)
 
@@ -70,6 +74,9 @@ class CellRun:
         for vector, measured in zip(self.vectors, values):
             rows.append((vector, {pin: self.level(pin, measured[pin], vector, measured[f"lo_{pin}"],
                                                   measured[f"hi_{pin}"]) for pin in self.card.outputs}))
+        if self.card.latch:
+            self.apply_open_rows(rows)
+            return
         self.table = logic.table_from_rows(self.card.inputs, rows)
         for output in self.card.outputs:
             intended = self.card.functions.get(output)
@@ -90,6 +97,147 @@ class CellRun:
         self.result["measured_function"] = {output: logic.function_of(self.table, self.card.inputs, output)
                                             for output in self.card.outputs}
 
+    # latch
+
+    SEQUENCE_STEP = 2e-9
+
+    def apply_open_rows(self, rows):
+        data = self.card.latch["data_in"]
+        self.table = {}
+        for vector, outputs in rows:
+            for pin, level in outputs.items():
+                if level != vector[data]:
+                    raise CharacteriseError(f"{self.card.name}: open latch gives {pin}={level} for "
+                                            + " ".join(f"{k}={v}" for k, v in vector.items()))
+            self.table[tuple(vector[name] for name in self.card.inputs)] = dict(outputs)
+
+    def latch_runs(self):
+        """Store each level from both starting states, change the data while closed, then open (R7)."""
+        enable, data = self.card.latch["enable"], self.card.latch["data_in"]
+        if set(self.card.inputs) != {enable, data}:
+            raise CharacteriseError(f"{self.card.name}: only a latch with one enable and one data input is built")
+        runs = []
+        for stored in (0, 1):
+            for start in (0, 1):
+                runs.append([{data: start, enable: 1}, {data: stored, enable: 1}, {data: stored, enable: 0},
+                             {data: 1 - stored, enable: 0}, {data: 1 - stored, enable: 1}])
+        return [[{name: step[name] for name in self.card.inputs} for step in steps] for steps in runs]
+
+    def sequence_job(self):
+        self.runs = self.latch_runs()
+        steps = len(self.runs[0])
+        keys = [f"{pin}_{number}" for number in range(steps) for pin in self.card.outputs]
+        keys += [f"{prefix}{pin}" for pin in self.card.outputs for prefix in ("lo_", "hi_")]
+        return self.job("sequence", self.bench.sequence(self.runs, self.SEQUENCE_STEP), len(self.runs), keys)
+
+    def apply_sequences(self, values):
+        latch = self.card.latch
+        runs = []
+        for steps, measured in zip(self.runs, values):
+            run = []
+            for number, vector in enumerate(steps):
+                run.append((vector, {pin: self.level(pin, measured[f"{pin}_{number}"], vector, measured[f"lo_{pin}"],
+                                                     measured[f"hi_{pin}"]) for pin in self.card.outputs}))
+            runs.append(run)
+        enable = logic.Expression(latch["enable"])
+        for output in self.card.outputs:
+            misses = logic.latch_misses(self.card.inputs, output, runs, enable, latch["data_in"])
+            if misses:
+                raise CharacteriseError(f"{self.card.name}: {output} is no latch of {latch['data_in']} enabled by "
+                                        f"{latch['enable']}: " + "; ".join(
+                                            " ".join(f"{k}={v}" for k, v in vector.items())
+                                            + f" took {output} from {before} to {after}"
+                                            for vector, before, after in misses))
+        for vector, outputs in (step for run in runs for step in run if enable(step[0])):
+            if self.table[tuple(vector[name] for name in self.card.inputs)] != outputs:
+                raise CharacteriseError(f"{self.card.name}: the transient and the DC sweep differ at {vector}")
+        self.arcs = []
+        for output in self.card.outputs:
+            self.arcs += logic.sequence_arcs(self.card.inputs, output, runs)
+        self.result["truth"] = {"inputs": self.card.inputs, "outputs": self.card.outputs,
+                                "open_rows": [[*key, *[outputs[pin] for pin in self.card.outputs]]
+                                              for key, outputs in sorted(self.table.items())]}
+        self.result["sequences"] = [[{"inputs": vector, "outputs": outputs} for vector, outputs in run]
+                                    for run in runs]
+        self.result["function"] = {output: self.card.functions[output] for output in self.card.outputs}
+        self.result["latch"] = dict(latch)
+
+    # latch constraints
+
+    FAR = 2e-9             # bracket ends: D this far on either side of the closing edge
+    PULSE_FAR = 3e-9       # a pulse this wide always captures
+
+    def constraint_tasks(self):
+        """One task a constraint table entry: (pin, timing_type, table, related slew, data slew or None)."""
+        tasks = []
+        for pin in self.card.inputs:
+            for kind, constraint in self.kit_cell["pins"].get(pin, {}).get("constraints", {}).items():
+                if kind not in ("setup_falling", "hold_falling", "min_pulse_width"):
+                    raise CharacteriseError(f"{self.card.name}: {kind} constraints are not built")
+                if constraint["related_pin"] != self.card.latch["enable"]:
+                    raise CharacteriseError(f"{self.card.name}: {kind} of {pin} is related to "
+                                            f"{constraint['related_pin']}, not to the latch enable")
+                for table, grid in sorted(constraint["tables"].items()):
+                    if kind == "min_pulse_width" and table != "rise_constraint":
+                        raise CharacteriseError(f"{self.card.name}: only the high pulse width is built")
+                    for related in grid["index_1"]:
+                        for data in grid.get("index_2", [None]):
+                            tasks.append((pin, kind, table, related, data))
+        return tasks
+
+    def constraint_point(self, task):
+        """Bisect one constraint entry in one ngspice session per search; returns (value, resolution) in s."""
+        from . import constraints
+
+        pin, kind, table, related, data = task
+        degrade = self.kit_cell["pins"][pin]["constraints"][kind].get("violation_delay_degrade_pct", 10.0)
+        trials = constraints.Trials(self, degrade)
+        rising = table == "rise_constraint"
+        label = f"{kind} {table} {related:g} {data if data is None else f'{data:g}'}"
+        folder = self.run_dir / "constraints" / label.replace(" ", "_")
+        if kind == "setup_falling":
+            with constraints.Session(label, folder, trials.deck(label)) as session:
+                values, at = trials.setup_trial(session, related, data, rising, self.FAR)
+                reference = constraints.reference_delay(values, at)
+                return constraints.bisect(lambda setup: trials.setup_trial(
+                    session, related, data, rising, setup, reference) == constraints.CAPTURED, self.FAR, -self.FAR)
+        if kind == "hold_falling":
+            with constraints.Session(label, folder, trials.deck(label)) as session:
+                return constraints.bisect(lambda hold: trials.hold_trial(session, related, data, rising, hold),
+                                          self.FAR, -self.FAR)
+        found = []
+        for level in (0, 1):
+            with constraints.Session(label, folder.with_name(f"{folder.name}_D{level}"),
+                                     trials.deck(label)) as session:
+                values, at = trials.pulse_trial(session, related, level, self.PULSE_FAR)
+                reference = constraints.reference_delay(values, at)
+                found.append(constraints.bisect(lambda width: trials.pulse_trial(
+                    session, related, level, width, reference) == constraints.CAPTURED, self.PULSE_FAR, 0.0))
+        return max(found)
+
+    def apply_constraints(self, tasks, found):
+        groups = {}
+        for (pin, kind, table, related, data), (value, resolution) in zip(tasks, found):
+            group = groups.setdefault((pin, kind), {"pin": pin, "related_pin": self.card.latch["enable"],
+                                                    "timing_type": kind, "tables": {}})
+            entry = group["tables"].setdefault(table, {"index_1": [], "values": {}, "resolution": 0.0})
+            if related not in entry["index_1"]:
+                entry["index_1"].append(related)
+            if data is not None:
+                entry.setdefault("index_2", [])
+                if data not in entry["index_2"]:
+                    entry["index_2"].append(data)
+            entry["values"][(related, data)] = value / self.time_scale
+            entry["resolution"] = max(entry["resolution"], resolution / self.time_scale)
+        for group in groups.values():
+            for entry in group["tables"].values():
+                values = entry.pop("values")
+                if "index_2" in entry:
+                    entry["values"] = [[values[(x, y)] for y in entry["index_2"]] for x in entry["index_1"]]
+                else:
+                    entry["values"] = [values[(x, None)] for x in entry["index_1"]]
+        self.result["constraints"] = list(groups.values())
+
     # leakage
 
     def leakage_job(self):
@@ -99,18 +247,58 @@ class CellRun:
 
     def apply_leakage(self, values):
         self.leakage = {}
-        states = []
+        self.result["leakage"] = []
         for vector, measured in zip(self.vectors, values):
-            power = {name: -volts * measured[f"i_{name}"] for name, volts in self.rails.items() if volts != 0}
-            current = {name: measured[f"i_{name}"] for name in self.rails}
-            key = state_key(vector, self.card.inputs)
-            self.leakage[key] = sum(power.values())
-            states.append({"state": vector, "when": "&".join(logic.literal(pin, bit) for pin, bit in vector.items()),
-                           "power": power, "current": current})
-        self.result["leakage"] = states
+            stored = vector[self.card.latch["data_in"]] if self.card.latch else None
+            self.add_leakage(vector, stored, measured)
 
-    def leak(self, vector):
-        return self.leakage[state_key(vector, self.card.inputs)]
+    def add_leakage(self, vector, stored, measured):
+        power = {name: -volts * measured[f"i_{name}"] for name, volts in self.rails.items() if volts != 0}
+        current = {name: measured[f"i_{name}"] for name in self.rails}
+        state = dict(vector)
+        if stored is not None:
+            # a latch's state names its output, as Liberty's when does
+            for output in self.card.outputs:
+                state[output] = stored
+        self.leakage[self.leak_key(vector, stored)] = sum(power.values())
+        self.result["leakage"].append({"state": state, "when": "&".join(logic.literal(pin, bit)
+                                                                         for pin, bit in state.items()),
+                                       "power": power, "current": current})
+
+    def leak_key(self, vector, stored=None):
+        key = state_key(vector, self.card.inputs)
+        if self.card.latch:
+            if stored is None:
+                if not logic.Expression(self.card.latch["enable"])(vector):
+                    raise CharacteriseError(f"{self.card.name}: a closed latch's leakage needs its stored level")
+                stored = vector[self.card.latch["data_in"]]
+            key += f"/{int(stored)}"
+        return key
+
+    def leak(self, vector, stored=None):
+        return self.leakage[self.leak_key(vector, stored)]
+
+    # closed latch leakage
+
+    def hold_states(self):
+        return [(data, stored) for data in (0, 1) for stored in (0, 1)]
+
+    def hold_leakage_job(self):
+        keys = [f"i_{name}" for name in self.rails] + [f"i_{pin}" for pin in self.card.inputs] \
+            + self.card.outputs
+        states = self.hold_states()
+        return self.job("hold leakage", self.bench.hold_leakage(states), len(states), keys)
+
+    def apply_hold_leakage(self, values):
+        enable, data = self.card.latch["enable"], self.card.latch["data_in"]
+        for (target, stored), measured in zip(self.hold_states(), values):
+            vector = {enable: 0, data: target}
+            vector = {name: vector[name] for name in self.card.inputs}
+            for output in self.card.outputs:
+                if self.level(output, measured[output], dict(vector, **{output: stored})) != stored:
+                    raise CharacteriseError(f"{self.card.name}: the closed latch lost its level {stored} when "
+                                            f"{data} went to {target} ({output} at {measured[output]:.3f} V)")
+            self.add_leakage(vector, stored, measured)
 
     # delay, slew and internal energy
 
@@ -119,7 +307,9 @@ class CellRun:
         sense = arc["timing_sense"]
         found = []
         for output_rising in (True, False):
-            if sense == "positive_unate":
+            if arc["timing_type"] in ("rising_edge", "falling_edge"):
+                inputs = [arc["timing_type"] == "rising_edge"]
+            elif sense == "positive_unate":
                 inputs = [output_rising]
             elif sense == "negative_unate":
                 inputs = [not output_rising]
@@ -129,9 +319,19 @@ class CellRun:
         return found
 
     def combinations(self, arc, inputs):
-        """Side states and input edges that move the output the right way."""
+        """Side states, input edges and stored levels that move the output, as (state, rising, before, after,
+        stored); stored is None where the output holds no state before the edge."""
         pin, output = arc["related_pin"], arc["output"]
         chosen = []
+        if arc["timing_type"] != "combinational":
+            # a latch that opens takes its data level, so it must hold the other one before
+            data = self.card.latch["data_in"]
+            for state in arc["side_states"]:
+                for input_rising in inputs:
+                    before = dict(state, **{pin: int(not input_rising)})
+                    after = dict(state, **{pin: int(input_rising)})
+                    chosen.append((state, input_rising, before, after, 1 - after[data]))
+            return chosen
         for state in arc["side_states"]:
             for input_rising in inputs:
                 before = dict(state, **{pin: int(not input_rising)})
@@ -139,7 +339,7 @@ class CellRun:
                 key_before = tuple(before[name] for name in self.card.inputs)
                 key_after = tuple(after[name] for name in self.card.inputs)
                 if self.table[key_before][output] != self.table[key_after][output]:
-                    chosen.append((state, input_rising, before, after))
+                    chosen.append((state, input_rising, before, after, None))
         return chosen
 
     def simulate_points(self, arc, output_rising, inputs, points, tag):
@@ -153,12 +353,14 @@ class CellRun:
         cap = units.capacitance_scale(self.header)
         keys = ["delay", "t_first", "t_second", "window"] + [f"q_{name}" for name in self.rails]
         combined = [None] * len(points)
-        for state, input_rising, before, after in self.combinations(arc, inputs):
+        for state, input_rising, before, after, stored in self.combinations(arc, inputs):
+            if stored is not None and after[self.card.latch["data_in"]] != int(output_rising):
+                continue
             name = (f"delay {arc['related_pin']}-{output} {'rise' if output_rising else 'fall'} "
                     f"{state_key(state, list(state)) or 'none'} {'r' if input_rising else 'f'} {tag}")
-            deck = self.bench.delay(arc, input_rising, output_rising, state, points)
+            deck = self.bench.delay(arc, input_rising, output_rising, state, points, stored)
             values = spice.run(self.job(name, deck, len(points), keys))
-            leak = (self.leak(before) + self.leak(after)) / 2
+            leak = (self.leak(before, stored) + self.leak(after)) / 2
             for index, ((slew, load), measured) in enumerate(zip(points, values)):
                 supplied = sum(-volts * measured[f"q_{rail_name}"] for rail_name, volts in self.rails.items())
                 internal = supplied - leak * measured["window"]
@@ -230,13 +432,28 @@ class CellRun:
         xs, ys = self.kit_grid(arc, True)
         return xs[len(xs) // 2], ys[len(ys) // 2]
 
+    def quiet_level(self, pin, state):
+        """The level a latch holds while `pin` toggles with the other inputs at `state`; None for an open one.
+
+        The enable toggles with the stored level equal to the data, and the data toggles while closed.
+        """
+        if not self.card.latch:
+            return None
+        enable, data = self.card.latch["enable"], self.card.latch["data_in"]
+        if pin == enable:
+            return state[data]
+        if logic.Expression(enable)(dict(state, **{pin: 0})):
+            return None
+        return 0
+
     def capacitance_jobs(self):
         slew, load = self.nominal()
         jobs = []
         for pin in self.card.inputs:
             side = [name for name in self.card.inputs if name != pin]
             for state in logic.vectors(side):
-                deck = self.bench.capacitance(pin, state, slew, {output: load for output in self.card.outputs})
+                deck = self.bench.capacitance(pin, state, slew, {output: load for output in self.card.outputs},
+                                              stored=self.quiet_level(pin, state))
                 jobs.append((pin, state, self.job(f"capacitance {pin} {state_key(state, side) or 'none'}",
                                                   deck, 2, ["q_in"])))
         return jobs
@@ -257,6 +474,13 @@ class CellRun:
     def quiet_states(self, pin):
         side = [name for name in self.card.inputs if name != pin]
         quiet = []
+        if self.card.latch:
+            enable, data = self.card.latch["enable"], self.card.latch["data_in"]
+            # the enable never moves a latch whose data equals its level; the data never moves a closed one
+            if pin == enable:
+                return side, logic.vectors(side)
+            return side, [state for state in logic.vectors(side) if not logic.Expression(enable)(
+                dict(state, **{pin: 0}))]
         for state in logic.vectors(side):
             low = self.table[tuple(0 if name == pin else state[name] for name in self.card.inputs)]
             high = self.table[tuple(1 if name == pin else state[name] for name in self.card.inputs)]
@@ -272,7 +496,8 @@ class CellRun:
             grid_entry = self.kit_cell["pins"].get(pin, {}).get("power_grid")
             slews = grid_entry["index_1"] if grid_entry else self.kit_grid(self.arcs[0], True)[0]
             for state in quiet:
-                deck = self.bench.energy(pin, state, slews, {output: load for output in self.card.outputs})
+                deck = self.bench.energy(pin, state, slews, {output: load for output in self.card.outputs},
+                                         stored=self.quiet_level(pin, state))
                 keys = ["window"] + [f"q_{name}" for name in self.rails]
                 jobs.append((pin, state, slews, self.job(f"energy {pin} {state_key(state, side) or 'none'}",
                                                          deck, 2 * len(slews), keys)))
@@ -287,10 +512,15 @@ class CellRun:
                     point = measured[2 * index + (0 if rising else 1)]
                     before = dict(state, **{pin: int(not rising)})
                     after = dict(state, **{pin: int(rising)})
-                    leak = (self.leak(before) + self.leak(after)) / 2
+                    stored = self.quiet_level(pin, state)
+                    leak = (self.leak(before, stored) + self.leak(after, stored)) / 2
                     supplied = sum(-volts * point[f"q_{name}"] for name, volts in self.rails.items())
                     target.append(supplied - leak * point["window"])
-            when = "&".join(logic.literal(name, bit) for name, bit in state.items()) or None
+            condition = dict(state)
+            if self.quiet_level(pin, state) is not None:
+                # a closed latch's energy depends on what it holds, so its output joins the condition
+                condition.update({output: self.quiet_level(pin, state) for output in self.card.outputs})
+            when = "&".join(logic.literal(name, bit) for name, bit in condition.items()) or None
             found.setdefault(pin, []).append({"state": state, "when": when, "index_1": slews,
                                               "rise": rise, "fall": fall})
         self.result["input_energy"] = found
@@ -316,9 +546,16 @@ def characterise(cells, corner_name, flavour, build, workers, cells_dir, root=No
     values = spice.run_all([run.truth_job() for run in runs], workers, "truth", stream)
     for run, measured in zip(runs, values):
         run.apply_truth(measured)
-    values = spice.run_all([run.leakage_job() for run in runs], workers, "leakage", stream)
+    latches = [run for run in runs if run.card.latch]
+    values = spice.run_all([run.sequence_job() for run in latches], workers, "sequences", stream)
+    for run, measured in zip(latches, values):
+        run.apply_sequences(measured)
+    values = spice.run_all([run.leakage_job() for run in runs] + [run.hold_leakage_job() for run in latches],
+                           workers, "leakage", stream)
     for run, measured in zip(runs, values):
         run.apply_leakage(measured)
+    for run, measured in zip(latches, values[len(runs):]):
+        run.apply_hold_leakage(measured)
 
     say("input capacitance and input pin energy")
     capacitance = [run.capacitance_jobs() for run in runs]
@@ -344,6 +581,16 @@ def characterise(cells, corner_name, flavour, build, workers, cells_dir, root=No
     for run in runs:
         run.result["timing"] = [entry for (owner, *_), entry in zip(tasks, entries) if owner is run]
 
+    latches = [run for run in runs if run.card.latch]
+    if latches:
+        say("latch setup, hold and pulse width, one ngspice session a search")
+        work = [(run, task) for run in latches for task in run.constraint_tasks()]
+        with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+            found = list(pool.map(lambda item: item[0].constraint_point(item[1]), work))
+        for run in latches:
+            mine = [(task, value) for (owner, task), value in zip(work, found) if owner is run]
+            run.apply_constraints([task for task, _ in mine], [value for _, value in mine])
+
     out = Path(build) / "measure" / corner_name / flavour
     out.mkdir(parents=True, exist_ok=True)
     for run in runs:
@@ -356,3 +603,45 @@ def characterise(cells, corner_name, flavour, build, workers, cells_dir, root=No
         say(f"{run.card.name}: {run.result['status']}")
     say(f"{corner_name} {flavour}: {len(runs)} cells in {time.monotonic() - started:.0f} s")
     return [run.result for run in runs]
+
+
+def check_constraints(build, corner_name, flavour, cells_dir, root=None, stream=sys.stdout):
+    """Our own check of every latch's written constraints; prints a report and returns the rows that failed."""
+    from . import constraints
+    from .liberty import library_name
+
+    build = Path(build)
+    root = Path(root) if root else kit.kit_root()
+    corner = plan.corner(corner_name)
+    header_path = build / f"kit_header.{corner['kit']}.json"
+    if not header_path.is_file():
+        raise CharacteriseError(f"no cached kit header {header_path}; characterise first")
+    header = json.loads(header_path.read_text())
+    library = build / "lib" / flavour / f"{library_name(corner_name, flavour)}.lib"
+    rows = []
+    for path in sorted((build / "measure" / corner_name / flavour).glob("*.json")):
+        result = json.loads(path.read_text())
+        if not result.get("constraints"):
+            continue
+        run = CellRun(load_card(cells_dir, result["cell"]), corner, flavour, header, root, build)
+        resolutions = {}
+        for group in result["constraints"]:
+            for table, entry in group["tables"].items():
+                resolutions[(group["timing_type"], table)] = entry["resolution"]
+        for row in constraints.check_written(run, library, resolutions):
+            rows.append(dict(row, cell=result["cell"]))
+    if not rows:
+        raise CharacteriseError(f"no latch with constraints under {build / 'measure' / corner_name / flavour}")
+    lines = [f"constraint check at {corner_name} {flavour}, against {library}"]
+    for row in rows:
+        data = "" if row["data_slew"] is None else f", {row['data_slew']:g} ns on {row['pin']}"
+        lines.append(f"  {short(row['cell'])} {row['timing_type']} {row['table']} at {row['related_slew']:g} ns on "
+                     f"the enable{data}: written {row['value']:.5f} ns, step {row['step'] * 1000:.2f} ps: "
+                     f"{row['verdict']}")
+    text = "\n".join(lines) + "\n"
+    out = build / "report" / f"constraint_check.{corner_name}.{flavour}.txt"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    if stream:
+        print(text, end="", file=stream)
+    return [row for row in rows if row["verdict"] != "pass"]

@@ -11,6 +11,7 @@ from . import plan
 def _errors():
     from .cards import CardError
     from .characterise import CharacteriseError
+    from .constraints import ConstraintError
     from .grid import GridError
     from .kit import KitError
     from .liberty import LibertyError
@@ -20,7 +21,7 @@ def _errors():
     from .report import ReportError
     from .spice import SpiceError
     from .units import UnitError
-    return (CardError, CharacteriseError, GridError, KitError, LibertyError, LogicError, NetlistError, PlanError,
+    return (CardError, CharacteriseError, ConstraintError, GridError, KitError, LibertyError, LogicError, NetlistError, PlanError,
             ReportError, SpiceError, UnitError)
 
 
@@ -43,6 +44,11 @@ def main(argv=None):
     check = commands.add_parser("kit-check", help="look for every cell of the plan in the installed kit")
     check.add_argument("--kit", default=None, help="kit name under $PDK_ROOT (default: $PDK or sky130A)")
     check.add_argument("--cells", nargs="*", default=None)
+
+    check = commands.add_parser("check-constraints", help="simulate each latch's written setup, hold and pulse "
+                                                          "width at one grid point, and one step past it")
+    check.add_argument("--corner", default="tt_025C_1v80")
+    check.add_argument("--flavour", default="plain", choices=["plain", "extracted"])
 
     pending = commands.add_parser("pending", help="print signoff/pending and fail on a row that names an "
                                                   "accuracy check")
@@ -94,6 +100,10 @@ def dispatch(arguments):
         out.write_text(text)
         print(text, end="")
         return 0
+    if arguments.command == "check-constraints":
+        from .characterise import check_constraints
+        failed = check_constraints(Path(arguments.build), arguments.corner, arguments.flavour, arguments.cells_dir)
+        return 1 if failed else 0
     if arguments.command == "pending":
         from .pending import report
         return report(arguments.path)

@@ -15,6 +15,12 @@ SETTLE = 1.0e-9        # tail after the input edge, plus SETTLE_PER_FARAD times 
 SETTLE_PER_FARAD = 3.0e4
 STEPS = 400            # tmax is the window over this
 
+# a latch is left holding its level by a prelude before the measured edge
+PRELUDE = 1.0e-9
+PRELUDE_CLOSE = 0.2e-9
+PRELUDE_DATA = 0.6e-9
+PRELUDE_EDGE = 10e-12
+
 
 def template(name):
     path = DECKS / f"{name}.sp"
@@ -116,8 +122,9 @@ class Bench:
             "cell": self.card.name, "corner": self.corner["name"], "arc": arc,
             "models": self.models(), "temp": f"{self.corner['temp']:g}", "rails": self.rail_lines(),
             "netlist": str(self.netlist.resolve()), "dut": self.dut(), "loads": self.loads(),
-            "drivers": self.drivers(dc=name in ("truth", "leakage")),
-            "thresholds": self.threshold_lines() if name not in ("truth", "leakage") else "",
+            "drivers": self.drivers(dc=name in ("truth", "leakage", "hold_leakage")),
+            "nodesets": self.nodesets() if name == "hold_leakage" else "",
+            "thresholds": self.threshold_lines() if name not in ("truth", "leakage", "hold_leakage") else "",
             "body": body,
         }
         return template(name).substitute(fields)
@@ -150,6 +157,39 @@ class Bench:
             lines.append("destroy all")
         return self.render("leakage", "\n".join(lines))
 
+    def nodesets(self):
+        """Nodesets that steer a closed latch to the level given by the hold_IQ parameter."""
+        storage = self.card.latch["storage"]
+        lines = [".param hold_IQ=0"]
+        for name, variable in storage.items():
+            level = "hold_IQ" if variable == self.card.latch["state"] else "(1-hold_IQ)"
+            lines.append(f".nodeset v(xdut.{name})={{{level}*{self.card.rail_of(self.card.outputs[0])}}}")
+        return "\n".join(lines)
+
+    def hold_leakage(self, states):
+        """One closed-latch state a point: (data level, stored level), each an operating point.
+
+        A closed latch is bistable, so nodesets on its storage nodes steer the solver to the stored level.
+        They only guide the first iterations, and the caller checks the level that the output settled at.
+        """
+        enable, data = self.card.latch["enable"], self.card.latch["data_in"]
+        lines = []
+        for index, (target, stored) in enumerate(states):
+            # reset brings the parameters in and undoes every alter, so the inputs follow it
+            lines += [f"alterparam hold_IQ={int(stored)}", "reset"]
+            for pin in self.card.inputs:
+                level = target if pin == data else 0 if pin == enable else None
+                if level is None:
+                    raise ValueError(f"{self.card.name}: only a latch with one enable and one data input is built")
+                lines.append(f"alter {source(pin)}_n dc = {int(level)}")
+            lines.append("op")
+            currents = " ".join(f"i_{name}=$&i({source(name)})" for name in self.rails)
+            inputs = " ".join(f"i_{pin}=$&i({source(pin)}_in)" for pin in self.card.inputs)
+            outputs = " ".join(f"{pin}=$&v({node(pin)})" for pin in self.card.outputs)
+            lines.append(f'echo "scaline point={index} {currents} {inputs} {outputs}"')
+            lines.append("destroy all")
+        return self.render("hold_leakage", "\n".join(lines))
+
     # transients
 
     def edge(self, slew, rising, start=LEAD):
@@ -172,26 +212,64 @@ class Bench:
         stop = LEAD + (times[-1] - times[0]) + SETTLE + SETTLE_PER_FARAD * load_farads
         return stop, stop / STEPS
 
-    def stimulus(self, pin, slew, rising, state, loads):
-        """Alter lines for one transient: pin switches, the other inputs hold state, outputs see loads."""
+    def prelude(self, start, stored):
+        """Input points that leave a latch holding `stored`, with its inputs at `start` by PRELUDE.
+
+        The latch opens at the operating point with its data at the stored level, closes, and then the
+        data input moves to its start level, so the state is set by the inputs and not by the solver.
+        """
+        latch = self.card.latch
+        if latch is None:
+            raise ValueError(f"{self.card.name} holds no state, so it needs no prelude")
+        enable, data = latch["enable"], latch["data_in"]
+        if enable not in self.card.inputs:
+            raise ValueError(f"{self.card.name}: latch enable {enable} is not one input pin")
+        if start[enable] and stored != start[data]:
+            raise ValueError(f"{self.card.name}: an open latch cannot hold {stored} with {data}={start[data]}")
+        points = {pin: [(0.0, float(start[pin]))] for pin in self.card.inputs}
+        points[enable] = [(0.0, 1.0)]
+        points[data] = [(0.0, float(stored))]
+        for pin, at in ((enable, PRELUDE_CLOSE), (data, PRELUDE_DATA)):
+            if points[pin][-1][1] != start[pin]:
+                points[pin] += [(at, points[pin][-1][1]), (at + PRELUDE_EDGE, float(start[pin]))]
+        return points
+
+    def stimulus(self, pin, slew, rising, state, loads, stored=None):
+        """Alter lines for one transient: pin switches, the other inputs hold state, outputs see loads.
+
+        With `stored`, a latch is first left holding that level and the edge comes PRELUDE later.
+        """
         lines = []
-        edge = self.edge(slew, rising)
-        lines.append(f"alter @{source(pin)}_n[pwl] = {self.pwl(edge)}")
-        for other, bit in state.items():
-            lines.append(f"alter @{source(other)}_n[pwl] = [ 0 {int(bit)} 1 {int(bit)} ]")
+        if stored is None:
+            edge = self.edge(slew, rising)
+            lines.append(f"alter @{source(pin)}_n[pwl] = {self.pwl(edge)}")
+            for other, bit in state.items():
+                lines.append(f"alter @{source(other)}_n[pwl] = [ 0 {int(bit)} 1 {int(bit)} ]")
+        else:
+            start = dict(state, **{pin: int(not rising)})
+            prelude = self.prelude(start, stored)
+            edge = self.edge(slew, rising, start=PRELUDE + LEAD)
+            lines.append(f"alter @{source(pin)}_n[pwl] = {self.pwl(prelude[pin] + edge)}")
+            for other in state:
+                lines.append(f"alter @{source(other)}_n[pwl] = {self.pwl(prelude[other])}")
         for output, farads in loads.items():
             lines.append(f"alter c_{output.lower()} = {farads:.6g}")
         return lines
 
-    def charge_lines(self, stop):
+    def charge_lines(self, stop, start=0.0):
         names = []
         lines = []
         for name in self.rails:
-            lines.append(f"meas tran q_{name} integ i({source(name)}) from=0 to={stop:.6g}")
+            lines.append(f"meas tran q_{name} integ i({source(name)}) from={start:.6g} to={stop:.6g}")
             names.append(f"q_{name}=$&q_{name}")
         return lines, names
 
-    def delay(self, arc, input_rising, output_rising, state, points):
+    @staticmethod
+    def after(offset):
+        """A meas option that skips the prelude."""
+        return f" td={offset:.6g}" if offset else ""
+
+    def delay(self, arc, input_rising, output_rising, state, points, stored=None):
         """One arc, edge and side state over (slew, load) points, all in one ngspice process."""
         pin, output = arc["related_pin"], arc["output"]
         edge_in = "rise" if input_rising else "fall"
@@ -201,35 +279,42 @@ class Bench:
         for index, (slew, load) in enumerate(points):
             load_farads = load * cap
             stop, step = self.window(slew, load_farads)
-            lines += self.stimulus(pin, slew, input_rising, state, {output: load_farads})
+            offset = 0.0 if stored is None else PRELUDE
+            stop += offset
+            skip = self.after(offset)
+            lines += self.stimulus(pin, slew, input_rising, state, {output: load_farads}, stored)
             lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
-            lines.append(f"meas tran delay trig v({node(pin)}) val=$&mid_{edge_in}_{pin} {edge_in}=1 "
-                         f"targ v({node(output)}) val=$&mid_{edge_out}_{output} {edge_out}=1")
+            lines.append(f"meas tran delay trig v({node(pin)}) val=$&mid_{edge_in}_{pin} {edge_in}=1{skip} "
+                         f"targ v({node(output)}) val=$&mid_{edge_out}_{output} {edge_out}=1{skip}")
             first, second = ("low", "high") if output_rising else ("high", "low")
-            lines.append(f"meas tran t_first when v({node(output)})=$&{first}_{edge_out}_{output} {edge_out}=1")
-            lines.append(f"meas tran t_second when v({node(output)})=$&{second}_{edge_out}_{output} {edge_out}=1")
-            charges, names = self.charge_lines(stop)
+            lines.append(f"meas tran t_first when v({node(output)})=$&{first}_{edge_out}_{output} "
+                         f"{edge_out}=1{skip}")
+            lines.append(f"meas tran t_second when v({node(output)})=$&{second}_{edge_out}_{output} "
+                         f"{edge_out}=1{skip}")
+            charges, names = self.charge_lines(stop, offset)
             lines += charges
             lines.append(f'echo "scaline point={index} delay=$&delay t_first=$&t_first '
-                         f't_second=$&t_second window={stop:.6g} {" ".join(names)}"')
+                         f't_second=$&t_second window={stop - offset:.6g} {" ".join(names)}"')
             lines.append("destroy all")
         name = f"{pin}->{output} {edge_out} {self._state_text(state)}"
         return self.render("delay", "\n".join(lines), arc=name)
 
-    def capacitance(self, pin, state, slew, loads, edges=(True, False)):
+    def capacitance(self, pin, state, slew, loads, edges=(True, False), stored=None):
         cap = units.capacitance_scale(self.header)
         lines = []
         for index, rising in enumerate(edges):
             farads = {output: load * cap for output, load in loads.items()}
             stop, step = self.window(slew, max(farads.values(), default=0.0))
-            lines += self.stimulus(pin, slew, rising, state, farads)
+            offset = 0.0 if stored is None else PRELUDE
+            stop += offset
+            lines += self.stimulus(pin, slew, rising, state, farads, stored)
             lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
-            lines.append(f"meas tran q_in integ i({source(pin)}_in) from=0 to={stop:.6g}")
+            lines.append(f"meas tran q_in integ i({source(pin)}_in) from={offset:.6g} to={stop:.6g}")
             lines.append(f'echo "scaline point={index} q_in=$&q_in"')
             lines.append("destroy all")
         return self.render("capacitance", "\n".join(lines), arc=f"{pin} {self._state_text(state)}")
 
-    def energy(self, pin, state, slews, loads):
+    def energy(self, pin, state, slews, loads, stored=None):
         cap = units.capacitance_scale(self.header)
         farads = {output: load * cap for output, load in loads.items()}
         lines = []
@@ -237,14 +322,41 @@ class Bench:
         for slew in slews:
             for rising in (True, False):
                 stop, step = self.window(slew, max(farads.values(), default=0.0))
-                lines += self.stimulus(pin, slew, rising, state, farads)
+                offset = 0.0 if stored is None else PRELUDE
+                stop += offset
+                lines += self.stimulus(pin, slew, rising, state, farads, stored)
                 lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
-                charges, names = self.charge_lines(stop)
+                charges, names = self.charge_lines(stop, offset)
                 lines += charges
-                lines.append(f'echo "scaline point={index} window={stop:.6g} {" ".join(names)}"')
+                lines.append(f'echo "scaline point={index} window={stop - offset:.6g} {" ".join(names)}"')
                 lines.append("destroy all")
                 index += 1
         return self.render("energy", "\n".join(lines), arc=f"{pin} {self._state_text(state)}")
+
+    def sequence(self, runs, step_time):
+        """Input vectors held for step_time each, one run per point; every output is read at each step's end."""
+        lines = []
+        for index, steps in enumerate(runs):
+            for pin in self.card.inputs:
+                points = [(0.0, float(steps[0][pin]))]
+                for number, (before, after) in enumerate(zip(steps, steps[1:]), start=1):
+                    if after[pin] != before[pin]:
+                        at = number * step_time
+                        points += [(at, float(before[pin])), (at + PRELUDE_EDGE, float(after[pin]))]
+                lines.append(f"alter @{source(pin)}_n[pwl] = {self.pwl(points)}")
+            stop = len(steps) * step_time
+            lines.append(f"tran {step_time / STEPS:.6g} {stop:.6g} 0 {step_time / STEPS:.6g}")
+            names = []
+            for number in range(len(steps)):
+                for pin in self.card.outputs:
+                    # read just before the next step's edges
+                    lines.append(f"meas tran {pin.lower()}_{number} find v({node(pin)}) "
+                                 f"at={(number + 1) * step_time - 2 * PRELUDE_EDGE:.6g}")
+                    names.append(f"{pin}_{number}=$&{pin.lower()}_{number}")
+            levels = " ".join(f"lo_{pin}=$&lo_{pin} hi_{pin}=$&hi_{pin}" for pin in self.card.outputs)
+            lines.append(f'echo "scaline point={index} {" ".join(names)} {levels}"')
+            lines.append("destroy all")
+        return self.render("sequence", "\n".join(lines))
 
     @staticmethod
     def _state_text(state):

@@ -127,7 +127,7 @@ def _required(group, key, path):
 
 
 # raised whenever parse_header keeps more, so that an older cache is read again from the kit
-HEADER_FORMAT = 2
+HEADER_FORMAT = 3
 
 
 def parse_header(path, cells):
@@ -207,6 +207,19 @@ def parse_header(path, cells):
             grids = {}
             for timing in pin.get_groups("timing"):
                 related = _text(timing.get("related_pin"))
+                kind = _text(timing.get("timing_type") or "combinational")
+                if kind.startswith(("setup", "hold", "min_pulse_width", "recovery", "removal")):
+                    entry_constraint = {"related_pin": related, "tables": {}}
+                    if timing.get("violation_delay_degrade_pct") is not None:
+                        entry_constraint["violation_delay_degrade_pct"] = float(
+                            timing.get("violation_delay_degrade_pct"))
+                    for table in timing.groups:
+                        grid = {"index_1": _floats(table.get_attributes("index_1")[0])}
+                        if table.get_attributes("index_2"):
+                            grid["index_2"] = _floats(table.get_attributes("index_2")[0])
+                        entry_constraint["tables"][table.group_name] = grid
+                    pin_entry.setdefault("constraints", {})[kind] = entry_constraint
+                    continue
                 for table in timing.groups:
                     if table.get_attributes("index_1"):
                         grid = {"template": _text(table.args[0]),

@@ -137,6 +137,12 @@ def add_templates(library, cells):
                         if len(sizes) == 2:
                             template.attributes.append(Attribute("variable_2",
                                                                  quoted("total_output_net_capacitance")))
+                    elif tab.group_name in ("rise_constraint", "fall_constraint"):
+                        template = Group("lu_table_template", args=[quoted(name)])
+                        template.attributes.append(Attribute("variable_1", quoted("related_pin_transition")))
+                        if len(sizes) == 2:
+                            template.attributes.append(Attribute("variable_2",
+                                                                 quoted("constrained_pin_transition")))
                     else:
                         template = Group("lu_table_template", args=[quoted(name)])
                         template.attributes.append(Attribute("variable_1", quoted("input_net_transition")))
@@ -194,6 +200,11 @@ def cell_group(result, card, header):
         attributes.append(Attribute("driver_waveform_fall", quoted(waveform)))
     if card.cell_class == "isolation":
         attributes.append(Attribute("is_isolation_cell", quoted("true")))
+    if card.latch:
+        latch = Group("latch", args=[quoted(card.latch["state"]), quoted(card.latch["state_inverted"])])
+        latch.attributes += [Attribute("enable", quoted(card.latch["enable"])),
+                             Attribute("data_in", quoted(card.latch["data_in"]))]
+        cell.groups.append(latch)
     if card.level_shifter:
         attributes.append(Attribute("is_level_shifter", quoted("true")))
         attributes.append(Attribute("level_shifter_type", quoted(card.level_shifter["type"])))
@@ -234,6 +245,8 @@ def cell_group(result, card, header):
         ]
         if kit_cell["pins"].get(pin, {}).get("max_transition") is not None:
             group.attributes.append(Attribute("max_transition", number(kit_cell["pins"][pin]["max_transition"])))
+        if card.pins[pin].get("clock"):
+            group.attributes.append(Attribute("clock", quoted("true")))
         if "input_signal_level" in card.pins[pin]:
             group.attributes.append(Attribute("input_signal_level", quoted(card.pins[pin]["input_signal_level"])))
         if card.pins[pin].get("level_shifter_data_pin"):
@@ -255,6 +268,20 @@ def cell_group(result, card, header):
                       values=[units.energy(value, header) for value in hidden["fall"]]),
             ]
             group.groups.append(power_group)
+        for constraint in result.get("constraints", []):
+            if constraint["pin"] != pin:
+                continue
+            timing = Group("timing", args=[])
+            timing.attributes += [Attribute("related_pin", quoted(constraint["related_pin"])),
+                                  Attribute("timing_type", quoted(constraint["timing_type"]))]
+            for kind, entry in sorted(constraint["tables"].items()):
+                if "index_2" in entry:
+                    shape = f"constraint_{len(entry['index_1'])}x{len(entry['index_2'])}"
+                    timing.groups.append(table(kind, shape, entry["index_1"], entry["index_2"], entry["values"]))
+                else:
+                    timing.groups.append(table(kind, f"constraint_{len(entry['index_1'])}", entry["index_1"],
+                                               values=entry["values"]))
+            group.groups.append(timing)
         cell.groups.append(group)
 
     for output in card.outputs:

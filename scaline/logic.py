@@ -231,3 +231,76 @@ def compare(table, inputs, output, expression):
     """Vectors where the measured table and an intended function differ."""
     return [dict(zip(inputs, key)) for key, outputs in sorted(table.items())
             if bool(outputs[output]) != expression(dict(zip(inputs, key)))]
+
+
+# state-holding cells
+
+def sequence_events(inputs, output, runs):
+    """Steps of transient runs in which exactly one input changed: (pin, rising, side state, before, after)."""
+    events = []
+    for steps in runs:
+        for (first, level_first), (second, level_second) in zip(steps, steps[1:]):
+            for vector in (first, second):
+                if set(vector) != set(inputs) or any(vector[name] not in (0, 1) for name in inputs):
+                    raise LogicError(f"step {vector} is no assignment of 0 or 1 to {', '.join(inputs)}")
+            changed = [name for name in inputs if first[name] != second[name]]
+            if len(changed) != 1:
+                continue
+            pin = changed[0]
+            side = {name: first[name] for name in inputs if name != pin}
+            events.append((pin, bool(second[pin]), side, level_first[output], level_second[output]))
+    return events
+
+
+def sequence_arcs(inputs, output, runs):
+    """Arcs of a state-holding output from transient runs, each a list of (input vector, output levels).
+
+    An input whose either edge moves the output gives a combinational arc, sensed and conditioned as in
+    arcs(). An input that moves it on one edge only gives a rising_edge or falling_edge arc.
+    """
+    events = sequence_events(inputs, output, runs)
+    seen = {}
+    for pin, rising, side, before, after in events:
+        key = (pin, rising, tuple(sorted(side.items())), before)
+        if seen.setdefault(key, after) != after:
+            raise LogicError(f"{pin} {'rising' if rising else 'falling'} from {output}={before} with "
+                             f"{side} gave {output}={seen[key]} once and {output}={after} once")
+    found = []
+    for pin in inputs:
+        side_names = [name for name in inputs if name != pin]
+        moved = [(rising, after > before, side) for name, rising, side, before, after in events
+                 if name == pin and before != after]
+        if not moved:
+            continue
+        edges = {rising for rising, _, _ in moved}
+        states = []
+        for _, _, side in moved:
+            if side not in states:
+                states.append(side)
+        states.sort(key=lambda state: tuple(state[name] for name in side_names))
+        if len(edges) == 2:
+            same = {rising == output_rising for rising, output_rising, _ in moved}
+            sense = "non_unate" if len(same) == 2 else ("positive_unate" if True in same else "negative_unate")
+            timing_type, when = "combinational", condition(states, side_names)
+        else:
+            directions = {output_rising for _, output_rising, _ in moved}
+            sense = "non_unate" if len(directions) == 2 else ("positive_unate" if directions == {next(iter(edges))}
+                                                              else "negative_unate")
+            timing_type, when = ("rising_edge" if edges == {True} else "falling_edge"), None
+        found.append({"related_pin": pin, "output": output, "timing_sense": sense, "timing_type": timing_type,
+                      "side_states": states, "when": when})
+    return found
+
+
+def latch_misses(inputs, output, runs, enable, data):
+    """Steps where the output neither follows data while enable holds nor keeps its level while it does not."""
+    misses = []
+    for steps in runs:
+        for (_, level_first), (vector, level_second) in zip(steps, steps[1:]):
+            if enable(vector):
+                wanted = vector[data]
+            else:
+                wanted = level_first[output]
+            if level_second[output] != wanted:
+                misses.append((dict(vector), level_first[output], level_second[output]))
+    return misses

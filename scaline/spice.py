@@ -67,10 +67,16 @@ def parse(text, deck, points, keys):
     return [found[index] for index in range(points)]
 
 
+def started(deck_path):
+    """Name the deck as it starts: ngspice has no time limit here, so a run that never ends is named in the log."""
+    print(f"  ngspice {deck_path}", file=sys.stderr, flush=True)
+
+
 def run(job, ngspice="ngspice"):
     job.run_dir.mkdir(parents=True, exist_ok=True)
     job.deck_path.write_text(job.deck)
     (job.run_dir / ".spiceinit").write_text(SPICEINIT)
+    started(job.deck_path)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     log = job.run_dir / "deck.log"
     try:

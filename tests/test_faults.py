@@ -17,6 +17,8 @@ FAULTS = ROOT / "tests" / "faults"
 CORNER = "tt_025C_1v80"
 LIBRARY = Path("build") / "lib" / "plain" / f"scaline_lpflow__{CORNER}__plain.lib"
 CELLS = ["sky130_fd_sc_hd__lpflow_inputiso0p_1", "sky130_fd_sc_hd__lpflow_inputiso1p_1"]
+ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 ISOWELL = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
 TAP = "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"
 LH = "tt_025C_1v80_in1v40"
@@ -92,7 +94,7 @@ def clean(tmp_path_factory):
 
 
 def test_clean_write_has_every_measured_cell(clean):
-    assert sorted(clean) == sorted(CELLS + [ISOWELL, TAP])
+    assert sorted(clean) == sorted(CELLS + [ISOBUF, LATCH, ISOWELL, TAP])
     for cell in CELLS:
         assert len(clean[cell]["capacitance"]) == 2 * len(CAPACITANCES)
 
@@ -103,7 +105,7 @@ def test_inverted_enable_changes_function_and_sleep_sense(clean, tmp_path):
     faulty = write(copy)
 
     flipped = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
-    for cell in CELLS:
+    for cell in CELLS + [ISOBUF]:
         before, after = clean[cell], faulty[cell]
         assert truth(after["function"]["X"]) != truth(before["function"]["X"]), cell
         assert after["sense"][("X", "SLEEP")] == flipped[before["sense"][("X", "SLEEP")]], cell

@@ -177,3 +177,57 @@ def test_function_of_measured_table():
     assert logic.function_of(table, inputs, "X") == "A&!SLEEP"
     assert logic.compare(table, inputs, "X", Expression("A | SLEEP")) == [
         {"A": 0, "SLEEP": 1}, {"A": 1, "SLEEP": 1}]
+
+
+# the latch's transient sequences
+
+def latch_runs(hold=True):
+    """Runs of an ideal D latch (enable SLEEP_B high): store each level from both starting states, then open."""
+    runs = []
+    for stored in (0, 1):
+        for start in (0, 1):
+            steps, q = [], start
+            for d, enable in ((start, 1), (stored, 1), (stored, 0), (1 - stored, 0), (1 - stored, 1)):
+                if enable or not hold:
+                    q = d
+                steps.append(({"D": d, "SLEEP_B": enable}, {"Q": q}))
+            runs.append(steps)
+    return runs
+
+
+LATCH_ARCS = [
+    {"related_pin": "D", "output": "Q", "timing_sense": "positive_unate", "timing_type": "combinational",
+     "side_states": [{"SLEEP_B": 1}], "when": "SLEEP_B"},
+    {"related_pin": "SLEEP_B", "output": "Q", "timing_sense": "non_unate", "timing_type": "rising_edge",
+     "side_states": [{"D": 0}, {"D": 1}], "when": None},
+]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_latch_sequences_give_the_same_arcs_in_either_order(order):
+    runs = latch_runs()[::order]
+    assert logic.sequence_arcs(["D", "SLEEP_B"], "Q", runs) == LATCH_ARCS
+    assert logic.latch_misses(["D", "SLEEP_B"], "Q", runs, lambda vector: vector["SLEEP_B"] == 1, "D") == []
+
+
+def test_a_latch_that_does_not_hold_is_a_buffer_with_a_condition():
+    runs = latch_runs(hold=False)
+    arcs = logic.sequence_arcs(["D", "SLEEP_B"], "Q", runs)
+    assert [(arc["related_pin"], arc["timing_type"], arc["when"]) for arc in arcs] == [("D", "combinational", None)]
+    misses = logic.latch_misses(["D", "SLEEP_B"], "Q", runs, lambda vector: vector["SLEEP_B"] == 1, "D")
+    assert misses and all(vector["SLEEP_B"] == 0 for vector, _, _ in misses)
+
+
+def test_the_same_step_with_two_outcomes_stops():
+    runs = latch_runs()
+    # the last run opens the latch with D=0 and Q=1, and now Q stays high there
+    runs[-1][-1] = ({"D": 0, "SLEEP_B": 1}, {"Q": 1})
+    with pytest.raises(LogicError, match="SLEEP_B rising from Q=1"):
+        logic.sequence_arcs(["D", "SLEEP_B"], "Q", runs)
+
+
+def test_a_garbled_step_stops():
+    runs = latch_runs()
+    runs[0][1] = ({"D": 2, "SLEEP_B": 1}, {"Q": 1})
+    with pytest.raises(LogicError, match="no assignment of 0 or 1"):
+        logic.sequence_arcs(["D", "SLEEP_B"], "Q", runs)

@@ -13,7 +13,7 @@ name = "X"
 direction = { value = "output", source = "Liberty, pin X: direction" }
 related_power_pin = { value = "KAPWR", source = "Liberty, pin X: related_power_pin" }
 related_ground_pin = { value = "VGND", source = "Liberty, pin X: related_ground_pin" }
-power_down_function = { value = "(!VPWR + VGND)", source = "Liberty, pin X: power_down_function" }
+power_down_function = { value = "(!VPWR+VGND)", source = "Liberty, pin X: power_down_function" }
 
 [[pg_pin]]
 name = "VPWR"

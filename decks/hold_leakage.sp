@@ -1,0 +1,16 @@
+* scaline leakage of a closed latch per data level and stored level (DC at gmin 1e-15): $cell at $corner
+$models
+.temp $temp
+.option seed=1
+$rails
+.include "$netlist"
+$dut
+$drivers
+$loads
+$nodesets
+.option gmin=1e-15 abstol=1e-16 vntol=1e-9 itl1=2000 itl6=200
+.control
+$body
+quit
+.endc
+.end

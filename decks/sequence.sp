@@ -1,0 +1,16 @@
+* scaline latch sequences (transient, the level of each output at the end of every step): $cell at $corner
+$models
+.temp $temp
+.option seed=1
+$rails
+.include "$netlist"
+$dut
+$drivers
+$loads
+$thresholds
+.option klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17
+.control
+$body
+quit
+.endc
+.end

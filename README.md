@@ -7,11 +7,12 @@ with their `when` conditions, internal power and leakage per state and rail. Eve
 written tables comes from our own ngspice runs. The kit's Liberty supplies only the header, the
 index grids and the limits.
 
-Today four cells are characterised from the plain netlists: the isolation gates
-`lpflow_inputiso0p_1` and `lpflow_inputiso1p_1` at `tt_025C_1v80`, and the level shifters
-`lpflow_lsbuf_lh_isowell_4` and `lpflow_lsbuf_lh_hl_isowell_tap_1` at `tt_025C_1v80` and at the
-two-rail corners `tt_025C_1v80_in1v40` (input rail 1.40 V under VPWR 1.80 V, both shifters) and
-`tt_025C_1v40_in1v80` (VPWR 1.40 V under VPWRIN 1.80 V, tap_1). signoff/pending lists every cell,
+Today the six cells are characterised from the plain netlists at `tt_025C_1v80`: the isolation
+gates `lpflow_inputiso0p_1`, `lpflow_inputiso1p_1` and `lpflow_isobufsrc_8`, the isolation latch
+`lpflow_inputisolatch_1` with its setup, hold and pulse width, and the level shifters
+`lpflow_lsbuf_lh_isowell_4` and `lpflow_lsbuf_lh_hl_isowell_tap_1`. The level shifters are also
+characterised at the two-rail corners `tt_025C_1v80_in1v40` (input rail 1.40 V under VPWR 1.80 V,
+both shifters) and `tt_025C_1v40_in1v80` (VPWR 1.40 V under VPWRIN 1.80 V, tap_1). signoff/pending lists every cell,
 corner, view and check of the plan that is not built yet.
 
 ## Set-up on a fresh machine
@@ -41,6 +42,7 @@ work is not signed off.
 | --- | --- |
 | `scaline characterise --corner tt_025C_1v80 --flavour plain --cells lpflow_inputiso0p_1 ...` | simulates the cells, caches the measurements in build/measure and writes the Liberty |
 | `scaline write` | rewrites every Liberty file from build/measure, simulating nothing |
+| `scaline check-constraints --corner tt_025C_1v80` | simulates each latch's written setup, hold and pulse width at one grid point and one step past it |
 | `scaline kit-check` | looks for the plan's six cells in every view of the installed kit |
 | `scaline pending` | prints signoff/pending and fails on a row that names an accuracy check |
 | `signoff run signoff/ci_lpflow.toml` | signs off what CI builds at `tt_025C_1v80`; `ci_lpflow_lh.toml` and `ci_lpflow_hl.toml` do the same at the two-rail corners |
