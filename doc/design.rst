@@ -110,9 +110,17 @@ Constraints
     on the kit's 3 by 3 grid (SLEEP_B slew by D slew, both edges of D), and ``min_pulse_width`` of a
     high pulse on SLEEP_B for the kit's three slews. Every search is a bisection in one ngspice
     process in pipe mode: the deck is loaded once and each trial is sent to it with ``alter`` lines.
-    Both ends of the bracket (2 ns on either side of the closing edge, or pulses of 3 ns and 0 ns)
-    are simulated first and must differ, and 12 halvings follow, so a written value is within
-    1 ps of the boundary (0.98 ps for setup and hold, 0.73 ps for the pulse width).
+    Both ends of the bracket (2 ns on either side of the closing edge, or a pulse of 3 ns and the
+    narrowest full-swing pulse) are simulated first and must differ, and 12 halvings follow, so a
+    written value is within 1 ps of the boundary (0.98 ps for setup and hold, and at most 0.73 ps
+    for the pulse width).
+
+    A pulse is a rising ramp and a falling ramp of the library's driver waveform at the given slew,
+    and its width runs from one 50 % point to the other. A pulse narrower than its own ramp never
+    reaches the rail, so the narrowest pulse we try is one ramp wide (slew / 0.6 with the kit's
+    20 % to 80 % thresholds). Where that pulse already captures, its width is written and the table
+    records that the full swing set it. At the kit's slews of 0.5 ns and 1.5 ns this gives 0.8333 ns
+    and 2.5 ns, and only the 10 ps entry is set by the latch.
 
     Each trial ends with Q's level read 3 ns after the last edge and Q's last crossing of its delay
     threshold, where it crossed. A setup or pulse trial is captured in time when Q reached the new
@@ -124,10 +132,13 @@ Constraints
     or a missing level reading is an error, and a missing crossing is one only where Q reached the
     new level. The pulse width is the wider of the two data levels.
 
-    ``scaline check-constraints`` is our own check of what was written. For the middle entry of
-    every constraint table it reads the value back from the written library, starts a new ngspice
-    session and simulates the trial at that value and one bisection step past it. The written value
-    must pass and the one past it must fail. ``make libs`` runs it, so CI does.
+    ``scaline check-constraints`` is our own check of what was written. It reads the values back
+    from the written library, and for the middle entry and one entry off the diagonal of every setup
+    and hold table it starts a new ngspice session and simulates the trial at the written value and
+    one bisection step past it. The written value must pass and the one past it must fail. A pulse
+    width table is checked at an entry that the latch sets (the middle one where it can be). The
+    off-diagonal entry is there because a transposed table keeps its middle entry. ``make libs``
+    runs the check, so CI does.
 
 Isolation gate with a strong clamp
 ----------------------------------

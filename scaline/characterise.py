@@ -205,19 +205,28 @@ class CellRun:
             with constraints.Session(label, folder, trials.deck(label)) as session:
                 return constraints.bisect(lambda hold: trials.hold_trial(session, related, data, rising, hold),
                                           self.FAR, -self.FAR)
+        # A pulse narrower than its ramp never reaches the rail, so the narrowest one tried is a full
+        # swing. Where that already captures, the full swing sets the width and there is nothing to bisect.
+        narrowest = trials.full_swing(related)
         found = []
         for level in (0, 1):
             with constraints.Session(label, folder.with_name(f"{folder.name}_D{level}"),
                                      trials.deck(label)) as session:
                 values, at = trials.pulse_trial(session, related, level, self.PULSE_FAR)
                 reference = constraints.reference_delay(values, at)
-                found.append(constraints.bisect(lambda width: trials.pulse_trial(
-                    session, related, level, width, reference) == constraints.CAPTURED, self.PULSE_FAR, 0.0))
+
+                def trial(width):
+                    return trials.pulse_trial(session, related, level, width, reference) == constraints.CAPTURED
+
+                if trial(narrowest):
+                    found.append((narrowest, 0.0, "full swing"))
+                else:
+                    found.append((*constraints.bisect(trial, self.PULSE_FAR, narrowest), "latch"))
         return max(found)
 
     def apply_constraints(self, tasks, found):
         groups = {}
-        for (pin, kind, table, related, data), (value, resolution) in zip(tasks, found):
+        for (pin, kind, table, related, data), (value, resolution, *limit) in zip(tasks, found):
             group = groups.setdefault((pin, kind), {"pin": pin, "related_pin": self.card.latch["enable"],
                                                     "timing_type": kind, "tables": {}})
             entry = group["tables"].setdefault(table, {"index_1": [], "values": {}, "resolution": 0.0})
@@ -229,13 +238,15 @@ class CellRun:
                     entry["index_2"].append(data)
             entry["values"][(related, data)] = value / self.time_scale
             entry["resolution"] = max(entry["resolution"], resolution / self.time_scale)
+            entry.setdefault("limits", {})[(related, data)] = limit[0] if limit else "latch"
         for group in groups.values():
             for entry in group["tables"].values():
-                values = entry.pop("values")
-                if "index_2" in entry:
-                    entry["values"] = [[values[(x, y)] for y in entry["index_2"]] for x in entry["index_1"]]
-                else:
-                    entry["values"] = [values[(x, None)] for x in entry["index_1"]]
+                for key in ("values", "limits"):
+                    found_values = entry.pop(key)
+                    if "index_2" in entry:
+                        entry[key] = [[found_values[(x, y)] for y in entry["index_2"]] for x in entry["index_1"]]
+                    else:
+                        entry[key] = [found_values[(x, None)] for x in entry["index_1"]]
         self.result["constraints"] = list(groups.values())
 
     # leakage
@@ -624,11 +635,9 @@ def check_constraints(build, corner_name, flavour, cells_dir, root=None, stream=
         if not result.get("constraints"):
             continue
         run = CellRun(load_card(cells_dir, result["cell"]), corner, flavour, header, root, build)
-        resolutions = {}
-        for group in result["constraints"]:
-            for table, entry in group["tables"].items():
-                resolutions[(group["timing_type"], table)] = entry["resolution"]
-        for row in constraints.check_written(run, library, resolutions):
+        measured = {(group["timing_type"], table): entry for group in result["constraints"]
+                    for table, entry in group["tables"].items()}
+        for row in constraints.check_written(run, library, measured):
             rows.append(dict(row, cell=result["cell"]))
     if not rows:
         raise CharacteriseError(f"no latch with constraints under {build / 'measure' / corner_name / flavour}")
@@ -644,4 +653,4 @@ def check_constraints(build, corner_name, flavour, cells_dir, root=None, stream=
     out.write_text(text)
     if stream:
         print(text, end="", file=stream)
-    return [row for row in rows if row["verdict"] != "pass"]
+    return [row for row in rows if not row["verdict"].startswith("pass")]

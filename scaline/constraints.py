@@ -11,7 +11,7 @@ CAPTURED = "captured in time"
 LATE = "captured late"
 MISSED = "not captured"
 
-STEPS = 12             # halvings after both bracket ends; 2 ns brackets end near 0.5 ps
+STEPS = 12             # halvings after both bracket ends; a 4 ns bracket ends at 0.98 ps
 SETTLE = 3e-9          # Q is read this long after the last edge of a trial
 HOLD_SHARE = 0.1       # a held level may move by this share of its swing
 TRIAL_STEPS = 1000     # tmax is a trial's length over this
@@ -173,20 +173,13 @@ class Trials:
         return [(start + t - times[0], level if rising else 1 - level) for t, level in zip(times, levels)]
 
     def pulse(self, slew, middle_rise, middle_fall):
-        """A high pulse as the lower of a rising and a falling edge, so that a short pulse stays one shape."""
+        """A high pulse, its rising edge then its falling edge; the width must leave room for both ramps."""
         rise = self.edge(slew, True, middle_rise)
         fall = self.edge(slew, False, middle_fall)
-
-        def level(points, at):
-            if at <= points[0][0]:
-                return points[0][1]
-            for (t0, l0), (t1, l1) in zip(points, points[1:]):
-                if at <= t1:
-                    return l0 + (l1 - l0) * (at - t0) / (t1 - t0) if t1 > t0 else l1
-            return points[-1][1]
-
-        times = sorted({t for t, _ in rise + fall})
-        return [(t, min(level(rise, t), level(fall, t))) for t in times]
+        if fall[0][0] < rise[-1][0]:
+            raise ConstraintError(f"a pulse of {(middle_fall - middle_rise) * 1e12:.1f} ps is narrower than "
+                                  f"its own ramps at this slew, so it never reaches the rail")
+        return rise + fall
 
     def deck(self, kind):
         return self.bench.render("constraint", "", arc=kind)
@@ -249,6 +242,10 @@ class Trials:
 
     # pulse width: a closed latch opens for a pulse and must take the data in time
 
+    def full_swing(self, slew):
+        """The narrowest pulse that reaches the rail: its 50 % points one ramp apart."""
+        return self.length(slew)
+
     def pulse_trial(self, session, related_slew, level, width, reference=None):
         opens = PRELUDE + LEAD + self.length(related_slew)
         prelude = self.bench.prelude({self.enable: 0, self.data: level}, 1 - level)
@@ -272,14 +269,20 @@ def reference_delay(values, edge_time):
 
 # our own check of what was written
 
-def middle_entry(table):
-    """(related slew, data slew or None, value) at the middle of a written constraint table."""
+def check_points(table, limits):
+    """Entries that our check simulates, as (related slew, data slew or None, value, limit).
+
+    A grid gets its middle entry and one off the diagonal, so that a transposed table shows. A pulse
+    width gets its middle entry where the latch sets it, else the first entry that the latch sets.
+    """
     index_1 = table["index_1"]
-    i = len(index_1) // 2
+    middle = len(index_1) // 2
     if "index_2" in table:
-        j = len(table["index_2"]) // 2
-        return index_1[i], table["index_2"][j], table["values"][i][j]
-    return index_1[i], None, table["values"][i]
+        picks = [(middle, len(table["index_2"]) // 2), (0, len(table["index_2"]) - 1)]
+        return [(index_1[i], table["index_2"][j], table["values"][i][j], limits[i][j]) for i, j in picks]
+    order = [middle] + [i for i in range(len(index_1)) if i != middle]
+    chosen = next((i for i in order if limits[i] == "latch"), middle)
+    return [(index_1[chosen], None, table["values"][chosen], limits[chosen])]
 
 
 def verdict(at_written, just_past):
@@ -329,43 +332,53 @@ def written_constraints(library_path, cell):
     return tables
 
 
-def check_written(run, library_path, resolutions):
-    """At the middle entry of each written table, a fresh session places D at the value and one step past it.
+def check_written(run, library_path, measured):
+    """At chosen entries of each written table, a fresh session places D at the value and one step past it.
 
-    resolutions maps (timing_type, table) to the bisection's step in library units. Returns report rows.
+    measured maps (timing_type, table) to the measured entry, with the bisection's step (resolution, in
+    library units) and what set each value (limits). Returns report rows.
     """
     trials = Trials(run, 10.0)
     scale = run.time_scale
     rows = []
     for table in written_constraints(library_path, run.card.name):
         kind, name = table["timing_type"], table["table"]
-        related, data, value = middle_entry(table)
-        step = resolutions[(kind, name)]
+        entry = measured[(kind, name)]
+        step = entry["resolution"]
         rising = name == "rise_constraint"
-        folder = run.run_dir / "constraint_check" / f"{kind}_{name}"
-        degrade = run.kit_cell["pins"][table["pin"]]["constraints"][kind].get("violation_delay_degrade_pct", 10.0)
-        trials.degrade_pct = degrade
-        at, past = value * scale, (value - step) * scale
-        if kind == "setup_falling":
-            with Session(f"check {kind} {name}", folder, trials.deck(f"check {kind} {name}")) as session:
-                values, edge = trials.setup_trial(session, related, data, rising, run.FAR)
-                reference = reference_delay(values, edge)
-                outcome = [trials.setup_trial(session, related, data, rising, x, reference) == CAPTURED
-                           for x in (at, past)]
-        elif kind == "hold_falling":
-            with Session(f"check {kind} {name}", folder, trials.deck(f"check {kind} {name}")) as session:
-                outcome = [trials.hold_trial(session, related, data, rising, x) for x in (at, past)]
-        else:
-            # the written width is the wider of the two data levels, so both capture there and one fails past it
-            outcome = [True, True]
-            for level in (0, 1):
-                with Session(f"check {kind} D={level}", folder.with_name(f"{folder.name}_D{level}"),
-                             trials.deck(f"check {kind}")) as session:
-                    values, edge = trials.pulse_trial(session, related, level, run.PULSE_FAR)
+        trials.degrade_pct = run.kit_cell["pins"][table["pin"]]["constraints"][kind].get(
+            "violation_delay_degrade_pct", 10.0)
+        for number, (related, data, value, limit) in enumerate(check_points(table, entry["limits"])):
+            folder = run.run_dir / "constraint_check" / f"{kind}_{name}_{number}"
+            label = f"check {kind} {name} {number}"
+            at, past = value * scale, (value - step) * scale
+            if kind == "setup_falling":
+                with Session(label, folder, trials.deck(label)) as session:
+                    values, edge = trials.setup_trial(session, related, data, rising, run.FAR)
                     reference = reference_delay(values, edge)
-                    results = [trials.pulse_trial(session, related, level, x, reference) == CAPTURED
+                    outcome = [trials.setup_trial(session, related, data, rising, x, reference) == CAPTURED
                                for x in (at, past)]
-                outcome = [outcome[0] and results[0], outcome[1] and results[1]]
-        rows.append({"pin": table["pin"], "timing_type": kind, "table": name, "related_slew": related,
-                     "data_slew": data, "value": value, "step": step, "verdict": verdict(*outcome)})
+                result = verdict(*outcome)
+            elif kind == "hold_falling":
+                with Session(label, folder, trials.deck(label)) as session:
+                    outcome = [trials.hold_trial(session, related, data, rising, x) for x in (at, past)]
+                result = verdict(*outcome)
+            else:
+                # the written width is the wider of the two data levels: both capture there, one fails past it
+                outcome = [True, True]
+                widths = (at, past) if limit == "latch" else (at,)
+                for level in (0, 1):
+                    with Session(label, folder.with_name(f"{folder.name}_D{level}"), trials.deck(label)) as session:
+                        values, edge = trials.pulse_trial(session, related, level, run.PULSE_FAR)
+                        reference = reference_delay(values, edge)
+                        results = [trials.pulse_trial(session, related, level, x, reference) == CAPTURED
+                                   for x in widths]
+                    outcome = [outcome[0] and results[0], outcome[1] and results[-1]]
+                if limit == "latch":
+                    result = verdict(*outcome)
+                else:
+                    result = ("pass at the written value, which the full swing sets at every slew" if outcome[0]
+                              else "fails at the written value")
+            rows.append({"pin": table["pin"], "timing_type": kind, "table": name, "related_slew": related,
+                         "data_slew": data, "value": value, "step": step, "limit": limit, "verdict": result})
     return rows

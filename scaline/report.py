@@ -88,20 +88,24 @@ def shifter_delays(measure_dir, flavour="plain"):
 
 
 def kit_medians(csv_path):
-    """Median of |ours - kit| / kit in percent, per cell and pooled, from signoff's reference table."""
+    """Median of |ours - kit| / |kit| in percent, per cell and pooled, from signoff's reference table."""
     path = Path(csv_path)
     if not path.is_file():
         raise ReportError(f"{path} is missing")
     errors = {}
     with open(path, newline="") as handle:
         for number, row in enumerate(csv.DictReader(handle), start=2):
+            # the delay and slew median leaves the constraints out, as signoff's figure does
+            if row.get("table") in ("rise_constraint", "fall_constraint"):
+                continue
             try:
                 ours, theirs = float(row["own_ps"]), float(row["kit_ps"])
             except (KeyError, TypeError, ValueError) as error:
                 raise ReportError(f"{path} line {number} cannot be read: {error}") from error
-            if theirs <= 0:
-                raise ReportError(f"{path} line {number}: kit value {theirs} is not positive")
-            errors.setdefault(row["cell"], []).append(100.0 * abs(ours - theirs) / theirs)
+            # a fast output at a slow input edge has a negative delay in both tables
+            if theirs == 0:
+                raise ReportError(f"{path} line {number}: kit value is zero")
+            errors.setdefault(row["cell"], []).append(100.0 * abs(ours - theirs) / abs(theirs))
     if not errors:
         raise ReportError(f"{path} holds no table entry")
     found = {cell: statistics.median(values) for cell, values in errors.items()}

@@ -113,11 +113,22 @@ def test_verdict_needs_a_pass_at_the_value_and_a_failure_past_it(at_written, jus
     assert constraints.verdict(at_written, just_past) == expected
 
 
-def test_middle_entry_of_a_table_and_of_a_pulse_width():
+def test_check_points_take_the_middle_and_one_entry_off_the_diagonal():
     table = {"index_1": [0.01, 0.5, 1.5], "index_2": [0.02, 0.6, 1.4],
              "values": [[1, 2, 3], [4, 5, 6], [7, 8, 9]]}
-    assert constraints.middle_entry(table) == (0.5, 0.6, 5)
-    assert constraints.middle_entry({"index_1": [0.01, 0.5, 1.5], "values": [7, 8, 9]}) == (0.5, None, 8)
+    limits = [["latch"] * 3] * 3
+    assert constraints.check_points(table, limits) == [(0.5, 0.6, 5, "latch"), (0.01, 1.4, 3, "latch")]
+
+
+@pytest.mark.parametrize("limits, expected", [
+    (["latch", "latch", "latch"], (0.5, None, 8, "latch")),
+    (["latch", "full swing", "full swing"], (0.01, None, 7, "latch")),
+    (["full swing", "full swing", "latch"], (1.5, None, 9, "latch")),
+    (["full swing"] * 3, (0.5, None, 8, "full swing")),
+])
+def test_pulse_width_check_point_is_one_the_latch_sets(limits, expected):
+    table = {"index_1": [0.01, 0.5, 1.5], "values": [7, 8, 9]}
+    assert constraints.check_points(table, limits) == [expected]
 
 
 def test_written_constraints_read_back_from_the_library(tmp_path):

@@ -106,8 +106,8 @@ def test_written_constraints_match_the_measurements(written):
 def test_check_catches_a_setup_written_too_large(ngspice, written, header, root, tmp_path):
     build, path, _ = written
     result = json.loads((build / "measure" / "tt_025C_1v80" / "plain" / f"{LATCH}.json").read_text())
-    resolutions = {(group["timing_type"], table): entry["resolution"]
-                   for group in result["constraints"] for table, entry in group["tables"].items()}
+    measured = {(group["timing_type"], table): entry
+                for group in result["constraints"] for table, entry in group["tables"].items()}
     setup = next(group for group in result["constraints"] if group["timing_type"] == "setup_falling")
     middle = setup["tables"]["fall_constraint"]["values"][1][1]
 
@@ -119,7 +119,10 @@ def test_check_catches_a_setup_written_too_large(ngspice, written, header, root,
     planted.write_text(source.replace(written_value, f"{1.3 * middle:.10g}"))
 
     run = CellRun(load_card(ROOT / "cells", LATCH), plan.corner("tt_025C_1v80"), "plain", header, root, tmp_path)
-    rows = {(row["timing_type"], row["table"]): row for row in constraints.check_written(run, planted, resolutions)}
-    assert rows[("setup_falling", "fall_constraint")]["verdict"] == "still passes one step past the written value"
-    others = [row["verdict"] for key, row in rows.items() if key != ("setup_falling", "fall_constraint")]
-    assert others == ["pass"] * 4
+    rows = constraints.check_written(run, planted, measured)
+    planted_row = [row for row in rows if (row["timing_type"], row["table"]) == ("setup_falling", "fall_constraint")
+                   and row["value"] == pytest.approx(1.3 * middle)]
+    assert [row["verdict"] for row in planted_row] == ["still passes one step past the written value"]
+    others = [row["verdict"] for row in rows if row not in planted_row]
+    assert len(others) == 8
+    assert all(verdict.startswith("pass") for verdict in others)

@@ -104,14 +104,15 @@ def test_shifter_with_one_table_fails(tmp_path):
 
 
 def test_kit_medians_by_hand():
-    # a: 10, 10, 50 % -> 10 %; b: 50, 10 % -> 30 %; all five: 10, 10, 10, 50, 50 -> 10 %
+    # a: 10, 10, 50 % -> 10 %; b: 50, 10 % (one of them negative) -> 30 %; all five -> 10 %.
+    # The constraint row of c, negative on both sides, is left out as signoff leaves it out.
     medians = report.kit_medians("tests/cases/report/reference.csv")
     assert medians == pytest.approx({"a": 10.0, "b": 30.0, "all": 10.0})
 
 
 @pytest.mark.parametrize("old, new, message", [
     (",150,100", ",fast,100", "line 4 cannot be read"),
-    (",220,200", ",220,0", "line 6: kit value 0.0 is not positive"),
+    (",220,200", ",220,0", "line 6: kit value is zero"),
 ])
 def test_garbled_reference_table_fails(tmp_path, old, new, message):
     text = open("tests/cases/report/reference.csv").read()

@@ -12,8 +12,8 @@ gates `lpflow_inputiso0p_1`, `lpflow_inputiso1p_1` and `lpflow_isobufsrc_8`, the
 `lpflow_inputisolatch_1` with its setup, hold and pulse width, and the level shifters
 `lpflow_lsbuf_lh_isowell_4` and `lpflow_lsbuf_lh_hl_isowell_tap_1`. The level shifters are also
 characterised at the two-rail corners `tt_025C_1v80_in1v40` (input rail 1.40 V under VPWR 1.80 V,
-both shifters) and `tt_025C_1v40_in1v80` (VPWR 1.40 V under VPWRIN 1.80 V, tap_1). signoff/pending lists every cell,
-corner, view and check of the plan that is not built yet.
+both shifters) and `tt_025C_1v40_in1v80` (VPWR 1.40 V under VPWRIN 1.80 V, tap_1).
+signoff/pending lists every cell, corner, view and check of the plan that is not built yet.
 
 ## Set-up on a fresh machine
 
