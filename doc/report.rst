@@ -1,14 +1,13 @@
 Run report
 ==========
 
-These are the figures of the CI sample, plain netlists: ``lpflow_inputiso0p_1``,
-``lpflow_inputiso1p_1``, ``lpflow_lsbuf_lh_isowell_4`` and ``lpflow_lsbuf_lh_hl_isowell_tap_1``
-at ``tt_025C_1v80``, both level shifters at ``tt_025C_1v80_in1v40`` and tap_1 at
-``tt_025C_1v40_in1v80``. They come from one build at commit 39ef9b2 (``make libs JOBS=8``), then
-``signoff run`` on ``signoff/ci_lpflow.toml``, ``ci_lpflow_lh.toml`` and ``ci_lpflow_hl.toml``
-(each ``SIGNOFF PASS``), and ``scaline report`` on each, whose full text lands in
-``build/report/CONFIG.txt``. The per-cell medians and the shifter delay table were printed by the
-``scaline report`` of the commit that added them, from that same build.
+These are the figures of the CI sample, plain netlists: the six cells at ``tt_025C_1v80``, both
+level shifters at ``tt_025C_1v80_in1v40`` and tap_1 at ``tt_025C_1v40_in1v80``. They come from
+one clean build, ``make libs JOBS=6`` at commit 1034eea, in which the latch was characterised
+again at commit 564976b after its pulse width rule changed (every other cell's measurements came
+out identical in both builds). Then ``signoff run`` ran on ``signoff/ci_lpflow.toml``,
+``ci_lpflow_lh.toml`` and ``ci_lpflow_hl.toml`` (each ``SIGNOFF PASS``), and ``scaline report``
+on each, whose full text lands in ``build/report/CONFIG.txt``.
 
 Accuracy
 --------
@@ -16,9 +15,10 @@ Accuracy
 ==================================================  =========================================
 figure                                              value
 ==================================================  =========================================
-kit median error, tt_025C_1v80 plain, four cells    16.01 % (limit 25 %)
-worst off-grid error that signoff reported          -2.02 %, inputiso0p_1 A->X fall delay
-                                                    (limit 5 % or 2 ps)
+kit median error, tt_025C_1v80 plain, six cells     17.29 % (limit 25 %)
+kit median error of the constraints (not judged)    21.50 %
+worst off-grid error that signoff reported          -2.13 %, inputisolatch_1 SLEEP_B->Q fall
+                                                    slew (limit 5 % or 2 ps)
 worst grid-point difference from signoff's deck     +0.94 %, inputiso0p_1 A->X rise slew
                                                     (16.67 ps against 16.54 ps)
 ==================================================  =========================================
@@ -35,9 +35,62 @@ cell                   kit median   off-grid, equal      off-grid, LH         of
 =====================  ===========  ===================  ===================  ===================
 inputiso0p_1           17.35 %      -2.02 %              (not planned)        (not planned)
 inputiso1p_1           14.13 %      -1.63 %              (not planned)        (not planned)
+isobufsrc_8            20.86 %      -1.04 %              (not planned)        (not planned)
+inputisolatch_1        15.34 %      -2.13 %, fall slew   (not planned)        (not planned)
 lsbuf_lh_isowell_4     19.59 %      -1.12 %, fall slew   -0.85 %, fall slew   (not planned)
 lsbuf_lh_hl_...tap_1   13.76 %      -1.57 %, fall delay  +0.81 %, rise delay  -1.02 %, rise delay
 =====================  ===========  ===================  ===================  ===================
+
+Latch constraints
+-----------------
+
+Our values at the middle of the kit's grid (0.5 ns on SLEEP_B and 0.5 ns on D), against the
+kit's, in ns. The rise and fall constraints are D rising and D falling.
+
+=====================================  ==========  ==========  ===============================
+constraint                             ours        kit         set by
+=====================================  ==========  ==========  ===============================
+setup_falling, rise_constraint         -0.05957    -0.06026    10 % push-out of D to Q
+setup_falling, fall_constraint         0.22852     0.36211     10 % push-out of D to Q
+hold_falling, rise_constraint          0.07812     0.07524     Q moving 10 % of its swing
+hold_falling, fall_constraint          -0.19434    -0.24824    Q moving 10 % of its swing
+min_pulse_width at 0.5 ns              0.83333     0.83333     the full swing of the pulse
+min_pulse_width at 0.01 ns             0.16598     0.31149     10 % push-out of SLEEP_B to Q
+=====================================  ==========  ==========  ===============================
+
+The D rising values agree with the kit's within 3 ps, and the D falling ones do not: our setup
+is 134 ps shorter and our hold 54 ps longer. A probe of the fall setup entry (a scratch script,
+run once on this build and not kept) showed the stored node dipping to 0.38 V and recovering at
+our value, with Q's delay 9.2 % longer than at the far end of the bracket, so by our rule the
+level is captured in time. The kit's rule for these tables is not written in its Liberty.
+``scaline check-constraints`` passed on all nine entries it checks in the same build.
+
+Table points after refinement
+-----------------------------
+
+The kit's grid is 7 slews by 7 loads.
+
+=====================  =============  ========  ==============  ======
+cell                   arc            edge      slews x loads   passes
+=====================  =============  ========  ==============  ======
+inputiso0p_1           A -> X         rise      8 x 7           1
+inputiso0p_1           A -> X         fall      7 x 7           0
+inputiso0p_1           SLEEP -> X     rise      7 x 7           0
+inputiso0p_1           SLEEP -> X     fall      7 x 7           0
+inputiso1p_1           A -> X         rise      9 x 7           1
+inputiso1p_1           A -> X         fall      8 x 7           1
+inputiso1p_1           SLEEP -> X     rise      9 x 7           1
+inputiso1p_1           SLEEP -> X     fall      7 x 7           0
+isobufsrc_8            A -> X         rise      8 x 7           1
+isobufsrc_8            A -> X         fall      8 x 7           1
+isobufsrc_8            SLEEP -> X     rise      8 x 10          1
+isobufsrc_8            SLEEP -> X     fall      12 x 13         2
+inputisolatch_1        D -> Q         rise      8 x 7           1
+inputisolatch_1        D -> Q         fall      7 x 7           0
+inputisolatch_1        SLEEP_B -> Q   rise      7 x 7           0
+inputisolatch_1        SLEEP_B -> Q   fall      7 x 7           0
+both level shifters    A -> X         both      7 x 7           0
+=====================  =============  ========  ==============  ======
 
 Level shifter delays
 --------------------
@@ -54,26 +107,6 @@ tap_1, 8.00574 fF      tt_025C_1v80           1.80 V, 1.80 V          0.23227   
 tap_1, 8.00574 fF      tt_025C_1v80_in1v40    1.40 V, 1.80 V          0.25164 (+8 %)    0.25731 (+40 %)
 tap_1, 8.00574 fF      tt_025C_1v40_in1v80    1.80 V, 1.40 V          0.37780 (+63 %)   0.23326 (+27 %)
 =====================  =====================  ======================  ================  ================
-
-Table points after refinement
------------------------------
-
-The kit's grid is 7 slews by 7 loads. No load axis needed a point, and none of the level
-shifters' tables needed one at any of the three corners.
-
-=====================  =============  ========  ==============  ======
-cell                   arc            edge      slews x loads   passes
-=====================  =============  ========  ==============  ======
-inputiso0p_1           A -> X         rise      8 x 7           1
-inputiso0p_1           A -> X         fall      7 x 7           0
-inputiso0p_1           SLEEP -> X     rise      7 x 7           0
-inputiso0p_1           SLEEP -> X     fall      7 x 7           0
-inputiso1p_1           A -> X         rise      9 x 7           1
-inputiso1p_1           A -> X         fall      8 x 7           1
-inputiso1p_1           SLEEP -> X     rise      9 x 7           1
-inputiso1p_1           SLEEP -> X     fall      7 x 7           0
-both level shifters    A -> X         both      7 x 7           0
-=====================  =============  ========  ==============  ======
 
 Second opinions
 ---------------

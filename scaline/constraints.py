@@ -62,6 +62,15 @@ def bisect(trial, first, second, steps=STEPS):
     return good, abs(good - bad)
 
 
+def half_time(header, slew):
+    """Time (s) from an edge's start to its 50 % point, for a slew in library units."""
+    times, levels = driver_times(header, slew)
+    for (t0, l0), (t1, l1) in zip(zip(times, levels), zip(times[1:], levels[1:])):
+        if l0 <= 0.5 <= l1 and l1 > l0:
+            return (t0 + (0.5 - l0) / (l1 - l0) * (t1 - t0)) - times[0]
+    raise ConstraintError("the driver waveform never reaches half its swing")
+
+
 # session
 
 class Session:
@@ -155,12 +164,7 @@ class Trials:
         self.scale = run.time_scale
 
     def middle(self, slew):
-        """Time from an edge's start to its 50 % point, for a slew in library units."""
-        times, levels = driver_times(self.bench.header, slew)
-        for (t0, l0), (t1, l1) in zip(zip(times, levels), zip(times[1:], levels[1:])):
-            if l0 <= 0.5 <= l1:
-                return (t0 + (0.5 - l0) / (l1 - l0) * (t1 - t0)) - times[0]
-        raise ConstraintError("the driver waveform never reaches half its swing")
+        return half_time(self.bench.header, slew)
 
     def length(self, slew):
         times, _ = driver_times(self.bench.header, slew)

@@ -152,3 +152,26 @@ def test_written_constraints_of_a_wrong_cell_fail(cell, message):
 def test_written_constraints_of_a_missing_library_fail(tmp_path):
     with pytest.raises(ConstraintError, match="is missing"):
         constraints.written_constraints(tmp_path / "none.lib", LATCH)
+
+
+# the 50 % point of the driver waveform, off its grid in both axes and in its last interval
+
+WAVEFORM_HEADER = {
+    "attributes": {"time_unit": "1ns"},
+    "driver_waveform": {"index_1": [0.1, 1.1], "index_2": [0.0, 0.3, 1.0],
+                        "values": [[0.02, 0.05, 0.19], [0.1, 0.6, 2.2]]},
+}
+
+
+def test_half_time_between_slews_and_in_the_last_level_interval():
+    # at slew 0.35 (a quarter of the way) the times are 0.04, 0.1875 and 0.6925 ns; 0.5 lies at
+    # 2/7 of the last interval: 0.1875 + (0.6925 - 0.1875) * 2 / 7 = 0.33179 ns, less 0.04 ns from the start
+    assert constraints.half_time(WAVEFORM_HEADER, 0.35) == pytest.approx(0.29178571e-9, rel=1e-6)
+
+
+def test_half_time_of_a_waveform_that_stops_short_fails():
+    header = {"attributes": {"time_unit": "1ns"},
+              "driver_waveform": {"index_1": [0.1, 1.1], "index_2": [0.0, 0.4],
+                                  "values": [[0.02, 0.05], [0.1, 0.6]]}}
+    with pytest.raises(ConstraintError, match="never reaches half"):
+        constraints.half_time(header, 0.35)
