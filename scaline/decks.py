@@ -149,13 +149,14 @@ class Bench:
         for index, vector in enumerate(vectors):
             for pin, bit in vector.items():
                 lines.append(f"alter {source(pin)}_n dc = {int(bit)}")
-            lines.append("op")
-            currents = " ".join(f"i_{name}=$&i({source(name)})" for name in self.rails)
-            inputs = " ".join(f"i_{pin}=$&i({source(pin)}_in)" for pin in self.card.inputs)
-            outputs = " ".join(f"{pin}=$&v({node(pin)})" for pin in self.card.outputs)
-            lines.append(f'echo "scaline point={index} {currents} {inputs} {outputs}"')
-            lines.append("destroy all")
+            lines += self.currents_at_operating_point(index)
         return self.render("leakage", "\n".join(lines))
+
+    def currents_at_operating_point(self, index):
+        currents = " ".join(f"i_{name}=$&i({source(name)})" for name in self.rails)
+        inputs = " ".join(f"i_{pin}=$&i({source(pin)}_in)" for pin in self.card.inputs)
+        outputs = " ".join(f"{pin}=$&v({node(pin)})" for pin in self.card.outputs)
+        return ["op", f'echo "scaline point={index} {currents} {inputs} {outputs}"', "destroy all"]
 
     def nodesets(self):
         """Nodesets that steer a closed latch to the level given by the hold_IQ parameter."""
@@ -182,12 +183,7 @@ class Bench:
                 if level is None:
                     raise ValueError(f"{self.card.name}: only a latch with one enable and one data input is built")
                 lines.append(f"alter {source(pin)}_n dc = {int(level)}")
-            lines.append("op")
-            currents = " ".join(f"i_{name}=$&i({source(name)})" for name in self.rails)
-            inputs = " ".join(f"i_{pin}=$&i({source(pin)}_in)" for pin in self.card.inputs)
-            outputs = " ".join(f"{pin}=$&v({node(pin)})" for pin in self.card.outputs)
-            lines.append(f'echo "scaline point={index} {currents} {inputs} {outputs}"')
-            lines.append("destroy all")
+            lines += self.currents_at_operating_point(index)
         return self.render("hold_leakage", "\n".join(lines))
 
     # transients
