@@ -126,7 +126,8 @@ class CellRun:
     def sequence_job(self):
         self.runs = self.latch_runs()
         steps = len(self.runs[0])
-        keys = [f"{pin}_{number}" for number in range(steps) for pin in self.card.outputs]
+        keys = [f"{pin}{kind}_{number}" for number in range(steps) for pin in self.card.outputs
+                for kind in ("", "_min", "_max")]
         keys += [f"{prefix}{pin}" for pin in self.card.outputs for prefix in ("lo_", "hi_")]
         return self.job("sequence", self.bench.sequence(self.runs, self.SEQUENCE_STEP), len(self.runs), keys)
 
@@ -139,6 +140,9 @@ class CellRun:
                 run.append((vector, {pin: self.level(pin, measured[f"{pin}_{number}"], vector, measured[f"lo_{pin}"],
                                                      measured[f"hi_{pin}"]) for pin in self.card.outputs}))
             runs.append(run)
+        for steps, measured in zip(runs, values):
+            for output in self.card.outputs:
+                self.check_standing(output, steps, measured)
         enable = logic.Expression(latch["enable"])
         for output in self.card.outputs:
             misses = logic.latch_misses(self.card.inputs, output, runs, enable, latch["data_in"])
@@ -161,6 +165,24 @@ class CellRun:
                                     for run in runs]
         self.result["function"] = {output: self.card.functions[output] for output in self.card.outputs}
         self.result["latch"] = dict(latch)
+
+    STANDING_SHARE = 0.1
+
+    def check_standing(self, output, steps, measured):
+        """In a step that keeps the output's level, the output may not glitch by more than 10 % of its swing."""
+        low, high = measured[f"lo_{output}"], measured[f"hi_{output}"]
+        for number in range(1, len(steps)):
+            before, after = steps[number - 1][1][output], steps[number][1][output]
+            if before != after:
+                continue
+            level = high if after else low
+            excursion = max(abs(measured[f"{output}_min_{number}"] - level),
+                            abs(measured[f"{output}_max_{number}"] - level))
+            if excursion >= self.STANDING_SHARE * (high - low):
+                vector = steps[number][0]
+                raise CharacteriseError(f"{self.card.name}: {output} should stand at {after} in the step to "
+                                        + " ".join(f"{k}={v}" for k, v in vector.items())
+                                        + f", and moves by {excursion:.3f} V on the way")
 
     # latch constraints
 

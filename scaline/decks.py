@@ -344,11 +344,15 @@ class Bench:
             lines.append(f"tran {step_time / STEPS:.6g} {stop:.6g} 0 {step_time / STEPS:.6g}")
             names = []
             for number in range(len(steps)):
+                end = (number + 1) * step_time - 2 * PRELUDE_EDGE
                 for pin in self.card.outputs:
-                    # read just before the next step's edges
-                    lines.append(f"meas tran {pin.lower()}_{number} find v({node(pin)}) "
-                                 f"at={(number + 1) * step_time - 2 * PRELUDE_EDGE:.6g}")
+                    # read just before the next step's edges, with the extremes over the step for glitches
+                    lines.append(f"meas tran {pin.lower()}_{number} find v({node(pin)}) at={end:.6g}")
                     names.append(f"{pin}_{number}=$&{pin.lower()}_{number}")
+                    for extreme in ("min", "max"):
+                        lines.append(f"meas tran {pin.lower()}_{extreme}_{number} {extreme} v({node(pin)}) "
+                                     f"from={number * step_time:.6g} to={end:.6g}")
+                        names.append(f"{pin}_{extreme}_{number}=$&{pin.lower()}_{extreme}_{number}")
             levels = " ".join(f"lo_{pin}=$&lo_{pin} hi_{pin}=$&hi_{pin}" for pin in self.card.outputs)
             lines.append(f'echo "scaline point={index} {" ".join(names)} {levels}"')
             lines.append("destroy all")

@@ -11,7 +11,7 @@ from liberty.parser import parse_liberty
 from scaline import constraints, liberty, plan, spice
 from scaline.cards import Card, CardError
 from scaline.cards import load as load_card
-from scaline.characterise import CellRun
+from scaline.characterise import CellRun, CharacteriseError
 
 ROOT = plan.ROOT
 MEASURED = Path(__file__).resolve().parent / "cases" / "build"
@@ -126,3 +126,31 @@ def test_check_catches_a_setup_written_too_large(ngspice, written, header, root,
     others = [row["verdict"] for row in rows if row not in planted_row]
     assert len(others) == 8
     assert all(verdict.startswith("pass") for verdict in others)
+
+
+# a glitch in a step that should keep Q's level
+
+def standing_case(excursion, stored):
+    """Two steps that keep Q at `stored`, the second with an excursion (V) toward the other rail."""
+    steps = [({"D": stored, "SLEEP_B": 0}, {"Q": stored}), ({"D": 1 - stored, "SLEEP_B": 0}, {"Q": stored})]
+    level = 1.8 * stored
+    towards = -excursion if stored else excursion
+    measured = {"lo_Q": 0.0, "hi_Q": 1.8, "Q_min_1": min(level, level + towards),
+                "Q_max_1": max(level, level + towards)}
+    return steps, measured
+
+
+@pytest.fixture
+def latch_run(header, root, tmp_path):
+    return CellRun(load_card(ROOT / "cells", LATCH), plan.corner("tt_025C_1v80"), "plain", header, root, tmp_path)
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_glitch_just_inside_ten_percent_passes(latch_run, stored):
+    latch_run.check_standing("Q", *standing_case(0.179, stored))
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_glitch_just_past_ten_percent_stops(latch_run, stored):
+    with pytest.raises(CharacteriseError, match="should stand"):
+        latch_run.check_standing("Q", *standing_case(0.181, stored))
