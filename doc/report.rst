@@ -148,25 +148,29 @@ two-gate sample, 8 cores (``--jobs 8``)     35.0 s and 37.2 s
 two-gate sample, 2 cores (``taskset 0,1``)  109.3 s and 112.5 s
 ==========================================  ==================================
 
-The CI sample has grown to the four cells and three corners above. On a fresh clone of commit
-5fdca42 with an empty HOME, ``taskset -c 0,1 .ci/run`` was green in 884 s. Its parts:
+The CI sample has grown to the six cells at ``tt_025C_1v80`` and the two shifter corners. On a
+fresh clone of commit 564976b with an empty HOME, ``taskset -c 0,1 .ci/run`` was green in 1492 s.
+Its parts:
 
 ==========================================  ==================================
 part (2 cores)                              time
 ==========================================  ==================================
-``make test`` (250 tests)                   191 s
-``tt_025C_1v80``, four cells                247 s
-``tt_025C_1v80_in1v40``, two shifters       107 s
-``tt_025C_1v40_in1v80``, tap_1              50 s
-signoff faults of ``ci_lpflow``             81 s (three builds)
-signoff faults of ``ci_lpflow_lh``          74 s (one build)
-whole ``.ci/run``                           884 s
+``make test`` (297 tests)                   202 s
+``tt_025C_1v80``, six cells                 819 s
+``tt_025C_1v80_in1v40``, two shifters       94 s
+``tt_025C_1v40_in1v80``, tap_1              56 s
+whole ``.ci/run``                           1492 s
 ==========================================  ==================================
+
+The earlier sample of four cells (commit 5fdca42) took 884 s in the same way, 247 s of it for
+``tt_025C_1v80``. The growth there (247 s to 819 s) comes with the two new cells: isobufsrc_8,
+whose SLEEP fall table took two refinement passes to 12 by 13 points, and the latch with its 42
+constraint searches. We did not time the two apart.
 
 A level shifter has one arc, so its two tables run in two ngspice processes, each holding the 49
 grid points and 312 tested points of its table. That makes one table the critical path of a
 shifter's corner: tap_1 alone at ``tt_025C_1v40_in1v80`` took 63 s with ``--jobs 8`` in the
-``make libs`` run at 39ef9b2, and 50 s on 2 cores in the CI run above.
+``make libs`` run at 39ef9b2, and 56 s on 2 cores in the CI run above.
 
 The plan's budget of 15 ms a point assumed signoff's own deck. Our decks take about 40 ms,
 because they use a tighter reltol (1e-4 against 1e-3) and integrate every rail's charge for the
