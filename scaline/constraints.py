@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 from . import spice
-from .decks import LEAD, PRELUDE, Bench, driver_times, node, source
+from .decks import LEAD, PRELUDE, driver_times, node, source
 
 CAPTURED = "captured in time"
 LATE = "captured late"

@@ -1,14 +1,13 @@
 """The isolation latch: its card, the library that is written for it, and our check of its constraints."""
 
 import json
-import re
 import shutil
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from scaline import constraints, liberty, plan, spice
+from scaline import constraints, liberty, plan
 from scaline.cards import Card, CardError
 from scaline.cards import load as load_card
 from scaline.characterise import CellRun, CharacteriseError
