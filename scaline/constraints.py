@@ -15,7 +15,7 @@ STEPS = 12             # halvings after both bracket ends; a 4 ns bracket ends a
 SETTLE = 3e-9          # Q is read this long after the last edge of a trial
 HOLD_SHARE = 0.1       # a held level may move by this share of its swing
 TRIAL_STEPS = 1000     # tmax is a trial's length over this
-PAST = 20e-12
+PAST = 20e-12          # a trial runs this far past its last reading
 
 
 class ConstraintError(Exception):
