@@ -162,7 +162,9 @@ part (2 cores)                              time
 whole ``.ci/run``                           1492 s
 ==========================================  ==================================
 
-The earlier sample of four cells (commit 5fdca42) took 884 s in the same way, 247 s of it for
+A second run of the same kind at commit b1c29e2 was green in 1070 s, with 581 s for
+``tt_025C_1v80``, so the time on this machine varies by a third from run to run. The earlier
+sample of four cells (commit 5fdca42) took 884 s in the same way, 247 s of it for
 ``tt_025C_1v80``. The growth there (247 s to 819 s) comes with the two new cells: isobufsrc_8,
 whose SLEEP fall table took two refinement passes to 12 by 13 points, and the latch with its 42
 constraint searches. We did not time the two apart.
