@@ -81,13 +81,13 @@ Function and arcs
     transient runs in one ngspice process. Each run opens the latch at one level, loads the other
     level or the same one, closes the latch, moves D to the other level and opens the latch again,
     and Q is read at the end of every 2 ns step. Q must follow D in every open step and keep its
-    level in every closed one, or the run stops with the step. In a step that keeps Q's level, Q
-    may not move by 10 % of its swing at any time, so a glitch that recovers stops the run too. The arcs are derived from the steps in
-    which one input moved: D moves Q on both of its edges, but only while SLEEP_B is high, which
-    gives a combinational, positive unate arc with ``when : "SLEEP_B"``. SLEEP_B moves Q only on its
-    rising edge and in both directions, which gives ``rising_edge``, ``non_unate``. The card's latch
-    group (``IQ``, ``IQ_N``, enable SLEEP_B, data_in D) is written only after these runs agree with
-    it.
+    level in every closed one, or the run stops with the step. In a step that keeps Q's level, Q may
+    not move by 10 % of its swing at any time, so a glitch that recovers stops the run too. The arcs
+    are derived from the steps in which one input moved: D moves Q on both of its edges, but only
+    while SLEEP_B is high, which gives a combinational, positive unate arc whose ``when`` is
+    SLEEP_B. SLEEP_B moves Q only on its rising edge and in both directions, which gives
+    ``rising_edge``, ``non_unate``. The card's latch group (``IQ``, ``IQ_N``, enable SLEEP_B,
+    data_in D) is written only after these runs agree with it.
 
 Stored state in transients
     Every transient that starts with the latch closed begins with a prelude of 1 ns. The latch

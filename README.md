@@ -42,7 +42,7 @@ work is not signed off.
 | --- | --- |
 | `scaline characterise --corner tt_025C_1v80 --flavour plain --cells lpflow_inputiso0p_1 ...` | simulates the cells, caches the measurements in build/measure and writes the Liberty |
 | `scaline write` | rewrites every Liberty file from build/measure, simulating nothing |
-| `scaline check-constraints --corner tt_025C_1v80` | simulates each latch's written setup, hold and pulse width at one grid point and one step past it |
+| `scaline check-constraints --corner tt_025C_1v80` | simulates each latch's written setup, hold and pulse width at chosen entries, at the value and one step past it |
 | `scaline kit-check` | looks for the plan's six cells in every view of the installed kit |
 | `scaline pending` | prints signoff/pending and fails on a row that names an accuracy check |
 | `signoff run signoff/ci_lpflow.toml` | signs off what CI builds at `tt_025C_1v80`; `ci_lpflow_lh.toml` and `ci_lpflow_hl.toml` do the same at the two-rail corners |
