@@ -208,7 +208,10 @@ class CellRun:
         return tasks
 
     def constraint_point(self, task):
-        """Bisect one constraint entry in one ngspice session per search; returns (value, resolution) in s."""
+        """Bisect one constraint entry in one ngspice session per search.
+
+        Returns (value, resolution) in s, and for a pulse width also what set it ("latch" or "full swing").
+        """
         from . import constraints
 
         pin, kind, table, related, data = task
