@@ -203,10 +203,12 @@ class Bench:
         values += [f"{hold:g}", f"{points[-1][1]:g}"]
         return "[ " + " ".join(values) + " ]"
 
-    def window(self, slew, load_farads):
+    def window(self, slew, load_farads, stored=None):
+        """(stop, largest step, start of the measured part); a latch's prelude comes before it."""
         times, _ = driver_times(self.header, slew)
         stop = LEAD + (times[-1] - times[0]) + SETTLE + SETTLE_PER_FARAD * load_farads
-        return stop, stop / STEPS
+        offset = 0.0 if stored is None else PRELUDE
+        return stop + offset, stop / STEPS, offset
 
     def prelude(self, start, stored):
         """Input points that leave a latch holding `stored`, with its inputs at `start` by PRELUDE.
@@ -274,9 +276,7 @@ class Bench:
         lines = []
         for index, (slew, load) in enumerate(points):
             load_farads = load * cap
-            stop, step = self.window(slew, load_farads)
-            offset = 0.0 if stored is None else PRELUDE
-            stop += offset
+            stop, step, offset = self.window(slew, load_farads, stored)
             skip = self.after(offset)
             lines += self.stimulus(pin, slew, input_rising, state, {output: load_farads}, stored)
             lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
@@ -300,9 +300,7 @@ class Bench:
         lines = []
         for index, rising in enumerate(edges):
             farads = {output: load * cap for output, load in loads.items()}
-            stop, step = self.window(slew, max(farads.values(), default=0.0))
-            offset = 0.0 if stored is None else PRELUDE
-            stop += offset
+            stop, step, offset = self.window(slew, max(farads.values(), default=0.0), stored)
             lines += self.stimulus(pin, slew, rising, state, farads, stored)
             lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
             lines.append(f"meas tran q_in integ i({source(pin)}_in) from={offset:.6g} to={stop:.6g}")
@@ -317,9 +315,7 @@ class Bench:
         index = 0
         for slew in slews:
             for rising in (True, False):
-                stop, step = self.window(slew, max(farads.values(), default=0.0))
-                offset = 0.0 if stored is None else PRELUDE
-                stop += offset
+                stop, step, offset = self.window(slew, max(farads.values(), default=0.0), stored)
                 lines += self.stimulus(pin, slew, rising, state, farads, stored)
                 lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
                 charges, names = self.charge_lines(stop, offset)

@@ -119,6 +119,16 @@ def library_group(name, header, corner, rails):
     return library
 
 
+# template kind and index variables by table group
+TEMPLATE_VARIABLES = {
+    "rise_power": ("power_lut_template", ("input_transition_time", "total_output_net_capacitance")),
+    "fall_power": ("power_lut_template", ("input_transition_time", "total_output_net_capacitance")),
+    "rise_constraint": ("lu_table_template", ("related_pin_transition", "constrained_pin_transition")),
+    "fall_constraint": ("lu_table_template", ("related_pin_transition", "constrained_pin_transition")),
+    "delay": ("lu_table_template", ("input_net_transition", "total_output_net_capacitance")),
+}
+
+
 def add_templates(library, cells):
     """Templates for every table shape the cells use, named by kind and size."""
     have = {group.args[0].value for group in library.groups if group.group_name.endswith("template")}
@@ -131,22 +141,10 @@ def add_templates(library, cells):
                         continue
                     sizes = [len(str(tab.get_attributes(key)[0][0]).split(","))
                              for key in ("index_1", "index_2") if tab.get_attributes(key)]
-                    if tab.group_name in ("rise_power", "fall_power"):
-                        template = Group("power_lut_template", args=[quoted(name)])
-                        template.attributes.append(Attribute("variable_1", quoted("input_transition_time")))
-                        if len(sizes) == 2:
-                            template.attributes.append(Attribute("variable_2",
-                                                                 quoted("total_output_net_capacitance")))
-                    elif tab.group_name in ("rise_constraint", "fall_constraint"):
-                        template = Group("lu_table_template", args=[quoted(name)])
-                        template.attributes.append(Attribute("variable_1", quoted("related_pin_transition")))
-                        if len(sizes) == 2:
-                            template.attributes.append(Attribute("variable_2",
-                                                                 quoted("constrained_pin_transition")))
-                    else:
-                        template = Group("lu_table_template", args=[quoted(name)])
-                        template.attributes.append(Attribute("variable_1", quoted("input_net_transition")))
-                        template.attributes.append(Attribute("variable_2", quoted("total_output_net_capacitance")))
+                    kind, variables = TEMPLATE_VARIABLES.get(tab.group_name, TEMPLATE_VARIABLES["delay"])
+                    template = Group(kind, args=[quoted(name)])
+                    for number_index, variable in enumerate(variables[:len(sizes)], start=1):
+                        template.attributes.append(Attribute(f"variable_{number_index}", quoted(variable)))
                     for number_index, size in enumerate(sizes, start=1):
                         template.attributes.append(Attribute(f"index_{number_index}",
                                                              [quoted(", ".join(str(k) for k in range(1, size + 1)))]))
