@@ -103,8 +103,10 @@ Leakage
     The nodesets only steer the first iterations, and Q must settle at the stored level or the run
     stops. We tried two other ways first. A DC sweep that closes the latch and then moves D lands
     on either level from one point to the next, and a long transient keeps its floating nodes
-    charging for far longer than 2 us. Its end currents for the state !D&!SLEEP_B&!Q gave 12.55 pW,
-against 8.27 pW from signoff's operating point, which failed signoff's leakage item.
+    charging for far longer than 2 us. In a scratch build made just before commit 1034eea, its end
+    currents for the state !D&!SLEEP_B&!Q gave 12.55 pW against 8.27 pW from signoff's operating
+    point (``signoff run signoff/ci_lpflow.toml --only arcs`` on that build), which failed signoff's
+    leakage item.
 
 Constraints
     ``scaline/constraints.py`` finds ``setup_falling`` and ``hold_falling`` of D against SLEEP_B
@@ -121,7 +123,7 @@ Constraints
     reaches the rail, so the narrowest pulse we try is one ramp wide (slew / 0.6 with the kit's
     20 % to 80 % thresholds). Where that pulse already captures, its width is written and the table
     records that the full swing set it. At the kit's slews of 0.5 ns and 1.5 ns this gives 0.8333 ns
-    and 2.5 ns, and only the 10 ps entry is set by the latch.
+    and 2.5 ns, and in the build of ``doc/report.rst`` only the 10 ps entry is set by the latch.
 
     Each trial ends with Q's level read 3 ns after the last edge and Q's last crossing of its delay
     threshold, where it crossed. A setup or pulse trial is captured in time when Q reached the new
@@ -163,7 +165,8 @@ cell                                   input rail  type        netlist          
 The kit's SPICE netlist of ``lpflow_lsbuf_lh_isowell_4`` cannot be simulated. The cell is double
 height and its VGND is drawn in two labelled pieces, and the SPICE netlist gives the lower piece a
 net of its own (``a_424_82#``), so nothing ties the output stage's nfets to ground and X never
-falls below about 0.45 V. The truth table stops on it (A=0, X at 0.428 V at tt_025C_1v80), and
+falls below about 0.45 V. The truth table stops on it (A=0, X at 0.428 V at tt_025C_1v80 in a run
+of that truth deck at commit 39ef9b2), and
 ``tests/test_cdl.py`` runs that case. The CDL netlist of the same cell joins the two pieces, so
 the card names the CDL and ``scaline.netlist.cdl_to_spice`` converts it. Each M line becomes an X
 line on the kit's device subcircuit (``pfet_01v8_hvt`` becomes ``sky130_fd_pr__pfet_01v8_hvt``).
@@ -171,7 +174,9 @@ Every parameter that the device subcircuit takes is kept (``w``, ``l``, ``m``, `
 ``sb``, ``sd`` and the like), and the CDL's layout notes (``area``, ``perim``, ``topography``) are
 dropped. Any other element or parameter stops the conversion. Note that ``sa`` and ``sb`` switch
 on the models' stress terms, which lower an nfet's current by about 6 % at these sizes, so they
-matter. signoff is configured the same way: its cell entry names the kit's CDL as the schematic,
+matter. One operating point of a 0.65 by 0.15 um nfet at tt and 27 C with 1.8 V on gate and drain,
+run once while the converter was written, gave 278 uA with the CDL's ``sa``, ``sb`` and ``sd``
+against 295 uA without. signoff is configured the same way: its cell entry names the kit's CDL as the schematic,
 with ``joined = ["VGND"]``, and each side converts the kit's file itself.
 
 A two-rail corner sets the input rail apart from VPWR. The LH corner ``tt_025C_1v80_in1v40`` puts
@@ -336,7 +341,7 @@ Sign-off
 ==========================  ========================  ====================================
 configuration               corner                    cells
 ==========================  ========================  ====================================
-``ci_lpflow.toml``          ``tt_025C_1v80``          both isolation gates, both shifters
+``ci_lpflow.toml``          ``tt_025C_1v80``          the six cells
 ``ci_lpflow_lh.toml``       ``tt_025C_1v80_in1v40``   both shifters
 ``ci_lpflow_hl.toml``       ``tt_025C_1v40_in1v80``   tap_1
 ==========================  ========================  ====================================
