@@ -25,6 +25,7 @@ libs: $(VENV)/installed
 	$(VENV)/bin/scaline --build $(BUILD) characterise --corner tt_025C_1v80_in1v40 --flavour plain --cells $(LH_CELLS) --jobs $(JOBS)
 	$(VENV)/bin/scaline --build $(BUILD) characterise --corner tt_025C_1v40_in1v80 --flavour plain --cells $(HL_CELLS) --jobs $(JOBS)
 	$(VENV)/bin/scaline --build $(BUILD) check-constraints --corner tt_025C_1v80
+	$(VENV)/bin/scaline --build $(BUILD) rails
 
 write: $(VENV)/installed
 	$(VENV)/bin/scaline --build $(BUILD) write

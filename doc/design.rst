@@ -24,13 +24,18 @@ steps, each a set of independent ngspice jobs that a pool of workers executes:
 3. The cell's subcircuit is copied from the kit's SPICE netlist (or converted from its CDL, see
    below) into its run folder, and every device model it names must resolve in the model include
    set (design review R10).
-4. A DC truth table gives the function, and from it each arc's ``timing_sense`` and ``when``.
-5. Leakage is measured per input state and per rail.
-6. Input capacitance and the internal energy of input pins are measured.
-7. Delay, slew and internal energy are simulated on the kit's grid, and the grid is refined until
+4. DC sweeps of every input, with each rail raised in turn, give each signal pin's
+   ``related_power_pin`` and ``related_ground_pin`` (see Rails below). Every later deck drives
+   and judges a pin by these measured rails.
+5. A DC truth table gives the function, and from it each arc's ``timing_sense`` and ``when``.
+6. Leakage is measured per input state and per rail.
+7. Transients with one primary rail at 0 V give ``power_down_function``, and at an equal-rail
+   corner the level shifters' rails are stepped down to find their lowest working rails.
+8. Input capacitance and the internal energy of input pins are measured.
+9. Delay, slew and internal energy are simulated on the kit's grid, and the grid is refined until
    interpolation holds between the grid lines.
-8. The measurements are cached in ``build/measure/CORNER/FLAVOUR/CELL.json``, and the Liberty
-   writer turns them into ``build/lib/FLAVOUR/``.
+10. The measurements are cached in ``build/measure/CORNER/FLAVOUR/CELL.json``, and the Liberty
+    writer turns them into ``build/lib/FLAVOUR/``.
 
 ``scaline write`` repeats only the last step, so a writer change (or a writer fault) costs a
 second, not a characterisation.
@@ -193,6 +198,54 @@ rails that its deck applied, which the deck prints beside the level. Leakage has
 ``leakage_power`` group per input state and per non-zero rail, so VPWR, VPB and the input rail
 each get their own, with ``related_pg_pin``.
 
+Rails
+-----
+
+We measure the pg data of every cell instead of copying the kit's. The cards keep the kit's
+``related_power_pin``, ``related_ground_pin`` and ``power_down_function`` only so that
+``scaline rails`` can compare them with what was measured. The limits of these runs are in
+``doc/spec.rst``.
+
+The binding deck (``decks/binding.sp``) sweeps each input from 0 V up to 1.1 times the highest rail
+and back, in a side state where the input moves the output. The side states come from the card's
+function, because the truth table itself needs the bindings to drive its inputs. Side inputs sit
+at 0 V or at the highest rail, so only the raised rail moves between sweeps. The sweeps are
+repeated at nominal rails and with each pg pin raised by 10 % in turn, all in one ngspice process
+(``alterparam`` and ``reset``). The switching point is where the output passes midway between the
+levels at the two ends of its sweep. The power rail that moves it most, by twice as much as the
+next, is the input's ``related_power_pin``, and the ground rail chosen the same way is its
+``related_ground_pin``. The output's high and low levels at the sweep ends name its own rails by
+the same rule. A latch's enable is swept while it opens onto the other level, with the nodesets
+of the closed-latch leakage deck holding the stored level before it opens. An undecided pick
+stops the run and names the pin.
+
+The power-down deck (``decks/power_down.sp``) takes one primary power rail from nominal to 0 V
+over 1 ns and reads each output 200 ns later. Every input comes through a switch, so an input on
+the dead rail can be held at 0 V or left open. Each case starts from both output levels, because a
+cross-coupled stage can hold either. For example, ``lpflow_lsbuf_lh_isowell_4`` keeps X high with
+LOWLVPWR at 0 V and A at 0 V when X was high before, and low when it was low, so the input rail
+powers X down. The isolation gates' X, high before VPWR goes, is left a few hundred millivolts
+up, where the output pfet stops conducting (the levels are in ``doc/report.rst``). ``power_down_function`` names the rails that power the
+output down, the inputs' rails first, then the output's own, and ends with the output's related
+ground as the kit writes it, for example ``(!LOWLVPWR+!VPWR+VGND)``.
+
+At an equal-rail corner the level shifters are also scanned in 0.05 V steps
+(``decks/rail_scan.sp``). The LH scan takes the input rail down from VPWR, and for tap_1 the HL scan
+takes VPWR (with VPB) down under VPWRIN at the corner's voltage. Every step checks the DC levels at
+each input vector and, after each input edge, reads the output at the input's crossing plus three
+times its delay at equal rails. That delay is measured first at the middle entry of the kit's grid
+with the ordinary delay deck. A read at a fixed time always exists, so a step whose output never
+switches fails the step rather than the measurement. The first step, at equal rails, must pass,
+and the last step that passes before the first that fails is the lowest working rail. The ends of
+the kit's ``input_voltage_range`` and ``output_voltage_range`` are checked by the same rule. The
+two-rail corners do not repeat the scan, because it sets both rails itself.
+
+``scaline rails`` writes ``build/report/rails.txt`` from every cached measurement: the kit's value
+against the measured one for each pin, the levels that an output keeps when it is powered down,
+the lowest working rails and the checks at the range ends. A disagreement with the kit is listed
+as a finding there and does not stop the build. The library carries the measured value, and
+signoff's logic and liberty checks judge it.
+
 Decks
 -----
 
@@ -202,12 +255,18 @@ and ``scaline/decks.py`` fills in the rails, the cell, the drivers and the measu
 ===================  ========================================  ===============================
 template             analysis                                  result per point
 ===================  ========================================  ===============================
+``binding.sp``       ``dc`` sweep per input, rail setting      switching point, output levels
+                     and direction                             at the sweep ends
 ``truth.sp``         ``op`` per input vector                   output voltages
 ``leakage.sp``       ``op`` at gmin 1e-15 per input state      current of every rail and input
 ``delay.sp``         ``tran`` per (slew, load), through alter  delay, slew crossings, charge
                                                                drawn from every rail
 ``capacitance.sp``   ``tran``, one rise and one fall           charge into the input pin
 ``energy.sp``        ``tran`` per slew, rise and fall          charge drawn from every rail
+``power_down.sp``    ``tran`` per rail, input case and         output voltage 200 ns after the
+                     earlier output level                      rail reached 0 V
+``rail_scan.sp``     ``op`` per input vector and ``tran`` per  output voltages, output at the
+                     input edge, per rail step                 delay bound
 ===================  ========================================  ===============================
 
 The decks include the same model set that signoff's decks use: ``libs.tech/combined/continuous``
@@ -215,7 +274,8 @@ with the corner's ``parameters_fet_PROCESS.spice``, ``combined/corners/PROCESS.s
 ``specialized_cells.spice`` (where ``special_nfet_01v8`` is defined) and the typical rescap files.
 
 Each pg pin is one ``.param`` (``VPWR``, ``VGND``, ``VPB``, ``VNB``), and its source is written
-from it. Each signal pin gets ``lo_PIN`` and ``hi_PIN`` from its related ground and power pins,
+from it. Each signal pin gets ``lo_PIN`` and ``hi_PIN`` from its measured related ground and power
+pins,
 and every threshold of that pin (delay, and the slew thresholds) is a ``.param`` computed from
 them, then handed to the control block through ``.csparam``. An input is driven by a normalized
 source (0 to 1) scaled into its rail by a B source, so the driver level follows the rail
@@ -302,27 +362,27 @@ layout. It writes ``build/lib/FLAVOUR/scaline_lpflow__CORNER__FLAVOUR.lib`` with
 passed, and one file per cell under ``build/lib/FLAVOUR/cells/CORNER/``. The first line names the
 generator.
 
-===========================================  =========================================
-attribute                                    source
-===========================================  =========================================
-``pg_pin`` with ``pg_type``, ``voltage_name``  card
-and ``related_bias_pin``
-``related_power_pin``, ``related_ground_pin``  card, on every signal pin
-``is_isolation_cell``                        card class
-``isolation_cell_enable_pin``,               card enable pin and pin roles
-``isolation_cell_data_pin``
-``is_level_shifter``, ``level_shifter_type``  card
-``input_signal_level``,                      card, on A
-``level_shifter_data_pin``
-``output_signal_level``                      card, on X
-``input_voltage_range``,                     kit cell group, checked to hold the input rail
-``output_voltage_range``                     and VPWR of the corner
-``function``                                 card, after the truth table agreed
-``power_down_function``                      card (the kit's value)
-``timing_sense``, ``when``, ``sdf_cond``     truth table
-``internal_power``                           measured, with the arc's ``when``
-``leakage_power`` per state and rail         measured, with ``when`` and ``related_pg_pin``
-===========================================  =========================================
+=============================================  ===================================================
+attribute                                      source
+=============================================  ===================================================
+``pg_pin``, ``pg_type``, ``voltage_name``      card
+``related_bias_pin``                           card
+``related_power_pin``, ``related_ground_pin``  measured by the binding sweeps, on every signal pin
+``is_isolation_cell``                          card class
+``isolation_cell_enable_pin``                  card enable pin
+``isolation_cell_data_pin``                    card pin roles
+``is_level_shifter``, ``level_shifter_type``   card
+``input_signal_level``                         card, on A
+``level_shifter_data_pin``                     card, on A
+``output_signal_level``                        card, on X
+``input_voltage_range``                        kit cell group, checked to hold the input rail
+``output_voltage_range``                       kit cell group, checked to hold VPWR
+``function``                                   card, after the truth table agreed
+``power_down_function``                        measured by the power-down runs
+``timing_sense``, ``when``, ``sdf_cond``       truth table
+``internal_power``                             measured, with the arc's ``when``
+``leakage_power`` per state and rail           measured, with ``when`` and ``related_pg_pin``
+=============================================  ===================================================
 
 Capacitance is converted from farads in exactly one function, ``scaline.units.capacitance``,
 with the header's ``capacitive_load_unit``. Energy is written in capacitance unit times voltage
@@ -393,7 +453,7 @@ figures, and fails unless every run ends ``SIGNOFF PASS`` (or ``SIGNOFF OPEN`` w
 Not built yet
 -------------
 
-The ss and ff corners (equal-rail and two-rail), the extracted flavour, the measured rail
-bindings and power-down functions, Verilog models, Yosys mapping, the crossing design with its
-paths and SDF, the datasheets and ``make release`` are not built. Each has its row in
+The ss and ff corners (equal-rail and two-rail), the extracted flavour, Verilog models, Yosys
+mapping, the crossing design with its paths and SDF, the datasheets and ``make release`` are not
+built. Each has its row in
 ``signoff/pending``.

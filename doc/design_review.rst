@@ -3,7 +3,8 @@ Design review table
 
 This table keeps every finding of the design review of the plan (R1 to R12), of the review of the
 corner change (C1 to C5), the cases of the second review of the plan (S1 to S5), and the findings of
-the review of the revised corner plan (V1 to V4). Each row
+the review of the revised corner plan (V1 to V4), and the cases found while the rail runs were
+built (B1 to B6). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
 
@@ -205,3 +206,51 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        starts, so the last deck named without a result is the one that hangs. Runs keep no time
        limit, because limits are counts.
      - ``scaline/spice.py`` (``started``); no test starts a deck that never ends
+   * - B1
+     - The cards copy ``related_power_pin``, ``related_ground_pin`` and ``power_down_function`` from
+       the kit, so a pin bound to the wrong rail in the kit would be written and driven as the kit
+       says.
+     - high
+     - Fixed: every binding and every ``power_down_function`` is measured at each corner, the
+       decks and the writer take the measured values, and a card's values are kept only for
+       ``scaline rails``.
+     - ``tests/test_rails.py`` (a made-up run where VPWR moves A most binds A to VPWR);
+       ``tests/test_rails_sim.py``; ``scaline rails`` in CI
+   * - B2
+     - The truth table needs the bindings to drive its inputs, and a binding sweep needs a side
+       state in which the input moves the output.
+     - medium
+     - The sweeps take their side states from the card's function and drive side inputs at 0 V or
+       the highest rail, which needs no binding. An input that no state lets move an output stops
+       the run, and the truth table checks the function afterwards.
+     - ``tests/test_rails.py`` (sweeps of a shifter and of the latch)
+   * - B3
+     - A closed latch is bistable at DC, so a sweep of its enable can start on the level it opens
+       to and never cross.
+     - medium
+     - The enable is swept while opening onto the other level, with the nodesets of the
+       closed-latch leakage deck setting the stored level, and a sweep that never crosses is an
+       error.
+     - ``tests/test_rails.py`` (latch sweeps); the latch's binding run in ``make libs``
+   * - B4
+     - A power-down case that starts only from a low output passes ``lpflow_lsbuf_lh_isowell_4``
+       with LOWLVPWR at 0 V, because X stays low, while X that was high stays at 1.80 V.
+     - high
+     - Every case runs from both earlier output levels.
+     - ``tests/test_rails_sim.py`` (held at 0 V and left open, both earlier levels)
+   * - B5
+     - A rail step whose output never switches fails its delay measurement, which stops the scan as
+       an error instead of ending it.
+     - medium
+     - Each step reads the output at a fixed time (the input's crossing plus three times the
+       equal-rail delay), which always exists, and the first step, at equal rails, must pass.
+     - ``tests/test_rails.py`` (step limits, scan shapes)
+   * - B6
+     - Each rail is raised by 10 % of its own voltage, so at the LH corner the input rail moves by
+       0.14 V and VPWR by 0.18 V, and a pick by absolute shift favours VPWR.
+     - low
+     - No fix: the step is the one the plan states, and the margins measured are far from the
+       limit (in the build listed under Rails in ``doc/report.rst``, A of isowell_4 at the LH
+       corner moves by 64 mV for LOWLVPWR and by 0 mV for VPWR).
+       A rail at 0 V is raised by 10 % of the highest rail, since 10 % of 0 V moves nothing.
+     - ``tests/test_rails.py`` (raised rails); ``build/report/rails.txt``

@@ -108,13 +108,63 @@ tap_1, 8.00574 fF      tt_025C_1v80_in1v40    1.40 V, 1.80 V          0.25164 (+
 tap_1, 8.00574 fF      tt_025C_1v40_in1v80    1.80 V, 1.40 V          0.37780 (+63 %)   0.23326 (+27 %)
 =====================  =====================  ======================  ================  ================
 
+Rails
+-----
+
+These figures come from ``make libs JOBS=6`` on the working tree that became commit RAILSRUN, and
+``scaline rails`` after it (the full text is ``build/report/rails.txt``). The libraries of that
+build are byte for byte the committed samples in ``lib/``.
+
+The measured ``related_power_pin``, ``related_ground_pin`` and ``power_down_function`` agree with
+the kit's on every pin of the six cells at ``tt_025C_1v80``, and on both level shifters at the
+two-rail corners, so the report has no finding.
+
+====================  =============  =================  ==================  ======================
+cell                  pin            related_power_pin  related_ground_pin  power_down_function
+====================  =============  =================  ==================  ======================
+inputiso0p_1          A, SLEEP, X    VPWR               VGND                (!VPWR+VGND)
+inputiso1p_1          A, SLEEP, X    VPWR               VGND                (!VPWR+VGND)
+isobufsrc_8           A, SLEEP, X    VPWR               VGND                (!VPWR+VGND)
+inputisolatch_1       D, SLEEP_B, Q  VPWR               VGND                (!VPWR+VGND)
+lsbuf_lh_isowell_4    A              LOWLVPWR           VGND                (input pin)
+lsbuf_lh_isowell_4    X              VPWR               VGND                (!LOWLVPWR+!VPWR+VGND)
+lsbuf_lh_hl_...tap_1  A              VPWRIN             VGND                (input pin)
+lsbuf_lh_hl_...tap_1  X              VPWR               VGND                (!VPWRIN+!VPWR+VGND)
+====================  =============  =================  ==================  ======================
+
+The closest pick is the ground of isowell_4's A at ``tt_025C_1v80``: raising VGND moves its
+switching point by 106 mV and raising VNB by 24 mV, 4.4 times less (the margin is 2). Every power
+pick is at least 6.2 times clear of the next rail.
+
+With its input rail at 0 V and A held at 0 V or left open, each level shifter keeps X at the level
+it had. X stands at 1.800 V when it was high (1.400 V for tap_1 at ``tt_025C_1v40_in1v80``, which is
+VPWR there) and at 0 V when it was low, so X does not follow X = A and the input rail is part of
+``power_down_function``. With VPWR at 0 V the isolation gates' X, high before, stands between
+0.394 V and 0.609 V.
+
+Lowest working rails at ``tt_025C_1v80``, stepped by 0.05 V, with the delay at the middle entry of
+the kit's grid kept within three times its equal-rail value:
+
+=====================  ==============  ==================  ===============================================
+cell                   rail stepped    lowest working      first step that fails
+=====================  ==============  ==================  ===============================================
+isowell_4              LOWLVPWR        1.10 V              1.05 V, X not fallen within the delay bound
+tap_1                  VPWRIN          1.15 V              1.10 V, X not fallen within the delay bound
+tap_1                  VPWR (HL)       1.20 V              1.15 V, X not risen within the delay bound
+=====================  ==============  ==================  ===============================================
+
+Both cells work at each end of the kit's ``input_voltage_range`` and ``output_voltage_range``
+(1.2 V and 2.1 V for each), by the same rule.
+
 Second opinions
 ---------------
 
 The isolation gate figures come from ``tests/test_second_opinion.py`` on inputiso0p_1 at
 ``tt_025C_1v80``, and the level shifter figures from ``tests/test_second_opinion_shifters.py`` at
-``tt_025C_1v80_in1v40``. Each second simulation is a hand-written deck that reads one rail's
-current, or ramps A in a straight line, with no part of the characteriser's decks.
+``tt_025C_1v80_in1v40``, and the switching points from ``tests/test_rails_sim.py`` at the same
+corner. Each second simulation is a hand-written deck that reads one rail's current, ramps A in a
+straight line, or sweeps A at a quarter of the binding run's step, with no part of the
+characteriser's decks.
 
 =============================================  ================  ================  ==========
 figure                                         characteriser     second opinion    difference
@@ -128,6 +178,8 @@ isowell_4 leakage, A=0, LOWLVPWR               2.9148e-14 W      2.9148e-14 W   
 tap_1 leakage, A=1, VPWR                       1.1445e-12 W      1.1445e-12 W      0.000 %
 tap_1 leakage, A=1, VPWRIN                     9.7178e-14 W      9.7170e-14 W      +0.009 %
 isowell_4 A->X rise delay, 122 ps, 5.16 fF     0.21373 ns        0.21362 ns        +0.05 %
+isowell_4 A switching point, LOWLVPWR 1.40 V   0.67700 V         0.67725 V         -0.25 mV
+isowell_4 A switching point, LOWLVPWR 1.54 V   0.74100 V         0.74175 V         -0.75 mV
 =============================================  ================  ================  ==========
 
 Cost

@@ -33,6 +33,7 @@ class Card:
         self.name = data.get("name") or self._missing("name")
         self.netlist = data.get("netlist", "SPICE")
         self.cell_class = _value(data.get("class"), "class", path)
+        self.bound = None
         self.pins = {}
         for pin in data.get("pin", []):
             entry = {key: _value(value, f"pin {pin.get('name')} {key}", path)
@@ -119,11 +120,34 @@ class Card:
     def outputs(self):
         return [name for name, pin in self.pins.items() if pin["direction"] == "output"]
 
+    def bind(self, bindings):
+        """Take the measured related_power_pin and related_ground_pin of every signal pin."""
+        bound = {}
+        for pin in self.pins:
+            entry = bindings.get(pin)
+            if not isinstance(entry, dict):
+                raise CardError(f"{self.name}: no measured binding for pin {pin}")
+            for key in ("related_power_pin", "related_ground_pin"):
+                if entry.get(key) not in self.pg_pins:
+                    raise CardError(f"{self.name}: measured {key} of {pin} is {entry.get(key)!r}, no pg_pin")
+            bound[pin] = (entry["related_power_pin"], entry["related_ground_pin"])
+        self.bound = bound
+        return self
+
+    def _binding(self, pin):
+        if self.bound is None:
+            raise CardError(f"{self.name}: the rail bindings are not measured yet")
+        return self.bound[pin]
+
     def rail_of(self, pin):
-        return self.pins[pin]["related_power_pin"]
+        return self._binding(pin)[0]
 
     def ground_of(self, pin):
-        return self.pins[pin]["related_ground_pin"]
+        return self._binding(pin)[1]
+
+    def kit(self, pin, key):
+        """The kit's value of a pin attribute, kept to compare with what is measured."""
+        return self.pins[pin][key]
 
     def input_rail(self):
         """The rail of a level shifter's data input, or None for a cell on one rail."""

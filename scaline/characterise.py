@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import grid, kit, logic, netlist, plan, spice, units
+from . import grid, kit, logic, netlist, plan, rails, spice, units
 from .cards import load as load_card
 from .decks import Bench
 
@@ -45,6 +45,236 @@ class CellRun:
     def job(self, name, deck, points, keys):
         return spice.Job(f"{short(self.card.name)} {name}", self.run_dir / name.replace(" ", "_"),
                          deck, points, keys)
+
+    # rail bindings
+
+    def binding_sweeps(self):
+        """(pin, output, side state, rising, stored) for every sweep that moves an output, from the card's function.
+
+        A latch's data is swept with the latch open, and its enable opening onto the other level (R7).
+        """
+        sweeps = []
+        for output in self.card.outputs:
+            if self.card.latch:
+                enable, data = logic.Expression(self.card.latch["enable"]), self.card.latch["data_in"]
+                for pin in self.card.inputs:
+                    side = [name for name in self.card.inputs if name != pin]
+                    for state in logic.vectors(side):
+                        opens = [bit for bit in (0, 1) if enable(dict(state, **{pin: bit}))]
+                        if pin == data and enable(state):
+                            sweeps += [(pin, output, state, True, None), (pin, output, state, False, None)]
+                        elif pin != data and len(opens) == 1:
+                            sweeps.append((pin, output, state, bool(opens[0]), 1 - state[data]))
+                continue
+            function = logic.Expression(self.card.functions[output])
+            for pin in self.card.inputs:
+                side = [name for name in self.card.inputs if name != pin]
+                for state in logic.vectors(side):
+                    if function(dict(state, **{pin: 0})) != function(dict(state, **{pin: 1})):
+                        sweeps += [(pin, output, state, True, None), (pin, output, state, False, None)]
+        missing = [pin for pin in self.card.inputs if not any(sweep[0] == pin for sweep in sweeps)]
+        if missing:
+            raise CharacteriseError(f"{self.card.name}: no input state lets {', '.join(missing)} move an output")
+        still = [output for output in self.card.outputs if not any(sweep[1] == output for sweep in sweeps)]
+        if still:
+            raise CharacteriseError(f"{self.card.name}: no input moves {', '.join(still)}")
+        return sweeps
+
+    def binding_settings(self):
+        """The nominal rails, then each pg pin raised in turn."""
+        return [("nominal", dict(self.rails))] + [(name, rails.raised(self.rails, name)) for name in self.card.pg_pins]
+
+    def binding_job(self):
+        self.sweeps = self.binding_sweeps()
+        self.settings = self.binding_settings()
+        top = rails.SWEEP_TOP_SHARE * max(self.rails.values())
+        deck = self.bench.binding([volts for _, volts in self.settings], self.sweeps, top, max(self.rails.values()))
+        return self.job("binding", deck, len(self.settings) * len(self.sweeps), ["cross", "first", "last"])
+
+    def apply_binding(self, values):
+        per_setting = [values[index * len(self.sweeps):(index + 1) * len(self.sweeps)]
+                       for index in range(len(self.settings))]
+        levels = []
+        for measured in per_setting:
+            found = {}
+            for (pin, output, *_), point in zip(self.sweeps, measured):
+                found.setdefault(("point", pin), []).append(point["cross"])
+                found.setdefault(("high", output), []).append(max(point["first"], point["last"]))
+                found.setdefault(("low", output), []).append(min(point["first"], point["last"]))
+            levels.append({key: sum(items) / len(items) for key, items in found.items()})
+        nominal = levels[0]
+        shifts = {key: {name: levels[index][key] - value for index, (name, _) in enumerate(self.settings) if index}
+                  for key, value in nominal.items()}
+        power = rails.candidates(self.card, rails.POWER_TYPES)
+        ground = rails.candidates(self.card, rails.GROUND_TYPES)
+        where = f"{self.card.name} at {self.corner['name']}"
+        bindings = {}
+        for pin in self.card.inputs:
+            moved = shifts[("point", pin)]
+            bindings[pin] = {
+                "related_power_pin": rails.pick({name: moved[name] for name in power}, f"{where}: input {pin}"),
+                "related_ground_pin": rails.pick({name: moved[name] for name in ground}, f"{where}: input {pin}"),
+                "switching_point": nominal[("point", pin)], "shifts": moved}
+        for output in self.card.outputs:
+            high, low = shifts[("high", output)], shifts[("low", output)]
+            bindings[output] = {
+                "related_power_pin": rails.pick({name: high[name] for name in power},
+                                                f"{where}: output {output} high level"),
+                "related_ground_pin": rails.pick({name: low[name] for name in ground},
+                                                 f"{where}: output {output} low level"),
+                "high": nominal[("high", output)], "low": nominal[("low", output)],
+                "high_shifts": high, "low_shifts": low}
+        self.card.bind(bindings)
+        self.result["pg"] = {"raised_by": {name: volts[name] - self.rails[name] for name, volts in self.settings[1:]},
+                             "bindings": bindings}
+
+    # power-down
+
+    def power_down_cases(self):
+        """Each primary power rail at 0 V, inputs on it held low and then left open, from both earlier levels."""
+        cases = []
+        primary = [name for name, pin in self.card.pg_pins.items() if pin["pg_type"] == "primary_power"]
+        for output in self.card.outputs:
+            earlier = {}
+            for key, outputs in sorted(self.table.items()):
+                earlier.setdefault(outputs[output], dict(zip(self.card.inputs, key)))
+            if set(earlier) != {0, 1}:
+                raise CharacteriseError(f"{self.card.name}: {output} does not take both levels")
+            for rail in primary:
+                off = [pin for pin in self.card.inputs if self.card.rail_of(pin) == rail]
+                on = [pin for pin in self.card.inputs if pin not in off]
+                for mode in ("held", "open") if off else ("on",):
+                    for state in logic.vectors(on):
+                        final = {pin: state.get(pin, 0) for pin in self.card.inputs}
+                        for level in (0, 1):
+                            cases.append({"output": output, "rail": rail, "mode": mode, "off": off,
+                                          "earlier": earlier[level], "earlier_level": level, "final": final,
+                                          "expected": rails.expected_level(self.card, output, final, level)})
+        return cases
+
+    def power_down_job(self):
+        self.pd_cases = self.power_down_cases()
+        return self.job("power down", self.bench.power_down(self.pd_cases), len(self.pd_cases), self.card.outputs)
+
+    def apply_power_down(self, values):
+        found = {}
+        for case, measured in zip(self.pd_cases, values):
+            output = case["output"]
+            volts = measured[output]
+            low = self.rails[self.card.ground_of(output)]
+            high = self.rails[self.card.rail_of(output)]
+            entry = found.setdefault(output, {}).setdefault(case["rail"], {"cases": []})
+            entry["cases"].append({key: case[key] for key in ("mode", "earlier", "earlier_level", "final", "expected")}
+                                  | {"volts": volts, "settled": rails.settled(volts, case["expected"], low, high)})
+        order = list(dict.fromkeys([self.card.rail_of(pin) for pin in self.card.inputs]
+                                   + [self.card.rail_of(output) for output in self.card.outputs]
+                                   + list(self.card.pg_pins)))
+        power_down = {}
+        for output, by_rail in found.items():
+            for entry in by_rail.values():
+                entry["powered_down"] = rails.powered_down(entry["cases"])
+            down = [rail for rail in order if by_rail.get(rail, {}).get("powered_down")]
+            power_down[output] = {"function": rails.power_down_function(down, self.card.ground_of(output)),
+                                  "rails": by_rail}
+        self.result["pg"]["power_down"] = power_down
+
+    # working rails of a level shifter
+
+    def scans(self):
+        """The scans and range ends of a level shifter at an equal-rail corner, as (name, settings)."""
+        if not self.card.level_shifter or self.corner["input_rail"] != self.corner["vpwr"]:
+            return []
+        arc = self.shifter_arc()
+        rail_in, output = self.card.rail_of(arc["related_pin"]), arc["output"]
+        rail_out = self.card.rail_of(output)
+        follow = [rail_out] + [self.card.pg_pins[rail_out][key] for key in ("related_bias_pin",)
+                               if key in self.card.pg_pins[rail_out]]
+        top = self.rails[rail_out]
+        count = int(round(top / rails.SCAN_STEP))
+        down = [round(top - step * rails.SCAN_STEP, 6) for step in range(count)]
+        scans = [("input rail", [{rail_in: volts} for volts in down])]
+        if self.card.level_shifter["type"] in ("HL", "HL_LH"):
+            scans.append(("output rail", [{name: volts for name in follow} for volts in down]))
+        low_in, high_in = self.kit_cell["input_voltage_range"]
+        low_out, high_out = self.kit_cell["output_voltage_range"]
+        scans.append(("range ends", [{rail_in: low_in}, {rail_in: high_in},
+                                     {name: low_out for name in follow}, {name: high_out for name in follow}]))
+        return scans
+
+    def shifter_arc(self):
+        for arc in self.arcs:
+            if self.card.pins[arc["related_pin"]].get("level_shifter_data_pin"):
+                return arc
+        raise CharacteriseError(f"{self.card.name}: no arc from the level shifter's data pin")
+
+    def scan_reference_jobs(self):
+        arc = self.shifter_arc()
+        slew, load = self.nominal()
+        state = arc["side_states"][0]
+        jobs = []
+        for output_rising, inputs in self.edges(arc):
+            for input_rising in inputs:
+                deck = self.bench.delay(arc, input_rising, output_rising, state, [(slew, load)])
+                keys = ["delay", "t_first", "t_second", "window"] + [f"q_{name}" for name in self.rails]
+                jobs.append((input_rising, output_rising,
+                             self.job(f"scan reference {'rise' if input_rising else 'fall'}", deck, 1, keys)))
+        return jobs
+
+    def scan_job(self, references):
+        """references: {input rising: (output rising, equal-rail delay in s)}."""
+        arc = self.shifter_arc()
+        slew, load = self.nominal()
+        self.scan_plan = self.scans()
+        self.scan_references = references
+        bounds = {("rise" if rising else "fall"): rails.DELAY_LIMIT * delay for rising, (_, delay) in references.items()}
+        settings = [dict(self.rails, **change) for _, steps in self.scan_plan for change in steps]
+        keys = [f"{output}_{number}" for number in range(2 ** len(self.card.inputs)) for output in self.card.outputs]
+        keys += [f"late_{edge}" for edge in ("rise", "fall")]
+        keys += [f"{prefix}{output}" for output in self.card.outputs for prefix in ("lo_", "hi_")]
+        deck = self.bench.rail_scan(arc, arc["side_states"][0], settings, slew, load, bounds)
+        return self.job("rail scan", deck, len(settings), keys)
+
+    def scan_step(self, measured):
+        """Whether one rail setting keeps the function and both delays within their bound, and why not."""
+        why = []
+        for number, vector in enumerate(logic.vectors(self.card.inputs)):
+            for output in self.card.outputs:
+                low, high = measured[f"lo_{output}"], measured[f"hi_{output}"]
+                level = self.table[tuple(vector[name] for name in self.card.inputs)][output]
+                if not rails.settled(measured[f"{output}_{number}"], level, low, high):
+                    why.append(f"{output} at {measured[f'{output}_{number}']:.3f} V for "
+                               + " ".join(f"{k}={v}" for k, v in vector.items()))
+        output = self.shifter_arc()["output"]
+        low, high = measured[f"lo_{output}"], measured[f"hi_{output}"]
+        attributes = self.header["attributes"]
+        for input_rising, (output_rising, _) in self.scan_references.items():
+            edge = "rise" if input_rising else "fall"
+            share = (measured[f"late_{edge}"] - low) / (high - low)
+            if output_rising and share < float(attributes["output_threshold_pct_rise"]) / 100:
+                why.append(f"{output} has not risen past its threshold {rails.DELAY_LIMIT:g} times the equal-rail "
+                           f"delay after the input's {edge}")
+            if not output_rising and share > float(attributes["output_threshold_pct_fall"]) / 100:
+                why.append(f"{output} has not fallen past its threshold {rails.DELAY_LIMIT:g} times the equal-rail "
+                           f"delay after the input's {edge}")
+        return not why, why
+
+    def apply_scans(self, values):
+        index = 0
+        found = {}
+        for name, steps in self.scan_plan:
+            rows = []
+            for change in steps:
+                passed, why = self.scan_step(values[index])
+                rows.append({"rails": change, "volts": next(iter(change.values())), "pass": passed, "why": why})
+                index += 1
+            found[name] = {"steps": rows}
+            if name != "range ends":
+                lowest, failed = rails.lowest_working(rows)
+                found[name].update({"lowest": lowest, "first_failing": failed})
+        slew, load = self.nominal()
+        found["reference"] = {"slew": slew, "load": load, "delays": {
+            ("rise" if rising else "fall"): delay for rising, (_, delay) in self.scan_references.items()}}
+        self.result["pg"]["working_rails"] = found
 
     # truth table
 
@@ -578,7 +808,10 @@ def characterise(cells, corner_name, flavour, build, workers, cells_dir, root=No
         if stream:
             print(text, file=stream, flush=True)
 
-    say(f"{corner_name} {flavour}: truth tables and leakage of {len(runs)} cells")
+    say(f"{corner_name} {flavour}: rail bindings, truth tables and leakage of {len(runs)} cells")
+    values = spice.run_all([run.binding_job() for run in runs], workers, "bindings", stream)
+    for run, measured in zip(runs, values):
+        run.apply_binding(measured)
     values = spice.run_all([run.truth_job() for run in runs], workers, "truth", stream)
     for run, measured in zip(runs, values):
         run.apply_truth(measured)
@@ -592,6 +825,21 @@ def characterise(cells, corner_name, flavour, build, workers, cells_dir, root=No
         run.apply_leakage(measured)
     for run, measured in zip(latches, values[len(runs):]):
         run.apply_hold_leakage(measured)
+
+    say("power-down, and the level shifters' working rails")
+    shifters = [run for run in runs if run.scans()]
+    references = [run.scan_reference_jobs() for run in shifters]
+    jobs = [run.power_down_job() for run in runs] + [job for found in references for *_, job in found]
+    values = spice.run_all(jobs, workers, "power-down", stream)
+    for run, measured in zip(runs, values):
+        run.apply_power_down(measured)
+    values = iter(values[len(runs):])
+    scans = []
+    for run, found in zip(shifters, references):
+        delays = {input_rising: (output_rising, next(values)[0]["delay"]) for input_rising, output_rising, _ in found}
+        scans.append(run.scan_job(delays))
+    for run, measured in zip(shifters, spice.run_all(scans, workers, "rail scans", stream)):
+        run.apply_scans(measured)
 
     say("input capacitance and input pin energy")
     capacitance = [run.capacitance_jobs() for run in runs]
@@ -659,7 +907,8 @@ def check_constraints(build, corner_name, flavour, cells_dir, root=None, stream=
         result = json.loads(path.read_text())
         if not result.get("constraints"):
             continue
-        run = CellRun(load_card(cells_dir, result["cell"]), corner, flavour, header, root, build)
+        run = CellRun(load_card(cells_dir, result["cell"]).bind(result["pg"]["bindings"]), corner, flavour, header,
+                      root, build)
         measured = {(group["timing_type"], table): entry for group in result["constraints"]
                     for table, entry in group["tables"].items()}
         for row in constraints.check_written(run, library, measured):

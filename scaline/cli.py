@@ -18,11 +18,12 @@ def _errors():
     from .logic import LogicError
     from .netlist import NetlistError
     from .plan import PlanError
+    from .rails import RailsError
     from .report import ReportError
     from .spice import SpiceError
     from .units import UnitError
     return (CardError, CharacteriseError, ConstraintError, GridError, KitError, LibertyError, LogicError, NetlistError, PlanError,
-            ReportError, SpiceError, UnitError)
+            RailsError, ReportError, SpiceError, UnitError)
 
 
 def main(argv=None):
@@ -53,6 +54,9 @@ def main(argv=None):
     pending = commands.add_parser("pending", help="print signoff/pending and fail on a row that names an "
                                                   "accuracy check")
     pending.add_argument("path", nargs="?", default="signoff/pending")
+
+    commands.add_parser("rails", help="compare the measured rail bindings and power_down_function with the kit's, "
+                                      "into build/report/rails.txt")
 
     figures = commands.add_parser("report", help="gather a signoff run's figures and the grids into build/report")
     figures.add_argument("--config", default="ci_lpflow", help="signoff configuration name")
@@ -96,6 +100,15 @@ def dispatch(arguments):
         build = Path(arguments.build)
         text = summary(build / "signoff" / arguments.config / "report.json", build / "measure")
         out = build / "report" / f"{arguments.config}.txt"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        print(text, end="")
+        return 0
+    if arguments.command == "rails":
+        from .report import rails_summary
+        build = Path(arguments.build)
+        text = rails_summary(build / "measure", arguments.cells_dir)
+        out = build / "report" / "rails.txt"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
         print(text, end="")

@@ -5,8 +5,9 @@ from string import Template
 
 import numpy as np
 
-from . import units
+from . import logic, units
 from .netlist import model_lines
+from .rails import SWEEP_STEP
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -20,6 +21,11 @@ PRELUDE = 1.0e-9
 PRELUDE_CLOSE = 0.2e-9
 PRELUDE_DATA = 0.6e-9
 PRELUDE_EDGE = 10e-12
+
+# a rail is taken down once the earlier output level stands, and the output is read well after
+OFF_AT = 5e-9
+OFF_RAMP = 1e-9
+OFF_SETTLE = 200e-9
 
 
 def template(name):
@@ -117,17 +123,23 @@ class Bench:
                 lines.append(f".csparam {key}_{pin}={{{key}_{pin}}}")
         return "\n".join(lines)
 
-    def render(self, name, body, arc=""):
-        fields = {
-            "cell": self.card.name, "corner": self.corner["name"], "arc": arc,
-            "models": self.models(), "temp": f"{self.corner['temp']:g}", "rails": self.rail_lines(),
-            "netlist": str(self.netlist.resolve()), "dut": self.dut(), "loads": self.loads(),
-            "drivers": self.drivers(dc=name in ("truth", "leakage", "hold_leakage")),
-            "nodesets": self.nodesets() if name == "hold_leakage" else "",
-            "thresholds": self.threshold_lines() if name not in ("truth", "leakage", "hold_leakage") else "",
-            "body": body,
+    def render(self, name, body, arc="", **given):
+        """Fill a template; a field that the template does not name is never built."""
+        text = template(name)
+        parts = {
+            "cell": lambda: self.card.name, "corner": lambda: self.corner["name"], "arc": lambda: arc,
+            "models": self.models, "temp": lambda: f"{self.corner['temp']:g}", "rails": self.rail_lines,
+            "netlist": lambda: str(self.netlist.resolve()), "dut": self.dut, "loads": self.loads,
+            "drivers": lambda: self.drivers(dc=name in ("truth", "leakage", "hold_leakage")),
+            "nodesets": self.nodesets, "thresholds": self.threshold_lines, "body": lambda: body,
         }
-        return template(name).substitute(fields)
+        fields = {}
+        for key, make in parts.items():
+            if key in given:
+                fields[key] = given[key]
+            elif f"${key}" in text.template:
+                fields[key] = make()
+        return text.substitute(fields)
 
     # static decks
 
@@ -158,13 +170,16 @@ class Bench:
         outputs = " ".join(f"{pin}=$&v({node(pin)})" for pin in self.card.outputs)
         return ["op", f'echo "scaline point={index} {currents} {inputs} {outputs}"', "destroy all"]
 
-    def nodesets(self):
+    def nodesets(self, rail=None):
         """Nodesets that steer a closed latch to the level given by the hold_IQ parameter."""
+        if not self.card.latch:
+            return ""
         storage = self.card.latch["storage"]
+        rail = rail or self.card.rail_of(self.card.outputs[0])
         lines = [".param hold_IQ=0"]
         for name, variable in storage.items():
             level = "hold_IQ" if variable == self.card.latch["state"] else "(1-hold_IQ)"
-            lines.append(f".nodeset v(xdut.{name})={{{level}*{self.card.rail_of(self.card.outputs[0])}}}")
+            lines.append(f".nodeset v(xdut.{name})={{{level}*{rail}}}")
         return "\n".join(lines)
 
     def hold_leakage(self, states):
@@ -353,6 +368,121 @@ class Bench:
             lines.append(f'echo "scaline point={index} {" ".join(names)} {levels}"')
             lines.append("destroy all")
         return self.render("sequence", "\n".join(lines))
+
+    # rails
+
+    def direct_drivers(self):
+        return "\n".join(f"{source(pin)}_in {node(pin)} 0 dc 0" for pin in self.card.inputs)
+
+    def binding(self, settings, sweeps, top, high):
+        """A DC sweep of each input at each rail setting, one point each, in one process.
+
+        settings are rail voltages by name; sweeps are (pin, output, side state, rising, stored level or
+        None). Side inputs stand at 0 V or `high`, and the swept input runs between 0 V and `top`.
+        """
+        lines = []
+        index = 0
+        for volts in settings:
+            for pin, output, state, rising, stored in sweeps:
+                lines += [f"alterparam {name}={value:.6g}" for name, value in volts.items()]
+                if stored is not None:
+                    lines.append(f"alterparam hold_IQ={int(stored)}")
+                lines.append("reset")
+                for other, bit in state.items():
+                    lines.append(f"alter {source(other)}_in dc = {bit * high:.6g}")
+                start, stop, step = (0.0, top, SWEEP_STEP) if rising else (top, 0.0, -SWEEP_STEP)
+                out = f"v({node(output)})"
+                lines += [f"dc {source(pin)}_in {start:.6g} {stop:.6g} {step:g}",
+                          f"let count = length({out})", f"let first = {out}[0]", f"let last = {out}[count-1]",
+                          "let mid = (first+last)/2", f"meas dc cross when {out}=$&mid cross=1",
+                          f'echo "scaline point={index} cross=$&cross first=$&first last=$&last"', "destroy all"]
+                index += 1
+        highest = max(self.rails, key=self.rails.get)
+        return self.render("binding", "\n".join(lines), drivers=self.direct_drivers(),
+                           nodesets=self.nodesets(rail=highest))
+
+    def switched_drivers(self):
+        """Each input from a source through a switch, so that it can be held or left open."""
+        lines = []
+        for pin in self.card.inputs:
+            lines += [f"{source(pin)}_src {node(pin)}_src 0 pwl(0 0 1 0)",
+                      f"{source(pin)}_ctl {node(pin)}_ctl 0 pwl(0 1 1 1)",
+                      f"s_{pin.lower()} {node(pin)}_src {node(pin)} {node(pin)}_ctl 0 scaline_open"]
+        return "\n".join(lines)
+
+    def pwl_rails(self):
+        return "\n".join(f"{source(name)} {node(name)} 0 pwl(0 {volts:g} 1 {volts:g})"
+                         for name, volts in self.rails.items())
+
+    def power_down(self, cases):
+        """One transient a case, read OFF_SETTLE after its rail reached 0 V.
+
+        A case is a dict of rail, mode ("held" or "open"), earlier and final input vectors, and the inputs
+        whose related rail is the one taken down.
+        """
+        stop = OFF_AT + OFF_RAMP + OFF_SETTLE
+        lines = []
+        for index, case in enumerate(cases):
+            for name, volts in self.rails.items():
+                points = [(0.0, volts)]
+                if name == case["rail"]:
+                    points += [(OFF_AT, volts), (OFF_AT + OFF_RAMP, 0.0)]
+                lines.append(f"alter @{source(name)}[pwl] = {self.pwl(points)}")
+            for pin in self.card.inputs:
+                high = self.rails[self.card.rail_of(pin)]
+                before, after = case["earlier"][pin] * high, case["final"][pin] * high
+                points = [(0.0, before)]
+                control = [(0.0, 1.0)]
+                if pin in case["off"] and case["mode"] == "open":
+                    control += [(OFF_AT, 1.0), (OFF_AT + PRELUDE_EDGE, 0.0)]
+                elif pin in case["off"]:
+                    points += [(OFF_AT, before), (OFF_AT + OFF_RAMP, 0.0)]
+                elif after != before:
+                    points += [(OFF_AT, before), (OFF_AT + PRELUDE_EDGE, after)]
+                lines.append(f"alter @{source(pin)}_src[pwl] = {self.pwl(points)}")
+                lines.append(f"alter @{source(pin)}_ctl[pwl] = {self.pwl(control)}")
+            lines.append(f"tran {OFF_RAMP / 10:.6g} {stop + OFF_RAMP:.6g} 0 {OFF_RAMP:.6g}")
+            names = []
+            for output in self.card.outputs:
+                lines.append(f"meas tran {output.lower()}_end find v({node(output)}) at={stop:.6g}")
+                names.append(f"{output}=$&{output.lower()}_end")
+            lines += [f'echo "scaline point={index} {" ".join(names)}"', "destroy all"]
+        return self.render("power_down", "\n".join(lines), rails=self.pwl_rails(), drivers=self.switched_drivers())
+
+    def rail_scan(self, arc, state, steps, slew, load, bounds):
+        """One point a rail setting: every output at every input vector (DC), then after each edge of the arc's
+        input the output's level at its delay bound, `bounds[edge]` seconds after the input's crossing."""
+        pin, output = arc["related_pin"], arc["output"]
+        load_farads = load * units.capacitance_scale(self.header)
+        times, _ = driver_times(self.header, slew)
+        stop, step, _ = self.window(slew, load_farads)
+        stop = max(stop, LEAD + times[-1] - times[0] + max(bounds.values()) + SETTLE)
+        step = stop / STEPS
+        vectors = logic.vectors(self.card.inputs)
+        lines = []
+        for index, volts in enumerate(steps):
+            lines += [f"alterparam {name}={value:.6g}" for name, value in volts.items()]
+            lines.append("reset")
+            names = []
+            for number, vector in enumerate(vectors):
+                for other, bit in vector.items():
+                    lines.append(f"alter @{source(other)}_n[pwl] = [ 0 {int(bit)} 1 {int(bit)} ]")
+                lines.append("op")
+                for each in self.card.outputs:
+                    lines.append(f'set {each.lower()}_{number} = "$&v({node(each)})"')
+                    names.append(f"{each}_{number}=${each.lower()}_{number}")
+            for rising in (True, False):
+                edge = "rise" if rising else "fall"
+                lines += self.stimulus(pin, slew, rising, state, {output: load_farads})
+                lines += [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+                          f"meas tran t_in when v({node(pin)})=$&mid_{edge}_{pin} {edge}=1",
+                          f"let bound = t_in + {bounds[edge]:.6g}",
+                          f"meas tran late find v({node(output)}) at=$&bound",
+                          f'set late_{edge} = "$&late"']
+                names.append(f"late_{edge}=$late_{edge}")
+            levels = " ".join(f"lo_{each}=$&lo_{each} hi_{each}=$&hi_{each}" for each in self.card.outputs)
+            lines += [f'echo "scaline point={index} {" ".join(names)} {levels}"', "destroy all"]
+        return self.render("rail_scan", "\n".join(lines), arc=f"{pin}->{output}")
 
     @staticmethod
     def _state_text(state):

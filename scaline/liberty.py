@@ -186,6 +186,11 @@ def voltage_ranges(card, kit_cell, rails):
 
 def cell_group(result, card, header):
     kit_cell = header["cells"][card.name]
+    pg = result.get("pg")
+    if not pg or "bindings" not in pg or "power_down" not in pg:
+        raise LibertyError(f"{card.name} at {result['corner']}: no measured rail bindings or power-down runs; "
+                           "characterise again")
+    card.bind(pg["bindings"])
     cell = Group("cell", args=[quoted(card.name)])
     attributes = cell.attributes
     attributes.append(Attribute("area", number(kit_cell["area"])))
@@ -287,7 +292,7 @@ def cell_group(result, card, header):
         limits = kit_cell["pins"].get(output, {})
         group.attributes += [Attribute("direction", quoted("output")),
                              Attribute("function", quoted(output_function(card, output))),
-                             Attribute("power_down_function", quoted(card.pins[output]["power_down_function"])),
+                             Attribute("power_down_function", quoted(pg["power_down"][output]["function"])),
                              Attribute("related_power_pin", quoted(card.rail_of(output))),
                              Attribute("related_ground_pin", quoted(card.ground_of(output)))]
         if "output_signal_level" in card.pins[output]:

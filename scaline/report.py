@@ -160,3 +160,90 @@ def summary(report_path, measure_dir):
             lines.append(f"    {corner} (input {row['rails']['input']:.2f} V, VPWR {row['rails']['VPWR']:.2f} V): "
                          f"rise {row['rise']:.5f}, fall {row['fall']:.5f}")
     return "\n".join(lines) + "\n"
+
+
+# rail bindings and power-down against the kit
+
+def rails_rows(result, card):
+    """(pin, attribute, kit value, measured value, agree) for every signal pin of one cell at one corner."""
+    from .rails import terms
+
+    pg = result.get("pg")
+    if not pg or "bindings" not in pg or "power_down" not in pg:
+        raise ReportError(f"{result['cell']} at {result['corner']}: no measured rail bindings or power-down runs")
+    rows = []
+    for pin in card.pins:
+        measured = pg["bindings"].get(pin)
+        if measured is None:
+            raise ReportError(f"{result['cell']} at {result['corner']}: pin {pin} has no measured binding")
+        for key in ("related_power_pin", "related_ground_pin"):
+            rows.append((pin, key, card.kit(pin, key), measured[key], card.kit(pin, key) == measured[key]))
+    for output in card.outputs:
+        kit_value = card.kit(output, "power_down_function")
+        value = pg["power_down"][output]["function"]
+        rows.append((output, "power_down_function", kit_value, value, terms(kit_value) == terms(value)))
+    return rows
+
+
+def held_levels(result):
+    """Power-down cases where the output kept a level that the function does not give."""
+    found = []
+    for output, entry in result["pg"]["power_down"].items():
+        for rail, cases in entry["rails"].items():
+            for case in cases["cases"]:
+                if not case["settled"]:
+                    found.append((output, rail, case))
+    return found
+
+
+def rails_summary(measure_dir, cells_dir):
+    """The text of build/report/rails.txt from every cached measurement."""
+    from .cards import load
+
+    measure_dir = Path(measure_dir)
+    paths = sorted(measure_dir.glob("*/*/*.json"))
+    if not paths:
+        raise ReportError(f"no measurements under {measure_dir}; characterise first")
+    lines = ["Rail bindings and power_down_function, the kit's value against the one measured.", ""]
+    findings = []
+    shifters = []
+    for path in paths:
+        result = json.loads(path.read_text())
+        card = load(cells_dir, result["cell"])
+        name = result["cell"].removeprefix("sky130_fd_sc_hd__")
+        lines.append(f"{name} at {result['corner']} {result['flavour']}")
+        for pin, key, kit_value, value, agree in rails_rows(result, card):
+            lines.append(f"  {pin:8s} {key:20s} kit {kit_value:24s} measured {value:24s} "
+                         f"{'agrees' if agree else 'differs'}")
+            if not agree:
+                findings.append(f"{name} at {result['corner']}: {pin} {key} is {value}, the kit gives {kit_value}")
+        for output, rail, case in held_levels(result):
+            final = " ".join(f"{pin}={bit}" for pin, bit in case["final"].items())
+            how = {"held": "held at 0 V", "open": "left open", "on": "on their own rail"}[case["mode"]]
+            lines.append(f"  with {rail} at 0 V ({how}, {final}), {output} was {case['earlier_level']} before and "
+                         f"stands at {case['volts']:.3f} V, where the function gives {case['expected']}")
+        if "working_rails" in result["pg"]:
+            shifters.append((name, result))
+        lines.append("")
+    for name, result in shifters:
+        scans = result["pg"]["working_rails"]
+        reference = scans["reference"]
+        lines.append(f"{name} at {result['corner']}: working rails, stepped by 0.05 V from VPWR; the delay bound is "
+                     f"three times the equal-rail delay at slew {reference['slew']:g} ns and load "
+                     f"{reference['load']:g} pF")
+        for scan in ("input rail", "output rail"):
+            if scan in scans:
+                entry = scans[scan]
+                failing = next(step for step in entry["steps"] if step["volts"] == entry["first_failing"])
+                lines.append(f"  lowest working {scan}: {entry['lowest']:.2f} V ({entry['first_failing']:.2f} V "
+                             f"fails: {'; '.join(failing['why'])})")
+        for step in scans["range ends"]["steps"]:
+            rail, volts = next(iter(step["rails"].items()))
+            verdict = "works" if step["pass"] else "fails: " + "; ".join(step["why"])
+            lines.append(f"  kit range end, {rail} at {volts:g} V: {verdict}")
+            if not step["pass"]:
+                findings.append(f"{name} at {result['corner']}: fails at the kit's range end {rail} {volts:g} V")
+        lines.append("")
+    lines.append("Findings: " + ("none" if not findings else str(len(findings))))
+    lines += [f"  {finding}" for finding in findings]
+    return "\n".join(lines) + "\n"

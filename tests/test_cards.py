@@ -25,8 +25,8 @@ def test_isolation_cards_load(cell, function, clamp):
     assert card.functions == {"X": function}
     assert card.enable == {"pin": "SLEEP", "active": "high", "clamp": clamp}
     assert set(card.pg_pins) == {"VPWR", "VGND", "VPB", "VNB"}
-    assert card.rail_of("X") == "VPWR"
-    assert card.ground_of("A") == "VGND"
+    assert card.kit("X", "related_power_pin") == "VPWR"
+    assert card.kit("A", "related_ground_pin") == "VGND"
 
 
 def test_missing_card():
@@ -70,7 +70,7 @@ def test_level_shifter_cards_load(cell, rail, kind, netlist_view, pg_pins):
     assert card.netlist == netlist_view
     assert card.inputs == ["A"] and card.outputs == ["X"]
     assert card.input_rail() == rail
-    assert card.rail_of("A") == rail and card.rail_of("X") == "VPWR"
+    assert card.kit("A", "related_power_pin") == rail and card.kit("X", "related_power_pin") == "VPWR"
     assert set(card.pg_pins) == pg_pins
     assert card.pins["X"]["output_signal_level"] == "VPWR"
     assert rail in card.pins["X"]["power_down_function"]

@@ -8,6 +8,8 @@ from scaline.cards import load as load_card
 from scaline.characterise import CellRun, CharacteriseError
 from scaline.netlist import NetlistError, cdl_to_spice, subcircuit
 
+from measured import bindings
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "netlist"
 ISOWELL = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
@@ -67,7 +69,7 @@ def test_kit_spice_of_isowell_stops_the_truth_table(ngspice, root, corner, heade
     cells = tmp_path / "cells"
     cells.mkdir()
     (cells / "lpflow_lsbuf_lh_isowell_4.toml").write_text(text.replace('netlist = "CDL"', 'netlist = "SPICE"'))
-    run = CellRun(load_card(cells, ISOWELL), corner, "plain", header, root, tmp_path / "build")
+    run = CellRun(load_card(cells, ISOWELL).bind(bindings(ISOWELL)), corner, "plain", header, root, tmp_path / "build")
     assert "a_424_82#" in run.bench.netlist.read_text()
 
     values = spice.run(run.truth_job())

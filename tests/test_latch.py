@@ -12,6 +12,8 @@ from scaline.cards import Card, CardError
 from scaline.cards import load as load_card
 from scaline.characterise import CellRun, CharacteriseError
 
+from measured import bound_card
+
 ROOT = plan.ROOT
 MEASURED = Path(__file__).resolve().parent / "cases" / "build"
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
@@ -117,7 +119,7 @@ def test_check_catches_a_setup_written_too_large(ngspice, written, header, root,
     planted = tmp_path / "planted.lib"
     planted.write_text(source.replace(written_value, f"{1.3 * middle:.10g}"))
 
-    run = CellRun(load_card(ROOT / "cells", LATCH), plan.corner("tt_025C_1v80"), "plain", header, root, tmp_path)
+    run = CellRun(bound_card(LATCH), plan.corner("tt_025C_1v80"), "plain", header, root, tmp_path)
     rows = constraints.check_written(run, planted, measured)
     planted_row = [row for row in rows if (row["timing_type"], row["table"]) == ("setup_falling", "fall_constraint")
                    and row["value"] == pytest.approx(1.3 * middle)]
@@ -141,7 +143,7 @@ def standing_case(excursion, stored):
 
 @pytest.fixture
 def latch_run(header, root, tmp_path):
-    return CellRun(load_card(ROOT / "cells", LATCH), plan.corner("tt_025C_1v80"), "plain", header, root, tmp_path)
+    return CellRun(bound_card(LATCH), plan.corner("tt_025C_1v80"), "plain", header, root, tmp_path)
 
 
 @pytest.mark.parametrize("stored", [0, 1])

@@ -61,6 +61,10 @@ def result():
                                  "SLEEP": {"rise": 1.5e-15, "fall": 1.8e-15}}},
         "input_energy": {"A": [{"when": "SLEEP", "index_1": [0.01, 0.1, 1.5],
                                 "rise": [1e-16, 2e-16, 3e-16], "fall": [1e-16, 1e-16, 2e-16]}]},
+        # measured pg data that differs from the kit's, so that the writer shows which one it took
+        "pg": {"bindings": {pin: {"related_power_pin": "VPWR", "related_ground_pin": "VGND"}
+                            for pin in ("A", "SLEEP", "X")},
+               "power_down": {"X": {"function": "(!VPWR+!VPB+VGND)", "rails": {}}}},
         "timing": [arc("A", "rise", "positive_unate", "!SLEEP", 0.0),
                    arc("A", "fall", "positive_unate", "!SLEEP", 0.01),
                    arc("SLEEP", "rise", "negative_unate", "A", 0.02),
@@ -164,3 +168,20 @@ def test_every_table_names_a_declared_template(text):
                           r" \(\"?([\w]+)\"?\)", text))
     assert used
     assert used <= declared
+
+
+def test_power_down_function_is_the_measured_one(cell):
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+    assert str(pins["X"]["power_down_function"]).strip('"') == "(!VPWR+!VPB+VGND)"
+
+
+def test_writer_refuses_a_cell_without_measured_rails(tmp_path):
+    build = tmp_path / "build"
+    measure = build / "measure" / CORNER / "plain"
+    measure.mkdir(parents=True)
+    (build / f"kit_header.{CORNER}.json").write_text(json.dumps(HEADER))
+    unmeasured = result()
+    del unmeasured["pg"]
+    (measure / f"{CELL}.json").write_text(json.dumps(unmeasured))
+    with pytest.raises(liberty.LibertyError, match="no measured rail bindings"):
+        liberty.write(build, ROOT / "cells")

@@ -5,8 +5,9 @@ from pathlib import Path
 import pytest
 
 from scaline import kit, logic, netlist, plan, spice
-from scaline.cards import load as load_card
 from scaline.characterise import CellRun, CharacteriseError
+
+from measured import bound_card
 
 CASES = Path(__file__).resolve().parent / "cases" / "spice"
 CORNER = "tt_025C_1v80"
@@ -39,7 +40,7 @@ def test_failed_deck_names_itself(ngspice, tmp_path, name, key, message):
 @pytest.mark.spice
 def test_cell_output_that_never_moves_names_deck_and_point(ngspice, root, corner, header, tmp_path):
     # A->X of inputiso0p_1 with SLEEP held at 1 clamps X low, so the delay measurement never sees X rise.
-    run = CellRun(load_card(plan.ROOT / "cells", ISO0), corner, "plain", header, root, tmp_path)
+    run = CellRun(bound_card(ISO0), corner, "plain", header, root, tmp_path)
     arc = {"related_pin": "A", "output": "X"}
     deck = run.bench.delay(arc, True, True, {"SLEEP": 1}, [(0.122474, 0.01)])
     job = run.job("delay clamped", deck, 1, ["delay", "t_first", "t_second", "window", "q_VPWR"])
@@ -96,7 +97,7 @@ def test_latch_simulates_with_tt_include_set(ngspice, root, tmp_path):
 
 @pytest.fixture
 def iso0p(root, corner, header, tmp_path):
-    run = CellRun(load_card(plan.ROOT / "cells", ISO0), corner, "plain", header, root, tmp_path)
+    run = CellRun(bound_card(ISO0), corner, "plain", header, root, tmp_path)
     run.vectors = logic.vectors(run.card.inputs)
     return run
 

@@ -5,8 +5,9 @@ from pathlib import Path
 import pytest
 
 from scaline import kit, netlist, plan, spice
-from scaline.cards import load as load_card
 from scaline.characterise import CellRun
+
+from measured import bound_card
 
 pytestmark = pytest.mark.spice
 
@@ -23,7 +24,7 @@ PICOFARAD = 1e-12
 
 
 def cell_run(cell, corner, header, root, build):
-    return CellRun(load_card(plan.ROOT / "cells", cell), corner, "plain", header, root, build)
+    return CellRun(bound_card(cell), corner, "plain", header, root, build)
 
 
 @pytest.fixture(scope="module")

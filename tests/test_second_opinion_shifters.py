@@ -5,8 +5,9 @@ from pathlib import Path
 import pytest
 
 from scaline import kit, netlist, plan, spice
-from scaline.cards import load as load_card
 from scaline.characterise import CellRun
+
+from measured import bound_card
 
 pytestmark = pytest.mark.spice
 
@@ -41,7 +42,7 @@ def runs(ngspice, lh_corner, header, root, tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
     found = {}
     for cell in (ISOWELL, TAP):
-        run = CellRun(load_card(plan.ROOT / "cells", cell), lh_corner, "plain", header, root, build)
+        run = CellRun(bound_card(cell, LH_CORNER), lh_corner, "plain", header, root, build)
         run.apply_truth(spice.run(run.truth_job()))
         run.apply_leakage(spice.run(run.leakage_job()))
         found[cell] = run

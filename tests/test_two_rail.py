@@ -13,6 +13,8 @@ from scaline.cards import load as load_card
 from scaline.characterise import CellRun
 from scaline.liberty import LibertyError, voltage_ranges
 
+from measured import bound_card
+
 ROOT = plan.ROOT
 MEASURED = Path(__file__).resolve().parent / "cases" / "build"
 ISOWELL = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
@@ -60,7 +62,7 @@ def test_every_voltage_is_the_one_the_deck_applied(written, corner_name, cells, 
         path = build / "lib" / "plain" / "cells" / corner_name / f"{cell}.lib"
         assert path in paths
         library, mapped, nominal, conditions, volts = library_voltages(path)
-        card = load_card(ROOT / "cells", cell)
+        card = bound_card(cell, corner_name)
         run = CellRun(card, corner, "plain", header, root, tmp_path)
         applied = deck_rails(run)
 
@@ -100,7 +102,7 @@ def rails(input_rail, vpwr):
 
 @pytest.mark.parametrize("input_rail, vpwr", [(1.2, 1.3), (2.1, 2.0), (1.4, 1.8)])
 def test_rails_inside_the_ranges_are_written(input_rail, vpwr):
-    card = load_card(ROOT / "cells", ISOWELL)
+    card = bound_card(ISOWELL)
     written = {attribute.name: attribute.value for attribute in voltage_ranges(card, KIT_CELL,
                                                                                rails(input_rail, vpwr))}
     assert written == {"input_voltage_range": [1.2, 2.1], "output_voltage_range": [1.3, 2.0]}
@@ -113,13 +115,13 @@ def test_rails_inside_the_ranges_are_written(input_rail, vpwr):
     (1.4, 2.01, "output_voltage_range 1.3 to 2 V leaves out VPWR at 2.01 V"),
 ])
 def test_rail_just_outside_a_range_stops_the_writer(input_rail, vpwr, message):
-    card = load_card(ROOT / "cells", ISOWELL)
+    card = bound_card(ISOWELL)
     with pytest.raises(LibertyError, match=message):
         voltage_ranges(card, KIT_CELL, rails(input_rail, vpwr))
 
 
 def test_missing_range_stops_the_writer():
-    card = load_card(ROOT / "cells", ISOWELL)
+    card = bound_card(ISOWELL)
     with pytest.raises(LibertyError, match="no output_voltage_range"):
         voltage_ranges(card, {"input_voltage_range": [1.2, 2.1]}, rails(1.4, 1.8))
 

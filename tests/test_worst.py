@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from scaline import cards, characterise, kit, plan
+from scaline import characterise, kit, plan
+
+from measured import bound_card
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "build"
@@ -13,7 +15,7 @@ CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 @pytest.fixture
 def run(tmp_path):
     header = json.loads((CASES / "kit_header.tt_025C_1v80.json").read_text())
-    card = cards.load(ROOT / "cells", CELL)
+    card = bound_card(CELL)
     corner = plan.corner("tt_025C_1v80")
     cell = characterise.CellRun(card, corner, "plain", header, kit.kit_root(), tmp_path)
     # X follows A whatever SLEEP is, so both side states move the output

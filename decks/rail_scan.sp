@@ -1,0 +1,16 @@
+* scaline working rails (levels and delay bound per rail step): $cell $arc at $corner
+$models
+.temp $temp
+.option seed=1
+$rails
+.include "$netlist"
+$dut
+$drivers
+$loads
+$thresholds
+.option klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 itl1=1000 itl4=100
+.control
+$body
+quit
+.endc
+.end

@@ -5,7 +5,8 @@ isolation cells) with ngspice, starting from the kit's own netlists, and writes 
 low-power attributes that flows read: pg pins, isolation and level shifter attributes, enable arcs
 with their `when` conditions, internal power and leakage per state and rail. Every number in the
 written tables comes from our own ngspice runs. The kit's Liberty supplies only the header, the
-index grids and the limits.
+index grids and the limits. The rail bindings and `power_down_function` of every pin are measured
+too, and compared with the kit's values.
 
 Today the six cells are characterised from the plain netlists at `tt_025C_1v80`: the isolation
 gates `lpflow_inputiso0p_1`, `lpflow_inputiso1p_1` and `lpflow_isobufsrc_8`, the isolation latch
@@ -43,6 +44,7 @@ work is not signed off.
 | `scaline characterise --corner tt_025C_1v80 --flavour plain --cells lpflow_inputiso0p_1 ...` | simulates the cells, caches the measurements in build/measure and writes the Liberty |
 | `scaline write` | rewrites every Liberty file from build/measure, simulating nothing |
 | `scaline check-constraints --corner tt_025C_1v80` | simulates each latch's written setup, hold and pulse width at chosen entries, at the value and one step past it |
+| `scaline rails` | compares the measured rail bindings and `power_down_function` with the kit's, and lists the level shifters' lowest working rails, in build/report/rails.txt |
 | `scaline kit-check` | looks for the plan's six cells in every view of the installed kit |
 | `scaline pending` | prints signoff/pending and fails on a row that names an accuracy check |
 | `signoff run signoff/ci_lpflow.toml` | signs off what CI builds at `tt_025C_1v80`; `ci_lpflow_lh.toml` and `ci_lpflow_hl.toml` do the same at the two-rail corners |
@@ -52,4 +54,5 @@ library per corner and one file per cell under build/lib/plain/cells/CORNER/. Sa
 libraries that CI builds are committed in lib/.
 
 The design is described in doc/design.rst, the design review table is doc/design_review.rst, and
-the measured figures of the last full run are in doc/report.rst.
+the limits of our own runs and checks are in doc/spec.rst, and the measured figures of the last
+full run are in doc/report.rst.
