@@ -111,9 +111,11 @@ tap_1, 8.00574 fF      tt_025C_1v40_in1v80    1.80 V, 1.40 V          0.37780 (+
 Rails
 -----
 
-These figures come from ``make libs JOBS=6`` on the working tree that became commit RAILSRUN, and
-``scaline rails`` after it (the full text is ``build/report/rails.txt``). The libraries of that
-build are byte for byte the committed samples in ``lib/``.
+These figures come from ``.ci/run`` on a fresh clone of commit 19ac918 (empty HOME,
+``taskset -c 0,1``), whose ``make libs`` ends with ``scaline rails`` (the full text is
+``build/report/rails.txt``). The libraries of that build are the committed samples in ``lib/``
+apart from the first line. The 2-core time of that run was 1658 s, with other ngspice jobs on the
+machine's remaining cores.
 
 The measured ``related_power_pin``, ``related_ground_pin`` and ``power_down_function`` agree with
 the kit's on every pin of the six cells at ``tt_025C_1v80``, and on both level shifters at the
