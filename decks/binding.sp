@@ -8,7 +8,7 @@ $dut
 $drivers
 $loads
 $nodesets
-.option gmin=1e-12 abstol=1e-13 vntol=1e-7 itl1=1000 itl2=200
+.option gmin=1e-12 abstol=1e-13 vntol=1e-7 itl1=1000 itl2=200 itl4=10
 .control
 $body
 quit

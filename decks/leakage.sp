@@ -7,7 +7,7 @@ $rails
 $dut
 $drivers
 $loads
-.option gmin=1e-15 abstol=1e-16 vntol=1e-9 itl1=2000 itl6=200
+.option gmin=1e-15 abstol=1e-16 vntol=1e-9 itl1=2000 itl6=200 itl2=50 itl4=10
 .control
 $body
 quit

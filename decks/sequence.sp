@@ -8,7 +8,7 @@ $dut
 $drivers
 $loads
 $thresholds
-.option klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17
+.option klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 itl1=100 itl2=50 itl4=10
 .control
 $body
 quit

@@ -7,7 +7,7 @@ $rails
 $dut
 $drivers
 $loads
-.option gmin=1e-12 abstol=1e-13 vntol=1e-7 itl1=1000
+.option gmin=1e-12 abstol=1e-13 vntol=1e-7 itl1=1000 itl2=50 itl4=10
 .control
 $body
 quit

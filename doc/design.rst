@@ -3,12 +3,13 @@ Scaline design
 
 Scaline characterises the sky130_fd_sc_hd lpflow isolation cells and level shifters with ngspice,
 from the kit's own netlists, and writes Liberty with the low-power attributes. This page describes
-what is built today: the chain from the kit's netlist to a signed-off Liberty file, run with the
-plain netlists for all six cells at ``tt_025C_1v80`` (the isolation gates ``lpflow_inputiso0p_1``,
+what is built today: the chain from the kit's netlist to a signed-off Liberty file, run for all
+six cells at ``tt_025C_1v80`` (the isolation gates ``lpflow_inputiso0p_1``,
 ``lpflow_inputiso1p_1`` and ``lpflow_isobufsrc_8``, the isolation latch
 ``lpflow_inputisolatch_1``, and the level shifters ``lpflow_lsbuf_lh_isowell_4`` and
-``lpflow_lsbuf_lh_hl_isowell_tap_1``), and for the level shifters at the two-rail typical corners.
-Everything else of the plan stands in ``signoff/pending``.
+``lpflow_lsbuf_lh_hl_isowell_tap_1``) and for the level shifters at the two-rail typical corners,
+each from the kit's netlists (plain) and from its extracted layouts (extracted). Everything else of
+the plan stands in ``signoff/pending``.
 
 Flow
 ----
@@ -197,6 +198,23 @@ while X's thresholds are fractions of VPWR. The truth table judges each output l
 rails that its deck applied, which the deck prints beside the level. Leakage has one
 ``leakage_power`` group per input state and per non-zero rail, so VPWR, VPB and the input rail
 each get their own, with ``related_pg_pin``.
+
+Extracted flavour
+-----------------
+
+The extracted flavour characterises the kit's layouts as Magic extracts them, with capacitance
+only. ``scaline extract`` runs ``signoff extract`` on ``signoff/lpflow_extracted.toml`` and keeps
+``build/extracted/CELL.spice``, the very netlists that signoff simulates when a configuration sets
+``parasitics = "c"``. isowell_4 is extracted with VGND joined and matched against the kit's CDL, as
+in the plain flavour. ``scaline characterise --flavour extracted`` takes these netlists through the
+same netlist step as the plain ones, so every device model must resolve before a run. The
+extracted netlists are build products and are not committed, and a missing one stops the run with
+the command that makes it.
+
+Magic writes the schematic's net names without their trailing ``#``, so the latch's storage nodes
+(``a_476_47#`` in the kit's netlist) are looked up under either spelling when the nodesets are
+written. The libraries go to ``build/lib/extracted/``, and the first line of each file names the
+netlists it was measured on.
 
 Rails
 -----
@@ -392,22 +410,50 @@ templates named by shape (``delay_8x7``, ``energy_7``) are declared for every sh
 Samples of the three libraries that CI builds are committed in ``lib/``, and signoff's ``rebuilt``
 check compares each with the one CI builds.
 
+Own checks of leakage and energy
+--------------------------------
+
+signoff compares leakage and energy only within a factor of 1.35, so ``scaline check`` judges them
+more tightly with a second simulation. It reads each built library with liberty-parser and writes
+its own decks from what the library says: rail sources from ``voltage_map``, input levels from each
+pin's ``related_power_pin``, and input edges from the library's normalized driver waveform. Only the
+netlist step and the card's latch storage nodes are shared with the characteriser.
+
+Leakage is one operating point per ``when`` of the cell's ``leakage_power`` groups, with each rail's
+source current printed on its own, and a closed latch held at its stored level by nodesets. Energy
+is one single-edge transient per arc and edge at the middle entry of the table, in every side state
+that the group's ``when`` allows and that moves the output that way, and the largest is kept, as
+the characteriser keeps it. The check works the internal energy out itself: the energy drawn from
+every rail over the window, less the quiet power read in the 0.5 ns before the edge times the
+window, less C V^2 of the load on the output's rail when the output rises.
+
+Each difference must stay within the absolute bound of the cell's class in ``doc/spec.rst``, where
+the noise floor behind the bounds is given. ``.ci/run`` runs the check on every library it builds
+and fails on any miss, and ``build/report/check.txt`` lists the worst figure of each class and
+every miss.
+
 Sign-off
 --------
 
 ``signoff`` judges every Liberty file against its own fresh simulations, and only a last line of
-``SIGNOFF PASS`` is signed off. The CI configurations name exactly what CI builds, all plain.
+``SIGNOFF PASS`` is signed off. The CI configurations name exactly what CI builds.
 
-==========================  ========================  ====================================
-configuration               corner                    cells
-==========================  ========================  ====================================
-``ci_lpflow.toml``          ``tt_025C_1v80``          the six cells
-``ci_lpflow_lh.toml``       ``tt_025C_1v80_in1v40``   both shifters
-``ci_lpflow_hl.toml``       ``tt_025C_1v40_in1v80``   tap_1
-==========================  ========================  ====================================
+=============================  ========================  ==========  ===============
+configuration                  corner                    flavour     cells
+=============================  ========================  ==========  ===============
+``ci_lpflow.toml``             ``tt_025C_1v80``          plain       the six cells
+``ci_lpflow_extracted.toml``   ``tt_025C_1v80``          extracted   the six cells
+``ci_lpflow_lh.toml``          ``tt_025C_1v80_in1v40``   plain       both shifters
+``ci_lpflow_hl.toml``          ``tt_025C_1v40_in1v80``   plain       tap_1
+=============================  ========================  ==========  ===============
 
-``lpflow.toml`` is the full configuration of the six cells at the four equal-rail corners, and
-``lpflow_lh.toml`` and ``lpflow_hl.toml`` hold the shifters at every two-rail corner of the plan.
+So CI judges the kit median on every landing at 25 % for the plain flavour and at 10 % for the
+extracted one. ``lpflow.toml`` is the full configuration of the six cells at the four equal-rail
+corners, and ``lpflow_lh.toml`` and ``lpflow_hl.toml`` hold the shifters at every two-rail corner of
+the plan. Their extracted twins (``lpflow_extracted.toml``, ``lpflow_lh_extracted.toml`` and
+``lpflow_hl_extracted.toml``) set ``parasitics = "c"`` and hold the typical corners and the slow
+corners of the extracted flavour. ``make extracted`` builds the two-rail typical corners of that
+flavour, which CI does not build.
 Every cell or corner of them that is not characterised yet stands in ``signoff/pending``. In the
 two-rail configurations the input rail is a corner parameter (``vin``), each shifter's input rail
 pin is tied to it with ``bias``, and ``unlike_kit`` gives the reason that no kit table is compared
@@ -415,7 +461,8 @@ pin is tied to it with ``bias``, and ``unlike_kit`` gives the reason that no kit
 
 The planted faults are patches under ``tests/faults/``. signoff applies each to a copy of the
 project and runs the fault's build there. A writer fault rewrites the Liberty from the cached
-measurements (``python3 -m scaline write``), and a deck or netlist fault characterises the one
+measurements (``.venv/bin/python -m scaline write``, which works from a fresh shell because
+signoff's copy holds the project's ``.venv``), and a deck or netlist fault characterises the one
 cell that it touches again.
 
 =================================  =============================================  ==============
@@ -435,9 +482,8 @@ long output pfet                   netlist preparation doubles ``l`` of tap_1's 
 =================================  =============================================  ==============
 
 ``signoff/pending`` is the one list of what is not met or not built. Rows named ``lpflow``,
-``lpflow_lh`` and ``lpflow_hl`` are signoff's items of the full configurations, and rows named
-``plan`` are ours. ``scaline pending``
-prints the list and fails on any row that names an accuracy check (the kit median, delay or slew
+``lpflow_lh``, ``lpflow_hl`` and their extracted twins are signoff's items of the full
+configurations, and rows named ``plan`` are ours. ``scaline pending`` prints the list and fails on any row that names an accuracy check (the kit median, delay or slew
 against direct runs, timed paths), because those can never be pending.
 
 CI
@@ -445,15 +491,16 @@ CI
 
 ``.ci/run`` checks for ngspice, ``sta``, ``yosys``, ``iverilog`` and ``signoff``, installs the
 system packages it needs, makes a fresh virtual environment and runs ``make test``. Then it
-characterises the CI sample afresh with ``make libs``, validates every configuration, runs
-``signoff run`` whole on each ``signoff/ci_*.toml``, prints the pending list and each run's
-figures, and fails unless every run ends ``SIGNOFF PASS`` (or ``SIGNOFF OPEN`` with only
-``tool:`` rows).
+characterises the CI sample afresh with ``make libs`` (both flavours), runs ``scaline check`` on
+every library it built, validates every configuration, runs ``signoff run`` whole on each
+``signoff/ci_*.toml`` and ``scaline report`` after it, and prints the pending list. It fails when
+the check misses, when a report cannot run, or unless every run ends ``SIGNOFF PASS`` (or
+``SIGNOFF OPEN`` with only ``tool:`` rows).
 
 Not built yet
 -------------
 
-The ss and ff corners (equal-rail and two-rail), the extracted flavour, Verilog models, Yosys
+The ss and ff corners (equal-rail and two-rail, in both flavours), Verilog models, Yosys
 mapping, the crossing design with its paths and SDF, the datasheets and ``make release`` are not
 built. Each has its row in
 ``signoff/pending``.

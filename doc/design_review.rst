@@ -3,8 +3,9 @@ Design review table
 
 This table keeps every finding of the design review of the plan (R1 to R12), of the review of the
 corner change (C1 to C5), the cases of the second review of the plan (S1 to S5), and the findings of
-the review of the revised corner plan (V1 to V4), and the cases found while the rail runs were
-built (B1 to B6). Each row
+the review of the revised corner plan (V1 to V4), the cases found while the rail runs were
+built (B1 to B6), the findings of the review of the built parts (P1 to P3), and the cases found
+while the extracted flavour and the bounds were built (E1 to E3). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
 
@@ -254,3 +255,46 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        corner moves by 64 mV for LOWLVPWR and by 0 mV for VPWR).
        A rail at 0 V is raised by 10 % of the highest rail, since 10 % of 0 V moves nothing.
      - ``tests/test_rails.py`` (raised rails); ``build/report/rails.txt``
+   * - P1
+     - ``.ci/run`` ran ``scaline report`` with its failure ignored, so a report that cannot run
+       passed CI.
+     - medium
+     - Fixed: a failed report is listed with the other failures and fails CI.
+     - ``.ci/run``
+   * - P2
+     - A ``[[fault]]`` build called ``python3 -m scaline``, so ``signoff run`` from a shell without
+       the project's environment on PATH ended with the faults in error (no module ``liberty``).
+     - medium
+     - Fixed: every fault build calls ``.venv/bin/python -m scaline``, which signoff's copy of the
+       project holds, and the README's commands name ``.venv/bin/scaline``.
+     - ``signoff/ci_lpflow.toml``, ``signoff/ci_lpflow_lh.toml`` run by ``.ci/run``
+   * - P3
+     - ngspice runs had no bound of any kind, so a run that never ends would hold CI to its limit.
+     - medium
+     - Every deck template sets ngspice's own iteration counts (``itl1``, ``itl2``, ``itl4``, and
+       ``itl6`` where source stepping is used), written at ngspice's defaults where the deck used
+       them, and every run prints its deck as it starts (V4). Limits stay counts.
+     - ``decks/*.sp``; a delay deck gives the same output with and without the written defaults
+   * - E1
+     - Magic writes the schematic's net names without their trailing ``#``, so the latch's
+       nodesets on ``a_476_47#`` name no node in the extracted netlist.
+     - high
+     - The nodesets look each storage node up under both spellings and stop the run when
+       neither exists.
+     - ``tests/test_cdl.py`` (net names); the latch's extracted build in ``make libs``
+   * - E2
+     - A second simulation built from the characterisation decks repeats their faults, so a deck
+       that halves every energy would pass its own check.
+     - high
+     - ``scaline/check.py`` builds its decks from the written Liberty and the netlist alone: its
+       own input edges from the library's driver waveform, its own rail sources from
+       ``voltage_map`` and its own energy arithmetic.
+     - ``tests/test_check.py``; ``scaline check`` in ``.ci/run``
+   * - E3
+     - A leakage or energy bound chosen after the judged run can be fitted to it.
+     - medium
+     - The rule (three times the largest spread of the class over the noise-floor settings) and
+       the bounds are in ``doc/spec.rst`` with the noise-floor run that fixed them, and CI judges
+       later builds against them.
+     - ``doc/spec.rst``; ``tests/test_check.py`` (bound rule)
+

@@ -108,6 +108,52 @@ tap_1, 8.00574 fF      tt_025C_1v80_in1v40    1.40 V, 1.80 V          0.25164 (+
 tap_1, 8.00574 fF      tt_025C_1v40_in1v80    1.80 V, 1.40 V          0.37780 (+63 %)   0.23326 (+27 %)
 =====================  =====================  ======================  ================  ================
 
+Extracted flavour
+-----------------
+
+From ``.ci/run`` on a fresh clone of commit CIRUN (empty HOME, ``taskset -c 0,1``): the six cells
+at ``tt_025C_1v80`` from the kit's layouts extracted by Magic, then ``signoff run
+signoff/ci_lpflow_extracted.toml`` (``SIGNOFF PASS``) and ``scaline report``. The plain column
+repeats the figures above.
+
+=====================  ===============  ===============  ============================
+cell                   kit median,      kit median,      worst off-grid error,
+                       plain            extracted        extracted
+=====================  ===============  ===============  ============================
+inputiso0p_1           17.35 %          5.47 %           -1.89 %, A->X fall delay
+inputiso1p_1           14.13 %          8.28 %           -2.36 %, SLEEP->X rise delay
+isobufsrc_8            20.86 %          11.36 %          +8.60 %, SLEEP->X fall delay
+                                                         (within 2 ps)
+inputisolatch_1        15.34 %          4.90 %           -1.12 %, SLEEP_B->Q fall slew
+lsbuf_lh_isowell_4     19.59 %          4.16 %           -1.19 %, A->X fall slew
+lsbuf_lh_hl_...tap_1   13.76 %          7.72 %           -1.58 %, A->X fall delay
+all six                17.29 %          7.12 %
+                       (limit 25 %)     (limit 10 %)
+=====================  ===============  ===============  ============================
+
+The gate is the median over the library, as signoff computes it. isobufsrc_8 on its own is 11.36 %
+from the kit's tables in the extracted flavour. The kit median of the constraints (not judged) is
+29.88 % extracted against 21.50 % plain.
+
+The two-rail typical corners of the extracted flavour (``make extracted``) were signed off with
+``lpflow_lh_extracted.toml`` and ``lpflow_hl_extracted.toml`` on a build of the same tree, each
+``SIGNOFF OPEN`` on its pending slow corner alone. The worst off-grid errors there were -0.59 %
+(isowell_4 A->X fall slew, LH) and -0.81 % (tap_1 A->X rise delay, HL).
+
+Own checks of leakage and energy
+--------------------------------
+
+``scaline check`` in the same CI run, against the bounds of ``doc/spec.rst``. Each entry is the
+figure closest to its bound, over every library that CI built.
+
+===============  =======================================  ========================  ===========
+class            worst leakage                            worst energy              bound used
+===============  =======================================  ========================  ===========
+level shifter    CHECKLS_L                                CHECKLS_E                 CHECKLS_B
+isolation gate   CHECKIG_L                                CHECKIG_E                 CHECKIG_B
+isolation latch  CHECKIL_L                                CHECKIL_E                 CHECKIL_B
+===============  =======================================  ========================  ===========
+
 Rails
 -----
 

@@ -47,3 +47,47 @@ nominal, any case leaves it off the level that the function gives. The inputs wh
 ``related_power_pin`` is that rail are held at 0 V in one set of cases and left open in another,
 the other inputs go through all their states, and every case starts from each output level in
 turn. For a closed latch the function gives the level it held.
+
+Leakage and internal energy
+---------------------------
+
+``scaline check`` simulates every ``leakage_power`` value of every built library, and every
+internal energy table of every arc at its middle entry, a second time with decks of its own, and
+the difference from the library must stay within the bound of the cell's class. The bounds are
+absolute, one per class and figure, and they come from a measured noise floor by one rule: three
+times the largest spread of that figure over the class, rounded up to two significant figures.
+
+The noise floor is how far the second simulation moves when a setting that should not change the
+figure is changed. Leakage is an operating point at gmin 1e-15 and reltol 1e-3, and energy a
+transient at ngspice's default gmin (1e-12), reltol 1e-4 and a largest step of a four-hundredth of
+the window, as in the characterisation decks.
+
+=====================  =======================  ============================  =============
+figure                 setting                  what changes                  compared with
+=====================  =======================  ============================  =============
+leakage                gmin                     1e-14                         gmin 1e-15
+leakage                reltol                   halved (5e-4)                 1e-3
+leakage                netlist                  the other flavour             the library's
+energy                 gmin                     1e-15 against 1e-14           each other
+energy                 reltol                   halved (5e-5)                 1e-4
+energy                 largest time step        halved (an eight-hundredth)   a four-hundredth
+=====================  =======================  ============================  =============
+
+The spreads were measured by ``scaline noise-floor --jobs 5`` on the ``tt_025C_1v80`` libraries of
+both flavours (all six cells), built by the tree of the commit that added this table, before any
+build was judged against the bounds. Each cell shows the larger spread of the two flavours.
+
+===============  ========  ==========  ===========  ==========  ===========  ==========
+class            figure    gmin        reltol       netlist     time step    bound
+===============  ========  ==========  ===========  ==========  ===========  ==========
+level shifter    leakage   2.33e-13 W  0            6.62e-13 W               2.0e-12 W
+level shifter    energy    9.2e-22 J   6.3e-17 J                9.86e-17 J   3.0e-16 J
+isolation gate   leakage   5.47e-13 W  0            3.75e-13 W               1.7e-12 W
+isolation gate   energy    5.08e-17 J  9.22e-17 J               1.44e-16 J   4.4e-16 J
+isolation latch  leakage   1.37e-13 W  5.4e-18 W    1.06e-13 W               4.2e-13 W
+isolation latch  energy    4.33e-18 J  5.18e-17 J               6.96e-17 J   2.1e-16 J
+===============  ========  ==========  ===========  ==========  ===========  ==========
+
+The largest spreads are gmin for the leakage of the isolation gates and the latch (isobufsrc_8 at
+!A&!SLEEP on VPB moves by 0.55 pW), the netlist for the leakage of the level shifters (isowell_4 at
+A on VPWR), and the time step for every energy. No class has a rule of its own.

@@ -33,7 +33,7 @@ class CellRun:
         self.root = root
         self.rails = plan.rails(card, corner)
         self.run_dir = Path(build) / "run" / corner["name"] / flavour / short(card.name)
-        ports, path = netlist.prepare(card, root, corner["process"], self.run_dir / "netlist")
+        ports, path = netlist.prepare(card, root, corner["process"], self.run_dir / "netlist", flavour, build)
         self.bench = Bench(card, ports, path, corner, self.rails, header, root)
         self.kit_cell = header["cells"].get(card.name)
         if self.kit_cell is None:
@@ -798,8 +798,6 @@ def characterise(cells, corner_name, flavour, build, workers, cells_dir, root=No
     root = Path(root) if root else kit.kit_root()
     the_plan = plan.load()
     corner = plan.corner(corner_name, the_plan)
-    if flavour != "plain":
-        raise CharacteriseError(f"flavour {flavour} is not built yet")
     kit.check_cells(the_plan["cells"], root)
     header = kit.header(corner["kit"], the_plan["cells"], root, Path(build))
     runs = [CellRun(load_card(cells_dir, cell), corner, flavour, header, root, build) for cell in cells]

@@ -11,6 +11,7 @@ from . import plan
 def _errors():
     from .cards import CardError
     from .characterise import CharacteriseError
+    from .check import CheckError
     from .constraints import ConstraintError
     from .grid import GridError
     from .kit import KitError
@@ -22,8 +23,8 @@ def _errors():
     from .report import ReportError
     from .spice import SpiceError
     from .units import UnitError
-    return (CardError, CharacteriseError, ConstraintError, GridError, KitError, LibertyError, LogicError, NetlistError, PlanError,
-            RailsError, ReportError, SpiceError, UnitError)
+    return (CardError, CharacteriseError, CheckError, ConstraintError, GridError, KitError, LibertyError, LogicError,
+            NetlistError, PlanError, RailsError, ReportError, SpiceError, UnitError)
 
 
 def main(argv=None):
@@ -39,6 +40,11 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
     run.add_argument("--no-write", action="store_true", help="leave the Liberty files as they are")
 
+    extract = commands.add_parser("extract", help="extract the kit's layouts with signoff extract into "
+                                                   "build/extracted")
+    extract.add_argument("--config", default="signoff/lpflow_extracted.toml",
+                         help="signoff configuration that names the cells (default: signoff/lpflow_extracted.toml)")
+
     write = commands.add_parser("write", help="rewrite every Liberty file from build/measure, simulating nothing")
     write.add_argument("--flavour", default="plain", choices=["plain", "extracted"])
 
@@ -50,6 +56,15 @@ def main(argv=None):
                                                           "width at one grid point, and one step past it")
     check.add_argument("--corner", default="tt_025C_1v80")
     check.add_argument("--flavour", default="plain", choices=["plain", "extracted"])
+
+    own = commands.add_parser("check", help="judge the leakage and internal energy of every built library "
+                                            "against a second simulation, into build/report/check.txt")
+    own.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+
+    floor = commands.add_parser("noise-floor", help="measure the spread of leakage and energy over simulator "
+                                                    "settings, into build/report/noise_floor.txt")
+    floor.add_argument("--corner", default="tt_025C_1v80")
+    floor.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
 
     pending = commands.add_parser("pending", help="print signoff/pending and fail on a row that names an "
                                                   "accuracy check")
@@ -84,6 +99,13 @@ def dispatch(arguments):
             for path in write(arguments.build, arguments.cells_dir, arguments.flavour, stream=sys.stderr):
                 print(path)
         return 0 if all(result["status"] == "pass" for result in results) else 3
+    if arguments.command == "extract":
+        from .netlist import extract
+        config = Path(arguments.config)
+        config = config if config.is_absolute() else plan.ROOT / config
+        for path in extract(config, arguments.build, plan.load()["cells"], plan.ROOT):
+            print(path)
+        return 0
     if arguments.command == "write":
         from .liberty import write
         for path in write(arguments.build, arguments.cells_dir, arguments.flavour, stream=sys.stderr):
@@ -109,6 +131,26 @@ def dispatch(arguments):
         build = Path(arguments.build)
         text = rails_summary(build / "measure", arguments.cells_dir)
         out = build / "report" / "rails.txt"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        print(text, end="")
+        return 0
+    if arguments.command == "check":
+        from .check import check_all
+        from .kit import kit_root
+        build = Path(arguments.build)
+        text, misses = check_all(build, arguments.cells_dir, kit_root(), arguments.jobs, stream=sys.stderr)
+        out = build / "report" / "check.txt"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        print(text, end="")
+        return 1 if misses else 0
+    if arguments.command == "noise-floor":
+        from .check import floor_report
+        from .kit import kit_root
+        build = Path(arguments.build)
+        text = floor_report(build, arguments.corner, arguments.cells_dir, kit_root(), arguments.jobs)
+        out = build / "report" / "noise_floor.txt"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
         print(text, end="")

@@ -6,7 +6,7 @@ from string import Template
 import numpy as np
 
 from . import logic, units
-from .netlist import model_lines
+from .netlist import model_lines, net
 from .rails import SWEEP_STEP
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -177,9 +177,10 @@ class Bench:
         storage = self.card.latch["storage"]
         rail = rail or self.card.rail_of(self.card.outputs[0])
         lines = [".param hold_IQ=0"]
+        text = self.netlist.read_text()
         for name, variable in storage.items():
             level = "hold_IQ" if variable == self.card.latch["state"] else "(1-hold_IQ)"
-            lines.append(f".nodeset v(xdut.{name})={{{level}*{rail}}}")
+            lines.append(f".nodeset v(xdut.{net(text, name, self.netlist)})={{{level}*{rail}}}")
         return "\n".join(lines)
 
     def hold_leakage(self, states):

@@ -112,6 +112,15 @@ def devices(text):
     return found
 
 
+def net(text, name, where):
+    """A net of the subcircuit by its kit name; Magic's extraction writes the kit's names without the '#'."""
+    words = set(re.split(r"\s+", text))
+    for candidate in (name, name.rstrip("#")):
+        if candidate in words:
+            return candidate
+    raise NetlistError(f"{where}: no net {name}")
+
+
 def check_models(text, root, process, where):
     """R10: every model that the netlist names must be defined by the include set."""
     known = defined_models(root, process)
@@ -160,13 +169,25 @@ def cdl_to_spice(text, where):
     return "\n".join(out) + "\n"
 
 
-def prepare(card, root, process, run_dir):
-    """Write the cell's netlist into the run folder and return (ports, path)."""
-    if card.netlist not in ("SPICE", "CDL"):
-        raise NetlistError(f"{card.name}: netlist source {card.netlist} is not built")
-    source = views(root)[card.netlist]
+def prepare(card, root, process, run_dir, flavour="plain", build="build"):
+    """Write the cell's netlist into the run folder and return (ports, path).
+
+    The plain flavour takes the kit's SPICE or CDL view, the extracted one build/extracted/CELL.spice.
+    """
+    if flavour == "extracted":
+        source = Path(build) / "extracted" / f"{card.name}.spice"
+        if not source.is_file():
+            raise NetlistError(f"{card.name}: no extracted netlist {source}; run scaline extract first")
+        view = "extracted"
+    elif flavour == "plain":
+        if card.netlist not in ("SPICE", "CDL"):
+            raise NetlistError(f"{card.name}: netlist source {card.netlist} is not built")
+        source = views(root)[card.netlist]
+        view = card.netlist
+    else:
+        raise NetlistError(f"{card.name}: no flavour {flavour}")
     ports, text = subcircuit(source, card.name)
-    if card.netlist == "CDL":
+    if view == "CDL":
         text = cdl_to_spice(text, f"{card.name} in {source}")
     expected = set(card.pins) | set(card.pg_pins)
     if set(ports) != expected:
@@ -174,6 +195,33 @@ def prepare(card, root, process, run_dir):
     check_models(text, root, process, f"{card.name} in {source}")
     path = Path(run_dir) / f"{card.name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    converted = ", converted to SPICE by scaline (scaline/netlist.py)" if card.netlist == "CDL" else ""
+    converted = ", converted to SPICE by scaline (scaline/netlist.py)" if view == "CDL" else ""
     path.write_text(f"* {card.name} from {source}{converted}\n" + text)
     return ports, path
+
+
+def extract(config, build, cells, root_dir):
+    """Run signoff extract on a configuration and keep build/extracted/CELL.spice of every cell."""
+    import shutil
+    import subprocess
+
+    command = shutil.which("signoff")
+    if command is None:
+        raise NetlistError("signoff is not on PATH, so the layouts cannot be extracted")
+    result = subprocess.run([command, "extract", str(config)], cwd=root_dir, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
+        raise NetlistError(f"signoff extract {config} exited with {result.returncode}\n{tail}")
+    written = Path(root_dir) / "build" / "extracted"
+    target = Path(build) / "extracted"
+    target.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for cell in cells:
+        source = written / f"{cell}.spice"
+        if not source.is_file():
+            raise NetlistError(f"signoff extract {config} wrote no {source}")
+        if target.resolve() != written.resolve():
+            shutil.copyfile(source, target / source.name)
+        paths.append(target / source.name)
+    return paths

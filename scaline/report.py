@@ -148,7 +148,8 @@ def summary(report_path, measure_dir):
     for path in measure_files:
         result = json.loads(path.read_text())
         for entry in result["timing"]:
-            lines.append(f"  {result['cell']} {result['corner']} {entry['related_pin']}->{entry['output']} "
+            lines.append(f"  {result['cell']} {result['corner']} {result['flavour']} "
+                         f"{entry['related_pin']}->{entry['output']} "
                          f"{entry['edge']}: {len(entry['index_1'])} x {len(entry['index_2'])}, "
                          f"{entry['passes']} passes, {entry['tested']} points tested, {entry['status']}")
     delays = shifter_delays(measure_dir)

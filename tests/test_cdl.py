@@ -79,3 +79,47 @@ def test_kit_spice_of_isowell_stops_the_truth_table(ngspice, root, corner, heade
     assert "A=0" in message and "A=1" not in message
     volts = float(re.search(r"X settles at ([\d.]+) V", message).group(1))
     assert 0.3 < volts < 0.6
+
+
+# the extracted flavour
+
+def test_extracted_netlist_missing_names_the_command(tmp_path):
+    card = load_card(ROOT / "cells", ISOWELL)
+    with pytest.raises(NetlistError, match="run scaline extract first"):
+        netlist.prepare(card, kit.kit_root(), "tt", tmp_path / "run", "extracted", tmp_path / "build")
+
+
+def test_extracted_netlist_is_taken_from_the_build(tmp_path):
+    card = load_card(ROOT / "cells", ISOWELL)
+    ports, text = subcircuit(kit.views(kit.kit_root())["CDL"], ISOWELL)
+    extracted = tmp_path / "build" / "extracted" / f"{ISOWELL}.spice"
+    extracted.parent.mkdir(parents=True)
+    extracted.write_text(cdl_to_spice(text, "test"))
+    found, path = netlist.prepare(card, kit.kit_root(), "tt", tmp_path / "run", "extracted", tmp_path / "build")
+    assert found == ports
+    assert str(extracted) in path.read_text().splitlines()[0]
+    with pytest.raises(NetlistError, match="no flavour"):
+        netlist.prepare(card, kit.kit_root(), "tt", tmp_path / "run", "layout", tmp_path / "build")
+
+
+def test_net_names_with_and_without_the_hash():
+    assert netlist.net("X1 a_476_47# b c d model", "a_476_47#", "kit") == "a_476_47#"
+    assert netlist.net("X1 a_476_47 b c d model", "a_476_47#", "extracted") == "a_476_47"
+    with pytest.raises(NetlistError, match="no net a_629_21#"):
+        netlist.net("X1 a_476_47 b c d model", "a_629_21#", "extracted")
+
+
+def test_extract_without_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr("shutil.which", lambda name: None)
+    with pytest.raises(NetlistError, match="signoff is not on PATH"):
+        netlist.extract(tmp_path / "config.toml", tmp_path / "build", [ISOWELL], tmp_path)
+
+
+def test_extract_that_writes_no_netlist_fails(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "signoff"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
+    with pytest.raises(NetlistError, match="wrote no"):
+        netlist.extract(tmp_path / "config.toml", tmp_path / "build", [ISOWELL], tmp_path)

@@ -8,17 +8,18 @@ written tables comes from our own ngspice runs. The kit's Liberty supplies only 
 index grids and the limits. The rail bindings and `power_down_function` of every pin are measured
 too, and compared with the kit's values.
 
-Today the six cells are characterised from the plain netlists at `tt_025C_1v80`: the isolation
-gates `lpflow_inputiso0p_1`, `lpflow_inputiso1p_1` and `lpflow_isobufsrc_8`, the isolation latch
-`lpflow_inputisolatch_1` with its setup, hold and pulse width, and the level shifters
-`lpflow_lsbuf_lh_isowell_4` and `lpflow_lsbuf_lh_hl_isowell_tap_1`. The level shifters are also
-characterised at the two-rail corners `tt_025C_1v80_in1v40` (input rail 1.40 V under VPWR 1.80 V,
+Today the six cells are characterised at `tt_025C_1v80` from the plain netlists and from the kit's
+layouts extracted by Magic: the isolation gates `lpflow_inputiso0p_1`, `lpflow_inputiso1p_1` and
+`lpflow_isobufsrc_8`, the isolation latch `lpflow_inputisolatch_1` with its setup, hold and pulse
+width, and the level shifters `lpflow_lsbuf_lh_isowell_4` and `lpflow_lsbuf_lh_hl_isowell_tap_1`.
+The level shifters are also characterised at the two-rail corners `tt_025C_1v80_in1v40` (input rail 1.40 V under VPWR 1.80 V,
 both shifters) and `tt_025C_1v40_in1v80` (VPWR 1.40 V under VPWRIN 1.80 V, tap_1).
 signoff/pending lists every cell, corner, view and check of the plan that is not built yet.
 
 ## Set-up on a fresh machine
 
-The main job (characterise the CI sample at its three corners and write Liberty into build/):
+The main job (characterise the CI sample, plain at its three corners and extracted at `tt_025C_1v80`,
+and write Liberty into build/):
 
     make libs
 
@@ -39,18 +40,24 @@ work is not signed off.
 
 ## Commands
 
+`make libs` leaves the `scaline` command in .venv/bin, and the commands below work from a fresh shell
+in the project folder as they are written.
+
 | command | what it does |
 | --- | --- |
-| `scaline characterise --corner tt_025C_1v80 --flavour plain --cells lpflow_inputiso0p_1 ...` | simulates the cells, caches the measurements in build/measure and writes the Liberty |
-| `scaline write` | rewrites every Liberty file from build/measure, simulating nothing |
-| `scaline check-constraints --corner tt_025C_1v80` | simulates each latch's written setup, hold and pulse width at chosen entries, at the value and one step past it |
-| `scaline rails` | compares the measured rail bindings and `power_down_function` with the kit's, and lists the level shifters' lowest working rails, in build/report/rails.txt |
-| `scaline kit-check` | looks for the plan's six cells in every view of the installed kit |
-| `scaline pending` | prints signoff/pending and fails on a row that names an accuracy check |
-| `signoff run signoff/ci_lpflow.toml` | signs off what CI builds at `tt_025C_1v80`; `ci_lpflow_lh.toml` and `ci_lpflow_hl.toml` do the same at the two-rail corners |
+| `.venv/bin/scaline characterise --corner tt_025C_1v80 --flavour plain --cells lpflow_inputiso0p_1 ...` | simulates the cells, caches the measurements in build/measure and writes the Liberty |
+| `.venv/bin/scaline extract` | extracts the kit's layouts with `signoff extract` into build/extracted, for `--flavour extracted` |
+| `.venv/bin/scaline write` | rewrites every Liberty file of a flavour from build/measure, simulating nothing |
+| `.venv/bin/scaline check` | simulates every leakage and internal energy value of every built library a second time and judges it against the bounds in doc/spec.rst |
+| `.venv/bin/scaline noise-floor` | measures how far leakage and energy move over simulator settings that should not move them, in build/report/noise_floor.txt |
+| `.venv/bin/scaline check-constraints --corner tt_025C_1v80` | simulates each latch's written setup, hold and pulse width at chosen entries, at the value and one step past it |
+| `.venv/bin/scaline rails` | compares the measured rail bindings and `power_down_function` with the kit's, and lists the level shifters' lowest working rails, in build/report/rails.txt |
+| `.venv/bin/scaline kit-check` | looks for the plan's six cells in every view of the installed kit |
+| `.venv/bin/scaline pending` | prints signoff/pending and fails on a row that names an accuracy check |
+| `signoff run signoff/ci_lpflow.toml` | signs off what CI builds at `tt_025C_1v80`; `ci_lpflow_extracted.toml`, `ci_lpflow_lh.toml` and `ci_lpflow_hl.toml` do the same for the extracted flavour and the two-rail corners |
 
-Long runs print their progress on the terminal. The written files are build/lib/plain/ with one
-library per corner and one file per cell under build/lib/plain/cells/CORNER/. Samples of the three
+Long runs print their progress on the terminal. The written files are build/lib/FLAVOUR/ with one
+library per corner and one file per cell under build/lib/FLAVOUR/cells/CORNER/. Samples of the four
 libraries that CI builds are committed in lib/.
 
 The design is described in doc/design.rst, the design review table is doc/design_review.rst, and
