@@ -5,7 +5,7 @@ This table keeps every finding of the design review of the plan (R1 to R12), of 
 corner change (C1 to C5), the cases of the second review of the plan (S1 to S5), and the findings of
 the review of the revised corner plan (V1 to V4), the cases found while the rail runs were
 built (B1 to B6), the findings of the review of the built parts (P1 to P3), and the cases found
-while the extracted flavour and the bounds were built (E1 to E3). Each row
+while the extracted flavour and the bounds were built or read again (E1 to E7). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
 
@@ -297,4 +297,31 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        the bounds are in ``doc/spec.rst`` with the noise-floor run that fixed them, and CI judges
        later builds against them.
      - ``doc/spec.rst``; ``tests/test_check.py`` (bound rule)
+   * - E4
+     - ``scaline check`` passed a library whose arcs had no ``internal_power`` tables, judging its
+       leakage alone.
+     - high
+     - Every arc with a ``timing_sense`` must have both ``rise_power`` and ``fall_power``, and an
+       output's ``internal_power`` group without ``related_pin`` is an error.
+     - ``tests/test_check.py`` (missing energy tables)
+   * - E5
+     - A table with a row missing, or with its variables swapped, kept its middle entry and passed.
+     - medium
+     - The shape of every table and the variable order of its template are checked.
+     - ``tests/test_check.py`` (swapped variables)
+   * - E6
+     - The energy check read the output's level at the end of its window but never judged it, so
+       a case whose output did not move could hide behind another side state.
+     - medium
+     - The output must end within 10 % of the level its edge goes to, and an energy that is not a
+       number stops the check. The latch's prelude now follows the enable's opening edge.
+     - ``tests/test_check.py`` (the sample passes its own check)
+   * - E7
+     - The isolation gates are powered down by VPWR only because X, high before, is left above
+       10 % of the swing by a floating residual (0.39 V at tt, 0.19 V against 0.18 V when the same
+       deck was run at ff and 100 C).
+     - medium
+     - An input left open keeps the level it had, so the function is taken at that level: a gate
+       whose inputs float at A=1, SLEEP=0 must hold X high, and it cannot without VPWR.
+     - ``tests/test_rails_sim.py`` (open input taken at its earlier level)
 

@@ -111,7 +111,7 @@ tap_1, 8.00574 fF      tt_025C_1v40_in1v80    1.80 V, 1.40 V          0.37780 (+
 Extracted flavour
 -----------------
 
-From ``.ci/run`` on a fresh clone of commit CIRUN (empty HOME, ``taskset -c 0,1``): the six cells
+From ``.ci/run`` on a fresh clone of commit 9dd9af6 (empty HOME, ``taskset -c 0,1``): the six cells
 at ``tt_025C_1v80`` from the kit's layouts extracted by Magic, then ``signoff run
 signoff/ci_lpflow_extracted.toml`` (``SIGNOFF PASS``) and ``scaline report``. The plain column
 repeats the figures above.
@@ -123,7 +123,7 @@ cell                   kit median,      kit median,      worst off-grid error,
 inputiso0p_1           17.35 %          5.47 %           -1.89 %, A->X fall delay
 inputiso1p_1           14.13 %          8.28 %           -2.36 %, SLEEP->X rise delay
 isobufsrc_8            20.86 %          11.36 %          +8.60 %, SLEEP->X fall delay
-                                                         (within 2 ps)
+                                                         (-2.84 ps against -2.61 ps)
 inputisolatch_1        15.34 %          4.90 %           -1.12 %, SLEEP_B->Q fall slew
 lsbuf_lh_isowell_4     19.59 %          4.16 %           -1.19 %, A->X fall slew
 lsbuf_lh_hl_...tap_1   13.76 %          7.72 %           -1.58 %, A->X fall delay
@@ -146,13 +146,18 @@ Own checks of leakage and energy
 ``scaline check`` in the same CI run, against the bounds of ``doc/spec.rst``. Each entry is the
 figure closest to its bound, over every library that CI built.
 
-===============  =======================================  ========================  ===========
-class            worst leakage                            worst energy              bound used
-===============  =======================================  ========================  ===========
-level shifter    CHECKLS_L                                CHECKLS_E                 CHECKLS_B
-isolation gate   CHECKIG_L                                CHECKIG_E                 CHECKIG_B
-isolation latch  CHECKIL_L                                CHECKIL_E                 CHECKIL_B
-===============  =======================================  ========================  ===========
+=================  =====================================  =====================================
+class              worst leakage (share of the bound)     worst energy (share of the bound)
+=================  =====================================  =====================================
+level shifter      0 %                                    34 %, isowell_4 A->X fall, plain tt
+isolation gate     0 %                                    84 %, isobufsrc_8 A->X fall, extracted
+                                                          tt (7.4549e-14 J against 7.4918e-14 J)
+isolation latch    0 %                                    53 %, SLEEP_B->Q rise, plain tt
+=================  =====================================  =====================================
+
+The leakage differences round to 0 % of their bounds, because both sides solve the same operating
+point. The bounds are 2.0e-12 W and 3.0e-16 J for the level shifters, 1.7e-12 W and 4.4e-16 J for
+the isolation gates, and 4.2e-13 W and 2.1e-16 J for the latch (``doc/spec.rst``).
 
 Rails
 -----

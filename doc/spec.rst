@@ -46,7 +46,8 @@ An output is powered down by a primary power rail when, with that rail at 0 V an
 nominal, any case leaves it off the level that the function gives. The inputs whose measured
 ``related_power_pin`` is that rail are held at 0 V in one set of cases and left open in another,
 the other inputs go through all their states, and every case starts from each output level in
-turn. For a closed latch the function gives the level it held.
+turn. An input left open keeps the level it had, so the function is taken with that level. For a
+closed latch the function gives the level it held.
 
 Leakage and internal energy
 ---------------------------
@@ -74,8 +75,8 @@ energy                 largest time step        halved (an eight-hundredth)   a 
 =====================  =======================  ============================  =============
 
 The spreads were measured by ``scaline noise-floor --jobs 5`` on the ``tt_025C_1v80`` libraries of
-both flavours (all six cells), built by the tree of the commit that added this table, before any
-build was judged against the bounds. Each cell shows the larger spread of the two flavours.
+both flavours (all six cells), built by the tree of commit 9dd9af6, before any build was judged
+against the bounds. Each cell shows the larger spread of the two flavours.
 
 ===============  ========  ==========  ===========  ==========  ===========  ==========
 class            figure    gmin        reltol       netlist     time step    bound

@@ -147,9 +147,12 @@ class CellRun:
                     for state in logic.vectors(on):
                         final = {pin: state.get(pin, 0) for pin in self.card.inputs}
                         for level in (0, 1):
+                            # an input left open floats at the level it had, so the function sees that
+                            seen = dict(final, **{pin: earlier[level][pin] for pin in off}) if mode == "open" \
+                                else final
                             cases.append({"output": output, "rail": rail, "mode": mode, "off": off,
                                           "earlier": earlier[level], "earlier_level": level, "final": final,
-                                          "expected": rails.expected_level(self.card, output, final, level)})
+                                          "expected": rails.expected_level(self.card, output, seen, level)})
         return cases
 
     def power_down_job(self):

@@ -20,7 +20,6 @@ BOUNDS = {
     "isolation latch": {"leakage": 4.2e-13, "energy": 2.1e-16},
 }
 
-SETTINGS = {"gmin": 1e-15, "reltol": 1e-4, "step_share": 1 / 400}
 LEAD = 50e-12
 QUIET = 0.5e-9         # before the edge, to read the leakage of the starting state
 SETTLE = 2.0e-9        # after the ramp, plus SETTLE_PER_FARAD times the load
@@ -68,6 +67,8 @@ def read_library(path):
     waveform = library.get_groups("normalized_driver_waveform")
     if not waveform:
         raise CheckError(f"{path}: no normalized_driver_waveform")
+    templates = {_text(group.args[0]): [_text(group.get(key)) for key in ("variable_1", "variable_2")]
+                 for group in library.get_groups("power_lut_template")}
     found = {
         "path": str(path), "farads": farads, "seconds": seconds, "watts": watts,
         "joules": farads,  # internal power is in capacitance unit times volts squared
@@ -92,25 +93,47 @@ def read_library(path):
                                    "ground": _text(pin.get("related_ground_pin"))}
             senses = {_text(timing.get("related_pin")): _text(timing.get("timing_sense"))
                       for timing in pin.get_groups("timing") if timing.get("timing_sense") is not None}
+            where = f"{path}: {_text(cell.args[0])} pin {name}"
+            tables = {}
             for power in pin.get_groups("internal_power"):
                 if power.get("related_pin") is None:
+                    if entry["pins"][name]["direction"] == "output":
+                        raise CheckError(f"{where}: an internal_power group has no related_pin")
                     continue
                 related = _text(power.get("related_pin"))
                 when = power.get("when")
                 for table in power.groups:
-                    slews = _numbers(table.get_attributes("index_1")[0])
-                    loads = _numbers(table.get_attributes("index_2")[0])
-                    values = kit._matrix(table, "values")
+                    slews, loads, values = table_of(table, templates, f"{where} {related} {table.group_name}")
                     row, column = len(slews) // 2, len(loads) // 2
+                    tables.setdefault(related, set()).add(table.group_name)
                     entry["energy"].append({
                         "output": name, "related_pin": related, "when": None if when is None else _text(when),
                         "edge": "rise" if table.group_name == "rise_power" else "fall",
                         "sense": senses.get(related), "slew": slews[row] * seconds, "load": loads[column] * farads,
                         "joules": values[row][column] * farads})
+            for related in senses:
+                if tables.get(related) != {"rise_power", "fall_power"}:
+                    raise CheckError(f"{where}: the arc from {related} has no rise_power and fall_power")
         found["cells"][_text(cell.args[0])] = entry
     if not found["cells"]:
         raise CheckError(f"{path}: no cell")
     return found
+
+
+def table_of(table, templates, where):
+    """(slews, loads, values) of a power table, refused where its shape or variable order is off."""
+    variables = templates.get(_text(table.args[0]) if table.args else None)
+    if variables != ["input_transition_time", "total_output_net_capacitance"]:
+        raise CheckError(f"{where}: template {table.args} has variables {variables}, "
+                         "not input_transition_time and total_output_net_capacitance")
+    if not table.get_attributes("index_1") or not table.get_attributes("index_2"):
+        raise CheckError(f"{where}: the table has no index_1 and index_2")
+    slews = _numbers(table.get_attributes("index_1")[0])
+    loads = _numbers(table.get_attributes("index_2")[0])
+    values = kit._matrix(table, "values")
+    if len(values) != len(slews) or any(len(line) != len(loads) for line in values):
+        raise CheckError(f"{where}: {len(values)} rows of values for {len(slews)} slews and {len(loads)} loads")
+    return slews, loads, values
 
 
 # decks
@@ -205,7 +228,9 @@ def energy_deck(card, library, cell, root, corner, netlist_path, ports, case, se
         if name == pin:
             points = [(0.0, edge[0][1])] + edge
             if case["stored"] is not None:
-                points = [(0.0, 1.0), (0.2e-9, 1.0), (0.21e-9, 0.0), (start, 0.0)] + edge
+                # open at the operating point, close, and open again on the measured edge
+                opened = 1.0 if case["rising"] else 0.0
+                points = [(0.0, opened), (0.2e-9, opened), (0.21e-9, 1 - opened), (start, 1 - opened)] + edge
         elif case["stored"] is not None and name == card.latch["data_in"]:
             # open with the stored level, then move to the side state's level once closed
             points = [(0.0, case["stored"]), (0.6e-9, case["stored"]), (0.61e-9, case["state"][name])]
@@ -380,7 +405,14 @@ def rows_from(library, readers, values, bounds):
         found = []
         for case in cases:
             point = next(values)[0]
-            found.append(energy_of(point, library, cell, card, case))
+            rail = volts_of(library, cell, case["output"])
+            if abs(point["out_end"] - case["output_rising"] * rail) > 0.1 * rail:
+                raise CheckError(f"{card.name}: {case['output']} ends at {point['out_end']:.3f} V after the "
+                                 f"{entry['edge']} edge from {case['related_pin']} in {case['state']}")
+            energy = energy_of(point, library, cell, card, case)
+            if energy != energy:
+                raise CheckError(f"{card.name}: the energy of {entry['related_pin']}->{entry['output']} is not a number")
+            found.append(energy)
         rows.append({"what": f"{card.name} energy {entry['related_pin']}->{entry['output']} {entry['edge']}"
                              + (f" when {entry['when']}" if entry["when"] else ""),
                      "cell": card.name, "class": kind, "kind": "energy", "library": entry["joules"],
@@ -428,8 +460,8 @@ def noise_floor(path, build, flavour, root, cells_dir, folder, workers):
                 continue
             if label == "gmin 1e-15":
                 continue
-            reference = runs[("energy", "gmin 1e-15")][what]["simulated"] if label == "gmin 1e-14" \
-                else row["simulated"]
+            reference = runs[("energy", "gmin 1e-15")][what]["simulated"] if kind == "energy" and \
+                label == "gmin 1e-14" else row["simulated"]
             spread = abs(found[what]["simulated"] - reference)
             name = "gmin 1e-15 against 1e-14" if label == "gmin 1e-14" and kind == "energy" else label
             entry = floor.setdefault(row["class"], {}).setdefault(kind, {})
@@ -445,7 +477,7 @@ def bound_from(spreads):
         raise CheckError("a noise floor of zero gives no bound")
     value = BOUND_FACTOR * largest
     exponent = int(np.floor(np.log10(value))) - 1
-    return float(np.ceil(value / 10 ** exponent) * 10 ** exponent)
+    return float(np.ceil(round(value / 10 ** exponent, 9)) * 10 ** exponent)
 
 
 # the check of every built library

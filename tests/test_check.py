@@ -122,19 +122,70 @@ def test_energy_cases_of_the_latch_enable():
         assert [(case["state"], case["rising"], case["stored"]) for case in cases] == [({"D": data}, True, stored)]
 
 
+# the energy arithmetic
+
+def test_energy_of_a_rising_and_a_falling_output():
+    library = {"voltage_map": {"VPWR": 1.8, "VGND": 0.0}}
+    cell = {"pg": {"VPWR": "VPWR", "VGND": "VGND"}, "pins": {"X": {"power": "VPWR", "ground": "VGND"}}}
+    # 20 fC out of VPWR over the window, 1 pW quiet power over 2 ns, 5 fF of load
+    measured = {"window": 2e-9, "q_VPWR": -2e-14, "quiet_VPWR": -1e-12 * check.QUIET / 1.8, "q_VGND": 1e-14,
+                "quiet_VGND": 0.0}
+    case = {"output": "X", "load": 5e-15, "output_rising": True}
+    rising = check.energy_of(measured, library, cell, None, case)
+    assert rising == pytest.approx(1.8 * 2e-14 - 1e-12 * 2e-9 - 5e-15 * 1.8 * 1.8)
+    falling = check.energy_of(measured, library, cell, None, dict(case, output_rising=False))
+    assert falling == pytest.approx(1.8 * 2e-14 - 1e-12 * 2e-9)
+
+
+# a library whose energy tables are missing or garbled
+
+def planted(tmp_path, old, new, count=1):
+    text = SAMPLE.read_text()
+    assert text.count(old) >= count
+    path = tmp_path / SAMPLE.name
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+def test_missing_energy_tables_fail(tmp_path):
+    text = SAMPLE.read_text()
+    start = text.index("internal_power () {\n                related_pin : \"D\";")
+    end = text.index("timing () {", start)
+    path = tmp_path / SAMPLE.name
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(CheckError, match="the arc from D has no rise_power and fall_power"):
+        check.read_library(path)
+
+
+def test_table_of_the_wrong_shape_fails(tmp_path):
+    path = planted(tmp_path, 'power_lut_template ("energy_8x7") {\n        variable_1 : "input_transition_time";\n'
+                             '        variable_2 : "total_output_net_capacitance";',
+                   'power_lut_template ("energy_8x7") {\n        variable_1 : "total_output_net_capacitance";\n'
+                   '        variable_2 : "input_transition_time";')
+    with pytest.raises(CheckError, match="not input_transition_time and total_output_net_capacitance"):
+        check.read_library(path)
+
+
 # simulated, on the committed sample
 
 @pytest.mark.spice
 def test_sample_passes_and_a_planted_miss_fails(ngspice, root, tmp_path):
     cells = ROOT / "cells"
-    library, jobs, readers = check.library_jobs(SAMPLE, tmp_path / "build", "plain", root, cells, tmp_path / "run")
-    from scaline import spice
-    rows = check.rows_from(library, readers, spice.run_all(jobs, 2, "check", None), check.BOUNDS)
-    assert check.judge(rows)["share"] <= 1.0
-    assert all(row["pass"] for row in rows)
+    # the sample with the latch's first leakage value written twice as large
+    library = check.read_library(SAMPLE)
+    first = library["cells"][LATCH]["leakage"][0]
+    assert first["watts"] > 2 * check.BOUNDS["isolation latch"]["leakage"]
+    text = SAMPLE.read_text()
+    start = text.index(f'cell ("{LATCH}")')
+    value_at = text.index("value : ", text.index("leakage_power ()", start)) + len("value : ")
+    end = text.index(";", value_at)
+    written = float(text[value_at:end])
+    build = tmp_path / "build"
+    target = build / "lib" / "plain" / SAMPLE.name
+    target.parent.mkdir(parents=True)
+    target.write_text(text[:value_at] + f"{2 * written:.10g}" + text[end:])
 
-    # the same values with one leakage of the latch written twice as large
-    target = next(row for row in rows if row["cell"] == LATCH and row["kind"] == "leakage")
-    planted = dict(target, library=2 * target["library"])
-    worst = check.judge([dict(item) for item in rows if item is not target] + [planted])
-    assert worst["what"] == target["what"] and not worst["pass"]
+    report, misses = check.check_all(build, cells, root, 2)
+    assert [row["what"] for row in misses] == [f"{LATCH} leakage {first['when']} {first['rail']}"]
+    assert misses[0]["library"] == pytest.approx(2 * first["watts"])
+    assert "Misses: 1" in report

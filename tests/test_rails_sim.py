@@ -62,14 +62,21 @@ def cases_of(run, rail, mode):
         case for case in run.result["pg"]["power_down"]["X"]["rails"][rail]["cases"] if case["mode"] == mode]
 
 
-@pytest.mark.parametrize("mode", ["held", "open"])
-def test_input_rail_off_keeps_the_earlier_level(run, mode):
-    # A at 0 V (or open) with LOWLVPWR at 0 V: X keeps whatever level it had
-    found = {case["earlier_level"]: case for case in cases_of(run, "LOWLVPWR", mode)}
+def test_input_rail_off_keeps_the_earlier_level(run):
+    # A held at 0 V with LOWLVPWR at 0 V: X keeps whatever level it had
+    found = {case["earlier_level"]: case for case in cases_of(run, "LOWLVPWR", "held")}
     assert set(found) == {0, 1}
     assert found[1]["expected"] == 0 and not found[1]["settled"] and found[1]["volts"] > 1.7
     assert found[0]["settled"] and found[0]["volts"] < 0.05
     assert run.result["pg"]["power_down"]["X"]["rails"]["LOWLVPWR"]["powered_down"]
+
+
+def test_open_input_is_taken_at_its_earlier_level(run):
+    # left open, A floats at the level it had, and X keeps the matching level
+    found = {case["earlier_level"]: case for case in cases_of(run, "LOWLVPWR", "open")}
+    assert [found[level]["expected"] for level in (0, 1)] == [0, 1]
+    assert found[1]["settled"] and found[1]["volts"] > 1.7
+    assert found[0]["settled"] and found[0]["volts"] < 0.05
 
 
 def test_power_down_function_names_both_rails(run):
