@@ -41,6 +41,36 @@ steps, each a set of independent ngspice jobs that a pool of workers executes:
 ``scaline write`` repeats only the last step, so a writer change (or a writer fault) costs a
 second, not a characterisation.
 
+Corners
+-------
+
+A corner and flavour pair is delivered only where the kit median can pass, so that a release can be
+cut (design review S1). The equal-rail corners repeat shipped corners of the kit, and the two-rail
+corners put a level shifter's input rail on the switched rail, which follows the kit's
+low-voltage corners at ss and ff. ``plan.toml`` lists each corner's flavours and cells, and
+``scaline characterise`` refuses a pair or a cell that it does not list.
+
+=========================  =======  ========  =========  ===========  ==========  ==============
+corner                     process  temp (C)  VPWR (V)   input (V)    flavours    cells
+=========================  =======  ========  =========  ===========  ==========  ==============
+``tt_025C_1v80``           tt       25        1.80       1.80         both        all six
+``ss_n40C_1v76``           ss       -40       1.76       1.76         extracted   all six
+``ff_n40C_1v95``           ff       -40       1.95       1.95         plain       all six
+``tt_025C_1v80_in1v40``    tt       25        1.80       1.40         both        both shifters
+``ss_n40C_1v76_in1v35``    ss       -40       1.76       1.35         extracted   both shifters
+``ff_n40C_1v95_in1v56``    ff       -40       1.95       1.56         plain       both shifters
+``tt_025C_1v40_in1v80``    tt       25        1.40       1.80         both        tap_1
+``ss_n40C_1v35_in1v76``    ss       -40       1.35       1.76         extracted   tap_1
+``ff_n40C_1v56_in1v95``    ff       -40       1.56       1.95         plain       tap_1
+=========================  =======  ========  =========  ===========  ==========  ==============
+
+The typical corners are delivered in both flavours, because both pass the kit median there. At ss
+the plain netlists sit on the limit (the floor measured for the plan, in its Corners section, is 25.6 % against 25 %), while the extracted
+ones pass easily, and at ff it is the other way round (15.4 % extracted against 10 %), so each of
+those corners is delivered in the flavour that passes. The two-rail corners follow the flavours of
+their equal-rail corner, whose kit header they take. That is twelve Liberty files, and
+``make libs`` builds all of them.
+
 What is read from the kit
 -------------------------
 
@@ -233,9 +263,12 @@ repeated at nominal rails and with each pg pin raised by 10 % in turn, all in on
 levels at the two ends of its sweep. The power rail that moves it most, by twice as much as the
 next, is the input's ``related_power_pin``, and the ground rail chosen the same way is its
 ``related_ground_pin``. The output's high and low levels at the sweep ends name its own rails by
-the same rule. A latch's enable is swept while it opens onto the other level, with the nodesets
-of the closed-latch leakage deck holding the stored level before it opens. An undecided pick
-stops the run and names the pin.
+the same rule. An undecided pick stops the run and names the pin.
+
+The latch is swept by slow ramps (10 us from 0 V to the top, so the input moves one sweep step per
+largest time step) instead of DC sweeps, because at -40 C a DC sweep of the latch needs gmin stepping
+at most points. Its enable is ramped while the latch opens onto the other level, after a prelude
+that opens it with the data at the stored level, closes it and then moves the data.
 
 The power-down deck (``decks/power_down.sp``) takes one primary power rail from nominal to 0 V
 over 1 ns and reads each output 200 ns later. Every input comes through a switch, so an input on
@@ -491,16 +524,43 @@ CI
 
 ``.ci/run`` checks for ngspice, ``sta``, ``yosys``, ``iverilog`` and ``signoff``, installs the
 system packages it needs, makes a fresh virtual environment and runs ``make test``. Then it
-characterises the CI sample afresh with ``make libs`` (both flavours), runs ``scaline check`` on
-every library it built, validates every configuration, runs ``signoff run`` whole on each
-``signoff/ci_*.toml`` and ``scaline report`` after it, and prints the pending list. It fails when
-the check misses, when a report cannot run, or unless every run ends ``SIGNOFF PASS`` (or
-``SIGNOFF OPEN`` with only ``tool:`` rows).
+characterises the CI sample afresh with ``make ci-libs``, runs ``scaline check`` on every library
+it built, validates every configuration, runs ``signoff run`` whole on each ``signoff/ci_*.toml``
+and ``scaline report`` after it, and prints the pending list. It fails when the check misses, when
+a report cannot run, or unless every run ends ``SIGNOFF PASS`` (or ``SIGNOFF OPEN`` with only
+``tool:`` rows).
+
+The CI sample is ``tt_025C_1v80`` in both flavours, ``ff_n40C_1v95`` plain (one corner that is not
+typical, judged on every landing), and the two-rail typical corners plain. It must end within 45
+minutes on two cores, and with all six cells it would not. The 2-core run of commit 9dd9af6, before
+the fast corner was added, already took 2676 s, and at ``ff_n40C_1v95`` the six cells took 2544 s
+of ngspice time on the first build (more refinement passes than at tt). The sample is therefore cut
+by two cells, never by a corner, flavour or check:
+
+=========================  ===============================  =====================================
+cell left out of CI        ngspice time, tt plain and       reason
+                           extracted (9dd9af6, 2 cores)
+=========================  ===============================  =====================================
+``lpflow_isobufsrc_8``     793 s and 788 s                  the largest tables (12 by 13 at tt,
+                                                            12 by 16 at ff), 906 s at ff
+``lpflow_inputiso1p_1``    114 s and 106 s                  the smallest cell whose logic and
+                                                            faults another gate in CI covers
+=========================  ===============================  =====================================
+
+The ngspice times are summed over each cell's run folders. Both cells are characterised and
+signed off by ``make libs`` and ``make release`` with the other four. The sample keeps the latch
+(the only cell with constraints) and both level shifters, and inputiso0p_1 carries the
+isolation faults.
+
+``make release`` builds the twelve files, then runs ``scaline release``: ``scaline check`` on every
+library, ``scaline check-constraints`` on every library that holds the latch, the pending list,
+which must be empty, and ``signoff run --release`` on each of the six full configurations. It runs
+every step whatever the others gave and fails on any miss or pending row, so no release is cut
+while a view of the plan is missing.
 
 Not built yet
 -------------
 
-The ss and ff corners (equal-rail and two-rail, in both flavours), Verilog models, Yosys
-mapping, the crossing design with its paths and SDF, the datasheets and ``make release`` are not
-built. Each has its row in
-``signoff/pending``.
+Verilog models, Yosys mapping, the crossing design with its paths and SDF, the datasheets and the
+shipped-corner study are not built. Each has its row in ``signoff/pending``, so ``make release``
+fails on them until they are.

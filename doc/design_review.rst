@@ -4,7 +4,7 @@ Design review table
 This table keeps every finding of the design review of the plan (R1 to R12), of the review of the
 corner change (C1 to C5), the cases of the second review of the plan (S1 to S5), and the findings of
 the review of the revised corner plan (V1 to V4), the cases found while the rail runs were
-built (B1 to B6), the findings of the review of the built parts (P1 to P3), and the cases found
+built (B1 to B7), the findings of the review of the built parts (P1 to P3), and the cases found
 while the extracted flavour and the bounds were built or read again (E1 to E7). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
@@ -140,13 +140,14 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        ``signoff/pending`` and no release can ever be cut, while the plan calls their misses no
        release blocker.
      - high
-     - Still open. No release is cut while pending holds a row, without exception. The
-       deliverable corner and flavour pairs will be chosen from our own six-cell medians when the
-       ss and ff corners are built. The shortest run we made, the two isolation gates at
-       ss_n40C_1v76 plain, gave 24.1 % against 25 % (run ``scaline characterise --corner
-       ss_n40C_1v76`` into a scratch build, then ``signoff run --only reference`` on that
-       library), so it passes narrowly for these two cells. The six-cell floor was not measured.
-     - pending ``plan:case:corner_floor``
+     - Fixed in the plan: only corner and flavour pairs whose measured floor passes the kit
+       median are deliverables. ``ss_100C_1v60`` and its two-rail twins leave the plan in both
+       flavours (floors of 27.3 % plain and 14.3 % extracted in the plan's corner table),
+       ``ss_n40C_1v76`` is delivered extracted only (25.6 % plain) and ``ff_n40C_1v95`` plain only
+       (15.4 % extracted). Their
+       pending rows went with them. No release is cut while pending holds a row, without
+       exception.
+     - ``plan.toml`` (flavours per corner); the full configurations; ``make release``
    * - S2
      - Nothing compares the latch's setup, hold and pulse width with a simulation, so swapped or
        halved constraints would ship.
@@ -255,6 +256,15 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        corner moves by 64 mV for LOWLVPWR and by 0 mV for VPWR).
        A rail at 0 V is raised by 10 % of the highest rail, since 10 % of 0 V moves nothing.
      - ``tests/test_rails.py`` (raised rails); ``build/report/rails.txt``
+   * - B7
+     - At ``ff_n40C_1v95`` a DC sweep of the latch needs dynamic gmin stepping at most points, and
+       the nodesets that hold a stored level fight the new level once the latch opens: one sweep
+       took 23 s against 1.6 s at tt, and the latch's binding deck 8 minutes.
+     - medium
+     - The latch is swept by slow ramps (10 us, one sweep step per largest time step) after a
+       prelude that stores its level, with no nodesets. Its binding deck now takes 7 s at ff.
+     - ``tests/test_rails_sim.py`` (the ramp's point of D against a DC sweep of the open latch,
+       within one sweep step)
    * - P1
      - ``.ci/run`` ran ``scaline report`` with its failure ignored, so a report that cannot run
        passed CI.

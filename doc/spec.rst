@@ -21,7 +21,9 @@ input switching point                  where the output passes midway between it
                                        combinational input, opening onto either level
                                        for a latch enable)
 input sweep                            0 V to 1.1 times the cell's highest rail, in 2 mV
-                                       steps; side inputs at 0 V or the highest rail
+                                       steps; side inputs at 0 V or the highest rail; a
+                                       latch is ramped over 10 us with a largest time step
+                                       of one such step
 binding margin                         the chosen rail moves the point (or the output
                                        level) at least 2 times as much as the next rail
                                        of its kind, and by at least 2 mV, or the run

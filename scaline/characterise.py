@@ -801,6 +801,7 @@ def characterise(cells, corner_name, flavour, build, workers, cells_dir, root=No
     root = Path(root) if root else kit.kit_root()
     the_plan = plan.load()
     corner = plan.corner(corner_name, the_plan)
+    plan.deliverable(corner_name, flavour, cells, the_plan)
     kit.check_cells(the_plan["cells"], root)
     header = kit.header(corner["kit"], the_plan["cells"], root, Path(build))
     runs = [CellRun(load_card(cells_dir, cell), corner, flavour, header, root, build) for cell in cells]

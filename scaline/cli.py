@@ -61,6 +61,10 @@ def main(argv=None):
                                             "against a second simulation, into build/report/check.txt")
     own.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
 
+    release = commands.add_parser("release", help="every own check on every built library, signoff/pending "
+                                                  "empty, and every full configuration with --release")
+    release.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+
     floor = commands.add_parser("noise-floor", help="measure the spread of leakage and energy over simulator "
                                                     "settings, into build/report/noise_floor.txt")
     floor.add_argument("--corner", default="tt_025C_1v80")
@@ -145,6 +149,10 @@ def dispatch(arguments):
         out.write_text(text)
         print(text, end="")
         return 1 if misses else 0
+    if arguments.command == "release":
+        from .kit import kit_root
+        from .release import run
+        return 1 if run(Path(arguments.build), arguments.cells_dir, kit_root(), arguments.jobs) else 0
     if arguments.command == "noise-floor":
         from .check import floor_report
         from .kit import kit_root

@@ -22,6 +22,10 @@ PRELUDE_CLOSE = 0.2e-9
 PRELUDE_DATA = 0.6e-9
 PRELUDE_EDGE = 10e-12
 
+# a latch's binding ramps: slow enough that the input moves one sweep step per largest time step
+RAMP_PRELUDE = 100e-9
+RAMP_TIME = 10e-6
+
 # a rail is taken down once the earlier output level stands, and the output is read well after
 OFF_AT = 5e-9
 OFF_RAMP = 1e-9
@@ -376,18 +380,18 @@ class Bench:
         return "\n".join(f"{source(pin)}_in {node(pin)} 0 dc 0" for pin in self.card.inputs)
 
     def binding(self, settings, sweeps, top, high):
-        """A DC sweep of each input at each rail setting, one point each, in one process.
+        """A sweep of each input at each rail setting, one point each, in one process.
 
         settings are rail voltages by name; sweeps are (pin, output, side state, rising, stored level or
         None). Side inputs stand at 0 V or `high`, and the swept input runs between 0 V and `top`.
         """
+        if self.card.latch:
+            return self.binding_ramps(settings, sweeps, top, high)
         lines = []
         index = 0
         for volts in settings:
             for pin, output, state, rising, stored in sweeps:
                 lines += [f"alterparam {name}={value:.6g}" for name, value in volts.items()]
-                if stored is not None:
-                    lines.append(f"alterparam hold_IQ={int(stored)}")
                 lines.append("reset")
                 for other, bit in state.items():
                     lines.append(f"alter {source(other)}_in dc = {bit * high:.6g}")
@@ -398,9 +402,49 @@ class Bench:
                           "let mid = (first+last)/2", f"meas dc cross when {out}=$&mid cross=1",
                           f'echo "scaline point={index} cross=$&cross first=$&first last=$&last"', "destroy all"]
                 index += 1
-        highest = max(self.rails, key=self.rails.get)
-        return self.render("binding", "\n".join(lines), drivers=self.direct_drivers(),
-                           nodesets=self.nodesets(rail=highest))
+        return self.render("binding", "\n".join(lines), drivers=self.direct_drivers(), nodesets="")
+
+    def binding_ramps(self, settings, sweeps, top, high):
+        """The binding sweeps of a latch as slow ramps after a prelude that stores its level.
+
+        A DC sweep of the latch needs gmin stepping at most points at -40 C, and nodesets that hold a
+        stored level fight the new one once the latch opens, so the input is ramped instead.
+        """
+        enable, data = self.card.latch["enable"], self.card.latch["data_in"]
+        ramp_start = RAMP_PRELUDE
+        stop = ramp_start + RAMP_TIME
+        lines = []
+        index = 0
+        for volts in settings:
+            for pin, output, state, rising, stored in sweeps:
+                lines += [f"alterparam {name}={value:.6g}" for name, value in volts.items()]
+                lines.append("reset")
+                low, high_level = (0.0, top) if rising else (top, 0.0)
+                ramp = [(0.0, low), (ramp_start, low), (stop, high_level)]
+                if stored is not None and pin == enable:
+                    # open with the data at the stored level, close, then move the data
+                    opened = top if rising else 0.0
+                    ramp = [(0.0, opened), (RAMP_PRELUDE / 4, opened), (RAMP_PRELUDE / 4 + PRELUDE_EDGE, low),
+                            (ramp_start, low), (stop, high_level)]
+                    level = state[data] * high
+                    begin = stored * high
+                    lines.append(f"alter @{source(data)}_in[pwl] = {self.pwl([(0.0, begin), (RAMP_PRELUDE / 2, begin), (RAMP_PRELUDE / 2 + PRELUDE_EDGE, level)], 1.0)}")
+                else:
+                    for other, bit in state.items():
+                        lines.append(f"alter @{source(other)}_in[pwl] = [ 0 {bit * high:.6g} 1 {bit * high:.6g} ]")
+                lines.append(f"alter @{source(pin)}_in[pwl] = {self.pwl(ramp, 1.0)}")
+                out = f"v({node(output)})"
+                step = RAMP_TIME * SWEEP_STEP / top
+                lines += [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+                          f"meas tran first find {out} at={ramp_start:.6g}",
+                          f"meas tran last find {out} at={stop - step:.6g}",
+                          "let mid = (first+last)/2",
+                          f"meas tran moved when {out}=$&mid cross=1 from={ramp_start:.6g}",
+                          f"meas tran cross find v({node(pin)}) at=$&moved",
+                          f'echo "scaline point={index} cross=$&cross first=$&first last=$&last"', "destroy all"]
+                index += 1
+        drivers = "\n".join(f"{source(pin)}_in {node(pin)} 0 pwl(0 0 1 0)" for pin in self.card.inputs)
+        return self.render("binding", "\n".join(lines), drivers=drivers, nodesets="")
 
     def switched_drivers(self):
         """Each input from a source through a switch, so that it can be held or left open."""

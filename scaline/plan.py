@@ -30,6 +30,29 @@ def corner(name, plan=None):
                     + ", ".join(entry["name"] for entry in plan["corner"]))
 
 
+def deliverables(plan=None):
+    """(corner, flavour, cells) of every Liberty file that the plan delivers."""
+    plan = plan or load()
+    found = []
+    for entry in plan["corner"]:
+        for flavour in entry.get("flavours", []):
+            if flavour not in plan["flavours"]:
+                raise PlanError(f"corner {entry['name']} names flavour {flavour}, which the plan does not have")
+            found.append((entry["name"], flavour, entry.get("cells", plan["cells"])))
+    return found
+
+
+def deliverable(corner_name, flavour, cells, plan=None):
+    """Refuse a corner, flavour or cell that the plan does not deliver."""
+    for name, kind, planned in deliverables(plan):
+        if (name, kind) == (corner_name, flavour):
+            extra = [cell for cell in cells if cell not in planned]
+            if extra:
+                raise PlanError(f"{', '.join(extra)} not planned at {corner_name}")
+            return
+    raise PlanError(f"{flavour} at {corner_name} is not a deliverable of the plan")
+
+
 def rails(card, corner):
     """Volts on every pg pin: grounds at 0, input rails at the corner's input rail, the rest at VPWR."""
     volts = {}

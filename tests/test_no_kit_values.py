@@ -5,7 +5,8 @@ from scaline import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLE = ROOT / "lib" / "scaline_lpflow__tt_025C_1v80__plain.lib"
-CELLS = ["sky130_fd_sc_hd__lpflow_inputiso0p_1", "sky130_fd_sc_hd__lpflow_inputiso1p_1"]
+CELLS = ["sky130_fd_sc_hd__lpflow_inputiso0p_1", "sky130_fd_sc_hd__lpflow_inputisolatch_1",
+         "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4", "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"]
 NUMBER = re.compile(r"-?\d+\.\d+(?:[eE][-+]?\d+)?|-?\d+[eE][-+]?\d+")
 
 
@@ -31,14 +32,26 @@ def table_numbers(block):
     return numbers
 
 
+def full_swing_widths(cell):
+    """Pulse widths that the driver ramp sets (a pulse one ramp wide), which equal the kit's by construction."""
+    import json
+
+    path = ROOT / "tests" / "cases" / "build" / "measure" / "tt_025C_1v80" / "plain" / f"{cell}.json"
+    found = set()
+    for group in json.loads(path.read_text()).get("constraints", []):
+        for entry in group["tables"].values():
+            found |= {round(value, 10) for value, limit in zip(entry["values"], entry["limits"]) if limit == "full swing"}
+    return found
+
+
 def test_no_kit_table_value_in_the_sample():
     kit_text = kit.liberty_path(kit.kit_root(), "tt_025C_1v80").read_text()
     ours = SAMPLE.read_text()
     for cell in CELLS:
         theirs = table_numbers(cell_block(kit_text, cell))
         written = table_numbers(cell_block(ours, cell))
-        assert len(theirs) > 300 and len(written) > 300
-        shared = theirs & written
+        assert len(theirs) > 200 and len(written) > 200, cell
+        shared = (theirs & written) - full_swing_widths(cell)
         assert not shared, f"{cell}: kit values in our tables: {sorted(shared)[:10]}"
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from scaline import cards, netlist, plan, rails, spice
+from scaline import cards, kit, netlist, plan, rails, spice
 from scaline.characterise import CellRun
 
 pytestmark = pytest.mark.spice
@@ -83,3 +83,19 @@ def test_power_down_function_names_both_rails(run):
     assert run.result["pg"]["power_down"]["X"]["function"] == "(!LOWLVPWR+!VPWR+VGND)"
     high = [case for case in cases_of(run, "VPWR", None) if case["expected"] == 1]
     assert high and not any(case["settled"] for case in high)
+
+
+def test_latch_ramp_against_a_dc_sweep(ngspice, header, root, tmp_path):
+    # the latch's binding ramps its data slowly; a DC sweep of the open latch must give the same point
+    latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+    cell = CellRun(cards.load(plan.ROOT / "cells", latch), plan.corner("tt_025C_1v80"), "plain", header, root,
+                   tmp_path / "build")
+    cell.apply_binding(spice.run(cell.binding_job()))
+    folder = tmp_path / "hand"
+    folder.mkdir()
+    (folder / "models.spice").write_text(netlist.model_lines(root, "tt") + "\n")
+    (folder / "cell.spice").write_text(f'.include "{kit.views(root)["SPICE"]}"\n')
+    deck = (CASES / "latch_switching.sp").read_text()
+    crossings = [point["cross"] for point in spice.run(spice.Job("hand latch", folder, deck, 2, ["cross"]))]
+    assert cell.result["pg"]["bindings"]["D"]["switching_point"] == pytest.approx(statistics.mean(crossings),
+                                                                                  abs=TOLERANCE)

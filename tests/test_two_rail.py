@@ -146,3 +146,52 @@ def test_level_shifter_attributes_are_written(written):
                    for entry in group.get_groups("leakage_power")}
         for state in ("A", "!A"):
             assert (state, "VPWR") in related and (state, rail) in related
+
+
+# the slow and fast two-rail corners, written from the typical measurements
+
+SLOW_FAST = [
+    ("ss_n40C_1v76_in1v35", "tt_025C_1v80_in1v40", "extracted", [ISOWELL, TAP]),
+    ("ff_n40C_1v95_in1v56", "tt_025C_1v80_in1v40", "plain", [ISOWELL, TAP]),
+    ("ss_n40C_1v35_in1v76", "tt_025C_1v40_in1v80", "extracted", [TAP]),
+    ("ff_n40C_1v56_in1v95", "tt_025C_1v40_in1v80", "plain", [TAP]),
+]
+
+
+@pytest.fixture(scope="module")
+def header_cache(tmp_path_factory):
+    # one parse of each kit corner for all four cases
+    return tmp_path_factory.mktemp("headers")
+
+
+@pytest.mark.parametrize("corner_name, typical, flavour, cells", SLOW_FAST)
+def test_slow_and_fast_headers_take_every_voltage_from_the_table(corner_name, typical, flavour, cells, root,
+                                                                 header_cache, tmp_path):
+    from scaline import kit
+
+    corner = plan.corner(corner_name)
+    header = kit.header(corner["kit"], plan.load()["cells"], root, header_cache)
+    shutil.copy(header_cache / f"kit_header.{corner['kit']}.json", tmp_path)
+    assert header["operating_conditions"]["name"] == corner["kit"]
+    measure = tmp_path / "measure" / corner_name / flavour
+    measure.mkdir(parents=True)
+    for cell in cells:
+        result = json.loads((MEASURED / "measure" / typical / "plain" / f"{cell}.json").read_text())
+        rails = plan.rails(load_card(ROOT / "cells", cell), corner)
+        result.update(corner=corner_name, flavour=flavour, rails=rails, temp=corner["temp"])
+        (measure / f"{cell}.json").write_text(json.dumps(result))
+    paths = liberty.write(tmp_path, ROOT / "cells", flavour)
+    library_path = tmp_path / "lib" / flavour / f"scaline_lpflow__{corner_name}__{flavour}.lib"
+    assert library_path in paths
+
+    library, mapped, nominal, conditions, volts = library_voltages(library_path)
+    assert nominal == volts == corner["vpwr"]
+    assert conditions == corner_name
+    assert float(library.get("nom_temperature")) == corner["temp"]
+    assert float(library.get_groups("operating_conditions")[0].get("temperature")) == corner["temp"]
+    input_rails = {"LOWLVPWR", "VPWRIN"} & set(mapped)
+    assert input_rails and all(mapped[rail] == corner["input_rail"] for rail in input_rails)
+    assert mapped["VPWR"] == mapped["VPB"] == corner["vpwr"]
+    assert all(mapped[rail] == 0.0 for rail in ("VGND", "VNB") if rail in mapped)
+    # the header constants are the equal-rail kit corner's, never a voltage of it
+    assert corner["vpwr"] != corner["input_rail"]

@@ -1,0 +1,75 @@
+"""Release gate: every own check on every built library, and every full configuration with --release."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import check, pending, plan
+
+CONFIGS = ["lpflow", "lpflow_extracted", "lpflow_lh", "lpflow_lh_extracted", "lpflow_hl", "lpflow_hl_extracted"]
+
+
+def latch_libraries(build):
+    """(corner, flavour) of every built library whose measurements hold a latch's constraints."""
+    import json
+
+    found = []
+    for path, corner, flavour in check.libraries(build):
+        measure = Path(build) / "measure" / corner / flavour
+        if any(json.loads(item.read_text()).get("constraints") for item in sorted(measure.glob("*.json"))):
+            found.append((corner, flavour))
+    return found
+
+
+def run(build, cells_dir, root, workers, configs=CONFIGS, pending_path=None, stream=sys.stdout):
+    """Run every step whatever the others gave; returns the failures, one line each."""
+    from .characterise import CharacteriseError, check_constraints
+    from .constraints import ConstraintError
+
+    build = Path(build)
+    failures = []
+
+    def say(text):
+        print(text, file=stream, flush=True)
+
+    say("own check of leakage and energy")
+    try:
+        text, misses = check.check_all(build, cells_dir, root, workers)
+        say(text)
+        failures += [f"scaline check: {row['what']} misses its bound" for row in misses]
+    except check.CheckError as error:
+        failures.append(f"scaline check: {error}")
+
+    say("own check of the latch constraints")
+    try:
+        for corner, flavour in latch_libraries(build):
+            failed = check_constraints(build, corner, flavour, cells_dir, root, stream)
+            failures += [f"check-constraints {corner} {flavour}: {row['cell']} {row['timing_type']} {row['table']} "
+                         f"{row['verdict']}" for row in failed]
+    except (check.CheckError, CharacteriseError, ConstraintError) as error:
+        failures.append(f"check-constraints: {error}")
+
+    pending_path = Path(pending_path or plan.ROOT / "signoff" / "pending")
+    try:
+        rows = pending.rows(pending_path.read_text(), str(pending_path))
+    except (OSError, pending.PendingError) as error:
+        rows = []
+        failures.append(f"signoff/pending cannot be read: {error}")
+    failures += [f"pending row {key}" for key, _ in rows]
+
+    command = shutil.which("signoff")
+    for name in configs:
+        if command is None:
+            failures.append(f"{name}: signoff is not on PATH")
+            continue
+        say(f"signoff run signoff/{name}.toml --release")
+        result = subprocess.run([command, "run", f"signoff/{name}.toml", "--release"], cwd=plan.ROOT,
+                                capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        say(result.stdout.rstrip())
+        last = result.stdout.strip().splitlines()[-1] if result.stdout.strip() else "(no verdict)"
+        if result.returncode != 0 or not last.startswith("SIGNOFF PASS"):
+            failures.append(f"{name}: {last}")
+
+    say(f"release: {len(failures)} failures" + "".join(f"\n  {line}" for line in failures))
+    return failures

@@ -8,18 +8,20 @@ written tables comes from our own ngspice runs. The kit's Liberty supplies only 
 index grids and the limits. The rail bindings and `power_down_function` of every pin are measured
 too, and compared with the kit's values.
 
-Today the six cells are characterised at `tt_025C_1v80` from the plain netlists and from the kit's
-layouts extracted by Magic: the isolation gates `lpflow_inputiso0p_1`, `lpflow_inputiso1p_1` and
+The six cells are the isolation gates `lpflow_inputiso0p_1`, `lpflow_inputiso1p_1` and
 `lpflow_isobufsrc_8`, the isolation latch `lpflow_inputisolatch_1` with its setup, hold and pulse
 width, and the level shifters `lpflow_lsbuf_lh_isowell_4` and `lpflow_lsbuf_lh_hl_isowell_tap_1`.
-The level shifters are also characterised at the two-rail corners `tt_025C_1v80_in1v40` (input rail 1.40 V under VPWR 1.80 V,
-both shifters) and `tt_025C_1v40_in1v80` (VPWR 1.40 V under VPWRIN 1.80 V, tap_1).
+They are characterised at `tt_025C_1v80` from the kit's netlists (plain) and from its layouts
+extracted by Magic (extracted), at `ss_n40C_1v76` extracted and at `ff_n40C_1v95` plain. The level
+shifters are also characterised at the two-rail corners of each process, with the input rail under
+VPWR (both shifters, for example `tt_025C_1v80_in1v40`) or above it (tap_1, for example
+`tt_025C_1v40_in1v80`). That makes twelve Liberty files, listed in doc/design.rst.
 signoff/pending lists every cell, corner, view and check of the plan that is not built yet.
 
 ## Set-up on a fresh machine
 
-The main job (characterise the CI sample, plain at its three corners and extracted at `tt_025C_1v80`,
-and write Liberty into build/):
+The main job (characterise the twelve Liberty files of the plan, every corner in the flavours it
+delivers, and write them into build/):
 
     make libs
 
@@ -28,7 +30,9 @@ The tests:
     make test
 
 Both make a virtual environment in .venv with the Python packages from pyproject.toml. `make check`
-runs the whole CI script, .ci/run, which also rebuilds the CI sample and signs it off.
+runs the whole CI script, .ci/run, which also rebuilds the smaller CI sample (`make ci-libs`) and
+signs it off. `make release` builds the twelve files and fails unless every own check passes,
+signoff/pending is empty and every full configuration passes with `--release`.
 
 ## Tools
 
