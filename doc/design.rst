@@ -338,7 +338,10 @@ All points of one arc, edge and side state in one refinement pass share one ngsp
 the model load (0.27 s to 0.50 s in the runs of ``bench/point_cost.py`` listed in
 ``doc/report.rst``) is paid once per deck and pass. The input edge is the library's normalized driver waveform interpolated at
 the slew. The transient window is the edge plus 1 ns plus 30 ns per pF of load, with the maximum
-step one four-hundredth of the window.
+step one four-hundredth of the window. Where an output has not crossed its
+thresholds by the end of the window (the HL shifter at ``ss_n40C_1v35_in1v76``, where VPWR is 1.35 V
+at -40 C, is the case met so far), the whole deck runs again with the settling part of every
+window doubled, at most twice, so a point is never dropped and a slow corner is never cut short.
 
 Runner
 ------

@@ -4,7 +4,7 @@ Design review table
 This table keeps every finding of the design review of the plan (R1 to R12), of the review of the
 corner change (C1 to C5), the cases of the second review of the plan (S1 to S5), and the findings of
 the review of the revised corner plan (V1 to V4), the cases found while the rail runs were
-built (B1 to B7), the findings of the review of the built parts (P1 to P3), and the cases found
+built (B1 to B8), the findings of the review of the built parts (P1 to P3), and the cases found
 while the extracted flavour and the bounds were built or read again (E1 to E7). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
@@ -265,6 +265,16 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        prelude that stores its level, with no nodesets. Its binding deck now takes 7 s at ff.
      - ``tests/test_rails_sim.py`` (the ramp's point of D against a DC sweep of the open latch,
        within one sweep step)
+   * - B8
+     - The delay window (1 ns plus 30 ps per fF after the ramp) was sized at tt, and at
+       ``ss_n40C_1v35_in1v76`` tap_1's rise at the larger loads had not reached its upper slew
+       threshold by its end, which stopped the build.
+     - high
+     - A delay deck whose output has not crossed a threshold runs again with the settling part
+       of every window doubled, at most twice. Corners whose windows suffice give the same
+       results as before.
+     - ``tests/test_worst.py`` (one retry, two at most, none for other errors); the
+       ``ss_n40C_1v35_in1v76`` extracted build
    * - P1
      - ``.ci/run`` ran ``scaline report`` with its failure ignored, so a report that cannot run
        passed CI.

@@ -627,8 +627,7 @@ class CellRun:
                 continue
             name = (f"delay {arc['related_pin']}-{output} {'rise' if output_rising else 'fall'} "
                     f"{state_key(state, list(state)) or 'none'} {'r' if input_rising else 'f'} {tag}")
-            deck = self.bench.delay(arc, input_rising, output_rising, state, points, stored)
-            values = spice.run(self.job(name, deck, len(points), keys))
+            values = self.delay_run(name, arc, input_rising, output_rising, state, points, stored, keys)
             leak = (self.leak(before, stored) + self.leak(after)) / 2
             for index, ((slew, load), measured) in enumerate(zip(points, values)):
                 supplied = sum(-volts * measured[f"q_{rail_name}"] for rail_name, volts in self.rails.items())
@@ -646,6 +645,20 @@ class CellRun:
             raise CharacteriseError(f"{self.card.name}: arc {arc['related_pin']}->{output} has no state that "
                                     f"moves {output} {'up' if output_rising else 'down'}")
         return combined
+
+    WINDOW_SCALES = (1, 2, 4)
+
+    def delay_run(self, name, arc, input_rising, output_rising, state, points, stored, keys):
+        """One delay deck; where an output has not crossed its thresholds by the end of the window, the
+        whole deck runs again with the settling part of every window doubled, at most twice."""
+        for scale in self.WINDOW_SCALES:
+            deck = self.bench.delay(arc, input_rising, output_rising, state, points, stored, scale)
+            label = name if scale == 1 else f"{name} window x{scale}"
+            try:
+                return spice.run(self.job(label, deck, len(points), keys))
+            except spice.SpiceError as error:
+                if "was not measured" not in str(error) or scale == self.WINDOW_SCALES[-1]:
+                    raise
 
     def kit_grid(self, arc, output_rising):
         grids = self.kit_cell["pins"][arc["output"]].get("timing_grids", {}).get(arc["related_pin"])

@@ -223,10 +223,10 @@ class Bench:
         values += [f"{hold:g}", f"{points[-1][1]:g}"]
         return "[ " + " ".join(values) + " ]"
 
-    def window(self, slew, load_farads, stored=None):
+    def window(self, slew, load_farads, stored=None, scale=1):
         """(stop, largest step, start of the measured part); a latch's prelude comes before it."""
         times, _ = driver_times(self.header, slew)
-        stop = LEAD + (times[-1] - times[0]) + SETTLE + SETTLE_PER_FARAD * load_farads
+        stop = LEAD + (times[-1] - times[0]) + scale * (SETTLE + SETTLE_PER_FARAD * load_farads)
         offset = 0.0 if stored is None else PRELUDE
         return stop + offset, stop / STEPS, offset
 
@@ -287,7 +287,7 @@ class Bench:
         """A meas option that skips the prelude."""
         return f" td={offset:.6g}" if offset else ""
 
-    def delay(self, arc, input_rising, output_rising, state, points, stored=None):
+    def delay(self, arc, input_rising, output_rising, state, points, stored=None, scale=1):
         """One arc, edge and side state over (slew, load) points, all in one ngspice process."""
         pin, output = arc["related_pin"], arc["output"]
         edge_in = "rise" if input_rising else "fall"
@@ -296,7 +296,7 @@ class Bench:
         lines = []
         for index, (slew, load) in enumerate(points):
             load_farads = load * cap
-            stop, step, offset = self.window(slew, load_farads, stored)
+            stop, step, offset = self.window(slew, load_farads, stored, scale)
             skip = self.after(offset)
             lines += self.stimulus(pin, slew, input_rising, state, {output: load_farads}, stored)
             lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")

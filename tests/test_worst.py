@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from scaline import characterise, kit, plan
+from scaline import characterise, kit, plan, spice
 
 from measured import bound_card
 
@@ -78,3 +78,37 @@ def test_output_levels_at_their_limits(run, volts, level):
 def test_output_just_past_a_level_stops(run, volts):
     with pytest.raises(characterise.CharacteriseError, match="A=0 SLEEP=0"):
         run.level("X", volts, {"A": 0, "SLEEP": 0})
+
+
+# a window too short for a slow corner
+
+def test_unsettled_output_runs_again_with_a_longer_window(run, monkeypatch):
+    calls = []
+
+    def fake(job):
+        stop = float(job.deck.split("\ntran ")[1].split()[1])
+        calls.append(stop)
+        if len(calls) == 1:
+            raise spice.SpiceError(f"{job.deck_path}: point 0: t_second was not measured")
+        return [{"delay": 1.0}]
+
+    monkeypatch.setattr(characterise.spice, "run", fake)
+    arc = {"related_pin": "A", "output": "X"}
+    assert run.delay_run("delay test", arc, True, True, {"SLEEP": 0}, [(0.122474, 0.01)], None, ["delay"]) \
+        == [{"delay": 1.0}]
+    assert len(calls) == 2 and calls[1] > calls[0]
+
+
+@pytest.mark.parametrize("message, tries", [("t_second was not measured", 3), ("ngspice exited with 1", 1)])
+def test_window_is_lengthened_at_most_twice_and_only_for_a_missing_crossing(run, monkeypatch, message, tries):
+    calls = []
+
+    def fake(job):
+        calls.append(job.name)
+        raise spice.SpiceError(f"{job.deck_path}: {message}")
+
+    monkeypatch.setattr(characterise.spice, "run", fake)
+    arc = {"related_pin": "A", "output": "X"}
+    with pytest.raises(spice.SpiceError, match=message):
+        run.delay_run("delay test", arc, True, True, {"SLEEP": 0}, [(0.122474, 0.01)], None, ["delay"])
+    assert len(calls) == tries
