@@ -1,11 +1,12 @@
 Run report
 ==========
 
-These are the figures of the CI sample, plain netlists: the six cells at ``tt_025C_1v80``, both
-level shifters at ``tt_025C_1v80_in1v40`` and tap_1 at ``tt_025C_1v40_in1v80``. They come from
-one clean build, ``make libs JOBS=6`` at commit 1034eea, in which the latch was characterised
-again at commit 564976b after its pulse width rule changed (every other cell's measurements came
-out identical in both builds). Then ``signoff run`` ran on ``signoff/ci_lpflow.toml``,
+Each section names the run that made its figures. The first sections hold the typical corners of
+the plain flavour: the six cells at ``tt_025C_1v80``, both level shifters at
+``tt_025C_1v80_in1v40`` and tap_1 at ``tt_025C_1v40_in1v80``. They come from one clean build,
+``make libs JOBS=6`` at commit 1034eea, in which the latch was characterised again at commit
+564976b after its pulse width rule changed (every other cell's measurements came out identical in
+both builds). Then ``signoff run`` ran on ``signoff/ci_lpflow.toml``,
 ``ci_lpflow_lh.toml`` and ``ci_lpflow_hl.toml`` (each ``SIGNOFF PASS``), and ``scaline report``
 on each, whose full text lands in ``build/report/CONFIG.txt``.
 
@@ -107,6 +108,75 @@ tap_1, 8.00574 fF      tt_025C_1v80           1.80 V, 1.80 V          0.23227   
 tap_1, 8.00574 fF      tt_025C_1v80_in1v40    1.40 V, 1.80 V          0.25164 (+8 %)    0.25731 (+40 %)
 tap_1, 8.00574 fF      tt_025C_1v40_in1v80    1.80 V, 1.40 V          0.37780 (+63 %)   0.23326 (+27 %)
 =====================  =====================  ======================  ================  ================
+
+Deliverable files
+-----------------
+
+From ``make libs JOBS=6`` on a fresh clone of commit 1001dc6 (``taskset -c 2-7``, while a CI run
+used the other two cores). The build stopped at ``ss_n40C_1v35_in1v76``, where tap_1's rise outran
+its delay window, and the last two files, the latch checks and ``scaline rails`` were run again
+after the window retry of commit 2bec9d4. No other file is touched by that change. Then ``scaline
+release`` ran every own check and ``signoff run --release`` on the six full configurations (each
+``SIGNOFF PASS``), and ``scaline report`` on each.
+
+============================  =========  ===========  ============================================
+file                          flavour    kit median   worst off-grid error that signoff reported
+============================  =========  ===========  ============================================
+``tt_025C_1v80``              plain      17.29 %      -2.13 %, inputisolatch_1 SLEEP_B->Q fall slew
+``tt_025C_1v80``              extracted  7.12 %       +8.60 %, isobufsrc_8 SLEEP->X fall delay
+                                                      (-2.84 ps against -2.61 ps)
+``ss_n40C_1v76``              extracted  8.35 %       +2.90 %, isobufsrc_8 SLEEP->X fall slew
+``ff_n40C_1v95``              plain      15.22 %      -2.42 %, inputiso0p_1 SLEEP->X fall delay
+``tt_025C_1v80_in1v40``       plain                   -0.85 %, isowell_4 A->X fall slew
+``tt_025C_1v80_in1v40``       extracted               -0.59 %, isowell_4 A->X fall slew
+``ss_n40C_1v76_in1v35``       extracted               +0.81 %, isowell_4 A->X fall slew
+``ff_n40C_1v95_in1v56``       plain                   -1.46 %, isowell_4 A->X fall delay
+``tt_025C_1v40_in1v80``       plain                   -1.02 %, tap_1 A->X rise delay
+``tt_025C_1v40_in1v80``       extracted               -0.81 %, tap_1 A->X rise delay
+``ss_n40C_1v35_in1v76``       extracted               -0.60 %, tap_1 A->X fall slew
+``ff_n40C_1v56_in1v95``       plain                   -0.95 %, tap_1 A->X fall delay
+============================  =========  ===========  ============================================
+
+The limits are 25 % (plain) and 10 % (extracted) for the kit median, which signoff judges at the
+equal-rail corners only, and 5 % or 2 ps off the grid. Per cell, the kit medians of the two new
+equal-rail files are:
+
+=====================  ==================  ==================
+cell                   ss_n40C_1v76,       ff_n40C_1v95,
+                       extracted           plain
+=====================  ==================  ==================
+inputiso0p_1           7.79 %              15.31 %
+inputiso1p_1           5.16 %              11.79 %
+isobufsrc_8            20.60 %             17.81 %
+inputisolatch_1        5.75 %              13.67 %
+lsbuf_lh_isowell_4     12.12 %             8.97 %
+lsbuf_lh_hl_...tap_1   5.56 %              14.66 %
+=====================  ==================  ==================
+
+``scaline check`` found no miss in the twelve files. The closest figures to their bounds were the
+level shifter energy at ``ff_n40C_1v95_in1v56`` (89 %) and the isolation gate energy at
+``ss_n40C_1v76`` (86 %, isobufsrc_8 A->X fall). Every latch constraint check passed at the four
+equal-rail files.
+
+A to X delay of each level shifter at the two-rail typical corners beside its equal-rail delay, at
+slew 0.122474 ns and 0.5 fF (the one grid point that every corner's table of the cell holds), in ns:
+
+=====================  ===========  ======================  ========================  ========================
+cell                   flavour      equal rails             LH                        HL
+=====================  ===========  ======================  ========================  ========================
+isowell_4              plain        0.18208 / 0.20070       0.20177 / 0.26698
+isowell_4              extracted    0.25133 / 0.27048       0.26913 / 0.37334
+tap_1                  plain        0.15898 / 0.15186       0.17837 / 0.22590         0.24454 / 0.18724
+tap_1                  extracted    0.22754 / 0.20738       0.24524 / 0.31050         0.36983 / 0.27122
+=====================  ===========  ======================  ========================  ========================
+
+Each entry is rise / fall, at ``tt_025C_1v80``, ``tt_025C_1v80_in1v40`` and ``tt_025C_1v40_in1v80``.
+
+``scaline rails`` finds five disagreements with the kit's voltage ranges, all at the range end of
+1.2 V where the delay passes three times its equal-rail value. At ``ss_n40C_1v76`` both shifters
+fail with the input rail at 1.2 V and with VPWR at 1.2 V, and at ``ff_n40C_1v95`` tap_1 fails with
+VPWR at 1.2 V. Their lowest working input rails are 1.26 V at ss for both shifters, and 1.10 V
+(isowell_4) and 1.20 V (tap_1) at ff.
 
 Extracted flavour
 -----------------
@@ -282,3 +352,37 @@ shifter's corner: tap_1 alone at ``tt_025C_1v40_in1v80`` took 63 s with ``--jobs
 The plan's budget of 15 ms a point assumed signoff's own deck. Our decks take about 40 ms,
 because they use a tighter reltol (1e-4 against 1e-3) and integrate every rail's charge for the
 energy tables.
+
+The twelve deliverable files, from the ``make libs`` run listed under Deliverable files (6 cores,
+``--jobs 6``, not the 8 cores of the plan's budget, because a CI run held the other two). Grid
+points are the points of the written tables, and tested points the extra points that refinement
+simulated to test the interpolation between them:
+
+============================  =========  ======  ==========  ===========  ============
+file                          flavour    cells   time (s)    grid points  tested points
+============================  =========  ======  ==========  ===========  ============
+``tt_025C_1v80``              plain      6       431         1181         8624
+``tt_025C_1v80``              extracted  6       506         1156         8264
+``ss_n40C_1v76``              extracted  6       398         1085         7480
+``ff_n40C_1v95``              plain      6       607         1394         11166
+``tt_025C_1v80_in1v40``       plain      2       60          196          1248
+``tt_025C_1v80_in1v40``       extracted  2       69          196          1248
+``ss_n40C_1v76_in1v35``       extracted  2       80          196          1248
+``ff_n40C_1v95_in1v56``       plain      2       109         196          1248
+``tt_025C_1v40_in1v80``       plain      1       67          98           624
+``tt_025C_1v40_in1v80``       extracted  1       58          98           624
+``ss_n40C_1v35_in1v76``       extracted  1       89          98           624
+``ff_n40C_1v56_in1v95``       plain      1       50          98           624
+all twelve                                       2524        5992         43022
+============================  =========  ======  ==========  ===========  ============
+
+The twelve files took 42 minutes of characterisation against the plan's budget of 12 minutes on 8
+cores, so the budget is missed by more than three times. The fast corner costs most, because its
+sharper edges need more refinement (1394 grid points against 1181 at tt). The time of
+``ss_n40C_1v35_in1v76`` includes one delay deck run again with a doubled window.
+
+The CI sample after the fast corner was added (four cells at ``tt_025C_1v80`` in both flavours and
+at ``ff_n40C_1v95`` plain, and the two-rail typical corners plain) was green in 2181 s on a fresh
+clone of commit 1001dc6 with an empty HOME and ``taskset -c 0,1``, against the 45-minute budget
+(2700 s). A run of the same kind at commit 327cd89, before the cut and without the fast corner,
+took 2427 s.

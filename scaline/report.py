@@ -229,9 +229,9 @@ def rails_summary(measure_dir, cells_dir):
     for name, result in shifters:
         scans = result["pg"]["working_rails"]
         reference = scans["reference"]
-        lines.append(f"{name} at {result['corner']}: working rails, stepped by 0.05 V from VPWR; the delay bound is "
-                     f"three times the equal-rail delay at slew {reference['slew']:g} ns and load "
-                     f"{reference['load']:g} pF")
+        lines.append(f"{name} at {result['corner']} {result['flavour']}: working rails, stepped by 0.05 V from "
+                     f"VPWR; the delay bound is three times the equal-rail delay at slew {reference['slew']:g} ns "
+                     f"and load {reference['load']:g} pF")
         for scan in ("input rail", "output rail"):
             if scan in scans:
                 entry = scans[scan]
@@ -243,7 +243,8 @@ def rails_summary(measure_dir, cells_dir):
             verdict = "works" if step["pass"] else "fails: " + "; ".join(step["why"])
             lines.append(f"  kit range end, {rail} at {volts:g} V: {verdict}")
             if not step["pass"]:
-                findings.append(f"{name} at {result['corner']}: fails at the kit's range end {rail} {volts:g} V")
+                findings.append(f"{name} at {result['corner']} {result['flavour']}: fails at the kit's range end "
+                                f"{rail} {volts:g} V")
         lines.append("")
     lines.append("Findings: " + ("none" if not findings else str(len(findings))))
     lines += [f"  {finding}" for finding in findings]
