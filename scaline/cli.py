@@ -88,6 +88,14 @@ def main(argv=None):
         return 1
 
 
+def save(build, name, text):
+    """Write a report into build/report and print it."""
+    out = build / "report" / name
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text, end="")
+
+
 def full_name(cell):
     return cell if cell.startswith("sky130_fd_sc_hd__") else f"sky130_fd_sc_hd__{cell}"
 
@@ -125,29 +133,20 @@ def dispatch(arguments):
         from .report import summary
         build = Path(arguments.build)
         text = summary(build / "signoff" / arguments.config / "report.json", build / "measure")
-        out = build / "report" / f"{arguments.config}.txt"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
-        print(text, end="")
+        save(build, f"{arguments.config}.txt", text)
         return 0
     if arguments.command == "rails":
         from .report import rails_summary
         build = Path(arguments.build)
         text = rails_summary(build / "measure", arguments.cells_dir)
-        out = build / "report" / "rails.txt"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
-        print(text, end="")
+        save(build, "rails.txt", text)
         return 0
     if arguments.command == "check":
         from .check import check_all
         from .kit import kit_root
         build = Path(arguments.build)
         text, misses = check_all(build, arguments.cells_dir, kit_root(), arguments.jobs, stream=sys.stderr)
-        out = build / "report" / "check.txt"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
-        print(text, end="")
+        save(build, "check.txt", text)
         return 1 if misses else 0
     if arguments.command == "release":
         from .kit import kit_root
@@ -158,10 +157,7 @@ def dispatch(arguments):
         from .kit import kit_root
         build = Path(arguments.build)
         text = floor_report(build, arguments.corner, arguments.cells_dir, kit_root(), arguments.jobs)
-        out = build / "report" / "noise_floor.txt"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
-        print(text, end="")
+        save(build, "noise_floor.txt", text)
         return 0
     if arguments.command == "check-constraints":
         from .characterise import check_constraints

@@ -379,6 +379,11 @@ class Bench:
     def direct_drivers(self):
         return "\n".join(f"{source(pin)}_in {node(pin)} 0 dc 0" for pin in self.card.inputs)
 
+    @staticmethod
+    def setting_lines(volts):
+        """Every rail parameter set anew; reset brings them in and undoes earlier alters."""
+        return [f"alterparam {name}={value:.6g}" for name, value in volts.items()] + ["reset"]
+
     def binding(self, settings, sweeps, top, high):
         """A sweep of each input at each rail setting, one point each, in one process.
 
@@ -391,8 +396,7 @@ class Bench:
         index = 0
         for volts in settings:
             for pin, output, state, rising, stored in sweeps:
-                lines += [f"alterparam {name}={value:.6g}" for name, value in volts.items()]
-                lines.append("reset")
+                lines += self.setting_lines(volts)
                 for other, bit in state.items():
                     lines.append(f"alter {source(other)}_in dc = {bit * high:.6g}")
                 start, stop, step = (0.0, top, SWEEP_STEP) if rising else (top, 0.0, -SWEEP_STEP)
@@ -417,8 +421,7 @@ class Bench:
         index = 0
         for volts in settings:
             for pin, output, state, rising, stored in sweeps:
-                lines += [f"alterparam {name}={value:.6g}" for name, value in volts.items()]
-                lines.append("reset")
+                lines += self.setting_lines(volts)
                 low, high_level = (0.0, top) if rising else (top, 0.0)
                 ramp = [(0.0, low), (ramp_start, low), (stop, high_level)]
                 if stored is not None and pin == enable:
@@ -506,8 +509,7 @@ class Bench:
         vectors = logic.vectors(self.card.inputs)
         lines = []
         for index, volts in enumerate(steps):
-            lines += [f"alterparam {name}={value:.6g}" for name, value in volts.items()]
-            lines.append("reset")
+            lines += self.setting_lines(volts)
             names = []
             for number, vector in enumerate(vectors):
                 for other, bit in vector.items():
