@@ -537,7 +537,8 @@ The CI sample is ``tt_025C_1v80`` in both flavours, ``ff_n40C_1v95`` plain (one 
 typical, judged on every landing), and the two-rail typical corners plain. It must end within 45
 minutes on two cores, and with all six cells it would not. The 2-core run of commit 9dd9af6, before
 the fast corner was added, already took 2676 s, and at ``ff_n40C_1v95`` the six cells took 2544 s
-of ngspice time on the first build (more refinement passes than at tt). The sample is therefore cut
+of ngspice time on the first build of that corner (``scaline characterise --jobs 6`` on the working
+tree between commits 327cd89 and 1001dc6, with more refinement passes than at tt). The sample is therefore cut
 by two cells, never by a corner, flavour or check:
 
 =========================  ===============================  =====================================

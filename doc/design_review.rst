@@ -259,10 +259,13 @@ covers it. A finding whose part is not built yet says so and names its row in ``
    * - B7
      - At ``ff_n40C_1v95`` a DC sweep of the latch needs dynamic gmin stepping at most points, and
        the nodesets that hold a stored level fight the new level once the latch opens: one sweep
-       took 23 s against 1.6 s at tt, and the latch's binding deck 8 minutes.
+       took 23 s against 1.6 s at tt, and the latch's binding deck 8 minutes (the first
+       ``ff_n40C_1v95`` build, ``scaline characterise --jobs 6`` on the working tree between
+       commits 327cd89 and 1001dc6, and one sweep of its deck run alone).
      - medium
      - The latch is swept by slow ramps (10 us, one sweep step per largest time step) after a
-       prelude that stores its level, with no nodesets. Its binding deck now takes 7 s at ff.
+       prelude that stores its level, with no nodesets. Its binding deck took 6.9 s at ff and 5.7 s
+       at tt when run alone on two cores with the working tree that became commit 1001dc6.
      - ``tests/test_rails_sim.py`` (the ramp's point of D against a DC sweep of the open latch,
        within one sweep step)
    * - B8
