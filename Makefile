@@ -11,8 +11,9 @@ ALL_CELLS := lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_isobufsrc_8 lpflow_i
 LH_CELLS := lpflow_lsbuf_lh_isowell_4 lpflow_lsbuf_lh_hl_isowell_tap_1
 HL_CELLS := lpflow_lsbuf_lh_hl_isowell_tap_1
 
-# the CI sample, cut by two cells to fit 45 minutes on two cores (doc/design.rst, CI)
-CI_CELLS := lpflow_inputiso0p_1 lpflow_inputisolatch_1 lpflow_lsbuf_lh_isowell_4 lpflow_lsbuf_lh_hl_isowell_tap_1
+# the CI sample, cut by one cell to fit 45 minutes on two cores (doc/design.rst, CI)
+CI_CELLS := lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_inputisolatch_1 lpflow_lsbuf_lh_isowell_4 \
+	lpflow_lsbuf_lh_hl_isowell_tap_1
 
 .PHONY: libs ci-libs release write test check clean
 

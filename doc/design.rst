@@ -2,14 +2,14 @@ Scaline design
 ==============
 
 Scaline characterises the sky130_fd_sc_hd lpflow isolation cells and level shifters with ngspice,
-from the kit's own netlists, and writes Liberty with the low-power attributes. This page describes
-what is built today: the chain from the kit's netlist to a signed-off Liberty file, run for all
-six cells at ``tt_025C_1v80`` (the isolation gates ``lpflow_inputiso0p_1``,
+from the kit's own netlists, and writes Liberty with the low-power attributes and a Verilog model of
+each cell. This page describes what is built today: the chain from the kit's netlist to a
+signed-off Liberty file for the six cells (the isolation gates ``lpflow_inputiso0p_1``,
 ``lpflow_inputiso1p_1`` and ``lpflow_isobufsrc_8``, the isolation latch
 ``lpflow_inputisolatch_1``, and the level shifters ``lpflow_lsbuf_lh_isowell_4`` and
-``lpflow_lsbuf_lh_hl_isowell_tap_1``) and for the level shifters at the two-rail typical corners,
-each from the kit's netlists (plain) and from its extracted layouts (extracted). Everything else of
-the plan stands in ``signoff/pending``.
+``lpflow_lsbuf_lh_hl_isowell_tap_1``) at the corners below, from the kit's netlists (plain) and
+from its extracted layouts (extracted), the Verilog models and their checks, and the Yosys mapping
+of two small designs. Everything else of the plan stands in ``signoff/pending``.
 
 Flow
 ----
@@ -36,7 +36,8 @@ steps, each a set of independent ngspice jobs that a pool of workers executes:
 9. Delay, slew and internal energy are simulated on the kit's grid, and the grid is refined until
    interpolation holds between the grid lines.
 10. The measurements are cached in ``build/measure/CORNER/FLAVOUR/CELL.json``, and the Liberty
-    writer turns them into ``build/lib/FLAVOUR/``.
+    writer turns them into ``build/lib/FLAVOUR/``. With the plain flavour the Verilog models are
+    written from the typical library into ``build/verilog/`` (see Verilog models below).
 
 ``scaline write`` repeats only the last step, so a writer change (or a writer fault) costs a
 second, not a characterisation.
@@ -468,6 +469,112 @@ the noise floor behind the bounds is given. ``.ci/run`` runs the check on every 
 and fails on any miss, and ``build/report/check.txt`` lists the worst figure of each class and
 every miss.
 
+Verilog models
+--------------
+
+``scaline write`` writes a Verilog model of every cell of the typical plain library
+(``scaline_lpflow__tt_025C_1v80__plain.lib``) into ``build/verilog/CELL.v``, and ``verilog/`` keeps
+a committed copy of all six from the full build. Nothing is taken from the kit's models except the
+port order, which is read from the module header of the kit's Verilog. The ports and power pins
+follow the kit's convention. The power pins are ports under ```ifdef USE_POWER_PINS`` and
+``supply1``/``supply0`` nets otherwise.
+
+The function comes from the measured truth table in ``build/measure``. A gate gets one ``assign``
+of the smallest sum of products of its table (``X = A & ~SLEEP`` for inputiso0p_1). The latch's
+enable, its active level and its data pin are those that fit every step of the measured transient
+sequences, and exactly one choice must fit. The model then holds a ``reg`` that takes D while
+SLEEP_B is high and goes to ``x`` when the notifier toggles.
+
+The specify block has a rise and a fall delay for every arc of the library. An arc with a ``when``
+becomes a conditional path with that condition, the latch's SLEEP_B arc becomes the edge path
+``(posedge SLEEP_B => (Q +: D))``, and the latch gets one ``$setuphold`` per data edge and a
+``$width`` on the high pulse of SLEEP_B, all with a notifier. We write ``$setuphold`` and not
+separate ``$setup`` and ``$hold`` checks, because the hold of a falling D is negative at the entry
+below and ``$hold`` takes no negative limit.
+
+The documented entry
+~~~~~~~~~~~~~~~~~~~~
+
+A model carries one delay per path and edge, read from the Liberty at one table entry. The slew is
+the kit's smallest slew of the arc (0.01 ns for every arc of the six cells), the usual
+sharp-edge figure of a cell model. The load is the kit's load entry nearest four typical input
+capacitances, where the typical input capacitance is the median ``capacitance`` of every input pin
+of the library, so the delay is that of a fanout of four. Nearest is on a linear scale, and the
+smaller entry wins a tie. With the six cells the median is 1.26 fF, so the target is 5.04 fF, and
+the entries are 3.49 fF for inputiso0p_1, 3.45 fF for inputiso1p_1 and 3.43 fF for the latch,
+4.72 fF for isobufsrc_8, 5.16 fF for isowell_4 and 3.18 fF for tap_1 (``build/report/verilog.txt``
+of the run in ``doc/report.rst``). Both indices are kit grid points, which every refined table
+keeps, so no value is interpolated. Setup, hold and width take the kit's smallest related and
+constrained pin transitions (0.01 ns).
+
+Delays are written in ns with three decimals under ```timescale 1ns / 1ps``.
+
+Icarus and the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``scaline icarus`` compiles each model with ``iverilog -gspecify`` and a generated testbench that
+drives every path and edge in the side states that its ``when`` allows. A latch's SLEEP_B edge is
+driven after the latch has stored the other level and D has moved while closed. The testbench
+prints the time from the input change to the output change. The expected delay is read again from
+the written Liberty at the documented entry, never from the model, and the two may differ by the
+timescale's rounding only (0.5 ps). Icarus parses timing checks but does not run them and says so
+once per check (``warning: Timing checks are not supported.``). That line is the one it may
+print, and anything else fails the check. The latch's checks are compared only through OpenSTA's
+``read_sdf``, with the crossing design.
+
+``scaline playback`` runs the same check and then plays every path back in ngspice. One transient
+of the transistor netlist per path, edge and side state drives the input with the library's
+driver waveform at the entry's slew into the entry's load, and measures the delay at the library's
+thresholds. Its deck is written from the Liberty and the netlist alone, with the stimulus of
+``scaline check``, so it shares nothing with the characterisation decks. The Icarus delay must
+agree within 5 % or 2 ps, whichever is larger. ``build/report/verilog.txt`` lists every path with
+its Liberty, Icarus and ngspice delays.
+
+Two planted model errors show that the Icarus check fails on the delays. One writer swaps each
+path's rise and fall delay, and the other reads every delay one load column to the right of the
+entry. Both are patches under ``tests/faults/``, run as ``[[fault]]`` entries of ``ci_lpflow`` and
+``lpflow`` with ``scaline icarus`` as their command, and by ``tests/test_verilog.py``.
+
+signoff's logic check compares each model's function with the transistors at every corner of
+every configuration, since each names the models with its ``verilog`` key. Its liberty check also
+asks that every specify delay and limit lie within the range of the cell's tables at every corner
+of the configuration. The models carry the typical equal-rail delays, and tap_1's falling delay
+(0.115 ns) lies below the range of its two-rail tables, so those items stand in
+``signoff/pending`` as ``tool:`` rows, and the Icarus check against the library that the delays
+come from stands in for them.
+
+Yosys mapping
+-------------
+
+``scaline yosys`` checks that synthesis can use our libraries. Every library of an equal-rail
+corner maps ``designs/isolation/isolation.v``, a clamp to 0, a clamp to 1 and a latch that is
+transparent while its enable is high. Every two-rail library reads
+``designs/shifters/shifters.v``, a netlist of explicit level shifter instances, with the top of its
+direction (``shifters_lh`` holds isowell_4 and tap_1, and ``shifters_hl`` holds tap_1, because
+the HL libraries hold tap_1 alone). Level shifters are instantiated and never inferred, so the
+two-rail libraries are not asked to map logic (design review R5).
+
+The isolation flow (``designs/isolation/map.tcl``) reads the RTL with ``read_slang``, because
+``read_verilog`` in this Yosys warns on every inferred latch. ``dfflibmap`` maps the latch onto
+inputisolatch_1, since this Yosys maps latches as well as flip-flops, so no explicit instance is
+needed. ABC maps the gates with the script ``+strash;map,-a,-p``. The library holds no inverter,
+and ABC's default script crashes on it, while plain ``map`` can return a netlist in which buffers
+stand in for the missing inverters. The flow therefore proves the mapped netlist equivalent to the
+RTL (``equiv_make`` and ``equiv_induct``, with each cell's Liberty function), and a netlist that is
+not proven fails. The shifter flow (``designs/shifters/read.tcl``) reads the netlist against the
+library with ``hierarchy -check``.
+
+A mapping passes when every instance is a cell of that library (no Yosys internal cell and no
+cell of another name), every kind that the design asks for is present (a cell whose function is
+``A & !SLEEP``, one with ``A | SLEEP`` and the latch, or every shifter that the top instantiates),
+and ``stat -liberty`` counts the same cells as the JSON netlist. OpenSTA then reads the library
+and the netlist (``designs/link.tcl``) and must link the same instances. Any warning or error line
+of Yosys or OpenSTA fails the library, except one line that ABC prints on every mapping with
+these cells, ``ABC: Warnings: genlib library reader cannot detect the invertor gate.``, which is
+accepted because the equivalence proof must pass as well. ``build/report/yosys.txt`` lists the cell
+counts of every library. ABC picks inputiso0p_1 over isobufsrc_8 for the clamp to 0, because it has
+the smaller area.
+
 Sign-off
 --------
 
@@ -477,8 +584,9 @@ Sign-off
 =============================  ========================  ==========  ===============
 configuration                  corner                    flavour     cells
 =============================  ========================  ==========  ===============
-``ci_lpflow.toml``             ``tt_025C_1v80``          plain       the six cells
-``ci_lpflow_extracted.toml``   ``tt_025C_1v80``          extracted   the six cells
+``ci_lpflow.toml``             ``tt_025C_1v80``,         plain       five cells
+                               ``ff_n40C_1v95``
+``ci_lpflow_extracted.toml``   ``tt_025C_1v80``          extracted   five cells
 ``ci_lpflow_lh.toml``          ``tt_025C_1v80_in1v40``   plain       both shifters
 ``ci_lpflow_hl.toml``          ``tt_025C_1v40_in1v80``   plain       tap_1
 =============================  ========================  ==========  ===============
@@ -496,7 +604,8 @@ pin is tied to it with ``bias``, and ``unlike_kit`` gives the reason that no kit
 (the kit ships tables at equal rails only).
 
 The planted faults are patches under ``tests/faults/``. signoff applies each to a copy of the
-project and runs the fault's build there. A writer fault rewrites the Liberty from the cached
+project and runs the fault's build there. A fault of the models is caught by our own Icarus check,
+which the ``[[fault]]`` entry runs as its command. A writer fault rewrites the Liberty from the cached
 measurements (``.venv/bin/python -m scaline write``, which works from a fresh shell because
 signoff's copy holds the project's ``.venv``), and a deck or netlist fault characterises the one
 cell that it touches again.
@@ -515,6 +624,10 @@ output rail on the input rail      the deck of a level shifter binds VPWR's     
                                    run completes (design review R8)
 long output pfet                   netlist preparation doubles ``l`` of tap_1's   arcs, tap_1
                                    output pfet                                    rise delay
+swapped specify delays             the model writer swaps each path's rise and    ``scaline
+                                   fall delay                                     icarus``
+wrong load column                  the model writer reads each delay one load     ``scaline
+                                   column past the documented entry               icarus``
 =================================  =============================================  ==============
 
 ``signoff/pending`` is the one list of what is not met or not built. Rows named ``lpflow``,
@@ -527,11 +640,12 @@ CI
 
 ``.ci/run`` checks for ngspice, ``sta``, ``yosys``, ``iverilog`` and ``signoff``, installs the
 system packages it needs, makes a fresh virtual environment and runs ``make test``. Then it
-characterises the CI sample afresh with ``make ci-libs``, runs ``scaline check`` on every library
-it built, validates every configuration, runs ``signoff run`` whole on each ``signoff/ci_*.toml``
-and ``scaline report`` after it, and prints the pending list. It fails when the check misses, when
-a report cannot run, or unless every run ends ``SIGNOFF PASS`` (or ``SIGNOFF OPEN`` with only
-``tool:`` rows).
+characterises the CI sample afresh with ``make ci-libs``, which also writes the Verilog models,
+runs ``scaline check`` on every library it built, ``scaline playback`` on the models and
+``scaline yosys`` on every library, validates every configuration, runs ``signoff run`` whole on
+each ``signoff/ci_*.toml`` and ``scaline report`` after it, and prints the pending list. It fails
+when an own check misses, when a report cannot run, or unless every run ends ``SIGNOFF PASS`` (or
+``SIGNOFF OPEN`` with only ``tool:`` rows).
 
 The CI sample is ``tt_025C_1v80`` in both flavours, ``ff_n40C_1v95`` plain (one corner that is not
 typical, judged on every landing), and the two-rail typical corners plain. It must end within 45
@@ -539,7 +653,7 @@ minutes on two cores, and with all six cells it would not. The 2-core run of com
 the fast corner was added, already took 2676 s, and at ``ff_n40C_1v95`` the six cells took 2544 s
 of ngspice time on the first build of that corner (``scaline characterise --jobs 6`` on the working
 tree between commits 327cd89 and 1001dc6, with more refinement passes than at tt). The sample is therefore cut
-by two cells, never by a corner, flavour or check:
+by one cell, never by a corner, flavour or check:
 
 =========================  ===============================  =====================================
 cell left out of CI        ngspice time, tt plain and       reason
@@ -547,14 +661,13 @@ cell left out of CI        ngspice time, tt plain and       reason
 =========================  ===============================  =====================================
 ``lpflow_isobufsrc_8``     793 s and 788 s                  the largest tables (12 by 13 at tt,
                                                             12 by 16 at ff), 906 s at ff
-``lpflow_inputiso1p_1``    114 s and 106 s                  the smallest cell whose logic and
-                                                            faults another gate in CI covers
 =========================  ===============================  =====================================
 
-The ngspice times are summed over each cell's run folders. Both cells are characterised and
-signed off by ``make libs`` and ``make release`` with the other four. The sample keeps the latch
-(the only cell with constraints) and both level shifters, and inputiso0p_1 carries the
-isolation faults.
+The ngspice times are summed over each cell's run folders. The cell is characterised and signed
+off by ``make libs`` and ``make release`` with the other five. The sample keeps the latch (the only
+cell with constraints), both level shifters, and both clamps, because Yosys maps the isolation
+design with every equal-rail library that CI builds. inputiso1p_1 (114 s and 106 s at tt) was left
+out of CI too until the Yosys mapping came. inputiso0p_1 carries the isolation faults.
 
 ``make release`` builds the twelve files, then runs ``scaline release``: ``scaline check`` on every
 library, ``scaline check-constraints`` on every library that holds the latch, the pending list,
@@ -565,6 +678,5 @@ while a view of the plan is missing.
 Not built yet
 -------------
 
-Verilog models, Yosys mapping, the crossing design with its paths and SDF, the datasheets and the
-shipped-corner study are not built. Each has its row in ``signoff/pending``, so ``make release``
-fails on them until they are.
+The crossing design with its paths and SDF, the datasheets and the shipped-corner study are not
+built. Each has its row in ``signoff/pending``, so ``make release`` fails on them until they are.

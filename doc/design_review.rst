@@ -5,7 +5,8 @@ This table keeps every finding of the design review of the plan (R1 to R12), of 
 corner change (C1 to C5), the cases of the second review of the plan (S1 to S5), and the findings of
 the review of the revised corner plan (V1 to V4), the cases found while the rail runs were
 built (B1 to B8), the findings of the review of the built parts (P1 to P3), and the cases found
-while the extracted flavour and the bounds were built or read again (E1 to E7). Each row
+while the extracted flavour and the bounds were built or read again (E1 to E7), and the cases
+found while the Verilog models and the Yosys mapping were built (M1 to M6). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
 
@@ -53,8 +54,11 @@ covers it. A finding whose part is not built yet says so and names its row in ``
    * - R5
      - Libraries of level shifters alone cannot map the isolation design in Yosys.
      - high
-     - Map the isolation design with the six-cell libraries only. Not built yet.
-     - pending ``plan:view:yosys``
+     - Fixed: every equal-rail library maps the isolation design, and every two-rail library reads
+       a netlist of explicit shifter instances with the top of its direction. A mapping passes
+       only with every instance from that library and every kind asked for present.
+     - ``tests/test_yosys.py`` (a foreign cell, an internal cell and a missing kind fail);
+       ``scaline yosys`` in ``.ci/run``
    * - R6
      - The latch's constraint searches meet "a threshold never crossed is an error" on every
        passing trial.
@@ -160,16 +164,19 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - ``make release`` runs only the signoff configurations, so the max path and the leakage of
        libraries outside the CI sample are never judged by our own checks.
      - high
-     - Not built yet. The rule is in the pending row: the release runs every own check on every
-       library it builds.
-     - pending ``plan:release``
+     - Fixed: ``make release`` builds the twelve files and ``scaline release`` runs ``scaline
+       check``, ``scaline check-constraints`` and the model playback on every library it built,
+       whatever the other steps gave.
+     - ``tests/test_release.py``; ``make release``
    * - S4
      - The Icarus testbench compares each specify delay with itself, so a swapped edge or a wrong
        load column passes.
      - medium
-     - Not built yet. The rule is in the pending row: the testbench takes its expected delays from
-       the written Liberty at the documented entry.
-     - pending ``plan:view:verilog``
+     - Fixed: ``scaline icarus`` reads the expected delays again from the written Liberty at the
+       documented entry and allows only the rounding of the timescale (0.5 ps). A writer that
+       swaps rise and fall and one that reads the next load column both fail on the delays.
+     - ``tests/test_verilog.py`` (both planted writers, and the limit just inside and just past);
+       ``[[fault]]`` entries of ``signoff/ci_lpflow.toml``; ``scaline playback`` in ``.ci/run``
    * - S5
      - Refinement simulates the cell centres, which are the points signoff samples between the
        grid lines, so the off-grid check is not on unseen points. A curve that is +6 % at a quarter
@@ -347,4 +354,52 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - An input left open keeps the level it had, so the function is taken at that level: a gate
        whose inputs float at A=1, SLEEP=0 must hold X high, and it cannot without VPWR.
      - ``tests/test_rails_sim.py`` (open input taken at its earlier level)
-
+   * - M1
+     - The library holds no inverter. ABC's default script crashes on it, and plain ``map``
+       returns netlists in which buffers stand in for the missing inverters (``one_in | sleep``
+       came out as two inputiso0p_1), which every count-based check passes.
+     - high
+     - The flow maps with ``+strash;map,-a,-p``, and the mapped netlist must be proven equivalent
+       to the RTL with each cell's Liberty function, or the library fails.
+     - ``tests/test_yosys.py`` (plain ``map`` fails the proof)
+   * - M2
+     - The CI sample had no clamp to 1, so no library that CI builds could map the isolation
+       design.
+     - high
+     - inputiso1p_1 is back in the CI sample at every CI corner (about 220 s of ngspice time at tt
+       on two cores).
+     - ``Makefile`` (``CI_CELLS``), ``signoff/ci_lpflow.toml``, ``scaline yosys`` in ``.ci/run``
+   * - M3
+     - Yosys reads a path polarity (``+=>``) as ``+=`` unless it is called with ``-specify``, and
+       with ``-specify`` it refuses notifiers and ``$width``, so no model with the kit's path
+       syntax could be read by Yosys at all.
+     - medium
+     - Paths are written without the polarity operator, which is informational only. Yosys reads
+       every model without ``-specify``, with ``USE_POWER_PINS`` and as a blackbox, and any
+       warning fails.
+     - ``tests/test_verilog.py`` (a ``+=>`` model fails the read)
+   * - M4
+     - signoff's liberty check asks every specify delay to lie within the cell's tables at every
+       corner of the configuration, but a model carries the typical equal-rail delays. tap_1's
+       A to X fall (0.115 ns) lies below its two-rail tables.
+     - medium
+     - No fix in the design, because a cell has one model. The items stand in ``signoff/pending``
+       as ``tool:`` rows, and the Icarus check against the library that the delays come from
+       stands in for them.
+     - ``scaline icarus``; pending rows of ``ci_lpflow_lh`` and ``ci_lpflow_hl``
+   * - M5
+     - The documented load follows the median input capacitance of the library, so it depends on
+       the cells that the library holds. The CI library of five cells gives 1.16 fF and the full
+       one 1.26 fF.
+     - low
+     - Both medians pick the same load entry of every arc. ``ci_lpflow`` compares the models that
+       CI writes with the committed ones (``[[rebuilt]]``), so a change of entry fails CI.
+     - ``signoff/ci_lpflow.toml``
+   * - M6
+     - Icarus parses timing checks but does not run them, and prints a warning for each, so a
+       check that fails on any Icarus warning could never pass the latch.
+     - low
+     - That one warning text is accepted, and every other line fails. The latch's checks are to be
+       compared through OpenSTA's ``read_sdf`` with the crossing design.
+     - ``tests/test_verilog.py`` (a garbled or unfinished testbench fails); pending
+       ``plan:view:crossing``

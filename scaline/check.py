@@ -216,13 +216,13 @@ def pwl(points, stop):
     return "pwl(" + " ".join(values) + ")"
 
 
-def energy_deck(card, library, cell, root, corner, netlist_path, ports, case, settings):
-    """One edge of one arc in one side state; prints every rail's charge over the window and the quiet power."""
+def stimulus(card, library, cell, case):
+    """Input sources and the load of one case: (lines, the edge's start, the end of the window)."""
     pin, output = case["related_pin"], case["output"]
     start = PRELUDE + QUIET if case["stored"] is not None else QUIET + LEAD
     edge = edge_points(library, case["slew"], case["rising"], start)
     stop = edge[-1][0] + SETTLE + SETTLE_PER_FARAD * case["load"]
-    lines = header_lines(f"{card.name} energy check", root, corner, library, cell, netlist_path, ports, settings)
+    lines = []
     for name in card.inputs:
         volts = volts_of(library, cell, name)
         if name == pin:
@@ -239,6 +239,15 @@ def energy_deck(card, library, cell, root, corner, netlist_path, ports, case, se
         points = [(time, level * volts) for time, level in points]
         lines.append(f"v_{name.lower()}_in {name.lower()} 0 {pwl(points, stop + 1e-9)}")
     lines.append(f"c_load {output.lower()} 0 {case['load']:.6g}")
+    return lines, start, stop
+
+
+def energy_deck(card, library, cell, root, corner, netlist_path, ports, case, settings):
+    """One edge of one arc in one side state; prints every rail's charge over the window and the quiet power."""
+    output = case["output"]
+    sources, start, stop = stimulus(card, library, cell, case)
+    lines = header_lines(f"{card.name} energy check", root, corner, library, cell, netlist_path, ports, settings)
+    lines += sources
     step = (stop - start) * settings["step_share"]
     body = [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
     names = []

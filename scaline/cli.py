@@ -23,8 +23,10 @@ def _errors():
     from .report import ReportError
     from .spice import SpiceError
     from .units import UnitError
+    from .verilog import VerilogError
+    from .yosys import YosysError
     return (CardError, CharacteriseError, CheckError, ConstraintError, GridError, KitError, LibertyError, LogicError,
-            NetlistError, PlanError, RailsError, ReportError, SpiceError, UnitError)
+            NetlistError, PlanError, RailsError, ReportError, SpiceError, UnitError, VerilogError, YosysError)
 
 
 def main(argv=None):
@@ -45,7 +47,8 @@ def main(argv=None):
     extract.add_argument("--config", default="signoff/lpflow_extracted.toml",
                          help="signoff configuration that names the cells (default: signoff/lpflow_extracted.toml)")
 
-    write = commands.add_parser("write", help="rewrite every Liberty file from build/measure, simulating nothing")
+    write = commands.add_parser("write", help="rewrite every Liberty file from build/measure, and the Verilog models "
+                                              "from the typical plain library, simulating nothing")
     write.add_argument("--flavour", default="plain", choices=["plain", "extracted"])
 
     check = commands.add_parser("kit-check", help="look for every cell of the plan in the installed kit")
@@ -74,6 +77,16 @@ def main(argv=None):
                                                   "accuracy check")
     pending.add_argument("path", nargs="?", default="signoff/pending")
 
+    commands.add_parser("icarus", help="run every path of the Verilog models in Icarus against the Liberty value "
+                                       "at the documented entry, into build/report/icarus.txt")
+
+    played = commands.add_parser("playback", help="the Icarus check, and every path played back in ngspice at the "
+                                                  "documented entry, into build/report/verilog.txt")
+    played.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+
+    commands.add_parser("yosys", help="map designs/isolation with every equal-rail library and check "
+                                      "designs/shifters against every two-rail library, into build/report/yosys.txt")
+
     commands.add_parser("rails", help="compare the measured rail bindings and power_down_function with the kit's, "
                                       "into build/report/rails.txt")
 
@@ -100,16 +113,26 @@ def full_name(cell):
     return cell if cell.startswith("sky130_fd_sc_hd__") else f"sky130_fd_sc_hd__{cell}"
 
 
+def write_views(arguments, flavour):
+    """Every Liberty file of a flavour, and with the plain flavour the Verilog models."""
+    from . import verilog
+    from .kit import kit_root
+    from .liberty import write
+    for path in write(arguments.build, arguments.cells_dir, flavour, stream=sys.stderr):
+        print(path)
+    if flavour == verilog.FLAVOUR and verilog.library_path(arguments.build).is_file():
+        for path in verilog.write_models(arguments.build, kit_root()):
+            print(path)
+
+
 def dispatch(arguments):
     if arguments.command == "characterise":
         from .characterise import characterise
-        from .liberty import write
         cells = [full_name(cell) for cell in arguments.cells]
         results = characterise(cells, arguments.corner, arguments.flavour, Path(arguments.build),
                                arguments.jobs, arguments.cells_dir)
         if not arguments.no_write:
-            for path in write(arguments.build, arguments.cells_dir, arguments.flavour, stream=sys.stderr):
-                print(path)
+            write_views(arguments, arguments.flavour)
         return 0 if all(result["status"] == "pass" for result in results) else 3
     if arguments.command == "extract":
         from .netlist import extract
@@ -119,10 +142,17 @@ def dispatch(arguments):
             print(path)
         return 0
     if arguments.command == "write":
-        from .liberty import write
-        for path in write(arguments.build, arguments.cells_dir, arguments.flavour, stream=sys.stderr):
-            print(path)
+        write_views(arguments, arguments.flavour)
         return 0
+    if arguments.command in ("icarus", "playback"):
+        from .kit import kit_root
+        from .verilog import check_models
+        build = Path(arguments.build)
+        played = arguments.command == "playback"
+        text, misses = check_models(build, kit_root(), arguments.cells_dir, getattr(arguments, "jobs", 1), played,
+                                    sys.stderr)
+        save(build, "verilog.txt" if played else "icarus.txt", text)
+        return 1 if misses else 0
     if arguments.command == "kit-check":
         from . import kit
         cells = [full_name(cell) for cell in arguments.cells] if arguments.cells else plan.load()["cells"]
@@ -135,6 +165,12 @@ def dispatch(arguments):
         text = summary(build / "signoff" / arguments.config / "report.json", build / "measure")
         save(build, f"{arguments.config}.txt", text)
         return 0
+    if arguments.command == "yosys":
+        from .yosys import run_all
+        build = Path(arguments.build)
+        text, misses = run_all(build)
+        save(build, "yosys.txt", text)
+        return 1 if misses else 0
     if arguments.command == "rails":
         from .report import rails_summary
         build = Path(arguments.build)

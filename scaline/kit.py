@@ -59,6 +59,22 @@ def _patterns(view, cell):
     return [rb'cell\s*\(\s*"?' + name + rb'"?\s*\)']
 
 
+def verilog_ports(root, cell):
+    """The port order of the kit's Verilog model of a cell, power pins included (its USE_POWER_PINS form)."""
+    path = views(root)["Verilog model"]
+    if not path.is_file():
+        raise KitError(f"Verilog model: file {path} is missing")
+    with open(path, "rb") as handle, mmap.mmap(handle.fileno(), 0, access=mmap.ACCESS_READ) as data:
+        found = re.search(rb"(?m)^\s*module\s+" + re.escape(cell.encode()) + rb"\s*\(([^;]*?)\)\s*;", data)
+        text = None if found is None else found.group(1).decode()
+    if text is None:
+        raise KitError(f"Verilog model {path.name}: no module {cell}")
+    ports = [port.strip() for port in text.split(",")]
+    if not all(re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", port) for port in ports):
+        raise KitError(f"Verilog model {path.name}: the port list of {cell} cannot be read: {text!r}")
+    return ports
+
+
 def _missing_in(path, cells, view):
     if not path.is_file():
         return [f"{view}: file {path} is missing"]

@@ -104,6 +104,21 @@ class Expression:
         walk(self._tree)
         return found
 
+    def verilog(self):
+        """The same function in Verilog syntax, fully parenthesised below the top level."""
+        def render(node, top=False):
+            kind = node[0]
+            if kind == "var":
+                return node[1]
+            if kind == "const":
+                return "1'b1" if node[1] else "1'b0"
+            if kind == "not":
+                return "~" + render(node[1])
+            operator = {"and": "&", "or": "|", "xor": "^"}[kind]
+            text = f"{render(node[1])} {operator} {render(node[2])}"
+            return text if top else f"({text})"
+        return render(self._tree, top=True)
+
     def __call__(self, values):
         def evaluate(node):
             kind = node[0]
@@ -304,3 +319,31 @@ def latch_misses(inputs, output, runs, enable, data):
             if level_second[output] != wanted:
                 misses.append((dict(vector), level_first[output], level_second[output]))
     return misses
+
+
+def latch_of(inputs, output, runs):
+    """(enable, active level, data) of a latch that the transient runs show, each a list of (vector, outputs).
+
+    Exactly one choice must fit every step: the output follows data while enable is at its active level and
+    keeps its level otherwise, and the runs must show both a transparent change and a held level that data
+    would have changed.
+    """
+    if len(inputs) != 2:
+        raise LogicError(f"a latch of {len(inputs)} inputs is not built; it must have one enable and one data")
+    found = []
+    for enable in inputs:
+        data = next(name for name in inputs if name != enable)
+        for active in (1, 0):
+            expression = Expression(enable if active else f"!{enable}")
+            if latch_misses(inputs, output, runs, expression, data):
+                continue
+            steps = [pair for steps in runs for pair in zip(steps, steps[1:])]
+            followed = any(expression(vector) and level[output] != before[output]
+                           for (_, before), (vector, level) in steps)
+            held = any(not expression(vector) and level[output] != vector[data]
+                       for (_, before), (vector, level) in steps)
+            if followed and held:
+                found.append((enable, active, data))
+    if len(found) != 1:
+        raise LogicError(f"the runs of {output} fit {len(found)} latches ({found}), not exactly one")
+    return found[0]

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import check, pending, plan
+from . import check, pending, plan, spice, verilog, yosys
 
 CONFIGS = ["lpflow", "lpflow_extracted", "lpflow_lh", "lpflow_lh_extracted", "lpflow_hl", "lpflow_hl_extracted"]
 
@@ -49,6 +49,22 @@ def run(build, cells_dir, root, workers, configs=CONFIGS, pending_path=None, str
                          f"{row['verdict']}" for row in failed]
     except (check.CheckError, CharacteriseError, ConstraintError) as error:
         failures.append(f"check-constraints: {error}")
+
+    say("own check of the Verilog models")
+    try:
+        text, misses = verilog.check_models(build, root, cells_dir, workers, True, stream)
+        say(text)
+        failures += [f"scaline playback: {verilog.describe(row)} misses" for row in misses]
+    except (verilog.VerilogError, spice.SpiceError, check.CheckError) as error:
+        failures.append(f"scaline playback: {error}")
+
+    say("own check of the Yosys mapping")
+    try:
+        text, misses = yosys.run_all(build)
+        say(text)
+        failures += [f"scaline yosys: {miss}" for miss in misses]
+    except yosys.YosysError as error:
+        failures.append(f"scaline yosys: {error}")
 
     pending_path = Path(pending_path or plan.ROOT / "signoff" / "pending")
     try:

@@ -1,0 +1,251 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from scaline import kit, logic, verilog
+from scaline.verilog import VerilogError
+from test_faults import FAULTS, apply, copy_project
+
+ISO0 = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+TAP = "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"
+CASES = verilog.plan.ROOT / "tests" / "cases" / "verilog"
+
+
+def run(copy, *arguments):
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    return subprocess.run([sys.executable, "-m", "scaline", "--build", str(copy / "build"), *arguments], cwd=copy,
+                          env=environment, capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    copy = copy_project(tmp_path_factory.mktemp("models") / "project")
+    result = run(copy, "write")
+    assert result.returncode == 0, result.stderr
+    return copy
+
+
+# the documented entry
+
+def test_nearest_load_in_either_order_and_on_a_tie():
+    assert verilog.nearest([0.0005, 0.0035, 0.0092], 0.005) == 0.0035
+    assert verilog.nearest([0.0092, 0.0035, 0.0005], 0.005) == 0.0035
+    assert verilog.nearest([0.004, 0.006], 0.005) == 0.004
+    assert verilog.nearest([0.006, 0.004], 0.005) == 0.004
+    with pytest.raises(VerilogError):
+        verilog.nearest([], 0.005)
+
+
+def test_typical_capacitance_is_the_median_of_input_pins():
+    timing = {"path": "x", "cells": {
+        "a": {"pins": {"A": {"direction": "input", "capacitance": 0.003},
+                       "X": {"direction": "output"}}},
+        "b": {"pins": {"B": {"direction": "input", "capacitance": 0.001},
+                       "C": {"direction": "input", "capacitance": 0.002}}}}}
+    assert verilog.typical_capacitance(timing) == 0.002
+    timing["cells"] = {"a": {"pins": {"X": {"direction": "output"}}}}
+    with pytest.raises(VerilogError, match="no input pin"):
+        verilog.typical_capacitance(timing)
+
+
+def test_delay_entry_takes_the_smallest_slew_whatever_the_order():
+    header = {"cells": {"c": {"pins": {"X": {"timing_grids": {"A": {"cell_rise": {
+        "index_1": [0.5, 0.01, 1.5], "index_2": [0.0005, 0.0035, 0.0092]}}}}}}}}
+    arc = {"output": "X", "related_pin": "A"}
+    assert verilog.delay_entry(header, "c", arc, 0.00125) == (0.01, 0.0035)
+    assert verilog.delay_entry(header, "c", arc, 0.0021) == (0.01, 0.0092)
+    with pytest.raises(VerilogError, match="no delay grid"):
+        verilog.delay_entry(header, "c", {"output": "X", "related_pin": "B"}, 0.00125)
+
+
+def test_value_at_reads_an_entry_and_refuses_a_point_off_the_grid():
+    table = {"index_1": [0.01, 0.1, 1.0], "index_2": [0.001, 0.01],
+             "values": [[1.0, 2.0], [3.0, 4.0], [5.0, 6.5]]}
+    assert verilog.value_at(table, 1.0, 0.01) == 6.5
+    assert verilog.value_at(table, 0.1, 0.001) == 3.0
+    with pytest.raises(VerilogError, match="not an entry"):
+        verilog.value_at(table, 0.5, 0.001)
+    with pytest.raises(VerilogError, match="not an entry"):
+        verilog.value_at(table, 0.1, 0.005)
+    assert verilog.value_at({"index_1": [0.01, 0.5], "index_2": None, "values": [0.2, 0.9]}, 0.5) == 0.9
+
+
+# the function
+
+def test_expression_in_verilog():
+    assert logic.Expression("A&!SLEEP").verilog() == "A & ~SLEEP"
+    assert logic.Expression("(A & !B) | C").verilog() == "(A & ~B) | C"
+    assert logic.Expression("!(A+B)").verilog() == "~(A | B)"
+    assert logic.Expression("A ^ 1").verilog() == "A ^ 1'b1"
+
+
+def latch_runs(enable="G", data="D"):
+    runs = []
+    for stored in (0, 1):
+        steps = [({data: stored, enable: 1}, {"Q": stored}), ({data: stored, enable: 0}, {"Q": stored}),
+                 ({data: 1 - stored, enable: 0}, {"Q": stored}), ({data: 1 - stored, enable: 1}, {"Q": 1 - stored})]
+        runs.append(steps)
+    return runs
+
+
+def test_latch_from_sequences_in_either_input_order():
+    assert logic.latch_of(["D", "G"], "Q", latch_runs()) == ("G", 1, "D")
+    assert logic.latch_of(["G", "D"], "Q", latch_runs()) == ("G", 1, "D")
+
+
+def test_latch_that_follows_data_while_closed_fails():
+    runs = latch_runs()
+    runs[0][2] = ({"D": 1, "G": 0}, {"Q": 1})
+    with pytest.raises(logic.LogicError, match="fit 0 latches"):
+        logic.latch_of(["D", "G"], "Q", runs)
+
+
+def test_latch_runs_that_never_hold_fail():
+    runs = [[({"D": 0, "G": 1}, {"Q": 0}), ({"D": 1, "G": 1}, {"Q": 1})]]
+    with pytest.raises(logic.LogicError):
+        logic.latch_of(["D", "G"], "Q", runs)
+
+
+# the kit's port order
+
+def test_kit_port_order_and_a_missing_module():
+    root = kit.kit_root()
+    assert kit.verilog_ports(root, ISOBUF) == ["X", "SLEEP", "A", "VPWR", "VGND", "VPB", "VNB"]
+    assert kit.verilog_ports(root, TAP) == ["X", "A", "VPWRIN", "VPWR", "VGND", "VPB"]
+    with pytest.raises(kit.KitError, match="no module"):
+        kit.verilog_ports(root, "sky130_fd_sc_hd__lpflow_nokit_1")
+
+
+# the written models
+
+def test_models_follow_the_kit_ports_and_say_their_generator(written):
+    text = (written / "build" / "verilog" / f"{ISOBUF}.v").read_text()
+    assert text.startswith(f"// Generated by {verilog.GENERATOR}")
+    assert re.search(r"module \S+ \(\n    X,\n    SLEEP,\n    A\n`ifdef USE_POWER_PINS\n    ,\n    VPWR,\n"
+                     r"    VGND,\n    VPB,\n    VNB\n`endif\n\);", text)
+    assert "    assign X = A & ~SLEEP;" in text
+    assert re.search(r"if \(~SLEEP\) \(A => X\) = \(\d\.\d{3}, \d\.\d{3}\);", text)
+    assert re.search(r"if \(A\) \(SLEEP => X\) = \(\d\.\d{3}, \d\.\d{3}\);", text)
+
+
+def test_latch_model_has_its_edge_path_and_checks(written):
+    text = (written / "build" / "verilog" / f"{LATCH}.v").read_text()
+    assert "if (SLEEP_B)\n            stored <= D;" in text
+    assert re.search(r"if \(SLEEP_B\) \(D => Q\) = ", text)
+    assert re.search(r"\(posedge SLEEP_B => \(Q \+: D\)\) = ", text)
+    assert len(re.findall(r"\$setuphold\(negedge SLEEP_B, (pos|neg)edge D, -?\d\.\d{3}, -?\d\.\d{3}, notifier\);",
+                          text)) == 2
+    assert re.search(r"\$width\(posedge SLEEP_B, \d\.\d{3}, 0, notifier\);", text)
+
+
+def test_a_level_shifter_without_a_well_pin_keeps_its_ports(written):
+    text = (written / "build" / "verilog" / f"{TAP}.v").read_text()
+    assert "    VPWRIN,\n    VPWR,\n    VGND,\n    VPB\n`endif" in text
+    assert "    supply1 VPWRIN;" in text and "supply0 VNB" not in text
+
+
+# Icarus
+
+def test_clean_models_pass_the_icarus_check(written):
+    result = run(written, "icarus")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "Misses: none" in result.stdout
+
+
+@pytest.mark.parametrize("patch", ["specify_rise_fall_swapped", "specify_load_column"])
+def test_a_planted_model_error_fails_on_the_delays(tmp_path, patch):
+    copy = copy_project(tmp_path / "project")
+    apply(FAULTS / f"{patch}.patch", copy)
+    assert run(copy, "write").returncode == 0
+    result = run(copy, "icarus")
+    assert result.returncode == 1, result.stdout + result.stderr
+    misses = re.findall(r"miss: (\S+) (\S+) (rise|fall)", result.stdout)
+    assert len(misses) >= 8, result.stdout + result.stderr
+    assert {cell for cell, _, _ in misses} >= {"lpflow_inputiso0p_1", "lpflow_inputisolatch_1"}
+
+
+def icarus_row(liberty, icarus):
+    return {"cell": ISO0, "related_pin": "A", "output": "X", "edge": "rise", "when": None,
+            "liberty": liberty, "icarus": icarus}
+
+
+def test_icarus_rounding_just_inside_and_just_past():
+    inside, past = icarus_row(0.0874996, 0.087), icarus_row(0.0875006, 0.087)
+    assert verilog.judge_icarus([inside, past]) == [past]
+
+
+@pytest.mark.parametrize("bad", [icarus_row(None, 0.087), icarus_row(0.087, float("nan")), icarus_row(0.087, "87")])
+def test_icarus_row_with_a_garbled_delay_fails(bad):
+    with pytest.raises(VerilogError):
+        verilog.judge_icarus([bad])
+
+
+def test_worst_in_either_order():
+    small, large = dict(icarus_row(0.1, 0.1), icarus_error=0.0002), dict(icarus_row(0.1, 0.1), icarus_error=-0.0004)
+    assert verilog.worst([small, large], "icarus_error") is large
+    assert verilog.worst([large, small], "icarus_error") is large
+
+
+def test_a_testbench_that_prints_anything_else_fails(tmp_path):
+    shutil.copy(CASES / "buffer.v", tmp_path / "buffer.v")
+    bench = (CASES / "buffer_bench.v").read_text()
+    assert verilog.run_icarus(tmp_path / "buffer.v", bench, tmp_path / "clean") == {0: pytest.approx(0.05)}
+    garbled = bench.replace('$display("scaline done");', '$display("scaline path=0 delay=fast");')
+    with pytest.raises(VerilogError, match="delay=fast"):
+        verilog.run_icarus(tmp_path / "buffer.v", garbled, tmp_path / "garbled")
+    unfinished = bench.replace('$display("scaline done");', "")
+    with pytest.raises(VerilogError, match="did not finish"):
+        verilog.run_icarus(tmp_path / "buffer.v", unfinished, tmp_path / "unfinished")
+
+
+def test_a_model_that_does_not_compile_fails(tmp_path):
+    (tmp_path / "broken.v").write_text((CASES / "buffer.v").read_text().replace("endmodule", ""))
+    with pytest.raises(VerilogError, match="iverilog"):
+        verilog.run_icarus(tmp_path / "broken.v", (CASES / "buffer_bench.v").read_text(), tmp_path / "run")
+
+
+# played back in ngspice
+
+def playback_row(icarus, ngspice):
+    return dict(icarus_row(icarus, icarus), ngspice=ngspice)
+
+
+def test_playback_limit_just_inside_and_just_past():
+    # 5 % of 100 ps is 5 ps; below 40 ps the 2 ps floor rules
+    rows = [playback_row(0.1049, 0.1), playback_row(0.1051, 0.1), playback_row(0.0219, 0.020),
+            playback_row(0.0221, 0.020), playback_row(0.0181, 0.020), playback_row(0.0949, 0.1)]
+    assert verilog.judge_playback(rows) == [rows[1], rows[3], rows[5]]
+
+
+@pytest.mark.parametrize("bad", [playback_row(0.1, None), playback_row(0.1, 0.0), playback_row(0.1, float("nan"))])
+def test_playback_with_a_garbled_or_empty_delay_fails(bad):
+    with pytest.raises(VerilogError):
+        verilog.judge_playback([bad])
+
+
+@pytest.mark.spice
+def test_playback_of_the_latch_agrees_with_icarus(written):
+    rows, _ = verilog.icarus_rows(written / "build", kit.kit_root(), written / "cells")
+    rows = [row for row in rows if row["cell"] == LATCH]
+    verilog.judge_icarus(rows)
+    verilog.playback(rows, written / "build", kit.kit_root(), written / "cells", 4)
+    assert verilog.judge_playback(rows) == []
+    # a swapped edge would be off by the rise and fall difference, over 20 % here
+    for row in rows:
+        other = next(item for item in rows if item["related_pin"] == row["related_pin"] and item is not row)
+        assert abs(other["ngspice"] - row["ngspice"]) > 0.2 * row["ngspice"]
+
+
+def test_yosys_reads_the_models_and_refuses_a_polarity_operator(written, tmp_path):
+    for model in sorted((written / "build" / "verilog").glob("*.v")):
+        verilog.yosys_reads(model, tmp_path / model.stem)
+    text = (written / "build" / "verilog" / f"{ISO0}.v").read_text()
+    (tmp_path / "polarity.v").write_text(text.replace("(A => X)", "(A +=> X)"))
+    with pytest.raises(VerilogError, match="yosys"):
+        verilog.yosys_reads(tmp_path / "polarity.v", tmp_path / "polarity")
