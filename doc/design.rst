@@ -537,11 +537,16 @@ entry. Both are patches under ``tests/faults/``, run as ``[[fault]]`` entries of
 
 signoff's logic check compares each model's function with the transistors at every corner of
 every configuration, since each names the models with its ``verilog`` key. Its liberty check also
-asks that every specify delay and limit lie within the range of the cell's tables at every corner
-of the configuration. The models carry the typical equal-rail delays, and tap_1's falling delay
-(0.115 ns) lies below the range of its two-rail tables, so those items stand in
-``signoff/pending`` as ``tool:`` rows, and the Icarus check against the library that the delays
-come from stands in for them.
+asks that every specify delay and limit lie within the range of the cell's tables in the
+configuration, taken over all of its corners, and it does not know which corner a model's delays
+come from. The models carry the plain typical equal-rail delays at a fanout of four, while the
+smallest entry of an extracted table, or of a two-rail typical table, can be slower than that
+(inputiso0p_1's SLEEP to X fall is 0.109 ns in the model, and the extracted tables at
+``tt_025C_1v80`` start at 0.1377 ns). The check passes in ``ci_lpflow``, ``lpflow``,
+``lpflow_lh`` and ``lpflow_hl``, whose fast corners reach below the model's delays, and fails for
+some cells in ``ci_lpflow_extracted``, ``ci_lpflow_lh``, ``ci_lpflow_hl`` and the three extracted
+full configurations. Those items stand in ``signoff/pending`` as ``tool:`` rows with their figures,
+and the Icarus check against the library that the delays come from stands in for them.
 
 Yosys mapping
 -------------

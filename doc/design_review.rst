@@ -379,14 +379,16 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        warning fails.
      - ``tests/test_verilog.py`` (a ``+=>`` model fails the read)
    * - M4
-     - signoff's liberty check asks every specify delay to lie within the cell's tables at every
-       corner of the configuration, but a model carries the typical equal-rail delays. tap_1's
-       A to X fall (0.115 ns) lies below its two-rail tables.
+     - signoff's liberty check asks every specify delay to lie within the range of the cell's
+       tables in the configuration, but a model carries the plain typical equal-rail delays for
+       every corner. tap_1's A to X fall (0.115 ns) lies below its two-rail typical tables (0.1264
+       ns and up at the LH corner), and four cells of ``ci_lpflow_extracted`` miss because the
+       extracted tables start above the plain delays at a fanout of four.
      - medium
      - No fix in the design, because a cell has one model. The items stand in ``signoff/pending``
        as ``tool:`` rows, and the Icarus check against the library that the delays come from
        stands in for them.
-     - ``scaline icarus``; pending rows of ``ci_lpflow_lh`` and ``ci_lpflow_hl``
+     - ``scaline icarus``; the ``tool:`` rows of ``signoff/pending``
    * - M5
      - The documented load follows the median input capacitance of the library, so it depends on
        the cells that the library holds. The CI library of five cells gives 1.16 fF and the full

@@ -305,6 +305,70 @@ isowell_4 A switching point, LOWLVPWR 1.40 V   0.67700 V         0.67725 V      
 isowell_4 A switching point, LOWLVPWR 1.54 V   0.74100 V         0.74175 V         -0.75 mV
 =============================================  ================  ================  ==========
 
+Verilog models
+--------------
+
+The six models were written from ``scaline_lpflow__tt_025C_1v80__plain.lib`` of a clean local
+build, ``make ci-libs JOBS=6`` with ``CI_CELLS`` set to all six cells on commit 7d0112f (the
+characterisation code is unchanged at 0ef5e8a), and judged by ``scaline playback`` at commit
+0ef5e8a. Every entry is at the kit's smallest slew, 0.01 ns, and the load entry nearest four times
+the median input capacitance of the library (1.261 fF). Delays are in ps, and the share is the
+Icarus and ngspice difference as a share of what the check allows (5 % or 2 ps).
+
+=============================================  =======  ========  ======  ========  =====
+path and output edge                           load fF  Liberty   Icarus  ngspice   share
+=============================================  =======  ========  ======  ========  =====
+inputiso0p_1 A->X rise, when !SLEEP            3.486    87.644    88      87.611    9 %
+inputiso0p_1 A->X fall, when !SLEEP            3.486    106.622   107     106.635   7 %
+inputiso0p_1 SLEEP->X rise, when A             3.486    124.984   125     124.945   1 %
+inputiso0p_1 SLEEP->X fall, when A             3.486    108.729   109     108.705   5 %
+inputiso1p_1 A->X rise, when !SLEEP            3.454    63.903    64      63.895    3 %
+inputiso1p_1 A->X fall, when !SLEEP            3.454    161.697   162     161.708   4 %
+inputiso1p_1 SLEEP->X rise, when !A            3.454    66.702    67      66.676    10 %
+inputiso1p_1 SLEEP->X fall, when !A            3.454    173.181   173     173.199   2 %
+inputisolatch_1 D->Q rise, when SLEEP_B        3.435    120.265   120     120.265   4 %
+inputisolatch_1 D->Q fall, when SLEEP_B        3.435    249.345   249     249.386   3 %
+inputisolatch_1 SLEEP_B->Q rise                3.435    165.703   166     165.566   5 %
+inputisolatch_1 SLEEP_B->Q fall                3.435    243.625   244     243.331   5 %
+isobufsrc_8 A->X rise, when !SLEEP             4.719    90.159    90      90.171    4 %
+isobufsrc_8 A->X fall, when !SLEEP             4.719    108.737   109     108.783   4 %
+isobufsrc_8 SLEEP->X rise, when A              4.719    35.082    35      35.120    6 %
+isobufsrc_8 SLEEP->X fall, when A              4.719    11.864    12      11.872    6 %
+lsbuf_lh_hl_isowell_tap_1 A->X rise            3.176    150.796   151     150.754   3 %
+lsbuf_lh_hl_isowell_tap_1 A->X fall            3.176    115.240   115     115.245   4 %
+lsbuf_lh_isowell_4 A->X rise                   5.159    156.730   157     156.620   5 %
+lsbuf_lh_isowell_4 A->X fall                   5.159    167.404   167     167.410   5 %
+=============================================  =======  ========  ======  ========  =====
+
+The worst Icarus delay against the Liberty value is isowell_4's fall, 0.404 ps under it, within
+the 0.5 ps of the timescale's rounding. The worst against ngspice is inputiso1p_1's SLEEP to X
+rise, 0.324 ps over it against 3.334 ps allowed. The Liberty values and the playback differ by at
+most 0.29 ps (the latch's SLEEP_B fall), so the rounding to 1 ps makes most of each difference.
+
+The two planted model errors were applied to a copy of the project with the committed
+measurements of ``tests/cases/build`` (as ``tests/test_verilog.py`` does) at commit 0ef5e8a, and
+``scaline icarus`` missed on 20 of the 20 paths with each: the swapped rise and fall delays, and
+the load one column past the entry.
+
+Yosys mapping
+-------------
+
+``scaline yosys`` ran at commit 0ef5e8a on the twelve deliverable files of a full local build:
+the CI corners of the build above, and the other corners by the remaining ``scaline
+characterise`` lines of ``make libs`` (``--jobs 6``) at commit 0ef5e8a. Every library passed,
+with the same cells in each of its kind, and OpenSTA linked every netlist with no warning.
+
+==========================================  =============  ==========================================
+libraries                                   design         cells
+==========================================  =============  ==========================================
+``tt_025C_1v80`` plain and extracted,       isolation      inputiso0p_1 1, inputiso1p_1 1,
+``ss_n40C_1v76`` extracted,                                inputisolatch_1 1
+``ff_n40C_1v95`` plain
+the four LH files                           shifters_lh    lsbuf_lh_isowell_4 1,
+                                                           lsbuf_lh_hl_isowell_tap_1 1
+the four HL files                           shifters_hl    lsbuf_lh_hl_isowell_tap_1 1
+==========================================  =============  ==========================================
+
 Cost
 ----
 

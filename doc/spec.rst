@@ -94,3 +94,30 @@ isolation latch  energy    4.33e-18 J  5.18e-17 J               6.96e-17 J   2.1
 The largest spreads are gmin for the leakage of the isolation gates and the latch (isobufsrc_8 at
 !A&!SLEEP on VPB moves by 0.55 pW), the netlist for the leakage of the level shifters (isowell_4 at
 A on VPWR), and the time step for every energy. No class has a rule of its own.
+
+Verilog models and Yosys
+------------------------
+
+``scaline/verilog.py`` and ``scaline/yosys.py`` hold the same figures.
+
+=====================================  ===================================================
+figure                                 limit
+=====================================  ===================================================
+documented entry                       the kit's smallest slew of the arc, and the kit's
+                                       load entry nearest 4 times the median input pin
+                                       capacitance of the library (linear distance, the
+                                       smaller entry on a tie)
+Icarus delay against the Liberty       within half the timescale's precision
+value at the entry                     (``1ns / 1ps``, so 0.5 ps)
+Icarus delay against ngspice at the    5 % of the ngspice delay or 2 ps, whichever is
+entry                                  larger
+Icarus output                          only ``warning: Timing checks are not supported.``
+Yosys and OpenSTA output               no warning or error line, except ABC's
+                                       ``genlib library reader cannot detect the invertor
+                                       gate.``; the isolation netlist must be proven
+                                       equivalent to its RTL
+mapping                                every instance from the library, every kind that
+                                       the design asks for present, and the counts of
+                                       ``stat -liberty``, the JSON netlist and OpenSTA's
+                                       link equal
+=====================================  ===================================================

@@ -49,15 +49,8 @@ def _numbers(value):
 
 def read_library(path):
     """Everything the second simulations need from a written Liberty file, in SI units."""
-    from liberty.parser import parse_liberty
-
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise CheckError(f"{path} cannot be read: {error}") from error
+    library = kit.parse_liberty_file(path, CheckError)
     scale, unit = library.get_attribute("capacitive_load_unit")
     farads = float(scale) * {"ff": 1e-15, "pf": 1e-12}[_text(unit).lower()]
     seconds = {"1ns": 1e-9, "1ps": 1e-12}[_text(library.get("time_unit")).lower()]

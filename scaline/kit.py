@@ -103,6 +103,19 @@ def check_cells(cells, root):
 
 # Header
 
+def parse_liberty_file(path, error=KitError):
+    """A Liberty file parsed by liberty-parser; a missing or unreadable file raises `error`."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} is missing")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as failure:
+        raise error(f"{path} cannot be read: {failure}") from failure
+
+
 def _text(value):
     return str(getattr(value, "value", value))
 

@@ -53,15 +53,8 @@ def _table(group, where):
 
 def read_timing(path):
     """Pins, arcs and constraints of every cell of a written library, in its own units (ns, pF)."""
-    from liberty.parser import parse_liberty
-
     path = Path(path)
-    if not path.is_file():
-        raise VerilogError(f"{path} is missing")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise VerilogError(f"{path} cannot be read: {error}") from error
+    library = kit.parse_liberty_file(path, VerilogError)
     if kit._text(library.get("time_unit")).lower() != "1ns":
         raise VerilogError(f"{path}: time unit {kit._text(library.get('time_unit'))} is not 1ns")
     scale, unit = library.get_attribute("capacitive_load_unit")
@@ -584,7 +577,7 @@ def report(rows, typical, played=False):
                  f"(the timescale's rounding allows {PRECISION / 2 * 1000:g} ps)")
     misses = [row for row in rows if not row["icarus_pass"]]
     if played:
-        top = max(rows, key=lambda row: row["playback_share"])
+        top = worst(rows, "playback_share")
         lines.append(f"Icarus against ngspice: worst {describe(top)}, {top['playback_error'] * 1000:+.3f} ps of "
                      f"{top['playback_limit'] * 1000:.3f} ps allowed (5 % or 2 ps)")
         misses += [row for row in rows if not row["playback_pass"] and row not in misses]

@@ -82,15 +82,8 @@ def cell_kinds(cell, where):
 
 def library_cells(path):
     """Every cell of a Liberty file, labelled with its own name and the design kinds it implements."""
-    from liberty.parser import parse_liberty
-
     path = Path(path)
-    if not path.is_file():
-        raise YosysError(f"{path} is missing")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise YosysError(f"{path} cannot be read: {error}") from error
+    library = kit.parse_liberty_file(path, YosysError)
     cells = {}
     for cell in library.get_groups("cell"):
         name = kit._text(cell.args[0])

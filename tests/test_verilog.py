@@ -64,6 +64,25 @@ def test_delay_entry_takes_the_smallest_slew_whatever_the_order():
         verilog.delay_entry(header, "c", {"output": "X", "related_pin": "B"}, 0.00125)
 
 
+def test_constraint_entry_takes_the_smallest_transitions_whatever_the_order():
+    header = {"cells": {"c": {"pins": {"D": {"constraints": {"setup_falling": {"tables": {
+        "rise_constraint": {"index_1": [1.5, 0.01, 0.5], "index_2": [0.5, 1.5, 0.02]},
+        "fall_constraint": {"index_1": [0.03, 1.5]}}}}}}}}}
+    constraint = {"pin": "D", "timing_type": "setup_falling"}
+    assert verilog.constraint_entry(header, "c", constraint, "rise_constraint") == (0.01, 0.02)
+    assert verilog.constraint_entry(header, "c", constraint, "fall_constraint") == (0.03, None)
+    with pytest.raises(VerilogError, match="no hold_falling"):
+        verilog.constraint_entry(header, "c", dict(constraint, timing_type="hold_falling"), "rise_constraint")
+
+
+def test_missing_or_garbled_library_fails(tmp_path):
+    with pytest.raises(VerilogError, match="missing"):
+        verilog.read_timing(tmp_path / "nokit.lib")
+    (tmp_path / "garbled.lib").write_text('library ("x") { cell ("y") { pin ("A") { direction : input; }')
+    with pytest.raises(VerilogError, match="cannot be read"):
+        verilog.read_timing(tmp_path / "garbled.lib")
+
+
 def test_value_at_reads_an_entry_and_refuses_a_point_off_the_grid():
     table = {"index_1": [0.01, 0.1, 1.0], "index_2": [0.001, 0.01],
              "values": [[1.0, 2.0], [3.0, 4.0], [5.0, 6.5]]}
@@ -171,8 +190,8 @@ def test_a_planted_model_error_fails_on_the_delays(tmp_path, patch):
 
 
 def icarus_row(liberty, icarus):
-    return {"cell": ISO0, "related_pin": "A", "output": "X", "edge": "rise", "when": None,
-            "liberty": liberty, "icarus": icarus}
+    return {"cell": ISO0, "related_pin": "A", "output": "X", "edge": "rise", "when": None, "slew": 0.01,
+            "load": 0.0035, "liberty": liberty, "icarus": icarus}
 
 
 def test_icarus_rounding_just_inside_and_just_past():
@@ -190,6 +209,21 @@ def test_worst_in_either_order():
     small, large = dict(icarus_row(0.1, 0.1), icarus_error=0.0002), dict(icarus_row(0.1, 0.1), icarus_error=-0.0004)
     assert verilog.worst([small, large], "icarus_error") is large
     assert verilog.worst([large, small], "icarus_error") is large
+    with pytest.raises(VerilogError):
+        verilog.worst([], "icarus_error")
+
+
+def test_report_names_the_worst_of_each_comparison_in_either_order():
+    rows = [dict(playback_row(0.1003, 0.1001), liberty=0.0999),
+            dict(playback_row(0.1, 0.1019), liberty=0.0999, related_pin="SLEEP")]
+    for order in (rows, rows[::-1]):
+        copies = [dict(row) for row in order]
+        verilog.judge_icarus(copies)
+        verilog.judge_playback(copies)
+        text, misses = verilog.report(copies, 0.00125, played=True)
+        assert "Icarus against the Liberty value: worst lpflow_inputiso0p_1 A->X rise" in text
+        assert "Icarus against ngspice: worst lpflow_inputiso0p_1 SLEEP->X rise, -1.900 ps" in text
+        assert misses == []
 
 
 def test_a_testbench_that_prints_anything_else_fails(tmp_path):
