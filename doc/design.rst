@@ -525,7 +525,8 @@ print, and anything else fails the check. The latch's checks are compared only t
 ``scaline playback`` runs the same check and then plays every path back in ngspice. One transient
 of the transistor netlist per path, edge and side state drives the input with the library's
 driver waveform at the entry's slew into the entry's load, and measures the delay at the library's
-thresholds. Its deck is written from the Liberty and the netlist alone, with the stimulus of
+thresholds. The transients of a cell run in one ngspice process, which alters the input waveforms
+and the load between them, so the device models load once a cell. Its deck is written from the Liberty and the netlist alone, with the stimulus of
 ``scaline check``, so it shares nothing with the characterisation decks. The Icarus delay must
 agree within 5 % or 2 ps, whichever is larger. ``build/report/verilog.txt`` lists every path with
 its Liberty, Icarus and ngspice delays.
@@ -541,8 +542,8 @@ asks that every specify delay and limit lie within the range of the cell's table
 configuration, taken over all of its corners, and it does not know which corner a model's delays
 come from. The models carry the plain typical equal-rail delays at a fanout of four, while the
 smallest entry of an extracted table, or of a two-rail typical table, can be slower than that
-(inputiso0p_1's SLEEP to X fall is 0.109 ns in the model, and the extracted tables at
-``tt_025C_1v80`` start at 0.1377 ns). The check passes in ``ci_lpflow``, ``lpflow``,
+(inputiso0p_1's SLEEP to X fall is 0.109 ns in the model, and signoff gives its extracted tables at
+``tt_025C_1v80`` a range from 0.1377 ns, in the ``.ci/run`` of commit 0ef5e8a). The check passes in ``ci_lpflow``, ``lpflow``,
 ``lpflow_lh`` and ``lpflow_hl``, whose fast corners reach below the model's delays, and fails for
 some cells in ``ci_lpflow_extracted``, ``ci_lpflow_lh``, ``ci_lpflow_hl`` and the three extracted
 full configurations. Those items stand in ``signoff/pending`` as ``tool:`` rows with their figures,

@@ -357,7 +357,8 @@ covers it. A finding whose part is not built yet says so and names its row in ``
    * - M1
      - The library holds no inverter. ABC's default script crashes on it, and plain ``map``
        returns netlists in which buffers stand in for the missing inverters (``one_in | sleep``
-       came out as two inputiso0p_1), which every count-based check passes.
+       came out as two inputiso0p_1 with the ``tt_025C_1v80`` plain library of the local build at
+       commit 0ef5e8a), which every count-based check passes.
      - high
      - The flow maps with ``+strash;map,-a,-p``, and the mapped netlist must be proven equivalent
        to the RTL with each cell's Liberty function, or the library fails.
@@ -366,8 +367,8 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - The CI sample had no clamp to 1, so no library that CI builds could map the isolation
        design.
      - high
-     - inputiso1p_1 is back in the CI sample at every CI corner (about 220 s of ngspice time at tt
-       on two cores).
+     - inputiso1p_1 is back in the CI sample at every CI corner (114 s and 106 s of ngspice time at
+       tt plain and extracted on two cores, in the run of commit 9dd9af6 in ``doc/design.rst``).
      - ``Makefile`` (``CI_CELLS``), ``signoff/ci_lpflow.toml``, ``scaline yosys`` in ``.ci/run``
    * - M3
      - Yosys reads a path polarity (``+=>``) as ``+=`` unless it is called with ``-specify``, and
@@ -383,7 +384,8 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        tables in the configuration, but a model carries the plain typical equal-rail delays for
        every corner. tap_1's A to X fall (0.115 ns) lies below its two-rail typical tables (0.1264
        ns and up at the LH corner), and four cells of ``ci_lpflow_extracted`` miss because the
-       extracted tables start above the plain delays at a fanout of four.
+       extracted tables start above the plain delays at a fanout of four (``.ci/run`` of commit
+       0ef5e8a).
      - medium
      - No fix in the design, because a cell has one model. The items stand in ``signoff/pending``
        as ``tool:`` rows, and the Icarus check against the library that the delays come from
@@ -391,8 +393,8 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - ``scaline icarus``; the ``tool:`` rows of ``signoff/pending``
    * - M5
      - The documented load follows the median input capacitance of the library, so it depends on
-       the cells that the library holds. The CI library of five cells gives 1.16 fF and the full
-       one 1.26 fF.
+       the cells that the library holds. The CI library of five cells gives 1.16 fF (``.ci/run`` of
+       commit f843d59) and the full one 1.26 fF (the local build in ``doc/report.rst``).
      - low
      - Both medians pick the same load entry of every arc. ``ci_lpflow`` compares the models that
        CI writes with the committed ones (``[[rebuilt]]``), so a change of entry fails CI.

@@ -47,10 +47,13 @@ def _numbers(value):
     return kit._floats(value)
 
 
-def read_library(path):
-    """Everything the second simulations need from a written Liberty file, in SI units."""
+def read_library(path, library=None):
+    """Everything the second simulations need from a written Liberty file, in SI units.
+
+    `library` is the file already parsed by liberty-parser, where the caller has it.
+    """
     path = Path(path)
-    library = kit.parse_liberty_file(path, CheckError)
+    library = kit.parse_liberty_file(path, CheckError) if library is None else library
     scale, unit = library.get_attribute("capacitive_load_unit")
     farads = float(scale) * {"ff": 1e-15, "pf": 1e-12}[_text(unit).lower()]
     seconds = {"1ns": 1e-9, "1ps": 1e-12}[_text(library.get("time_unit")).lower()]
@@ -209,13 +212,13 @@ def pwl(points, stop):
     return "pwl(" + " ".join(values) + ")"
 
 
-def stimulus(card, library, cell, case):
-    """Input sources and the load of one case: (lines, the edge's start, the end of the window)."""
-    pin, output = case["related_pin"], case["output"]
+def waveforms(card, library, cell, case):
+    """Every input's (time, volts) points for one case: ({pin: points}, the edge's start, the end of the window)."""
+    pin = case["related_pin"]
     start = PRELUDE + QUIET if case["stored"] is not None else QUIET + LEAD
     edge = edge_points(library, case["slew"], case["rising"], start)
     stop = edge[-1][0] + SETTLE + SETTLE_PER_FARAD * case["load"]
-    lines = []
+    found = {}
     for name in card.inputs:
         volts = volts_of(library, cell, name)
         if name == pin:
@@ -229,9 +232,15 @@ def stimulus(card, library, cell, case):
             points = [(0.0, case["stored"]), (0.6e-9, case["stored"]), (0.61e-9, case["state"][name])]
         else:
             points = [(0.0, case["state"][name])]
-        points = [(time, level * volts) for time, level in points]
-        lines.append(f"v_{name.lower()}_in {name.lower()} 0 {pwl(points, stop + 1e-9)}")
-    lines.append(f"c_load {output.lower()} 0 {case['load']:.6g}")
+        found[name] = [(time, level * volts) for time, level in points]
+    return found, start, stop
+
+
+def stimulus(card, library, cell, case):
+    """Input sources and the load of one case: (lines, the edge's start, the end of the window)."""
+    found, start, stop = waveforms(card, library, cell, case)
+    lines = [f"v_{name.lower()}_in {name.lower()} 0 {pwl(points, stop + 1e-9)}" for name, points in found.items()]
+    lines.append(f"c_load {case['output'].lower()} 0 {case['load']:.6g}")
     return lines, start, stop
 
 

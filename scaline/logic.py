@@ -330,6 +330,7 @@ def latch_of(inputs, output, runs):
     """
     if len(inputs) != 2:
         raise LogicError(f"a latch of {len(inputs)} inputs is not built; it must have one enable and one data")
+    pairs = [(first[1], second) for steps in runs for first, second in zip(steps, steps[1:])]
     found = []
     for enable in inputs:
         data = next(name for name in inputs if name != enable)
@@ -337,11 +338,9 @@ def latch_of(inputs, output, runs):
             expression = Expression(enable if active else f"!{enable}")
             if latch_misses(inputs, output, runs, expression, data):
                 continue
-            steps = [pair for steps in runs for pair in zip(steps, steps[1:])]
             followed = any(expression(vector) and level[output] != before[output]
-                           for (_, before), (vector, level) in steps)
-            held = any(not expression(vector) and level[output] != vector[data]
-                       for (_, before), (vector, level) in steps)
+                           for before, (vector, level) in pairs)
+            held = any(not expression(vector) and level[output] != vector[data] for _, (vector, level) in pairs)
             if followed and held:
                 found.append((enable, active, data))
     if len(found) != 1:

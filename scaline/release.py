@@ -5,7 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import check, pending, plan, spice, verilog, yosys
+from . import check, kit, logic, netlist, pending, plan, spice, verilog, yosys
+from .cards import CardError
 
 CONFIGS = ["lpflow", "lpflow_extracted", "lpflow_lh", "lpflow_lh_extracted", "lpflow_hl", "lpflow_hl_extracted"]
 
@@ -55,7 +56,8 @@ def run(build, cells_dir, root, workers, configs=CONFIGS, pending_path=None, str
         text, misses = verilog.check_models(build, root, cells_dir, workers, True, stream)
         say(text)
         failures += [f"scaline playback: {verilog.describe(row)} misses" for row in misses]
-    except (verilog.VerilogError, spice.SpiceError, check.CheckError) as error:
+    except (verilog.VerilogError, spice.SpiceError, check.CheckError, kit.KitError, logic.LogicError,
+            netlist.NetlistError, CardError) as error:
         failures.append(f"scaline playback: {error}")
 
     say("own check of the Yosys mapping")

@@ -51,10 +51,13 @@ def _table(group, where):
     return {"index_1": index_1, "index_2": index_2, "values": values}
 
 
-def read_timing(path):
-    """Pins, arcs and constraints of every cell of a written library, in its own units (ns, pF)."""
+def read_timing(path, library=None):
+    """Pins, arcs and constraints of every cell of a written library, in its own units (ns, pF).
+
+    `library` is the file already parsed by liberty-parser, where the caller has it.
+    """
     path = Path(path)
-    library = kit.parse_liberty_file(path, VerilogError)
+    library = kit.parse_liberty_file(path, VerilogError) if library is None else library
     if kit._text(library.get("time_unit")).lower() != "1ns":
         raise VerilogError(f"{path}: time unit {kit._text(library.get('time_unit'))} is not 1ns")
     scale, unit = library.get_attribute("capacitive_load_unit")
@@ -424,21 +427,22 @@ def yosys_reads(model_path, folder):
     """Yosys reads a model as a module, with its power pins and as a blackbox, with no warning."""
     if shutil.which("yosys") is None:
         raise VerilogError("yosys is not on PATH")
+    from .yosys import complaints
+
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     script = "; ".join(f"design -reset; read_verilog {options}{model_path}"
                        for options in ("", "-DUSE_POWER_PINS ", "-lib "))
     ran = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, timeout=120)
     (folder / "yosys.log").write_text(ran.stdout + ran.stderr)
-    said = [line for line in (ran.stdout + ran.stderr).splitlines() if re.search(r"\b(warning|error):", line, re.I)]
+    said = complaints(ran.stdout + ran.stderr)
     if ran.returncode != 0 or said:
         raise VerilogError(f"yosys on {model_path} (log {folder / 'yosys.log'}):\n" + "\n".join(said))
 
 
-def icarus_rows(build, root, cells_dir, models=None):
+def icarus_rows(build, root, cells_dir, timing, models=None):
     """Every case's Icarus delay against the Liberty value at the documented entry, one row each."""
     build = Path(build)
-    timing = read_timing(library_path(build))
     header = kit_header(build)
     typical = typical_capacitance(timing)
     models = Path(models) if models else build / "verilog"
@@ -460,14 +464,20 @@ def icarus_rows(build, root, cells_dir, models=None):
     return rows, typical
 
 
-def judge_icarus(rows):
-    """Each row passes when Icarus and the Liberty value differ by no more than the timescale's rounding."""
+def numbers(rows, keys):
+    """Refuse an empty list, and a row whose delays are missing or not numbers."""
     if not rows:
         raise VerilogError("no path was simulated")
     for row in rows:
-        for key in ("icarus", "liberty"):
+        for key in keys:
             if not isinstance(row.get(key), (int, float)) or row[key] != row[key]:
                 raise VerilogError(f"{row.get('cell')}: {key} delay is {row.get(key)!r}")
+
+
+def judge_icarus(rows):
+    """Each row passes when Icarus and the Liberty value differ by no more than the timescale's rounding."""
+    numbers(rows, ("icarus", "liberty"))
+    for row in rows:
         row["icarus_error"] = row["icarus"] - row["liberty"]
         row["icarus_pass"] = abs(row["icarus_error"]) <= PRECISION / 2 + 1e-9
     return [row for row in rows if not row["icarus_pass"]]
@@ -492,58 +502,61 @@ PLAYBACK_SETTINGS = {"gmin": 1e-12, "reltol": 1e-4}
 PLAYBACK_STEP = 1e-12
 
 
-def playback_deck(card, library, cell, thresholds, root, corner, netlist_path, ports, case):
-    """One transient of the transistor netlist for one case; prints the delay in seconds."""
-    pin, output = case["related_pin"], case["output"]
-    sources, start, stop = check.stimulus(card, library, cell, case)
+def playback_deck(card, library, cell, thresholds, root, corner, netlist_path, ports, cases):
+    """Every case of a cell in one ngspice process, one transient each, so the models load once.
+
+    Each case alters the input waveforms and the load, runs and prints its delay in seconds.
+    """
     lines = check.header_lines(f"{card.name} delay playback", root, corner, library, cell, netlist_path, ports,
                                PLAYBACK_SETTINGS)
-    lines += sources
-    edge_in = "rise" if case["rising"] else "fall"
-    edge_out = "rise" if case["output_rising"] else "fall"
-    level_in = thresholds[f"input_threshold_pct_{edge_in}"] * check.volts_of(library, cell, pin)
-    level_out = thresholds[f"output_threshold_pct_{edge_out}"] * check.volts_of(library, cell, output)
-    body = [f"tran {PLAYBACK_STEP:.6g} {stop:.6g} 0 {PLAYBACK_STEP:.6g}",
-            f"meas tran delay trig v({pin.lower()}) val={level_in:.6g} td={start:.6g} {edge_in}=1 "
-            f"targ v({output.lower()}) val={level_out:.6g} td={start:.6g} {edge_out}=1",
-            'echo "scaline point=0 delay=$&delay"', "destroy all"]
+    lines += [f"v_{name.lower()}_in {name.lower()} 0 pwl(0 0 1 0)" for name in card.inputs]
+    outputs = list(dict.fromkeys(case["output"] for case in cases))
+    lines += [f"c_load_{output.lower()} {output.lower()} 0 1f" for output in outputs]
+    body = []
+    for number, case in enumerate(cases):
+        pin, output = case["related_pin"], case["output"]
+        found, start, stop = check.waveforms(card, library, cell, case)
+        for name, points in found.items():
+            values = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points + [(stop + 1e-9, points[-1][1])])
+            body.append(f"alter @v_{name.lower()}_in[pwl] = [ {values} ]")
+        body.append(f"alter c_load_{output.lower()} = {case['load']:.6g}")
+        edge_in = "rise" if case["rising"] else "fall"
+        edge_out = "rise" if case["output_rising"] else "fall"
+        level_in = thresholds[f"input_threshold_pct_{edge_in}"] * check.volts_of(library, cell, pin)
+        level_out = thresholds[f"output_threshold_pct_{edge_out}"] * check.volts_of(library, cell, output)
+        body += [f"tran {PLAYBACK_STEP:.6g} {stop:.6g} 0 {PLAYBACK_STEP:.6g}",
+                 f"meas tran delay trig v({pin.lower()}) val={level_in:.6g} td={start:.6g} {edge_in}=1 "
+                 f"targ v({output.lower()}) val={level_out:.6g} td={start:.6g} {edge_out}=1",
+                 f'echo "scaline point={number} delay=$&delay"', "destroy all"]
     return "\n".join(lines + [".control"] + body + ["quit", ".endc", ".end"]) + "\n"
 
 
-def playback(rows, build, root, cells_dir, workers, stream=None):
-    """Simulate every row's case at its documented entry and add the ngspice delay in ns to it."""
+def playback(rows, build, root, cells_dir, workers, timing, library, stream=None):
+    """Simulate every row's case at its documented entry, one deck a cell, and add the ngspice delay in ns."""
     build = Path(build)
-    path = library_path(build)
-    library = check.read_library(path)
-    thresholds = read_timing(path)["thresholds"]
     corner = plan.corner(CORNER)
     folder = build / "run" / "playback"
-    jobs, prepared = [], {}
-    for number, row in enumerate(rows):
-        cell = row["cell"]
+    jobs, groups = [], []
+    for cell in dict.fromkeys(row["cell"] for row in rows):
         short = cell.removeprefix("sky130_fd_sc_hd__")
         card = load_card(cells_dir, cell)
-        if cell not in prepared:
-            prepared[cell] = netlist.prepare(card, root, corner["process"], folder / short / "netlist", FLAVOUR,
-                                             build)
-        ports, netlist_path = prepared[cell]
-        deck = playback_deck(card, library, library["cells"][cell], thresholds, root, corner, netlist_path, ports,
-                             row["case"])
-        label = f"{row['related_pin']}-{row['output']}_{row['edge']}_{number}"
-        jobs.append(spice.Job(f"{short} {label}", folder / short / label, deck, 1, ["delay"]))
-    for row, measured in zip(rows, spice.run_all(jobs, workers, "playback", stream)):
-        row["ngspice"] = measured[0]["delay"] * 1e9
+        ports, netlist_path = netlist.prepare(card, root, corner["process"], folder / short / "netlist", FLAVOUR,
+                                              build)
+        chosen = [row for row in rows if row["cell"] == cell]
+        deck = playback_deck(card, library, library["cells"][cell], timing["thresholds"], root, corner,
+                             netlist_path, ports, [row["case"] for row in chosen])
+        jobs.append(spice.Job(f"{short} playback", folder / short / "playback", deck, len(chosen), ["delay"]))
+        groups.append(chosen)
+    for chosen, measured in zip(groups, spice.run_all(jobs, workers, "playback", stream)):
+        for row, point in zip(chosen, measured):
+            row["ngspice"] = point["delay"] * 1e9
     return rows
 
 
 def judge_playback(rows):
     """Each row passes when Icarus and ngspice agree within 5 % of ngspice or 2 ps, whichever is larger."""
-    if not rows:
-        raise VerilogError("no path was played back")
+    numbers(rows, ("icarus", "ngspice"))
     for row in rows:
-        for key in ("icarus", "ngspice"):
-            if not isinstance(row.get(key), (int, float)) or row[key] != row[key]:
-                raise VerilogError(f"{row.get('cell')}: {key} delay is {row.get(key)!r}")
         if row["ngspice"] <= 0:
             raise VerilogError(f"{describe(row)}: ngspice gives a delay of {row['ngspice']:g} ns")
         row["playback_error"] = row["icarus"] - row["ngspice"]
@@ -558,7 +571,7 @@ def judge_playback(rows):
 def report(rows, typical, played=False):
     """The table of every path and edge, the worst of each comparison and the misses."""
     lines = ["Yosys reads every model as a module, with USE_POWER_PINS and with -lib, with no warning.",
-             f"Verilog models of {library_path(Path('build')).name} at the documented entry: the kit's smallest "
+             f"Verilog models of {library_path(Path()).name} at the documented entry: the kit's smallest "
              f"slew and the load entry nearest {FANOUT} typical input capacitances "
              f"({FANOUT} x {typical * 1000:.3f} fF, the median input capacitance of the library).", ""]
     head = f"{'path':58} {'slew ns':>8} {'load pF':>9} {'Liberty':>9} {'Icarus':>8}"
@@ -592,9 +605,12 @@ def report(rows, typical, played=False):
 
 def check_models(build, root, cells_dir, workers=1, played=True, stream=None):
     """The Icarus check, and with `played` the ngspice playback: (report text, rows that missed)."""
-    rows, typical = icarus_rows(build, root, cells_dir)
+    path = library_path(build)
+    parsed = kit.parse_liberty_file(path, VerilogError)
+    timing = read_timing(path, parsed)
+    rows, typical = icarus_rows(build, root, cells_dir, timing)
     judge_icarus(rows)
     if played:
-        playback(rows, build, root, cells_dir, workers, stream)
+        playback(rows, build, root, cells_dir, workers, timing, check.read_library(path, parsed), stream)
         judge_playback(rows)
     return report(rows, typical, played)

@@ -265,10 +265,13 @@ def test_playback_with_a_garbled_or_empty_delay_fails(bad):
 
 @pytest.mark.spice
 def test_playback_of_the_latch_agrees_with_icarus(written):
-    rows, _ = verilog.icarus_rows(written / "build", kit.kit_root(), written / "cells")
+    path = verilog.library_path(written / "build")
+    timing = verilog.read_timing(path)
+    rows, _ = verilog.icarus_rows(written / "build", kit.kit_root(), written / "cells", timing)
     rows = [row for row in rows if row["cell"] == LATCH]
     verilog.judge_icarus(rows)
-    verilog.playback(rows, written / "build", kit.kit_root(), written / "cells", 4)
+    verilog.playback(rows, written / "build", kit.kit_root(), written / "cells", 4, timing,
+                     verilog.check.read_library(path))
     assert verilog.judge_playback(rows) == []
     # a swapped edge would be off by the rise and fall difference, over 20 % here
     for row in rows:
