@@ -36,8 +36,9 @@ steps, each a set of independent ngspice jobs that a pool of workers executes:
 9. Delay, slew and internal energy are simulated on the kit's grid, and the grid is refined until
    interpolation holds between the grid lines.
 10. The measurements are cached in ``build/measure/CORNER/FLAVOUR/CELL.json``, and the Liberty
-    writer turns them into ``build/lib/FLAVOUR/``. With the plain flavour the Verilog models are
-    written from the typical library into ``build/verilog/`` (see Verilog models below).
+    writer turns them into ``build/lib/FLAVOUR/``. The Verilog model sets of the flavour are
+    written from the typical library of each rail family into ``build/verilog/FLAVOUR/CORNER/``
+    (see Verilog models below).
 
 ``scaline write`` repeats only the last step, so a writer change (or a writer fault) costs a
 second, not a characterisation.
@@ -472,25 +473,66 @@ every miss.
 Verilog models
 --------------
 
-``scaline write`` writes a Verilog model of every cell of the typical plain library
-(``scaline_lpflow__tt_025C_1v80__plain.lib``) into ``build/verilog/CELL.v``, and ``verilog/`` keeps
-a committed copy of all six from the full build. Nothing is taken from the kit's models except the
-port order, which is read from the module header of the kit's Verilog. The ports and power pins
-follow the kit's convention. The power pins are ports under ```ifdef USE_POWER_PINS`` and
-``supply1``/``supply0`` nets otherwise.
+``scaline write`` writes one set of Verilog models for each rail family, from the family's typical
+library in the flavour being written, so a set describes exactly one library:
+
+==========  =========================  ==================================================  =============
+family      typical corner             set folder                                          cells
+==========  =========================  ==================================================  =============
+equal-rail  ``tt_025C_1v80``           ``build/verilog/FLAVOUR/tt_025C_1v80/``             all six
+LH          ``tt_025C_1v80_in1v40``    ``build/verilog/FLAVOUR/tt_025C_1v80_in1v40/``      both shifters
+HL          ``tt_025C_1v40_in1v80``    ``build/verilog/FLAVOUR/tt_025C_1v40_in1v80/``      tap_1
+==========  =========================  ==================================================  =============
+
+That is six sets, plain and extracted for each family. The typical corner of a family is the one
+corner of ``plan.toml`` at process tt with that family's rails, and a set is written whenever its
+library is built. A set holds the cells of its library only. Each signoff configuration names the
+set of its own family and flavour with its ``verilog`` key, because signoff's liberty check holds
+every specify delay and limit to the range of the cell's tables in that configuration. A plain
+delay at the smallest slew lies below every extracted table, and an equal-rail delay below the
+two-rail tables, so a model of another family does not describe the library. ``verilog/`` keeps a
+committed copy of all six sets from the full build, in the same folders, and the first line of each
+model names the library that wrote it.
+
+Nothing is taken from the kit's models except the port order, which is read from the module header
+of the kit's Verilog. The ports and power pins follow the kit's convention. The power pins are
+ports under ```ifdef USE_POWER_PINS`` and ``supply1``/``supply0`` nets otherwise.
 
 The function comes from the measured truth table in ``build/measure``. A gate gets one ``assign``
-of the smallest sum of products of its table (``X = A & ~SLEEP`` for inputiso0p_1). The latch's
-enable, its active level and its data pin are those that fit every step of the measured transient
+of the smallest sum of products of its table (``A & ~SLEEP`` for inputiso0p_1). The latch's enable,
+its active level and its data pin are those that fit every step of the measured transient
 sequences, and exactly one choice must fit. The model then holds a ``reg`` that takes D while
-SLEEP_B is high and goes to ``x`` when the notifier toggles.
+SLEEP_B is high.
+
+Unknown levels
+~~~~~~~~~~~~~~
+
+A model never turns an unknown into a known level, and never passes a floating input through as z.
+Every input goes through a ``buf`` primitive, which gives x for z, before it reaches the logic. The
+latch goes to x when its enable is at x or z and D differs from the stored level, and keeps the
+level where they agree, as the kit's latch primitive does.
+
+With ``USE_POWER_PINS`` each output is x while its measured ``power_down_function`` (from
+``build/measure``, step 7 of the flow) is true, and while any rail that the function names is at
+x or z. The isolation gates use ``(!VPWR+VGND)`` and the level shifters add their input rail, so
+isowell_4's X goes to x with LOWLVPWR off. The latch also loses its stored level while powered
+down, and stays at x after the power returns until it is opened again. Without
+``USE_POWER_PINS`` the power-down term is the constant 0, and the model behaves as it would with
+every rail good.
+
+Timing checks and ``FUNCTIONAL``
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The specify block has a rise and a fall delay for every arc of the library. An arc with a ``when``
 becomes a conditional path with that condition, the latch's SLEEP_B arc becomes the edge path
 ``(posedge SLEEP_B => (Q +: D))``, and the latch gets one ``$setuphold`` per data edge and a
-``$width`` on the high pulse of SLEEP_B, all with a notifier. We write ``$setuphold`` and not
-separate ``$setup`` and ``$hold`` checks, because the hold of a falling D is negative at the entry
-below and ``$hold`` takes no negative limit.
+``$width`` on the high pulse of SLEEP_B, all with a notifier whose toggle sets the stored level to
+x. We write ``$setuphold`` and not separate ``$setup`` and ``$hold`` checks, because the hold of a
+falling D is negative at the entry below and ``$hold`` takes no negative limit.
+
+The notifier, its ``always`` block and the specify block stand under ```ifndef FUNCTIONAL``, as in
+the kit's models. Yosys reads ``always @(notifier) stored <= 1'bx;`` as a driver of x, so a read of
+the latch without this guard sees Q as the constant x.
 
 The documented entry
 ~~~~~~~~~~~~~~~~~~~~
@@ -499,55 +541,95 @@ A model carries one delay per path and edge, read from the Liberty at one table 
 the kit's smallest slew of the arc (0.01 ns for every arc of the six cells), the usual
 sharp-edge figure of a cell model. The load is the kit's load entry nearest four typical input
 capacitances, where the typical input capacitance is the median ``capacitance`` of every input pin
-of the library, so the delay is that of a fanout of four. Nearest is on a linear scale, and the
-smaller entry wins a tie. With the six cells the median is 1.26 fF, so the target is 5.04 fF, and
-the entries are 3.49 fF for inputiso0p_1, 3.45 fF for inputiso1p_1 and 3.43 fF for the latch,
-4.72 fF for isobufsrc_8, 5.16 fF for isowell_4 and 3.18 fF for tap_1 (``build/report/verilog.txt``
-of the run in ``doc/report.rst``). Both indices are kit grid points, which every refined table
-keeps, so no value is interpolated. Setup, hold and width take the kit's smallest related and
-constrained pin transitions (0.01 ns).
+of the set's library, so the delay is that of a fanout of four. Nearest is on a linear scale, and
+the smaller entry wins a tie. Both indices are kit grid points, which every refined table keeps,
+so no value is interpolated. Setup, hold and width take the kit's smallest related and constrained
+pin transitions (0.01 ns).
+
+The two-rail libraries hold level shifters alone, whose inputs are large, so their sets sit at a
+heavier load than the equal-rail sets. With the plain typical libraries the median is 1.26 fF at
+``tt_025C_1v80`` (target 5.04 fF), 5.49 fF at ``tt_025C_1v80_in1v40`` and 5.48 fF at
+``tt_025C_1v40_in1v80`` (target about 22 fF), so tap_1 is at 3.18 fF in the equal-rail set and at
+20.18 fF in both two-rail sets. We keep the one rule for every set, so that each check finds the
+entry in the set's own library and no set depends on another file (design review M11). The entries
+of every set are listed in ``build/report/verilog.txt``.
 
 Delays are written in ns with three decimals under ```timescale 1ns / 1ps``.
 
-Icarus and the transistors
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Own checks of the models
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-``scaline icarus`` compiles each model with ``iverilog -gspecify`` and a generated testbench that
+``scaline icarus`` runs on every set that the build wrote and checks each model five ways:
+
+=========================  ========================================================================
+check                      what it does
+=========================  ========================================================================
+Yosys read                 ``read_verilog`` as a module, with ``USE_POWER_PINS`` and with ``-lib``,
+                           with no warning
+Yosys ``FUNCTIONAL`` read  the model read with ``-DFUNCTIONAL`` after ``read_liberty`` of the set's
+                           library, proven equal to the cell's Liberty function (``equiv_make``,
+                           ``equiv_simple`` and ``equiv_induct``); no output may be a constant, and
+                           the latch model must give exactly one inferred latch
+delays                     every path and edge in Icarus against the Liberty at the entry
+power                      with ``USE_POWER_PINS``, each pg pin in turn off, at x and at z, every
+                           input vector, and the rails good again
+x                          every rail good, every input at 0, 1, x and z; the latch from either
+                           stored level, with SLEEP_B and D set in either order
+=========================  ========================================================================
+
+The delay check compiles each model with ``iverilog -gspecify`` and a generated testbench that
 drives every path and edge in the side states that its ``when`` allows. A latch's SLEEP_B edge is
 driven after the latch has stored the other level and D has moved while closed. The testbench
 prints the time from the input change to the output change. The expected delay is read again from
 the written Liberty at the documented entry, never from the model, and the two may differ by the
 timescale's rounding only (0.5 ps). Icarus parses timing checks but does not run them and says so
-once per check (``warning: Timing checks are not supported.``). That line is the one it may
-print, and anything else fails the check. The latch's checks are compared only through OpenSTA's
+once per check (``warning: Timing checks are not supported.``). That line is the one it may print,
+and anything else fails the check. The latch's checks are compared only through OpenSTA's
 ``read_sdf``, with the crossing design.
 
-``scaline playback`` runs the same check and then plays every path back in ngspice. One transient
-of the transistor netlist per path, edge and side state drives the input with the library's
-driver waveform at the entry's slew into the entry's load, and measures the delay at the library's
-thresholds. The transients of a cell run in one ngspice process, which alters the input waveforms
-and the load between them, so the device models load once a cell. Its deck is written from the Liberty and the netlist alone, with the stimulus of
-``scaline check``, so it shares nothing with the characterisation decks. The Icarus delay must
-agree within 5 % or 2 ps, whichever is larger. ``build/report/verilog.txt`` lists every path with
-its Liberty, Icarus and ngspice delays.
+The power and x checks take what the cell should do from the written Liberty, not from the
+model's writer: the function, the ``latch`` group and the ``power_down_function`` of each output.
+A reference steps through the same sequence as the testbench. Where an input or the stored level
+is at x or z, it takes every 0/1 completion, and the output is 0 or 1 only where all completions
+agree. A level at z always misses, and so does a 0 or 1 where the reference gives x or the other
+level. An x where the reference knows the level is counted as pessimistic, which is allowed only
+where the step has an input or rail at x or z.
 
-Two planted model errors show that the Icarus check fails on the delays. One writer swaps each
-path's rise and fall delay, and the other reads every delay one load column to the right of the
-entry. Both are patches under ``tests/faults/``, run as ``[[fault]]`` entries of ``ci_lpflow`` and
-``lpflow`` with ``scaline icarus`` as their command, and by ``tests/test_verilog.py``.
+``scaline playback`` runs the same checks and then plays every path of every set back in ngspice.
+One transient per path, edge and side state drives the input with the library's driver waveform at
+the entry's slew into the entry's load, and measures the delay at the library's thresholds. A set
+plays back on its own flavour's netlist (the extracted netlist in ``build/extracted`` for an
+extracted set), at its own corner's process and temperature, and with each rail at the voltage
+that its library's ``voltage_map`` gives, so a two-rail set plays at its own rails. The transients
+of a cell run in one ngspice process, which alters the input waveforms and the load between them,
+so the device models load once a cell and set, and every set's decks share one worker pool. The
+deck is written from the Liberty and the netlist alone, with the stimulus of ``scaline check``, so
+it shares nothing with the characterisation decks. The Icarus delay must agree within 5 % or 2 ps,
+whichever is larger. ``build/report/verilog.txt`` lists every path of every set with its Liberty,
+Icarus and ngspice delays.
+
+Six planted model errors are patches under ``tests/faults/``, run as ``[[fault]]`` entries of
+``ci_lpflow`` and ``lpflow`` with ``scaline icarus`` as their command, and by
+``tests/test_verilog.py``. Each must make the check miss on a level or a delay:
+
+==============================  ===============================================  ===============
+patch                           the writer                                       missed by
+==============================  ===============================================  ===============
+``specify_rise_fall_swapped``   swaps each path's rise and fall delay            delays
+``specify_load_column``         reads every delay one load column past the       delays
+                                entry
+``model_power_down_dropped``    drops the power-down term                        power
+``model_floating_input``        joins inputs with an ``assign`` in place of a    x
+                                ``buf``, so z passes through
+``model_latch_unknown_enable``  leaves out the latch's branch for an unknown      x
+                                enable
+``model_notifier_functional``   puts the notifier block ahead of the             Yosys
+                                ``FUNCTIONAL`` guard                             ``FUNCTIONAL``
+==============================  ===============================================  ===============
 
 signoff's logic check compares each model's function with the transistors at every corner of
-every configuration, since each names the models with its ``verilog`` key. Its liberty check also
-asks that every specify delay and limit lie within the range of the cell's tables in the
-configuration, taken over all of its corners, and it does not know which corner a model's delays
-come from. The models carry the plain typical equal-rail delays at a fanout of four, while the
-smallest entry of an extracted table, or of a two-rail typical table, can be slower than that
-(inputiso0p_1's SLEEP to X fall is 0.109 ns in the model, and signoff gives its extracted tables at
-``tt_025C_1v80`` a range from 0.1377 ns, in the ``.ci/run`` of commit 0ef5e8a). The check passes in ``ci_lpflow``, ``lpflow``,
-``lpflow_lh`` and ``lpflow_hl``, whose fast corners reach below the model's delays, and fails for
-some cells in ``ci_lpflow_extracted``, ``ci_lpflow_lh``, ``ci_lpflow_hl`` and the three extracted
-full configurations. Those items stand in ``signoff/pending`` as ``tool:`` rows with their figures,
-and the Icarus check against the library that the delays come from stands in for them.
+every configuration, and its liberty check holds each specify delay and limit to the range of the
+cell's tables in the configuration. Both run on the set that the configuration names.
 
 Yosys mapping
 -------------

@@ -6,7 +6,8 @@ corner change (C1 to C5), the cases of the second review of the plan (S1 to S5),
 the review of the revised corner plan (V1 to V4), the cases found while the rail runs were
 built (B1 to B8), the findings of the review of the built parts (P1 to P3), and the cases found
 while the extracted flavour and the bounds were built or read again (E1 to E7), and the cases
-found while the Verilog models and the Yosys mapping were built (M1 to M6). Each row
+found while the Verilog models and the Yosys mapping were built or compared with signoff's
+verdicts and the kit's models (M1 to M11). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
 
@@ -387,10 +388,9 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        extracted tables start above the plain delays at a fanout of four (``.ci/run`` of commit
        0ef5e8a).
      - medium
-     - No fix in the design, because a cell has one model. The items stand in ``signoff/pending``
-       as ``tool:`` rows, and the Icarus check against the library that the delays come from
-       stands in for them.
-     - ``scaline icarus``; the ``tool:`` rows of ``signoff/pending``
+     - Fixed by M7. The items had stood in ``signoff/pending`` as ``tool:`` rows, but the check
+       was fair and the fault was ours.
+     - see M7
    * - M5
      - The documented load follows the median input capacitance of the library, so it depends on
        the cells that the library holds. The CI library of five cells gives 1.16 fF (``.ci/run`` of
@@ -407,3 +407,54 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        compared through OpenSTA's ``read_sdf`` with the crossing design.
      - ``tests/test_verilog.py`` (a garbled or unfinished testbench fails); pending
        ``plan:view:crossing``
+   * - M7
+     - Every configuration named the models of the equal-rail plain library, so an extracted or
+       two-rail configuration held specify delays that lie below all of its tables
+       (inputiso0p_1's SLEEP to X fall at 0.109 ns against extracted tables from 0.1377 ns).
+       Fourteen ``tool:`` rows stood in ``signoff/pending`` for them, and no release could be cut.
+     - high
+     - One model set per rail family and flavour, each from the family's typical library, with
+       the cells of that library only. Each configuration's ``verilog`` key names its own set, and
+       the fourteen rows are gone. The Icarus check and the playback run on every set, an
+       extracted set on the extracted netlist and a two-rail set at its own rails.
+     - ``tests/test_verilog.py`` (each configuration names its family's set, a two-rail set plays
+       back at its own rails, committed models name their library); signoff's liberty check of
+       every configuration
+   * - M8
+     - The models ignored their rails: with ``USE_POWER_PINS`` and VPWR off, X still followed its
+       function, where the kit's models give x.
+     - high
+     - Each output is x while its measured ``power_down_function`` is true or names a rail at x
+       or z, and the latch loses its level while powered down. Without ``USE_POWER_PINS`` nothing
+       changes.
+     - the power check of ``scaline icarus``; ``tests/faults/model_power_down_dropped.patch``
+       (``[[fault]]`` of ``ci_lpflow`` and ``lpflow``, and ``tests/test_verilog.py``)
+   * - M9
+     - Against the kit's models in Icarus with every rail good, each level shifter passed A = z
+       through as z, the latch passed D = z through while open, and with SLEEP_B at x or z and D
+       unlike Q the latch kept Q where the kit gives x.
+     - medium
+     - Every input goes through a ``buf``, so z reads as x, and a latch with an unknown enable
+       goes to x where D differs from the stored level.
+     - the x check of ``scaline icarus``; ``tests/faults/model_floating_input.patch`` and
+       ``model_latch_unknown_enable.patch`` (``[[fault]]`` entries and ``tests/test_verilog.py``)
+   * - M10
+     - Yosys read the latch model's ``always @(notifier) stored <= 1'bx;`` as a driver of x, so a
+       Yosys read of the model saw Q as the constant x.
+     - medium
+     - The notifier, its block and the specify block stand under ```ifndef FUNCTIONAL``, as in
+       the kit's models. Each model read with ``-DFUNCTIONAL`` must be proven equal to its Liberty
+       function and have no constant output.
+     - the Yosys ``FUNCTIONAL`` read of ``scaline icarus``;
+       ``tests/faults/model_notifier_functional.patch`` (``[[fault]]`` entries and
+       ``tests/test_verilog.py``); ``tests/test_behaviour.py`` (a wrong function and a constant
+       output fail)
+   * - M11
+     - The documented load follows the median input capacitance of the set's library, and the
+       two-rail libraries hold level shifters alone, so their sets sit at about 22 fF where the
+       equal-rail set sits near 5 fF (tap_1 at 20.18 fF against 3.18 fF, with the plain typical
+       libraries of ``tests/cases/build``).
+     - low
+     - No change. One rule for every set lets each check find the entry in the set's own library,
+       and no set depends on another file. ``build/report/verilog.txt`` lists every set's entries.
+     - ``doc/design.rst`` (the documented entry); ``scaline icarus``

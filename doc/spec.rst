@@ -98,7 +98,8 @@ A on VPWR), and the time step for every energy. No class has a rule of its own.
 Verilog models and Yosys
 ------------------------
 
-``scaline/verilog.py`` and ``scaline/yosys.py`` hold the same figures.
+``scaline/verilog.py``, ``scaline/behaviour.py`` and ``scaline/yosys.py`` hold the same figures.
+Each rule holds for every model set, and the entry is taken in the set's own library.
 
 =====================================  ===================================================
 figure                                 limit
@@ -112,6 +113,19 @@ value at the entry                     (``1ns / 1ps``, so 0.5 ps)
 Icarus delay against ngspice at the    5 % of the ngspice delay or 2 ps, whichever is
 entry                                  larger
 Icarus output                          only ``warning: Timing checks are not supported.``
+power check (``USE_POWER_PINS``)       every level exact: x while the Liberty
+                                       ``power_down_function`` is true or names a rail at
+                                       x or z, else the function; a latch stays x after
+                                       its power returns until it is opened
+x check (every rail good)              no output at z, and no 0 or 1 where some 0/1
+                                       completion of the inputs at x or z gives the other
+                                       level; an x where every completion agrees is
+                                       counted as pessimistic, and with every input known
+                                       the level must be exact
+Yosys read with ``FUNCTIONAL``         proven equal to the cell's Liberty function, no
+                                       output driven by a constant, one inferred latch in
+                                       the latch model and none in a gate, and no other
+                                       warning
 Yosys and OpenSTA output               no warning or error line, except ABC's
                                        ``genlib library reader cannot detect the invertor
                                        gate.``; the isolation netlist must be proven

@@ -25,7 +25,8 @@ def _errors():
     from .units import UnitError
     from .verilog import VerilogError
     from .yosys import YosysError
-    return (CardError, CharacteriseError, CheckError, ConstraintError, GridError, KitError, LibertyError, LogicError,
+    from .behaviour import BehaviourError
+    return (BehaviourError, CardError, CharacteriseError, CheckError, ConstraintError, GridError, KitError, LibertyError, LogicError,
             NetlistError, PlanError, RailsError, ReportError, SpiceError, UnitError, VerilogError, YosysError)
 
 
@@ -47,8 +48,8 @@ def main(argv=None):
     extract.add_argument("--config", default="signoff/lpflow_extracted.toml",
                          help="signoff configuration that names the cells (default: signoff/lpflow_extracted.toml)")
 
-    write = commands.add_parser("write", help="rewrite every Liberty file from build/measure, and the Verilog models "
-                                              "from the typical plain library, simulating nothing")
+    write = commands.add_parser("write", help="rewrite every Liberty file of a flavour from build/measure, and the "
+                                              "Verilog model sets of that flavour, simulating nothing")
     write.add_argument("--flavour", default="plain", choices=["plain", "extracted"])
 
     check = commands.add_parser("kit-check", help="look for every cell of the plan in the installed kit")
@@ -77,8 +78,9 @@ def main(argv=None):
                                                   "accuracy check")
     pending.add_argument("path", nargs="?", default="signoff/pending")
 
-    commands.add_parser("icarus", help="run every path of the Verilog models in Icarus against the Liberty value "
-                                       "at the documented entry, into build/report/icarus.txt")
+    commands.add_parser("icarus", help="run every path of every Verilog model set in Icarus against the Liberty "
+                                       "value at the documented entry, with the power and x checks and the Yosys "
+                                       "FUNCTIONAL proof, into build/report/icarus.txt")
 
     played = commands.add_parser("playback", help="the Icarus check, and every path played back in ngspice at the "
                                                   "documented entry, into build/report/verilog.txt")
@@ -114,15 +116,14 @@ def full_name(cell):
 
 
 def write_views(arguments, flavour):
-    """Every Liberty file of a flavour, and with the plain flavour the Verilog models."""
+    """Every Liberty file of a flavour, and the Verilog model sets of that flavour whose library is built."""
     from . import verilog
     from .kit import kit_root
     from .liberty import write
     for path in write(arguments.build, arguments.cells_dir, flavour, stream=sys.stderr):
         print(path)
-    if flavour == verilog.FLAVOUR and verilog.library_path(arguments.build).is_file():
-        for path in verilog.write_models(arguments.build, kit_root()):
-            print(path)
+    for path in verilog.write_sets(arguments.build, kit_root(), flavour):
+        print(path)
 
 
 def dispatch(arguments):

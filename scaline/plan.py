@@ -53,6 +53,28 @@ def deliverable(corner_name, flavour, cells, plan=None):
     raise PlanError(f"{flavour} at {corner_name} is not a deliverable of the plan")
 
 
+def family(corner):
+    """The rail family of a corner: equal-rail, LH (input rail under VPWR) or HL (input rail above it)."""
+    vpwr, input_rail = float(corner["vpwr"]), float(corner["input_rail"])
+    if input_rail == vpwr:
+        return "equal-rail"
+    return "LH" if input_rail < vpwr else "HL"
+
+
+def typical_corners(plan=None):
+    """{family: corner} of the typical corner of each rail family, whose libraries the Verilog models come from."""
+    plan = plan or load()
+    found = {}
+    for entry in plan["corner"]:
+        if entry["process"] != "tt":
+            continue
+        name = family(entry)
+        if name in found:
+            raise PlanError(f"the {name} family has two typical corners, {found[name]['name']} and {entry['name']}")
+        found[name] = entry
+    return found
+
+
 def rails(card, corner):
     """Volts on every pg pin: grounds at 0, input rails at the corner's input rail, the rest at VPWR."""
     volts = {}

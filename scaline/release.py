@@ -55,7 +55,7 @@ def run(build, cells_dir, root, workers, configs=CONFIGS, pending_path=None, str
     try:
         text, misses = verilog.check_models(build, root, cells_dir, workers, True, stream)
         say(text)
-        failures += [f"scaline playback: {verilog.describe(row)} misses" for row in misses]
+        failures += [f"scaline playback: {miss}" for miss in misses]
     except (verilog.VerilogError, spice.SpiceError, check.CheckError, kit.KitError, logic.LogicError,
             netlist.NetlistError, CardError) as error:
         failures.append(f"scaline playback: {error}")

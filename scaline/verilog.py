@@ -1,4 +1,4 @@
-"""Verilog models with specify blocks, written from the typical plain library, and their Icarus and ngspice checks."""
+"""Verilog models with specify blocks, one set per rail family from its typical library, and their checks."""
 
 import json
 import re
@@ -7,28 +7,57 @@ import statistics
 import subprocess
 from pathlib import Path
 
-from . import check, kit, logic, netlist, plan, spice
+from . import behaviour, check, kit, logic, netlist, plan, spice
+from .behaviour import SETTLE, TIMESCALE
 from .cards import load as load_card
 
 GENERATOR = "scaline write (scaline/verilog.py)"
-CORNER = "tt_025C_1v80"
-FLAVOUR = "plain"
 FANOUT = 4
-TIMESCALE = "`timescale 1ns / 1ps"
 PRECISION = 0.001          # ns, the precision of TIMESCALE
-SETTLE = 20                # ns between testbench steps
 PLAYBACK_SHARE = 0.05
 PLAYBACK_FLOOR = 0.002     # ns
-# Icarus parses timing checks but does not run them; this is the one line it may print
-ICARUS_ALLOWED = re.compile(r"^\S+:\d+: warning: Timing checks are not supported\.$")
 
 
 class VerilogError(Exception):
     pass
 
 
-def library_path(build):
-    return Path(build) / "lib" / FLAVOUR / f"scaline_lpflow__{CORNER}__{FLAVOUR}.lib"
+# model sets
+
+def model_sets(the_plan=None):
+    """(corner, flavour) of every model set: each rail family's typical corner, in every flavour it delivers."""
+    return [(corner["name"], flavour) for corner in plan.typical_corners(the_plan).values()
+            for flavour in corner.get("flavours", [])]
+
+
+def library_path(build, corner, flavour):
+    return Path(build) / "lib" / flavour / f"scaline_lpflow__{corner}__{flavour}.lib"
+
+
+def set_folder(build, corner, flavour):
+    return Path(build) / "verilog" / flavour / corner
+
+
+def set_name(corner, flavour):
+    return f"{corner} {flavour}"
+
+
+def built_sets(build):
+    """(corner, flavour) of every set of models under build/verilog, each with the library it came from."""
+    build = Path(build)
+    known = model_sets()
+    found = []
+    for folder in sorted(path for path in build.glob("verilog/*/*") if path.is_dir()):
+        corner, flavour = folder.name, folder.parent.name
+        if (corner, flavour) not in known:
+            raise VerilogError(f"{folder} is no model set of the plan; sets are "
+                               + ", ".join(f"{flavour}/{corner}" for corner, flavour in known))
+        if not library_path(build, corner, flavour).is_file():
+            raise VerilogError(f"{folder} has no library {library_path(build, corner, flavour)}")
+        found.append((corner, flavour))
+    if not found:
+        raise VerilogError(f"no model set under {build / 'verilog'}; run scaline write")
+    return found
 
 
 # the written library
@@ -71,15 +100,21 @@ def read_timing(path, library=None):
         found["thresholds"][key] = float(library.get(key)) / 100
     for cell in library.get_groups("cell"):
         name = kit._text(cell.args[0])
-        entry = {"pins": {}, "pg": {}, "arcs": [], "constraints": []}
+        entry = {"pins": {}, "pg": {}, "arcs": [], "constraints": [], "latch": None}
         for pg in cell.get_groups("pg_pin"):
             entry["pg"][kit._text(pg.args[0])] = kit._text(pg.get("pg_type"))
+        for latch in cell.get_groups("latch"):
+            if entry["latch"] or latch.get("enable") is None or latch.get("data_in") is None:
+                raise VerilogError(f"{path}: {name} has a latch group other than one with enable and data_in")
+            entry["latch"] = {"enable": kit._text(latch.get("enable")), "data_in": kit._text(latch.get("data_in"))}
         for pin in cell.get_groups("pin"):
             pin_name = kit._text(pin.args[0])
             where = f"{path}: {name} pin {pin_name}"
             facts = {"direction": kit._text(pin.get("direction"))}
             if pin.get("function") is not None:
                 facts["function"] = kit._text(pin.get("function"))
+            if pin.get("power_down_function") is not None:
+                facts["power_down_function"] = kit._text(pin.get("power_down_function"))
             if pin.get("capacitance") is not None:
                 facts["capacitance"] = float(pin.get("capacitance"))
             entry["pins"][pin_name] = facts
@@ -161,8 +196,8 @@ def value_at(table, first, second=None, where="table"):
 
 # models
 
-def kit_header(build):
-    path = Path(build) / f"kit_header.{plan.corner(CORNER)['kit']}.json"
+def kit_header(build, corner):
+    path = Path(build) / f"kit_header.{plan.corner(corner)['kit']}.json"
     if not path.is_file():
         raise VerilogError(f"no cached kit header {path}; characterise first")
     return json.loads(path.read_text())
@@ -246,6 +281,15 @@ def specify_lines(cell, entry, header, typical, latch):
     return lines
 
 
+def power_down_of(measured, output):
+    """The measured power_down_function of an output, in Verilog, and the rails that it names."""
+    found = measured.get("pg", {}).get("power_down", {}).get(output, {}).get("function")
+    if not found:
+        raise VerilogError(f"{measured['cell']}: no measured power_down_function for {output}")
+    expression = logic.Expression(found)
+    return expression.verilog(), expression.variables()
+
+
 def model(cell, entry, measured, ports, header, typical, library_name):
     """The text of one cell's model."""
     signals = [port for port in ports if port in entry["pins"]]
@@ -254,6 +298,7 @@ def model(cell, entry, measured, ports, header, typical, library_name):
         raise VerilogError(f"{cell}: the kit's ports {ports} are not the library's pins and pg pins")
     if ports != signals + powers:
         raise VerilogError(f"{cell}: the kit's ports {ports} do not put every signal before the power pins")
+    inputs = [pin for pin in signals if entry["pins"][pin]["direction"] == "input"]
     outputs = [pin for pin in signals if entry["pins"][pin]["direction"] == "output"]
     latch = None
     lines = [f"// Generated by {GENERATOR} from {library_name} and the measured truth table; not edited by hand.",
@@ -268,40 +313,70 @@ def model(cell, entry, measured, ports, header, typical, library_name):
     lines.append("`else")
     lines += [f"    {supply(entry['pg'][port])} {port};" for port in powers]
     lines += ["`endif", ""]
+
+    lines.append("    // an input at z reads as x")
+    lines += [f"    wire buf_{pin};" for pin in inputs] + [f"    buf (buf_{pin}, {pin});" for pin in inputs] + [""]
+
+    lines += ["    // x while powered down, or while a rail of the power-down function is at x or z",
+              "`ifdef USE_POWER_PINS"]
+    for output in outputs:
+        function, rails = power_down_of(measured, output)
+        unknown = "{" + ", ".join(rails) + "}"
+        lines.append(f"    wire power_down_{output} = ^{unknown} === 1'bx || ({function}) !== 1'b0;")
+    lines.append("`else")
+    lines += [f"    wire power_down_{output} = 1'b0;" for output in outputs]
+    lines += ["`endif", ""]
+
+    buffered = {pin: f"buf_{pin}" for pin in inputs}
     if "sequences" in measured:
         if len(outputs) != 1:
             raise VerilogError(f"{cell}: a latch with {len(outputs)} outputs is not built")
         output = outputs[0]
         latch = latch_of(measured, output)
         enable, active, data = latch
-        lines += ["    reg stored;", "    reg notifier;", "",
-                  f"    always @({data} or {enable})",
-                  f"        if ({enable if active else '!' + enable})",
-                  f"            stored <= {data};",
-                  "    always @(notifier)",
-                  "        stored <= 1'bx;",
+        lines += ["    reg stored;", "",
+                  f"    always @({buffered[data]} or {buffered[enable]} or power_down_{output})",
+                  f"        if (power_down_{output})",
+                  "            stored <= 1'bx;",
+                  f"        else if ({buffered[enable]} === 1'b{active})",
+                  f"            stored <= {buffered[data]};",
+                  "        // with the enable unknown, the level is kept only where D agrees with it",
+                  f"        else if ({buffered[enable]} !== 1'b{1 - active} && {buffered[data]} !== stored)",
+                  "            stored <= 1'bx;",
                   f"    assign {output} = stored;", ""]
     else:
         for output in outputs:
-            lines.append(f"    assign {output} = {function_of(measured, output)};")
+            function = renamed(function_of(measured, output), buffered)
+            lines.append(f"    assign {output} = power_down_{output} ? 1'bx : {function};")
         lines.append("")
+
+    lines.append("`ifndef FUNCTIONAL")
+    if latch:
+        lines += ["    reg notifier;", "", "    always @(notifier)", "        stored <= 1'bx;", ""]
     lines += ["    specify"] + [f"        {line}" for line in specify_lines(cell, entry, header, typical, latch)]
-    lines += ["    endspecify", "endmodule", "`endcelldefine", ""]
+    lines += ["    endspecify", "`endif", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
 
-def write_models(build, root, out=None):
-    """A model of every cell of the typical plain library into build/verilog. Returns the paths written."""
+def renamed(text, names):
+    """A Verilog expression with each whole identifier of `names` replaced."""
+    return re.sub(r"\b[A-Za-z_][A-Za-z0-9_]*\b", lambda found: names.get(found[0], found[0]), text)
+
+
+def write_models(build, root, corner, flavour):
+    """A model of every cell of one family's typical library into its set folder. Returns the paths written."""
     build = Path(build)
-    path = library_path(build)
+    path = library_path(build, corner, flavour)
     timing = read_timing(path)
-    header = kit_header(build)
+    header = kit_header(build, corner)
     typical = typical_capacitance(timing)
-    out = Path(out) if out else build / "verilog"
+    out = set_folder(build, corner, flavour)
     out.mkdir(parents=True, exist_ok=True)
+    for stale in out.glob("*.v"):
+        stale.unlink()
     written = []
     for cell, entry in timing["cells"].items():
-        measure = build / "measure" / CORNER / FLAVOUR / f"{cell}.json"
+        measure = build / "measure" / corner / flavour / f"{cell}.json"
         if not measure.is_file():
             raise VerilogError(f"{measure} is missing; the model's function comes from it")
         text = model(cell, entry, json.loads(measure.read_text()), kit.verilog_ports(root, cell), header,
@@ -309,6 +384,15 @@ def write_models(build, root, out=None):
         target = out / f"{cell}.v"
         target.write_text(text)
         written.append(target)
+    return written
+
+
+def write_sets(build, root, flavour):
+    """Every model set of a flavour whose typical library is built. Returns the paths written."""
+    written = []
+    for corner, kind in model_sets():
+        if kind == flavour and library_path(build, corner, flavour).is_file():
+            written += write_models(build, root, corner, flavour)
     return written
 
 
@@ -387,39 +471,17 @@ def icarus_steps(cell, entry, card, header, typical):
 
 
 def run_icarus(model_path, bench_text, folder):
-    """Compile and run one testbench; returns {case number: delay in ns}, or raises on any other output."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise VerilogError(f"{tool} is not on PATH")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    bench = folder / "testbench.v"
-    bench.write_text(bench_text)
-    compiled = subprocess.run(["iverilog", "-g2005", "-gspecify", "-o", str(folder / "sim.vvp"), str(model_path),
-                               str(bench)], capture_output=True, text=True, timeout=120)
-    said = [line.strip() for line in (compiled.stdout + compiled.stderr).splitlines() if line.strip()]
-    unexpected = [line for line in said if not ICARUS_ALLOWED.match(line)]
-    if compiled.returncode != 0 or unexpected:
-        raise VerilogError(f"iverilog on {model_path}:\n" + "\n".join(said))
-    ran = subprocess.run(["vvp", "-n", str(folder / "sim.vvp")], capture_output=True, text=True, timeout=120,
-                         cwd=folder)
-    (folder / "vvp.log").write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0 or ran.stderr.strip():
-        raise VerilogError(f"vvp on {bench} failed:\n{ran.stdout}{ran.stderr}")
-    delays, done = {}, False
-    for line in ran.stdout.splitlines():
-        if line == "scaline done":
-            done = True
-            continue
-        found = re.fullmatch(r"scaline path=(\d+) delay=([0-9.]+)", line)
-        if found:
-            delays[int(found.group(1))] = float(found.group(2))
-            continue
-        if re.match(r"\S+:\d+: \$finish called", line):
-            continue
-        raise VerilogError(f"{bench}: {line}")
-    if not done:
-        raise VerilogError(f"{bench} did not finish")
+    """Compile and run one delay testbench; returns {case number: delay in ns}, or raises on any other output."""
+    try:
+        said = behaviour.run_bench(model_path, bench_text, folder)
+    except behaviour.BehaviourError as error:
+        raise VerilogError(str(error)) from error
+    delays = {}
+    for line in said:
+        found = re.fullmatch(r"path=(\d+) delay=([0-9.]+)", line)
+        if not found:
+            raise VerilogError(f"{Path(folder) / 'testbench.v'}: scaline {line}")
+        delays[int(found.group(1))] = float(found.group(2))
     return delays
 
 
@@ -440,12 +502,12 @@ def yosys_reads(model_path, folder):
         raise VerilogError(f"yosys on {model_path} (log {folder / 'yosys.log'}):\n" + "\n".join(said))
 
 
-def icarus_rows(build, root, cells_dir, timing, models=None):
+def icarus_rows(build, root, cells_dir, timing, corner, flavour):
     """Every case's Icarus delay against the Liberty value at the documented entry, one row each."""
     build = Path(build)
-    header = kit_header(build)
+    header = kit_header(build, corner)
     typical = typical_capacitance(timing)
-    models = Path(models) if models else build / "verilog"
+    models = set_folder(build, corner, flavour)
     rows = []
     for cell, entry in timing["cells"].items():
         model_path = models / f"{cell}.v"
@@ -454,14 +516,41 @@ def icarus_rows(build, root, cells_dir, timing, models=None):
         card = load_card(cells_dir, cell)
         ports = kit.verilog_ports(root, cell)
         steps = icarus_steps(cell, entry, card, header, typical)
-        folder = build / "run" / "icarus" / cell.removeprefix("sky130_fd_sc_hd__")
+        folder = run_folder(build, corner, flavour, "icarus", cell)
         yosys_reads(model_path, folder)
         delays = run_icarus(model_path, testbench(cell, entry, ports, steps), folder)
         for number, step in enumerate(steps):
             if number not in delays:
                 raise VerilogError(f"{cell}: the testbench gave no delay for path {number}")
-            rows.append({**step, "icarus": delays[number]})
+            rows.append({**step, "set": (corner, flavour), "icarus": delays[number]})
     return rows, typical
+
+
+def run_folder(build, corner, flavour, kind, cell):
+    return Path(build) / "run" / kind / flavour / corner / cell.removeprefix("sky130_fd_sc_hd__")
+
+
+def behaviour_rows(build, root, timing, corner, flavour):
+    """The power and x checks and the FUNCTIONAL proof of every model of a set: (rows, misses)."""
+    build = Path(build)
+    models = set_folder(build, corner, flavour)
+    rows, misses = [], []
+    try:
+        for cell, entry in timing["cells"].items():
+            facts = behaviour.facts_of(cell, entry, kit.verilog_ports(root, cell))
+            model_path = models / f"{cell}.v"
+            short = cell.removeprefix("sky130_fd_sc_hd__")
+            for kind in ("power", "x"):
+                found = behaviour.run_check(model_path, facts, kind, run_folder(build, corner, flavour, kind, cell))
+                rows += [dict(row, cell=cell, kind=kind) for row in found]
+                misses += [f"{short} {kind} check, {behaviour.describe(row, facts)}" for row in found
+                           if row["verdict"] == "miss"]
+            misses += [f"{short} Yosys FUNCTIONAL read: {miss}" for miss in behaviour.yosys_proof(
+                model_path, library_path(build, corner, flavour), facts, run_folder(build, corner, flavour, "proof",
+                                                                                    cell))]
+    except behaviour.BehaviourError as error:
+        raise VerilogError(str(error)) from error
+    return rows, misses
 
 
 def numbers(rows, keys):
@@ -531,22 +620,27 @@ def playback_deck(card, library, cell, thresholds, root, corner, netlist_path, p
     return "\n".join(lines + [".control"] + body + ["quit", ".endc", ".end"]) + "\n"
 
 
-def playback(rows, build, root, cells_dir, workers, timing, library, stream=None):
-    """Simulate every row's case at its documented entry, one deck a cell, and add the ngspice delay in ns."""
+def playback(rows, build, root, cells_dir, workers, timings, libraries, stream=None):
+    """Simulate every row's case at its documented entry, one deck a cell and set, and add the ngspice delay in ns.
+
+    A set plays back on its own flavour's netlist at its own corner and rails; `timings` and `libraries` hold
+    each set's read library.
+    """
     build = Path(build)
-    corner = plan.corner(CORNER)
-    folder = build / "run" / "playback"
     jobs, groups = [], []
-    for cell in dict.fromkeys(row["cell"] for row in rows):
-        short = cell.removeprefix("sky130_fd_sc_hd__")
-        card = load_card(cells_dir, cell)
-        ports, netlist_path = netlist.prepare(card, root, corner["process"], folder / short / "netlist", FLAVOUR,
-                                              build)
-        chosen = [row for row in rows if row["cell"] == cell]
-        deck = playback_deck(card, library, library["cells"][cell], timing["thresholds"], root, corner,
-                             netlist_path, ports, [row["case"] for row in chosen])
-        jobs.append(spice.Job(f"{short} playback", folder / short / "playback", deck, len(chosen), ["delay"]))
-        groups.append(chosen)
+    for key in dict.fromkeys(row["set"] for row in rows):
+        corner_name, flavour = key
+        corner = plan.corner(corner_name)
+        for cell in dict.fromkeys(row["cell"] for row in rows if row["set"] == key):
+            folder = run_folder(build, corner_name, flavour, "playback", cell)
+            card = load_card(cells_dir, cell)
+            ports, netlist_path = netlist.prepare(card, root, corner["process"], folder / "netlist", flavour, build)
+            chosen = [row for row in rows if row["set"] == key and row["cell"] == cell]
+            deck = playback_deck(card, libraries[key], libraries[key]["cells"][cell], timings[key]["thresholds"], root,
+                                 corner, netlist_path, ports, [row["case"] for row in chosen])
+            jobs.append(spice.Job(f"{cell.removeprefix('sky130_fd_sc_hd__')} playback {set_name(*key)}",
+                                  folder / "playback", deck, len(chosen), ["delay"]))
+            groups.append(chosen)
     for chosen, measured in zip(groups, spice.run_all(jobs, workers, "playback", stream)):
         for row, point in zip(chosen, measured):
             row["ngspice"] = point["delay"] * 1e9
@@ -568,12 +662,11 @@ def judge_playback(rows):
 
 # report
 
-def report(rows, typical, played=False):
-    """The table of every path and edge, the worst of each comparison and the misses."""
-    lines = ["Yosys reads every model as a module, with USE_POWER_PINS and with -lib, with no warning.",
-             f"Verilog models of {library_path(Path()).name} at the documented entry: the kit's smallest "
-             f"slew and the load entry nearest {FANOUT} typical input capacitances "
-             f"({FANOUT} x {typical * 1000:.3f} fF, the median input capacitance of the library).", ""]
+def report(rows, typical, played=False, behaviour_found=(), title=None):
+    """One set's section: every path and edge, the worst of each comparison, the behaviour checks and the misses."""
+    lines = [title or "Verilog models at the documented entry:",
+             f"  the kit's smallest slew and the load entry nearest {FANOUT} typical input capacitances "
+             f"({FANOUT} x {typical * 1000:.3f} fF, the median input capacitance of the library)", ""]
     head = f"{'path':58} {'slew ns':>8} {'load pF':>9} {'Liberty':>9} {'Icarus':>8}"
     if played:
         head += f" {'ngspice':>9} {'Icarus-ngspice':>15}"
@@ -594,23 +687,65 @@ def report(rows, typical, played=False):
         lines.append(f"Icarus against ngspice: worst {describe(top)}, {top['playback_error'] * 1000:+.3f} ps of "
                      f"{top['playback_limit'] * 1000:.3f} ps allowed (5 % or 2 ps)")
         misses += [row for row in rows if not row["playback_pass"] and row not in misses]
-    lines.append("Misses: " + ("none" if not misses else str(len(misses))))
+    found = []
     for row in misses:
-        text = f"  miss: {describe(row)}, Icarus {row['icarus'] * 1000:.0f} ps, Liberty {row['liberty'] * 1000:.3f} ps"
+        text = f"{describe(row)}, Icarus {row['icarus'] * 1000:.0f} ps, Liberty {row['liberty'] * 1000:.3f} ps"
         if played:
             text += f", ngspice {row['ngspice'] * 1000:.3f} ps"
-        lines.append(text)
-    return "\n".join(lines) + "\n", misses
+        found.append(text)
+    if behaviour_found:
+        checked, behaviour_misses = behaviour_found
+        for kind, label in (("power", "Power check (USE_POWER_PINS, each pg pin off, at x and at z)"),
+                            ("x", "x check (every input at 0, 1, x and z, every rail good)")):
+            chosen = [row for row in checked if row["kind"] == kind]
+            pessimistic = sum(row["verdict"] == "pessimistic" for row in chosen)
+            missed = sum(row["verdict"] == "miss" for row in chosen)
+            lines.append(f"{label}: {len(chosen)} levels, {pessimistic} pessimistic, {missed} missed")
+        proofs = [miss for miss in behaviour_misses if "Yosys FUNCTIONAL read" in miss]
+        lines.append("Yosys read with FUNCTIONAL: " + ("every model proven equal to its Liberty function, no output "
+                                                       "constant" if not proofs else f"{len(proofs)} misses"))
+        found += list(behaviour_misses)
+    lines.append("Misses: " + ("none" if not found else str(len(found))))
+    lines += [f"  miss: {text}" for text in found]
+    return "\n".join(lines) + "\n", found
+
+
+def check_set(build, root, cells_dir, corner, flavour):
+    """The Icarus delays and the behaviour checks of one set: (rows, typical, behaviour rows and misses, reads)."""
+    path = library_path(build, corner, flavour)
+    parsed = kit.parse_liberty_file(path, VerilogError)
+    timing = read_timing(path, parsed)
+    models = set_folder(build, corner, flavour)
+    extra = sorted({model.stem for model in models.glob("*.v")} - set(timing["cells"]))
+    if extra:
+        raise VerilogError(f"{models} holds models of {', '.join(extra)}, which {path.name} does not have")
+    rows, typical = icarus_rows(build, root, cells_dir, timing, corner, flavour)
+    judge_icarus(rows)
+    return rows, typical, behaviour_rows(build, root, timing, corner, flavour), (timing, parsed)
 
 
 def check_models(build, root, cells_dir, workers=1, played=True, stream=None):
-    """The Icarus check, and with `played` the ngspice playback: (report text, rows that missed)."""
-    path = library_path(build)
-    parsed = kit.parse_liberty_file(path, VerilogError)
-    timing = read_timing(path, parsed)
-    rows, typical = icarus_rows(build, root, cells_dir, timing)
-    judge_icarus(rows)
+    """The model checks of every set that the build wrote, and with `played` the ngspice playback.
+
+    Returns (report text, misses), each miss a line that names its set.
+    """
+    build = Path(build)
+    sets = built_sets(build)
+    results = {key: check_set(build, root, cells_dir, *key) for key in sets}
     if played:
-        playback(rows, build, root, cells_dir, workers, timing, check.read_library(path, parsed), stream)
+        rows = [row for key in sets for row in results[key][0]]
+        timings = {key: results[key][3][0] for key in sets}
+        libraries = {key: check.read_library(library_path(build, *key), results[key][3][1]) for key in sets}
+        playback(rows, build, root, cells_dir, workers, timings, libraries, stream)
         judge_playback(rows)
-    return report(rows, typical, played)
+    lines = ["Yosys reads every model as a module, with USE_POWER_PINS and with -lib, with no warning.", ""]
+    misses = []
+    for key in sets:
+        rows, typical, found, _ = results[key]
+        title = (f"Verilog models in {set_folder(build, *key)}, from {library_path(build, *key).name} at the "
+                 "documented entry:")
+        text, missed = report(rows, typical, played, found, title)
+        lines.append(text)
+        misses += [f"{set_name(*key)}: {miss}" for miss in missed]
+    lines.append(f"Sets: {len(sets)}, misses: " + ("none" if not misses else str(len(misses))))
+    return "\n".join(lines) + "\n", misses

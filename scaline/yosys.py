@@ -198,10 +198,7 @@ def run(command, env, log, what):
 
 def design_for(corner):
     """Isolation at an equal-rail corner, else the shifter top of the corner's direction."""
-    vpwr, input_rail = float(corner["vpwr"]), float(corner["input_rail"])
-    if input_rail == vpwr:
-        return ISOLATION
-    return SHIFTERS_LH if input_rail < vpwr else SHIFTERS_HL
+    return {"equal-rail": ISOLATION, "LH": SHIFTERS_LH, "HL": SHIFTERS_HL}[plan.family(corner)]
 
 
 def run_library(path, design, folder):

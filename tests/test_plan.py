@@ -31,3 +31,18 @@ def test_unknown_flavour_in_the_plan_fails():
               "corner": [{"name": "tt_025C_1v80", "flavours": ["layout"]}]}
     with pytest.raises(PlanError, match="flavour layout"):
         plan.deliverables(broken)
+
+
+def test_rail_family_just_either_side_of_equal_rails():
+    assert plan.family({"vpwr": 1.80, "input_rail": 1.80}) == "equal-rail"
+    assert plan.family({"vpwr": 1.80, "input_rail": 1.79}) == "LH"
+    assert plan.family({"vpwr": 1.79, "input_rail": 1.80}) == "HL"
+
+
+def test_each_family_has_one_typical_corner():
+    found = {family: corner["name"] for family, corner in plan.typical_corners().items()}
+    assert found == {"equal-rail": "tt_025C_1v80", "LH": "tt_025C_1v80_in1v40", "HL": "tt_025C_1v40_in1v80"}
+    twice = plan.load()
+    twice["corner"].append(dict(plan.corner("tt_025C_1v80"), name="tt_100C_1v80", temp=100))
+    with pytest.raises(PlanError, match="two typical corners"):
+        plan.typical_corners(twice)

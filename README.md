@@ -18,9 +18,13 @@ VPWR (both shifters, for example `tt_025C_1v80_in1v40`) or above it (tap_1, for 
 `tt_025C_1v40_in1v80`). That makes twelve Liberty files, listed in doc/design.rst.
 
 Each cell also gets a Verilog model in the kit's port order, with its function from the measured
-truth table and a specify block whose delays are the typical plain library's values at one table
-entry. Icarus runs every path of each model against the written Liberty, and ngspice plays every
-path back on the transistors. Yosys maps a small isolation design (designs/isolation) with each
+truth table and a specify block whose delays are a library's values at one table entry. The models
+come in one set per rail family (equal-rail, LH and HL) and flavour, each written from the family's
+typical library. With `USE_POWER_PINS` an output goes to x while its measured
+`power_down_function` holds, an input at z reads as x, and the timing checks stand under
+`ifndef FUNCTIONAL` as in the kit's models. Icarus runs every path of each model against the
+written Liberty and checks its power-down and x behaviour, Yosys proves each model read with
+`FUNCTIONAL` equal to its Liberty function, and ngspice plays every path back on the transistors. Yosys maps a small isolation design (designs/isolation) with each
 equal-rail library and checks a netlist of level shifters (designs/shifters) against each two-rail
 library. signoff/pending lists every cell, corner, view and check of the plan that is not built yet.
 
@@ -57,9 +61,9 @@ in the project folder as they are written.
 | --- | --- |
 | `.venv/bin/scaline characterise --corner tt_025C_1v80 --flavour plain --cells lpflow_inputiso0p_1 ...` | simulates the cells, caches the measurements in build/measure and writes the Liberty |
 | `.venv/bin/scaline extract` | extracts the kit's layouts with `signoff extract` into build/extracted, for `--flavour extracted` |
-| `.venv/bin/scaline write` | rewrites every Liberty file of a flavour from build/measure, and with the plain flavour the Verilog models in build/verilog, simulating nothing |
-| `.venv/bin/scaline icarus` | runs every path of every model in Icarus and compares its delay with the written Liberty, in build/report/icarus.txt |
-| `.venv/bin/scaline playback` | the Icarus check, and every path played back in ngspice at the same entry, in build/report/verilog.txt |
+| `.venv/bin/scaline write` | rewrites every Liberty file of a flavour from build/measure, and the Verilog model sets of that flavour in build/verilog/FLAVOUR/CORNER, simulating nothing |
+| `.venv/bin/scaline icarus` | checks every model set that the build wrote: each path's delay in Icarus against the written Liberty, the power-down and x behaviour in Icarus, and a Yosys proof of each model read with `FUNCTIONAL`, in build/report/icarus.txt |
+| `.venv/bin/scaline playback` | the Icarus check, and every path of every set played back in ngspice at the same entry, in build/report/verilog.txt |
 | `.venv/bin/scaline yosys` | maps designs/isolation with every equal-rail library and checks designs/shifters against every two-rail library, in build/report/yosys.txt |
 | `.venv/bin/scaline check` | simulates every leakage and internal energy value of every built library a second time and judges it against the bounds in doc/spec.rst |
 | `.venv/bin/scaline noise-floor` | measures how far leakage and energy move over simulator settings that should not move them, in build/report/noise_floor.txt |
@@ -70,9 +74,9 @@ in the project folder as they are written.
 | `signoff run signoff/ci_lpflow.toml` | signs off what CI builds at `tt_025C_1v80`; `ci_lpflow_extracted.toml`, `ci_lpflow_lh.toml` and `ci_lpflow_hl.toml` do the same for the extracted flavour and the two-rail corners |
 
 Long runs print their progress on the terminal. The written files are build/lib/FLAVOUR/ with one
-library per corner and one file per cell under build/lib/FLAVOUR/cells/CORNER/, and the models are
-in build/verilog. Samples of the libraries that CI builds are committed in lib/, and the six models
-of the full build in verilog/.
+library per corner and one file per cell under build/lib/FLAVOUR/cells/CORNER/, and the model sets
+are in build/verilog/FLAVOUR/CORNER/. Samples of the libraries that CI builds are committed in lib/,
+and the six model sets of the full build in verilog/FLAVOUR/CORNER/.
 
 The design is described in doc/design.rst, the design review table is doc/design_review.rst, and
 the limits of our own runs and checks are in doc/spec.rst, and the measured figures of the last
