@@ -547,10 +547,10 @@ so no value is interpolated. Setup, hold and width take the kit's smallest relat
 pin transitions (0.01 ns).
 
 The two-rail libraries hold level shifters alone, whose inputs are large, so their sets sit at a
-heavier load than the equal-rail sets. With the plain typical libraries the median is 1.26 fF at
-``tt_025C_1v80`` (target 5.04 fF), 5.49 fF at ``tt_025C_1v80_in1v40`` and 5.48 fF at
-``tt_025C_1v40_in1v80`` (target about 22 fF), so tap_1 is at 3.18 fF in the equal-rail set and at
-20.18 fF in both two-rail sets. We keep the one rule for every set, so that each check finds the
+heavier load than the equal-rail sets. In the full build of ``doc/report.rst`` the plain medians
+are 1.26 fF at ``tt_025C_1v80`` (target 5.04 fF), 5.49 fF at ``tt_025C_1v80_in1v40`` and 5.48 fF
+at ``tt_025C_1v40_in1v80`` (target about 22 fF), so tap_1 is at 3.18 fF in the equal-rail set and
+at 20.18 fF in both two-rail sets. The extracted medians are higher (1.87 fF, 6.68 fF and 6.59 fF). We keep the one rule for every set, so that each check finds the
 entry in the set's own library and no set depends on another file (design review M11). The entries
 of every set are listed in ``build/report/verilog.txt``.
 
@@ -680,12 +680,12 @@ configuration                  corner                    flavour     cells
 =============================  ========================  ==========  ===============
 
 So CI judges the kit median on every landing at 25 % for the plain flavour and at 10 % for the
-extracted one. ``lpflow.toml`` is the full configuration of the six cells at the four equal-rail
-corners, and ``lpflow_lh.toml`` and ``lpflow_hl.toml`` hold the shifters at every two-rail corner of
-the plan. Their extracted twins (``lpflow_extracted.toml``, ``lpflow_lh_extracted.toml`` and
-``lpflow_hl_extracted.toml``) set ``parasitics = "c"`` and hold the typical corners and the slow
-corners of the extracted flavour. ``make extracted`` builds the two-rail typical corners of that
-flavour, which CI does not build.
+extracted one. ``lpflow.toml`` is the full configuration of the six cells at the equal-rail
+corners of the plain flavour (typical and fast), and ``lpflow_lh.toml`` and ``lpflow_hl.toml``
+hold the shifters at the two-rail corners of that flavour. Their extracted twins
+(``lpflow_extracted.toml``, ``lpflow_lh_extracted.toml`` and ``lpflow_hl_extracted.toml``) set
+``parasitics = "c"`` and hold the typical and slow corners of the extracted flavour. ``make libs``
+builds every file that they name, and CI builds only ``tt_025C_1v80`` of that flavour.
 Every cell or corner of them that is not characterised yet stands in ``signoff/pending``. In the
 two-rail configurations the input rail is a corner parameter (``vin``), each shifter's input rail
 pin is tied to it with ``bias``, and ``unlike_kit`` gives the reason that no kit table is compared
@@ -716,6 +716,14 @@ swapped specify delays             the model writer swaps each path's rise and  
                                    fall delay                                     icarus``
 wrong load column                  the model writer reads each delay one load     ``scaline
                                    column past the documented entry               icarus``
+power-down term dropped            the model writer leaves each output to its     ``scaline
+                                   function whatever the rails                    icarus``, power
+floating input passed through      the model writer joins inputs with an          ``scaline
+                                   ``assign``, so z reaches the output            icarus``, x
+latch keeps Q at an x enable       the model writer leaves out the latch's        ``scaline
+                                   branch for an unknown enable                   icarus``, x
+notifier outside ``FUNCTIONAL``    the model writer puts the notifier block       ``scaline
+                                   ahead of the ``FUNCTIONAL`` guard              icarus``, Yosys
 =================================  =============================================  ==============
 
 ``signoff/pending`` is the one list of what is not met or not built. Rows named ``lpflow``,
@@ -728,8 +736,9 @@ CI
 
 ``.ci/run`` checks for ngspice, ``sta``, ``yosys``, ``iverilog`` and ``signoff``, installs the
 system packages it needs, makes a fresh virtual environment and runs ``make test``. Then it
-characterises the CI sample afresh with ``make ci-libs``, which also writes the Verilog models,
-runs ``scaline check`` on every library it built, ``scaline playback`` on the models and
+characterises the CI sample afresh with ``make ci-libs``, which also writes the four Verilog model
+sets of the sample (equal-rail plain and extracted, LH plain and HL plain), runs ``scaline check``
+on every library it built, ``scaline playback`` on every model set and
 ``scaline yosys`` on every library, validates every configuration, runs ``signoff run`` whole on
 each ``signoff/ci_*.toml`` and ``scaline report`` after it, and prints the pending list. It fails
 when an own check misses, when a report cannot run, or unless every run ends ``SIGNOFF PASS`` (or

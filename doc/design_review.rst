@@ -452,8 +452,8 @@ covers it. A finding whose part is not built yet says so and names its row in ``
    * - M11
      - The documented load follows the median input capacitance of the set's library, and the
        two-rail libraries hold level shifters alone, so their sets sit at about 22 fF where the
-       equal-rail set sits near 5 fF (tap_1 at 20.18 fF against 3.18 fF, with the plain typical
-       libraries of ``tests/cases/build``).
+       equal-rail set sits near 5 fF (tap_1 at 20.18 fF against 3.18 fF in the plain sets of the
+       full build in ``doc/report.rst``).
      - low
      - No change. One rule for every set lets each check find the entry in the set's own library,
        and no set depends on another file. ``build/report/verilog.txt`` lists every set's entries.

@@ -39,7 +39,7 @@ inputiso1p_1           14.13 %      -1.63 %              (not planned)        (n
 isobufsrc_8            20.86 %      -1.04 %              (not planned)        (not planned)
 inputisolatch_1        15.34 %      -2.13 %, fall slew   (not planned)        (not planned)
 lsbuf_lh_isowell_4     19.59 %      -1.12 %, fall slew   -0.85 %, fall slew   (not planned)
-lsbuf_lh_hl_...tap_1   13.76 %      -1.57 %, fall delay  +0.81 %, rise delay  -1.02 %, rise delay
+tap_1                  13.76 %      -1.57 %, fall delay  +0.81 %, rise delay  -1.02 %, rise delay
 =====================  ===========  ===================  ===================  ===================
 
 Latch constraints
@@ -150,7 +150,7 @@ inputiso1p_1           5.16 %              11.79 %
 isobufsrc_8            20.60 %             17.81 %
 inputisolatch_1        5.75 %              13.67 %
 lsbuf_lh_isowell_4     12.12 %             8.97 %
-lsbuf_lh_hl_...tap_1   5.56 %              14.66 %
+tap_1                  5.56 %              14.66 %
 =====================  ==================  ==================
 
 ``scaline check`` found no miss in the twelve files. The closest figures to their bounds were the
@@ -196,7 +196,7 @@ isobufsrc_8            20.86 %          11.36 %          +8.60 %, SLEEP->X fall 
                                                          (-2.84 ps against -2.61 ps)
 inputisolatch_1        15.34 %          4.90 %           -1.12 %, SLEEP_B->Q fall slew
 lsbuf_lh_isowell_4     19.59 %          4.16 %           -1.19 %, A->X fall slew
-lsbuf_lh_hl_...tap_1   13.76 %          7.72 %           -1.58 %, A->X fall delay
+tap_1                  13.76 %          7.72 %           -1.58 %, A->X fall delay
 all six                17.29 %          7.12 %
                        (limit 25 %)     (limit 10 %)
 =====================  ===============  ===============  ============================
@@ -251,8 +251,8 @@ isobufsrc_8           A, SLEEP, X    VPWR               VGND                (!VP
 inputisolatch_1       D, SLEEP_B, Q  VPWR               VGND                (!VPWR+VGND)
 lsbuf_lh_isowell_4    A              LOWLVPWR           VGND                (input pin)
 lsbuf_lh_isowell_4    X              VPWR               VGND                (!LOWLVPWR+!VPWR+VGND)
-lsbuf_lh_hl_...tap_1  A              VPWRIN             VGND                (input pin)
-lsbuf_lh_hl_...tap_1  X              VPWR               VGND                (!VPWRIN+!VPWR+VGND)
+tap_1                 A              VPWRIN             VGND                (input pin)
+tap_1                 X              VPWR               VGND                (!VPWRIN+!VPWR+VGND)
 ====================  =============  =================  ==================  ======================
 
 The closest pick is the ground of isowell_4's A at ``tt_025C_1v80``: raising VGND moves its
@@ -308,47 +308,101 @@ isowell_4 A switching point, LOWLVPWR 1.54 V   0.74100 V         0.74175 V      
 Verilog models
 --------------
 
-The six models were written from ``scaline_lpflow__tt_025C_1v80__plain.lib`` of a clean local
-build, ``make ci-libs JOBS=6`` with ``CI_CELLS`` set to all six cells on commit 7d0112f (the
-characterisation code is unchanged at 0ef5e8a), and judged by ``scaline playback`` at commit
-0ef5e8a. Every entry is at the kit's smallest slew, 0.01 ns, and the load entry nearest four times
-the median input capacitance of the library (1.261 fF). Delays are in ps, and the share is the
-Icarus and ngspice difference as a share of what the check allows (5 % or 2 ps).
+The six model sets were written by ``scaline write`` (both flavours) at commit 71f3832 from the
+libraries of a clean full build, ``make libs JOBS=6`` on a fresh clone of commit 9f9144d (whose
+characterisation code 71f3832 keeps), and judged there by ``scaline playback --jobs 4`` at commit
+71f3832. No path, power level, x level or Yosys read of any set missed. Each entry is at the kit's
+smallest slew, 0.01 ns, and the load entry nearest four times the median input capacitance of the
+set's library. Delays are in ps.
 
-=============================================  =======  ========  ======  ========  =====
-path and output edge                           load fF  Liberty   Icarus  ngspice   share
-=============================================  =======  ========  ======  ========  =====
-inputiso0p_1 A->X rise, when !SLEEP            3.486    87.644    88      87.611    9 %
-inputiso0p_1 A->X fall, when !SLEEP            3.486    106.622   107     106.635   7 %
-inputiso0p_1 SLEEP->X rise, when A             3.486    124.984   125     124.945   1 %
-inputiso0p_1 SLEEP->X fall, when A             3.486    108.729   109     108.705   5 %
-inputiso1p_1 A->X rise, when !SLEEP            3.454    63.903    64      63.895    3 %
-inputiso1p_1 A->X fall, when !SLEEP            3.454    161.697   162     161.708   4 %
-inputiso1p_1 SLEEP->X rise, when !A            3.454    66.702    67      66.676    10 %
-inputiso1p_1 SLEEP->X fall, when !A            3.454    173.181   173     173.199   2 %
-inputisolatch_1 D->Q rise, when SLEEP_B        3.435    120.265   120     120.265   4 %
-inputisolatch_1 D->Q fall, when SLEEP_B        3.435    249.345   249     249.386   3 %
-inputisolatch_1 SLEEP_B->Q rise                3.435    165.703   166     165.566   5 %
-inputisolatch_1 SLEEP_B->Q fall                3.435    243.625   244     243.331   5 %
-isobufsrc_8 A->X rise, when !SLEEP             4.719    90.159    90      90.171    4 %
-isobufsrc_8 A->X fall, when !SLEEP             4.719    108.737   109     108.783   4 %
-isobufsrc_8 SLEEP->X rise, when A              4.719    35.082    35      35.120    6 %
-isobufsrc_8 SLEEP->X fall, when A              4.719    11.864    12      11.872    6 %
-lsbuf_lh_hl_isowell_tap_1 A->X rise            3.176    150.796   151     150.754   3 %
-lsbuf_lh_hl_isowell_tap_1 A->X fall            3.176    115.240   115     115.245   4 %
-lsbuf_lh_isowell_4 A->X rise                   5.159    156.730   157     156.620   5 %
-lsbuf_lh_isowell_4 A->X fall                   5.159    167.404   167     167.410   5 %
-=============================================  =======  ========  ======  ========  =====
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 24 28 6 6
 
-The worst Icarus delay against the Liberty value is isowell_4's fall, 0.404 ps under it, within
-the 0.5 ps of the timescale's rounding. The worst against ngspice is inputiso1p_1's SLEEP to X
-rise, 0.324 ps over it against 3.334 ps allowed. The Liberty values and the playback differ by at
-most 0.29 ps (the latch's SLEEP_B fall), so the rounding to 1 ps makes most of each difference.
+   * - set
+     - median input
+     - worst Icarus against Liberty
+     - worst Icarus against ngspice
+     - power levels
+     - x levels
+   * - plain ``tt_025C_1v80``
+     - 1.261 fF
+     - -0.404, isowell_4 fall
+     - +0.324 of 3.334, inputiso1p_1 SLEEP rise
+     - 361
+     - 312
+   * - extracted ``tt_025C_1v80``
+     - 1.869 fF
+     - +0.483, isobufsrc_8 SLEEP fall
+     - +0.471 of 2.000, isobufsrc_8 SLEEP fall
+     - 361
+     - 312
+   * - plain ``tt_025C_1v80_in1v40``
+     - 5.493 fF
+     - -0.467, tap_1 fall
+     - -0.560 of 11.828, tap_1 fall
+     - 85
+     - 8
+   * - extracted ``tt_025C_1v80_in1v40``
+     - 6.679 fF
+     - -0.445, tap_1 rise
+     - -0.449 of 16.372, tap_1 fall
+     - 85
+     - 8
+   * - plain ``tt_025C_1v40_in1v80``
+     - 5.481 fF
+     - -0.435, tap_1 fall
+     - -0.388 of 12.119, tap_1 fall
+     - 38
+     - 4
+   * - extracted ``tt_025C_1v40_in1v80``
+     - 6.586 fF
+     - -0.478, tap_1 fall
+     - -0.381 of 16.719, tap_1 fall
+     - 38
+     - 4
 
-The two planted model errors were applied to a copy of the project with the committed
-measurements of ``tests/cases/build`` (as ``tests/test_verilog.py`` does) at commit 0ef5e8a, and
-``scaline icarus`` missed on 20 of the 20 paths with each: the swapped rise and fall delays, and
-the load one column past the entry.
+Every power and x level was exact (no pessimistic level), and every model read with ``FUNCTIONAL``
+was proven equal to its Liberty function with no constant output.
+
+tap_1 is in every family, so its specify delays show what the sets change. Each range is that of
+the cell's ``cell_rise`` and ``cell_fall`` tables over the corners of the configuration, read from
+the libraries of the same build. Before the sets, the equal-rail plain model (151 ps and 115 ps)
+stood in every configuration, and its 115 ps fall lay below the extracted and two-rail ranges.
+
+=================================  ===========  ===========  =============================
+configuration                      rise (ps)    fall (ps)    table range (ns)
+=================================  ===========  ===========  =============================
+``lpflow``                         151          115          0.07834 to 1.452
+``lpflow_extracted``               262          192          0.1574 to 1.614
+``lpflow_lh``                      313          236          0.09427 to 1.747
+``lpflow_lh_extracted``            378          327          0.192 to 1.96
+``lpflow_hl``                      551          242          0.09567 to 2.492
+``lpflow_hl_extracted``            672          334          0.2226 to 4.264
+=================================  ===========  ===========  =============================
+
+Each of the six full configurations then ended ``SIGNOFF PASS`` on this build with
+``signoff run`` (without ``--release``, since ``signoff/pending`` still holds rows of the plan),
+with every specify item passing.
+
+The six planted model errors were applied to copies of the project at commit 71f3832 with the
+measurements of the same build, each written in both flavours and judged by ``scaline icarus``.
+Each missed on every set that holds the cell it touches, and on nothing else:
+
+==============================  ===========================================================
+patch                           misses
+==============================  ===========================================================
+``specify_rise_fall_swapped``   52 of the 52 paths of the six sets
+``specify_load_column``         52 of the 52 paths of the six sets
+``model_power_down_dropped``    186 power levels in each flavour: 132 in the equal-rail set,
+                                36 in the LH set and 18 in the HL set
+``model_floating_input``        9 x levels in each flavour: isowell_4 and tap_1 at A = z,
+                                and the latch at D = z while open
+``model_latch_unknown_enable``  24 x levels of the latch in each flavour, SLEEP_B at x or z
+                                with D unlike Q
+``model_notifier_functional``   the latch in each flavour: Q driven by a constant, and not
+                                proven equal to its Liberty function
+==============================  ===========================================================
 
 Yosys mapping
 -------------

@@ -30,15 +30,36 @@ module sky130_fd_sc_hd__lpflow_inputisolatch_1 (
     supply0 VNB;
 `endif
 
+    // an input at z reads as x
+    wire buf_D;
+    wire buf_SLEEP_B;
+    buf (buf_D, D);
+    buf (buf_SLEEP_B, SLEEP_B);
+
+    // x while powered down, or while a rail of the power-down function is at x or z
+`ifdef USE_POWER_PINS
+    wire power_down_Q = ^{VPWR, VGND} === 1'bx || (~VPWR | VGND) !== 1'b0;
+`else
+    wire power_down_Q = 1'b0;
+`endif
+
     reg stored;
+
+    always @(buf_D or buf_SLEEP_B or power_down_Q)
+        if (power_down_Q)
+            stored <= 1'bx;
+        else if (buf_SLEEP_B === 1'b1)
+            stored <= buf_D;
+        // with the enable unknown, the level is kept only where D agrees with it
+        else if (buf_SLEEP_B !== 1'b0 && buf_D !== stored)
+            stored <= 1'bx;
+    assign Q = stored;
+
+`ifndef FUNCTIONAL
     reg notifier;
 
-    always @(D or SLEEP_B)
-        if (SLEEP_B)
-            stored <= D;
     always @(notifier)
         stored <= 1'bx;
-    assign Q = stored;
 
     specify
         if (SLEEP_B) (D => Q) = (0.120, 0.249);
@@ -47,5 +68,6 @@ module sky130_fd_sc_hd__lpflow_inputisolatch_1 (
         $setuphold(negedge SLEEP_B, negedge D, 0.171, -0.137, notifier);
         $width(posedge SLEEP_B, 0.166, 0, notifier);
     endspecify
+`endif
 endmodule
 `endcelldefine

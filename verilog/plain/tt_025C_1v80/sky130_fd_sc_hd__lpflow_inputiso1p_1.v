@@ -30,11 +30,26 @@ module sky130_fd_sc_hd__lpflow_inputiso1p_1 (
     supply0 VNB;
 `endif
 
-    assign X = A | SLEEP;
+    // an input at z reads as x
+    wire buf_A;
+    wire buf_SLEEP;
+    buf (buf_A, A);
+    buf (buf_SLEEP, SLEEP);
 
+    // x while powered down, or while a rail of the power-down function is at x or z
+`ifdef USE_POWER_PINS
+    wire power_down_X = ^{VPWR, VGND} === 1'bx || (~VPWR | VGND) !== 1'b0;
+`else
+    wire power_down_X = 1'b0;
+`endif
+
+    assign X = power_down_X ? 1'bx : buf_A | buf_SLEEP;
+
+`ifndef FUNCTIONAL
     specify
         if (~SLEEP) (A => X) = (0.064, 0.162);
         if (~A) (SLEEP => X) = (0.067, 0.173);
     endspecify
+`endif
 endmodule
 `endcelldefine

@@ -31,10 +31,23 @@ module sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 (
     supply0 VNB;
 `endif
 
-    assign X = A;
+    // an input at z reads as x
+    wire buf_A;
+    buf (buf_A, A);
 
+    // x while powered down, or while a rail of the power-down function is at x or z
+`ifdef USE_POWER_PINS
+    wire power_down_X = ^{LOWLVPWR, VPWR, VGND} === 1'bx || ((~LOWLVPWR | ~VPWR) | VGND) !== 1'b0;
+`else
+    wire power_down_X = 1'b0;
+`endif
+
+    assign X = power_down_X ? 1'bx : buf_A;
+
+`ifndef FUNCTIONAL
     specify
         (A => X) = (0.157, 0.167);
     endspecify
+`endif
 endmodule
 `endcelldefine
