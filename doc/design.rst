@@ -559,17 +559,17 @@ Delays are written in ns with three decimals under ```timescale 1ns / 1ps``.
 Own checks of the models
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``scaline icarus`` runs on every set that the build wrote and checks each model five ways:
+``scaline icarus`` runs on every set that the build wrote and checks each model four ways:
 
 =========================  ========================================================================
 check                      what it does
 =========================  ========================================================================
-Yosys read                 ``read_verilog`` as a module, with ``USE_POWER_PINS`` and with ``-lib``,
-                           with no warning
-Yosys ``FUNCTIONAL`` read  the model read with ``-DFUNCTIONAL`` after ``read_liberty`` of the set's
-                           library, proven equal to the cell's Liberty function (``equiv_make``,
-                           ``equiv_simple`` and ``equiv_induct``); no output may be a constant, and
-                           the latch model must give exactly one inferred latch
+Yosys reads                one Yosys run: ``read_verilog`` as a module, with ``USE_POWER_PINS`` and
+                           with ``-lib``, with no warning; then the model read with
+                           ``-DFUNCTIONAL`` after ``read_liberty`` of the cell's own file from the
+                           set's flavour and corner, proven equal to the cell's Liberty function
+                           (``equiv_make``, ``equiv_simple`` and ``equiv_induct``); no output may
+                           be a constant, and the latch model must give exactly one inferred latch
 delays                     every path and edge in Icarus against the Liberty at the entry
 power                      with ``USE_POWER_PINS``, each pg pin in turn off, at x and at z, every
                            input vector, and the rails good again

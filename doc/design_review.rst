@@ -410,7 +410,8 @@ covers it. A finding whose part is not built yet says so and names its row in ``
    * - M7
      - Every configuration named the models of the equal-rail plain library, so an extracted or
        two-rail configuration held specify delays that lie below all of its tables
-       (inputiso0p_1's SLEEP to X fall at 0.109 ns against extracted tables from 0.1377 ns).
+       (inputiso0p_1's SLEEP to X fall at 0.109 ns against extracted tables from 0.1377 ns, in the
+       ``.ci/run`` of commit 0ef5e8a).
        Fourteen ``tool:`` rows stood in ``signoff/pending`` for them, and no release could be cut.
      - high
      - One model set per rail family and flavour, each from the family's typical library, with

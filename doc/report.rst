@@ -503,4 +503,6 @@ The CI sample after the fast corner was added (four cells at ``tt_025C_1v80`` in
 at ``ff_n40C_1v95`` plain, and the two-rail typical corners plain) was green in 2181 s on a fresh
 clone of commit 1001dc6 with an empty HOME and ``taskset -c 0,1``, against the 45-minute budget
 (2700 s). A run of the same kind at commit 327cd89, before the cut and without the fast corner,
-took 2427 s.
+took 2427 s. With the Verilog model sets (four sets played back, and the power, x and Yosys checks
+with their four planted errors), ``.ci/run`` on a fresh clone of commit 33acd4d was green in 2285 s
+in the same way, with no other job on the machine. We did not time its parts.

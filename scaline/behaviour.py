@@ -357,12 +357,20 @@ def describe(row, facts):
 
 def proof_script(model_path, library_path, cell, folder):
     folder = Path(folder).resolve()
+    model = Path(model_path).resolve()
     return "\n".join([
+        "# the model as a module, with its power pins and as a blackbox",
+        f"read_verilog {model}",
+        "design -reset",
+        f"read_verilog -DUSE_POWER_PINS {model}",
+        "design -reset",
+        f"read_verilog -lib {model}",
+        "design -reset",
         "# the model read with FUNCTIONAL against the cell's Liberty function",
         f"read_liberty {Path(library_path).resolve()}",
         f"hierarchy -top {cell}",
         f"rename {cell} gold",
-        f"read_verilog -DFUNCTIONAL {Path(model_path).resolve()}",
+        f"read_verilog -DFUNCTIONAL {model}",
         "proc",
         "opt",
         f"rename {cell} gate",
@@ -386,16 +394,19 @@ def constant_outputs(path, outputs):
         raise BehaviourError(f"{path} holds no readable gate module: {error!r}") from error
 
 
-def yosys_proof(model_path, library_path, facts, folder):
-    """Misses of the FUNCTIONAL read: a constant output, an unproven function, or a message Yosys should not give.
+def yosys_reads(model_path, library_path, facts, folder):
+    """Misses of the Yosys reads of a model, in one Yosys run.
 
-    A latch model must make Yosys report exactly one inferred latch (its stored level), and a gate none.
+    The model is read as a module, with USE_POWER_PINS and with -lib, and then with FUNCTIONAL against
+    the cell's Liberty function. Any warning is a miss, as are a constant output and an unproven
+    function. A latch model must make Yosys report exactly one inferred latch (its stored level), and
+    a gate none.
     """
     tool("yosys")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cell = facts["cell"]
-    script = folder / "proof.ys"
+    script = folder / "reads.ys"
     script.write_text(proof_script(model_path, library_path, cell, folder))
     (folder / "gate.json").unlink(missing_ok=True)
     try:
@@ -403,9 +414,9 @@ def yosys_proof(model_path, library_path, facts, folder):
     except subprocess.TimeoutExpired as error:
         raise BehaviourError(f"yosys on {script} timed out after {TIMEOUT} s") from error
     text = ran.stdout + ran.stderr
-    (folder / "proof.log").write_text(text)
+    (folder / "reads.log").write_text(text)
     if ran.returncode != 0:
-        raise BehaviourError(f"yosys on {script} exited with {ran.returncode}; see {folder / 'proof.log'}")
+        raise BehaviourError(f"yosys on {script} exited with {ran.returncode}; see {folder / 'reads.log'}")
     latch = re.compile(r"^Warning: Latch inferred for signal `\\" + re.escape(cell) + r"\.\\stored' ")
     inferred = [line for line in complaints(text) if latch.match(line)]
     misses = [f"Yosys: {line}" for line in complaints(text) if not latch.match(line)]

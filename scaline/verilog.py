@@ -2,9 +2,7 @@
 
 import json
 import re
-import shutil
 import statistics
-import subprocess
 from pathlib import Path
 
 from . import behaviour, check, kit, logic, netlist, plan, spice
@@ -485,23 +483,6 @@ def run_icarus(model_path, bench_text, folder):
     return delays
 
 
-def yosys_reads(model_path, folder):
-    """Yosys reads a model as a module, with its power pins and as a blackbox, with no warning."""
-    if shutil.which("yosys") is None:
-        raise VerilogError("yosys is not on PATH")
-    from .yosys import complaints
-
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    script = "; ".join(f"design -reset; read_verilog {options}{model_path}"
-                       for options in ("", "-DUSE_POWER_PINS ", "-lib "))
-    ran = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, timeout=120)
-    (folder / "yosys.log").write_text(ran.stdout + ran.stderr)
-    said = complaints(ran.stdout + ran.stderr)
-    if ran.returncode != 0 or said:
-        raise VerilogError(f"yosys on {model_path} (log {folder / 'yosys.log'}):\n" + "\n".join(said))
-
-
 def icarus_rows(build, root, cells_dir, timing, corner, flavour):
     """Every case's Icarus delay against the Liberty value at the documented entry, one row each."""
     build = Path(build)
@@ -516,9 +497,8 @@ def icarus_rows(build, root, cells_dir, timing, corner, flavour):
         card = load_card(cells_dir, cell)
         ports = kit.verilog_ports(root, cell)
         steps = icarus_steps(cell, entry, card, header, typical)
-        folder = run_folder(build, corner, flavour, "icarus", cell)
-        yosys_reads(model_path, folder)
-        delays = run_icarus(model_path, testbench(cell, entry, ports, steps), folder)
+        delays = run_icarus(model_path, testbench(cell, entry, ports, steps),
+                            run_folder(build, corner, flavour, "icarus", cell))
         for number, step in enumerate(steps):
             if number not in delays:
                 raise VerilogError(f"{cell}: the testbench gave no delay for path {number}")
@@ -531,7 +511,7 @@ def run_folder(build, corner, flavour, kind, cell):
 
 
 def behaviour_rows(build, root, timing, corner, flavour):
-    """The power and x checks and the FUNCTIONAL proof of every model of a set: (rows, misses)."""
+    """The power and x checks and the Yosys reads of every model of a set: (rows, misses)."""
     build = Path(build)
     models = set_folder(build, corner, flavour)
     rows, misses = [], []
@@ -545,9 +525,10 @@ def behaviour_rows(build, root, timing, corner, flavour):
                 rows += [dict(row, cell=cell, kind=kind) for row in found]
                 misses += [f"{short} {kind} check, {behaviour.describe(row, facts)}" for row in found
                            if row["verdict"] == "miss"]
-            misses += [f"{short} Yosys FUNCTIONAL read: {miss}" for miss in behaviour.yosys_proof(
-                model_path, library_path(build, corner, flavour), facts, run_folder(build, corner, flavour, "proof",
-                                                                                    cell))]
+            # the cell's own file, which the writer makes from the same cell group as the library
+            own = build / "lib" / flavour / "cells" / corner / f"{cell}.lib"
+            misses += [f"{short} Yosys read: {miss}" for miss in behaviour.yosys_reads(
+                model_path, own, facts, run_folder(build, corner, flavour, "yosys", cell))]
     except behaviour.BehaviourError as error:
         raise VerilogError(str(error)) from error
     return rows, misses
@@ -701,9 +682,10 @@ def report(rows, typical, played=False, behaviour_found=(), title=None):
             pessimistic = sum(row["verdict"] == "pessimistic" for row in chosen)
             missed = sum(row["verdict"] == "miss" for row in chosen)
             lines.append(f"{label}: {len(chosen)} levels, {pessimistic} pessimistic, {missed} missed")
-        proofs = [miss for miss in behaviour_misses if "Yosys FUNCTIONAL read" in miss]
-        lines.append("Yosys read with FUNCTIONAL: " + ("every model proven equal to its Liberty function, no output "
-                                                       "constant" if not proofs else f"{len(proofs)} misses"))
+        reads = [miss for miss in behaviour_misses if " Yosys read: " in miss]
+        lines.append("Yosys reads (as a module, with USE_POWER_PINS, with -lib, and with FUNCTIONAL): " +
+                     ("no warning, every model proven equal to its Liberty function, no output constant"
+                      if not reads else f"{len(reads)} misses"))
         found += list(behaviour_misses)
     lines.append("Misses: " + ("none" if not found else str(len(found))))
     lines += [f"  miss: {text}" for text in found]
@@ -738,7 +720,7 @@ def check_models(build, root, cells_dir, workers=1, played=True, stream=None):
         libraries = {key: check.read_library(library_path(build, *key), results[key][3][1]) for key in sets}
         playback(rows, build, root, cells_dir, workers, timings, libraries, stream)
         judge_playback(rows)
-    lines = ["Yosys reads every model as a module, with USE_POWER_PINS and with -lib, with no warning.", ""]
+    lines = []
     misses = []
     for key in sets:
         rows, typical, found, _ = results[key]

@@ -166,9 +166,9 @@ def test_a_proof_against_a_wrong_function_fails_on_the_value(tmp_path):
                        '    pin (X) { direction : output; function : "A | SLEEP"; }\n  }\n}\n')
     model = tmp_path / "gate.v"
     model.write_text(BUFFER)
-    misses = behaviour.yosys_proof(model, library, GATE, tmp_path / "proof")
+    misses = behaviour.yosys_reads(model, library, GATE, tmp_path / "reads")
     assert misses == ["not proven equal to the Liberty function (Found 1 unproven $equiv cells)"]
     library.write_text(library.read_text().replace("A | SLEEP", "A & !SLEEP"))
-    assert behaviour.yosys_proof(model, library, GATE, tmp_path / "proof") == []
+    assert behaviour.yosys_reads(model, library, GATE, tmp_path / "reads") == []
     model.write_text(BUFFER.replace("assign X = A & ~SLEEP;", "assign X = 1'bx;"))
-    assert "X is driven by a constant" in behaviour.yosys_proof(model, library, GATE, tmp_path / "proof")
+    assert "X is driven by a constant" in behaviour.yosys_reads(model, library, GATE, tmp_path / "reads")

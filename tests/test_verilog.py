@@ -249,7 +249,7 @@ def test_clean_models_pass_the_icarus_check(written):
     assert result.stdout.count("Misses: none") == 3
     for kind in ("Power check", "x check"):
         assert len(re.findall(rf"^{kind} .*: [1-9]\d* levels, 0 pessimistic, 0 missed$", result.stdout, re.M)) == 3
-    assert result.stdout.count("Yosys read with FUNCTIONAL: every model proven equal to its Liberty function") == 3
+    assert result.stdout.count("with FUNCTIONAL): no warning, every model proven equal to its Liberty function") == 3
 
 
 @pytest.mark.parametrize("patch", ["specify_rise_fall_swapped", "specify_load_column"])
@@ -275,7 +275,7 @@ BEHAVIOUR_FAULTS = {
                               "lpflow_inputisolatch_1"}),
     "model_latch_unknown_enable": (r"x check, step \d+ .*SLEEP_B=[xz]: Q=[01], x expected",
                                    {"lpflow_inputisolatch_1"}),
-    "model_notifier_functional": (r"Yosys FUNCTIONAL read: Q is driven by a constant", {"lpflow_inputisolatch_1"}),
+    "model_notifier_functional": (r"Yosys read: Q is driven by a constant", {"lpflow_inputisolatch_1"}),
 }
 
 
@@ -291,7 +291,7 @@ def test_a_planted_behaviour_error_fails_its_check(tmp_path, patch):
     assert found, result.stdout + result.stderr
     assert {cell for cell, text in found if re.match(pattern, text)} == cells, result.stdout
     # the delays are untouched, so nothing else misses
-    assert all(re.match(pattern, text) or "Yosys FUNCTIONAL read" in text for _, text in found), result.stdout
+    assert all(re.match(pattern, text) or text.startswith("Yosys read: ") for _, text in found), result.stdout
 
 
 def icarus_row(liberty, icarus):
@@ -400,9 +400,14 @@ def test_a_two_rail_set_plays_back_at_its_own_rails(written):
 
 
 def test_yosys_reads_the_models_and_refuses_a_polarity_operator(written, tmp_path):
-    for model in sorted(models(written).glob("*.v")):
-        verilog.yosys_reads(model, tmp_path / model.stem)
+    timing = verilog.read_timing(verilog.library_path(written / "build", *TYPICAL))
+    own = written / "build" / "lib" / "plain" / "cells" / TYPICAL[0]
+    for cell, entry in timing["cells"].items():
+        facts = verilog.behaviour.facts_of(cell, entry, kit.verilog_ports(kit.kit_root(), cell))
+        assert verilog.behaviour.yosys_reads(models(written) / f"{cell}.v", own / f"{cell}.lib", facts,
+                                             tmp_path / cell) == []
     text = (models(written) / f"{ISO0}.v").read_text()
     (tmp_path / "polarity.v").write_text(text.replace("(A => X)", "(A +=> X)"))
-    with pytest.raises(VerilogError, match="yosys"):
-        verilog.yosys_reads(tmp_path / "polarity.v", tmp_path / "polarity")
+    facts = verilog.behaviour.facts_of(ISO0, timing["cells"][ISO0], kit.verilog_ports(kit.kit_root(), ISO0))
+    with pytest.raises(verilog.behaviour.BehaviourError, match="exited with 1"):
+        verilog.behaviour.yosys_reads(tmp_path / "polarity.v", own / f"{ISO0}.lib", facts, tmp_path / "polarity")
