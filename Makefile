@@ -44,6 +44,7 @@ libs: $(VENV)/installed
 	$(SCALINE) check-constraints --corner ss_n40C_1v76 --flavour extracted
 	$(SCALINE) check-constraints --corner ff_n40C_1v95
 	$(SCALINE) rails
+	$(SCALINE) limits
 
 # what CI builds: the typical corner in both flavours, the fast corner plain, and the two-rail
 # typical corners plain
@@ -58,6 +59,7 @@ ci-libs: $(VENV)/installed
 	$(SCALINE) check-constraints --corner tt_025C_1v80 --flavour extracted
 	$(SCALINE) check-constraints --corner ff_n40C_1v95
 	$(SCALINE) rails
+	$(SCALINE) limits
 
 # every deliverable, every own check, and every full configuration with --release; any miss or
 # pending row fails it

@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import grid, kit, logic, netlist, plan, rails, spice, units
+from . import grid, kit, limits, logic, netlist, plan, rails, spice, units
 from .cards import load as load_card
 from .decks import Bench
 
@@ -700,6 +700,60 @@ class CellRun:
                  f"{entry['status']}")
         return entry
 
+    def limit_tasks(self):
+        """(output, timing entry) of every table whose slew at the largest input slew passes the kit's
+        max_transition at the kit's max_capacitance; each output's judgement goes into result["limits"]."""
+        tasks = []
+        self.result["limits"] = {}
+        for output in self.card.outputs:
+            kit_pin = self.kit_cell["pins"].get(output, {})
+            cap, transition = kit_pin.get("max_capacitance"), kit_pin.get("max_transition")
+            if cap is None or transition is None:
+                raise CharacteriseError(f"{self.card.name}: the kit gives {output} no max_capacitance and "
+                                        f"max_transition to judge")
+            entries = [entry for entry in self.result["timing"] if entry["output"] == output]
+            rows = limits.judge(entries, cap, transition)
+            self.result["limits"][output] = {"kit_max_capacitance": cap, "max_transition": transition,
+                                             "max_capacitance": cap, "at_kit": rows, "searched": []}
+            for entry in entries:
+                if any(row["over"] and (row["related_pin"], row["edge"]) == (entry["related_pin"], entry["edge"])
+                       for row in rows):
+                    tasks.append((output, entry))
+        return tasks
+
+    def limit_search(self, entry):
+        """The largest load of one table inside max_transition at its largest input slew, by simulation."""
+        output = entry["output"]
+        kit_pin = self.kit_cell["pins"][output]
+        arc = next(arc for arc in self.arcs if (arc["related_pin"], arc["output"]) == (entry["related_pin"], output))
+        output_rising = entry["edge"] == "rise"
+        inputs = dict(self.edges(arc))[output_rising]
+        slew = entry["index_1"][-1]
+        rounds = [0]
+
+        def simulate(loads):
+            rounds[0] += 1
+            values = self.simulate_points(arc, output_rising, inputs, [(slew, load) for load in loads],
+                                          f"limit{rounds[0]}")
+            return [value["slew"] for value in values]
+
+        load, found, count = limits.search(entry, kit_pin["max_capacitance"], kit_pin["max_transition"], simulate)
+        return {"related_pin": entry["related_pin"], "edge": entry["edge"], "input_slew": slew, "load": load,
+                "slew": found, "simulated": count}
+
+    def apply_limits(self, tasks, found):
+        for (output, _), row in zip(tasks, found):
+            entry = self.result["limits"][output]
+            entry["searched"].append(row)
+            entry["max_capacitance"] = min(entry["max_capacitance"], row["load"])
+        for output, entry in self.result["limits"].items():
+            tables = [table for table in self.result["timing"] if table["output"] == output]
+            over = [row for row in limits.judge(tables, entry["max_capacitance"], entry["max_transition"])
+                    if row["over"]]
+            if over:
+                raise CharacteriseError(f"{self.card.name}: {output} at max_capacitance {entry['max_capacitance']:g} "
+                                        f"still passes max_transition in {over[0]['related_pin']} {over[0]['edge']}")
+
     @staticmethod
     def _keep(values, points, simulated):
         """Grid points go into the table store; tested points only answer the test."""
@@ -734,11 +788,46 @@ class CellRun:
         for pin in self.card.inputs:
             side = [name for name in self.card.inputs if name != pin]
             for state in logic.vectors(side):
-                deck = self.bench.capacitance(pin, state, slew, {output: load for output in self.card.outputs},
-                                              stored=self.quiet_level(pin, state))
-                jobs.append((pin, state, self.job(f"capacitance {pin} {state_key(state, side) or 'none'}",
-                                                  deck, 2, ["q_in"])))
+                stored = self.quiet_level(pin, state)
+                loads = {output: load for output in self.card.outputs}
+                edges = (True, False)
+                finals = [self.final_levels(dict(state, **{pin: int(rising)}), stored) for rising in edges]
+                task = self.settled_task(
+                    f"capacitance {pin} {state_key(state, side) or 'none'}",
+                    lambda scale, pin=pin, state=state, stored=stored, loads=loads: self.bench.capacitance(
+                        pin, state, slew, loads, edges, stored, scale),
+                    ["q_in"], finals)
+                jobs.append((pin, state, task))
         return jobs
+
+    def final_levels(self, after, stored):
+        """The level each output ends at once the inputs stand at `after`, a closed latch keeping `stored`."""
+        return {output: rails.expected_level(self.card, output, after, stored) for output in self.card.outputs}
+
+    SETTLE_BAND = 0.02
+
+    def settled_task(self, name, deck_of, keys, finals):
+        """A pin deck for the pool: every output must stand within SETTLE_BAND of its swing of its final
+        level at the end of each window, or the whole deck runs again with the settling part of every
+        window doubled, at most twice; then the run stops with the deck's path. `deck_of(scale)` writes
+        the deck and `finals` holds the final levels of each point."""
+        outputs = {output: (self.rails[self.card.ground_of(output)], self.rails[self.card.rail_of(output)])
+                   for output in self.card.outputs}
+        keys = keys + [f"end_{output}" for output in outputs]
+
+        def execute():
+            for scale in self.WINDOW_SCALES:
+                job = self.job(name if scale == 1 else f"{name} window x{scale}", deck_of(scale), len(finals),
+                               keys)
+                values = spice.run(job)
+                away = unsettled(values, finals, outputs, self.SETTLE_BAND)
+                if not away:
+                    return values
+            index, output, volts, level = away[0]
+            raise CharacteriseError(
+                f"{job.deck_path}: {output} of point {index} stands at {volts:.4f} V at the end of a window "
+                f"doubled twice, more than {100 * self.SETTLE_BAND:g} % of its swing from its level {level}")
+        return spice.Task(f"{short(self.card.name)} {name}", execute)
 
     def apply_capacitance(self, jobs, values):
         found = {}
@@ -778,11 +867,16 @@ class CellRun:
             grid_entry = self.kit_cell["pins"].get(pin, {}).get("power_grid")
             slews = grid_entry["index_1"] if grid_entry else self.kit_grid(self.arcs[0], True)[0]
             for state in quiet:
-                deck = self.bench.energy(pin, state, slews, {output: load for output in self.card.outputs},
-                                         stored=self.quiet_level(pin, state))
-                keys = ["window"] + [f"q_{name}" for name in self.rails]
-                jobs.append((pin, state, slews, self.job(f"energy {pin} {state_key(state, side) or 'none'}",
-                                                         deck, 2 * len(slews), keys)))
+                stored = self.quiet_level(pin, state)
+                loads = {output: load for output in self.card.outputs}
+                finals = [self.final_levels(dict(state, **{pin: int(rising)}), stored)
+                          for _ in slews for rising in (True, False)]
+                task = self.settled_task(
+                    f"energy {pin} {state_key(state, side) or 'none'}",
+                    lambda scale, pin=pin, state=state, slews=slews, stored=stored, loads=loads: self.bench.energy(
+                        pin, state, slews, loads, stored, scale),
+                    ["window"] + [f"q_{name}" for name in self.rails], finals)
+                jobs.append((pin, state, slews, task))
         return jobs
 
     def apply_energy(self, jobs, values):
@@ -806,6 +900,21 @@ class CellRun:
             found.setdefault(pin, []).append({"state": state, "when": when, "index_1": slews,
                                               "rise": rise, "fall": fall})
         self.result["input_energy"] = found
+
+
+def unsettled(values, finals, outputs, band):
+    """(point, output, volts, level) of every output that ends a window more than `band` of its swing away
+    from its final level; `outputs` maps each output to its (low, high) rail voltages."""
+    if len(values) != len(finals):
+        raise CharacteriseError(f"{len(values)} points measured against {len(finals)} final levels")
+    away = []
+    for index, (measured, levels) in enumerate(zip(values, finals)):
+        for output, level in levels.items():
+            low, high = outputs[output]
+            volts = measured[f"end_{output}"]
+            if not rails.settled(volts, level, low, high, band):
+                away.append((index, output, volts, level))
+    return away
 
 
 def characterise(cells, corner_name, flavour, build, workers, cells_dir, root=None, stream=sys.stderr):
@@ -879,6 +988,18 @@ def characterise(cells, corner_name, flavour, build, workers, cells_dir, root=No
         entries = list(pool.map(lambda task: task[0].timing(task[1], task[2], task[3], progress), tasks))
     for run in runs:
         run.result["timing"] = [entry for (owner, *_), entry in zip(tasks, entries) if owner is run]
+
+    say("output limits: max_capacitance against max_transition at the largest input slew")
+    work = [(run, task) for run in runs for task in run.limit_tasks()]
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        found = list(pool.map(lambda item: item[0].limit_search(item[1][1]), work))
+    for run in runs:
+        mine = [(task, row) for (owner, task), row in zip(work, found) if owner is run]
+        run.apply_limits([task for task, _ in mine], [row for _, row in mine])
+        for output, entry in run.result["limits"].items():
+            if entry["max_capacitance"] != entry["kit_max_capacitance"]:
+                say(f"  {short(run.card.name)} {output}: max_capacitance {entry['kit_max_capacitance']:g} -> "
+                    f"{entry['max_capacitance']:g} for max_transition {entry['max_transition']:g}")
 
     latches = [run for run in runs if run.card.latch]
     if latches:

@@ -9,6 +9,7 @@ from . import plan
 
 
 def _errors():
+    from .behaviour import BehaviourError
     from .cards import CardError
     from .characterise import CharacteriseError
     from .check import CheckError
@@ -16,18 +17,20 @@ def _errors():
     from .grid import GridError
     from .kit import KitError
     from .liberty import LibertyError
+    from .limits import LimitError
     from .logic import LogicError
     from .netlist import NetlistError
     from .plan import PlanError
     from .rails import RailsError
+    from .release import ReleaseError
     from .report import ReportError
     from .spice import SpiceError
     from .units import UnitError
     from .verilog import VerilogError
     from .yosys import YosysError
-    from .behaviour import BehaviourError
-    return (BehaviourError, CardError, CharacteriseError, CheckError, ConstraintError, GridError, KitError, LibertyError, LogicError,
-            NetlistError, PlanError, RailsError, ReportError, SpiceError, UnitError, VerilogError, YosysError)
+    return (BehaviourError, CardError, CharacteriseError, CheckError, ConstraintError, GridError, KitError,
+            LibertyError, LimitError, LogicError, NetlistError, PlanError, RailsError, ReleaseError, ReportError,
+            SpiceError, UnitError, VerilogError, YosysError)
 
 
 def main(argv=None):
@@ -91,6 +94,9 @@ def main(argv=None):
 
     commands.add_parser("rails", help="compare the measured rail bindings and power_down_function with the kit's, "
                                       "into build/report/rails.txt")
+
+    commands.add_parser("limits", help="list each output's max_capacitance, the kit's against the one written, "
+                                       "into build/report/limits.txt")
 
     figures = commands.add_parser("report", help="gather a signoff run's figures and the grids into build/report")
     figures.add_argument("--config", default="ci_lpflow", help="signoff configuration name")
@@ -172,6 +178,11 @@ def dispatch(arguments):
         text, misses = run_all(build)
         save(build, "yosys.txt", text)
         return 1 if misses else 0
+    if arguments.command == "limits":
+        from .report import limits_summary
+        build = Path(arguments.build)
+        save(build, "limits.txt", limits_summary(build / "measure"))
+        return 0
     if arguments.command == "rails":
         from .report import rails_summary
         build = Path(arguments.build)

@@ -315,32 +315,46 @@ class Bench:
         name = f"{pin}->{output} {edge_out} {self._state_text(state)}"
         return self.render("delay", "\n".join(lines), arc=name)
 
-    def capacitance(self, pin, state, slew, loads, edges=(True, False), stored=None):
+    def end_levels(self, stop):
+        """A FIND of every output's level at the window's end, and the names that the point's echo prints."""
+        lines, names = [], []
+        for output in self.card.outputs:
+            lines.append(f"meas tran end_{output} find v({node(output)}) at={stop:.6g}")
+            names.append(f"end_{output}=$&end_{output}")
+        return lines, names
+
+    def capacitance(self, pin, state, slew, loads, edges=(True, False), stored=None, scale=1):
+        """Input charge of both edges, with every output's level at the window's end for the settling test."""
         cap = units.capacitance_scale(self.header)
         lines = []
         for index, rising in enumerate(edges):
             farads = {output: load * cap for output, load in loads.items()}
-            stop, step, offset = self.window(slew, max(farads.values(), default=0.0), stored)
+            stop, step, offset = self.window(slew, max(farads.values(), default=0.0), stored, scale)
             lines += self.stimulus(pin, slew, rising, state, farads, stored)
             lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
             lines.append(f"meas tran q_in integ i({source(pin)}_in) from={offset:.6g} to={stop:.6g}")
-            lines.append(f'echo "scaline point={index} q_in=$&q_in"')
+            ends, names = self.end_levels(stop)
+            lines += ends
+            lines.append(f'echo "scaline point={index} q_in=$&q_in {" ".join(names)}"')
             lines.append("destroy all")
         return self.render("capacitance", "\n".join(lines), arc=f"{pin} {self._state_text(state)}")
 
-    def energy(self, pin, state, slews, loads, stored=None):
+    def energy(self, pin, state, slews, loads, stored=None, scale=1):
+        """Every rail's charge for both edges at each slew, with every output's level at the window's end."""
         cap = units.capacitance_scale(self.header)
         farads = {output: load * cap for output, load in loads.items()}
         lines = []
         index = 0
         for slew in slews:
             for rising in (True, False):
-                stop, step, offset = self.window(slew, max(farads.values(), default=0.0), stored)
+                stop, step, offset = self.window(slew, max(farads.values(), default=0.0), stored, scale)
                 lines += self.stimulus(pin, slew, rising, state, farads, stored)
                 lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
                 charges, names = self.charge_lines(stop, offset)
-                lines += charges
-                lines.append(f'echo "scaline point={index} window={stop - offset:.6g} {" ".join(names)}"')
+                ends, end_names = self.end_levels(stop)
+                lines += charges + ends
+                lines.append(f'echo "scaline point={index} window={stop - offset:.6g} '
+                             f'{" ".join(names + end_names)}"')
                 lines.append("destroy all")
                 index += 1
         return self.render("energy", "\n".join(lines), arc=f"{pin} {self._state_text(state)}")

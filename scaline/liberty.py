@@ -5,7 +5,7 @@ from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
 
-from . import plan, units
+from . import limits as output_limits, plan, units
 from .cards import load as load_card
 
 GENERATOR = "scaline write (scaline/liberty.py)"
@@ -184,6 +184,25 @@ def voltage_ranges(card, kit_cell, rails):
     return ranges
 
 
+def written_limits(result, card, output, entries):
+    """max_capacitance as measured by the output limits step, and the kit's max_transition; both are judged
+    again on the tables that are written, and a load past the limit stops the writer."""
+    measured = result.get("limits", {}).get(output)
+    if measured is None:
+        raise LibertyError(f"{card.name} at {result['corner']}: no measured output limits for {output}; "
+                           f"characterise again")
+    try:
+        over = [row for row in output_limits.judge(entries, measured["max_capacitance"], measured["max_transition"])
+                if row["over"]]
+    except output_limits.LimitError as error:
+        raise LibertyError(f"{card.name} at {result['corner']}: {output}: {error}") from None
+    if over:
+        raise LibertyError(f"{card.name} at {result['corner']}: {output} at max_capacitance "
+                           f"{measured['max_capacitance']:g} passes max_transition {measured['max_transition']:g} "
+                           f"in {over[0]['related_pin']} {over[0]['edge']} ({over[0]['slew']:g})")
+    return {"max_capacitance": measured["max_capacitance"], "max_transition": measured["max_transition"]}
+
+
 def cell_group(result, card, header):
     kit_cell = header["cells"][card.name]
     pg = result.get("pg")
@@ -289,7 +308,6 @@ def cell_group(result, card, header):
 
     for output in card.outputs:
         group = Group("pin", args=[quoted(output)])
-        limits = kit_cell["pins"].get(output, {})
         group.attributes += [Attribute("direction", quoted("output")),
                              Attribute("function", quoted(output_function(card, output))),
                              Attribute("power_down_function", quoted(pg["power_down"][output]["function"])),
@@ -298,10 +316,9 @@ def cell_group(result, card, header):
         if "output_signal_level" in card.pins[output]:
             group.attributes.append(Attribute("output_signal_level",
                                               quoted(card.pins[output]["output_signal_level"])))
-        for key in ("max_capacitance", "max_transition"):
-            if limits.get(key) is not None:
-                group.attributes.append(Attribute(key, number(limits[key])))
         entries = [entry for entry in result["timing"] if entry["output"] == output]
+        for key, value in written_limits(result, card, output, entries).items():
+            group.attributes.append(Attribute(key, number(value)))
         for related in dict.fromkeys(entry["related_pin"] for entry in entries):
             edges = {entry["edge"]: entry for entry in entries if entry["related_pin"] == related}
             arc = edges["rise"]

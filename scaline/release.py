@@ -3,12 +3,38 @@
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from . import check, kit, logic, netlist, pending, plan, spice, verilog, yosys
 from .cards import CardError
 
 CONFIGS = ["lpflow", "lpflow_extracted", "lpflow_lh", "lpflow_lh_extracted", "lpflow_hl", "lpflow_hl_extracted"]
+
+
+class ReleaseError(Exception):
+    pass
+
+
+def configured_build(configs, root=None):
+    """The one build folder that the configurations' Liberty and Verilog paths read, resolved."""
+    root = Path(root or plan.ROOT)
+    folders = set()
+    for name in configs:
+        path = root / "signoff" / f"{name}.toml"
+        try:
+            config = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise ReleaseError(f"signoff configuration {path} cannot be read: {error}") from None
+        paths = [lib for corner in config.get("corner", []) for lib in corner.get("lib", [])]
+        if "verilog" in config.get("library", {}):
+            paths.append(config["library"]["verilog"])
+        if not paths:
+            raise ReleaseError(f"signoff configuration {path} names no Liberty or Verilog file")
+        folders |= {Path(item).parts[0] for item in paths}
+    if len(folders) != 1:
+        raise ReleaseError(f"the configurations read {len(folders)} build folders: {', '.join(sorted(folders))}")
+    return (root / folders.pop()).resolve()
 
 
 def latch_libraries(build):
@@ -33,6 +59,14 @@ def run(build, cells_dir, root, workers, configs=CONFIGS, pending_path=None, str
 
     def say(text):
         print(text, file=stream, flush=True)
+
+    if configs:
+        # signoff runs from the project's root and reads the folder its configurations name, so a release
+        # of another folder would judge that folder with our checks and build/ with signoff's
+        configured = configured_build(configs)
+        if build.resolve() != configured:
+            raise ReleaseError(f"--build {build} is not {configured}, the folder that the signoff configurations "
+                               f"read; release that folder, or build into it")
 
     say("own check of leakage and energy")
     try:

@@ -249,3 +249,36 @@ def rails_summary(measure_dir, cells_dir):
     lines.append("Findings: " + ("none" if not findings else str(len(findings))))
     lines += [f"  {finding}" for finding in findings]
     return "\n".join(lines) + "\n"
+
+
+def limits_summary(measure_dir):
+    """The text of build/report/limits.txt: each output's max_capacitance, the kit's against the written one."""
+    measure_dir = Path(measure_dir)
+    paths = sorted(measure_dir.glob("*/*/*.json"))
+    if not paths:
+        raise ReportError(f"no measurements under {measure_dir}; characterise first")
+    lines = ["Output limits: the output slew at the largest input slew and the kit's max_capacitance, against the",
+             "kit's max_transition, from the measured tables; where it passes, the largest load inside found by",
+             "simulation at that input slew is written and the kit's max_transition kept.", ""]
+    changes = []
+    for path in paths:
+        result = json.loads(path.read_text())
+        if "limits" not in result:
+            raise ReportError(f"{path} holds no output limits; characterise again")
+        name = result["cell"].removeprefix("sky130_fd_sc_hd__")
+        for output, entry in result["limits"].items():
+            worst = entry["at_kit"][0]
+            where = f"{name} {output} at {result['corner']} {result['flavour']}"
+            lines.append(f"{where}: kit max_capacitance {entry['kit_max_capacitance']:g} pF, slew "
+                         f"{worst['slew']:.4f} ns in {worst['related_pin']} {worst['edge']} at input slew "
+                         f"{worst['input_slew']:g} ns, max_transition {entry['max_transition']:g} ns: "
+                         + ("passes it" if worst["over"] else "inside"))
+            for row in entry["searched"]:
+                lines.append(f"  {row['related_pin']} {row['edge']}: largest load inside {row['load']:g} pF, "
+                             f"slew {row['slew']:.4f} ns there, {row['simulated']} loads simulated")
+            if entry["max_capacitance"] != entry["kit_max_capacitance"]:
+                changes.append(f"{where}: max_capacitance {entry['kit_max_capacitance']:g} -> "
+                               f"{entry['max_capacitance']:g} pF (slew at the kit's value {worst['slew']:.4f} ns, "
+                               f"max_transition {entry['max_transition']:g} ns)")
+    lines += ["", f"Changed max_capacitance: {len(changes) or 'none'}"] + [f"  {change}" for change in changes]
+    return "\n".join(lines) + "\n"

@@ -36,6 +36,15 @@ class Job:
         return self.run_dir / "deck.sp"
 
 
+class Task:
+    """Work for run_all that is more than one deck: a name for the progress line and a function that
+    runs its decks and returns the values of its points."""
+
+    def __init__(self, name, execute):
+        self.name = name
+        self.execute = execute
+
+
 def parse(text, deck, points, keys):
     """Values of every point from 'scaline point=N key=value' lines; any gap is an error naming the deck."""
     found = {}
@@ -95,14 +104,16 @@ def run(job, ngspice="ngspice"):
 
 
 def run_all(jobs, workers, label="", stream=sys.stderr):
-    """Every job, one worker each, with progress on the terminal. The first error stops the lot."""
+    """Every job (a Job or a Task), one worker each, with progress on the terminal. The first error stops
+    the lot."""
     if not jobs:
         return []
     started = time.monotonic()
     results = [None] * len(jobs)
     done = 0
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = {pool.submit(run, job): index for index, job in enumerate(jobs)}
+        futures = {(pool.submit(job.execute) if isinstance(job, Task) else pool.submit(run, job)): index
+                   for index, job in enumerate(jobs)}
         try:
             for future in _as_completed(futures):
                 index = futures[future]
