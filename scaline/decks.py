@@ -315,11 +315,12 @@ class Bench:
         name = f"{pin}->{output} {edge_out} {self._state_text(state)}"
         return self.render("delay", "\n".join(lines), arc=name)
 
-    def end_levels(self, stop):
-        """A FIND of every output's level at the window's end, and the names that the point's echo prints."""
+    def end_levels(self, stop, step):
+        """A FIND of every output's level one largest step before the window's end (a FIND at the end itself
+        can fall just outside the run), and the names that the point's echo prints."""
         lines, names = [], []
         for output in self.card.outputs:
-            lines.append(f"meas tran end_{output} find v({node(output)}) at={stop:.6g}")
+            lines.append(f"meas tran end_{output} find v({node(output)}) at={stop - step:.6g}")
             names.append(f"end_{output}=$&end_{output}")
         return lines, names
 
@@ -333,7 +334,7 @@ class Bench:
             lines += self.stimulus(pin, slew, rising, state, farads, stored)
             lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
             lines.append(f"meas tran q_in integ i({source(pin)}_in) from={offset:.6g} to={stop:.6g}")
-            ends, names = self.end_levels(stop)
+            ends, names = self.end_levels(stop, step)
             lines += ends
             lines.append(f'echo "scaline point={index} q_in=$&q_in {" ".join(names)}"')
             lines.append("destroy all")
@@ -351,7 +352,7 @@ class Bench:
                 lines += self.stimulus(pin, slew, rising, state, farads, stored)
                 lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
                 charges, names = self.charge_lines(stop, offset)
-                ends, end_names = self.end_levels(stop)
+                ends, end_names = self.end_levels(stop, step)
                 lines += charges + ends
                 lines.append(f'echo "scaline point={index} window={stop - offset:.6g} '
                              f'{" ".join(names + end_names)}"')

@@ -1,5 +1,6 @@
 """Runs ngspice decks, one process and one thread each, in run folders of their own."""
 
+import math
 import os
 import re
 import subprocess
@@ -65,6 +66,8 @@ def parse(text, deck, points, keys):
             except ValueError:
                 raise SpiceError(f"{deck}: point {index}: {key} was not measured "
                                  f"(a failed measurement or a threshold never crossed)") from None
+            if not math.isfinite(values[key]):
+                raise SpiceError(f"{deck}: point {index}: {key} is {text_value}, no measured value")
         if index in found:
             raise SpiceError(f"{deck}: point {index} reported twice")
         if not 0 <= index < points:

@@ -65,6 +65,10 @@ def result():
         "pg": {"bindings": {pin: {"related_power_pin": "VPWR", "related_ground_pin": "VGND"}
                             for pin in ("A", "SLEEP", "X")},
                "power_down": {"X": {"function": "(!VPWR+!VPB+VGND)", "rails": {}}}},
+        # the kit's 0.17 pF lies past these tables, and the written 0.04 pF keeps 0.379 ns of slew at the
+        # largest input slew inside 0.42 ns
+        "limits": {"X": {"kit_max_capacitance": 0.17, "max_capacitance": 0.04, "max_transition": 0.42,
+                         "at_kit": [], "searched": []}},
         "timing": [arc("A", "rise", "positive_unate", "!SLEEP", 0.0),
                    arc("A", "fall", "positive_unate", "!SLEEP", 0.01),
                    arc("SLEEP", "rise", "negative_unate", "A", 0.02),
@@ -185,3 +189,44 @@ def test_writer_refuses_a_cell_without_measured_rails(tmp_path):
     (measure / f"{CELL}.json").write_text(json.dumps(unmeasured))
     with pytest.raises(liberty.LibertyError, match="no measured rail bindings"):
         liberty.write(build, ROOT / "cells")
+
+
+def test_output_limits_are_the_measured_ones(cell):
+    pin = cell.get_group("pin", "X")
+    assert float(pin["max_capacitance"]) == pytest.approx(0.04, rel=1e-9)
+    assert float(pin["max_transition"]) == pytest.approx(0.42, rel=1e-9)
+
+
+def write_changed(tmp_path, change):
+    build = tmp_path / "build"
+    measure = build / "measure" / CORNER / "plain"
+    measure.mkdir(parents=True)
+    (build / f"kit_header.{CORNER}.json").write_text(json.dumps(HEADER))
+    changed = result()
+    change(changed)
+    (measure / f"{CELL}.json").write_text(json.dumps(changed))
+    return liberty.write(build, ROOT / "cells")
+
+
+@pytest.mark.parametrize("cap, written", [(0.0457, True), (0.0458, False)])
+def test_writer_judges_the_written_limit_on_the_written_tables(tmp_path, cap, written):
+    # the largest input slew's row reaches 0.42 ns at 0.045757 pF
+    def change(measured):
+        measured["limits"]["X"]["max_capacitance"] = cap
+    if written:
+        write_changed(tmp_path, change)
+    else:
+        with pytest.raises(liberty.LibertyError, match="passes max_transition"):
+            write_changed(tmp_path, change)
+
+
+def test_writer_refuses_a_cell_without_measured_output_limits(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no measured output limits"):
+        write_changed(tmp_path, lambda measured: measured.pop("limits"))
+
+
+def test_writer_refuses_a_garbled_table_under_its_limit(tmp_path):
+    def change(measured):
+        measured["timing"][0]["slew"][1][1] = "slow"
+    with pytest.raises(liberty.LibertyError, match="not a number"):
+        write_changed(tmp_path, change)

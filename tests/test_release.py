@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -37,3 +39,30 @@ def test_a_planted_own_check_miss_fails_the_release(ngspice, root, tmp_path):
         failures = release.run(build, ROOT / "cells", root, 2, configs=[], pending_path=pending, stream=log)
     assert len([line for line in failures if line.startswith("scaline check:")]) == 1
     assert f"{LATCH} leakage" in failures[0]
+
+
+def test_a_release_of_another_folder_is_refused_and_names_it(tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    result = subprocess.run([sys.executable, "-m", "scaline", "--build", str(empty), "release", "--jobs", "1"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert str(empty) in result.stderr and "signoff configurations read" in result.stderr
+    assert list(empty.iterdir()) == []
+
+
+def test_the_configurations_read_the_project_build():
+    assert release.configured_build(release.CONFIGS) == (ROOT / "build").resolve()
+
+
+@pytest.mark.parametrize("second, message", [
+    ('[[corner]]\nlib = ["other/lib/a.lib"]\n[library]\nverilog = "build/v/{cell}.v"\n', "2 build folders"),
+    ('[[corner]]\nlib = [\n', "cannot be read"),
+    ('kind = "models"\n', "names no Liberty"),
+])
+def test_configurations_that_read_two_folders_or_none_fail(tmp_path, second, message):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "one.toml").write_text('[[corner]]\nlib = ["build/lib/a.lib"]\n')
+    (tmp_path / "signoff" / "two.toml").write_text(second)
+    with pytest.raises(release.ReleaseError, match=message):
+        release.configured_build(["one", "two"], root=tmp_path)

@@ -112,3 +112,106 @@ def test_window_is_lengthened_at_most_twice_and_only_for_a_missing_crossing(run,
     with pytest.raises(spice.SpiceError, match=message):
         run.delay_run("delay test", arc, True, True, {"SLEEP": 0}, [(0.122474, 0.01)], None, ["delay"])
     assert len(calls) == tries
+
+
+# pin decks cut short at a slow corner: X must end each window within 2 % of its swing (36 mV at 1.8 V)
+
+def pin_runs(misses, calls):
+    """A stand-in for spice.run whose X ends its windows `misses[n]` volts from its level on the n-th run
+    (the last entry for every later run); records each run's deck path and window ends."""
+    def fake(job):
+        calls.append((job.deck_path, [float(line.split()[2]) for line in job.deck.splitlines()
+                                      if line.startswith("tran ")]))
+        miss = misses[min(len(calls), len(misses)) - 1]
+        values = []
+        for index in range(job.points):
+            # capacitance decks of A with SLEEP=0: X rises on point 0 and falls on point 1
+            level = 1 if index == 0 else 0
+            values.append({"q_in": 1.8e-15, "end_X": 1.8 - miss if level else miss})
+        return values
+    return fake
+
+
+def capacitance_task(run, side):
+    run.arcs = [ARC]
+    return next(task for pin, state, task in run.capacitance_jobs() if pin == "A" and state == {"SLEEP": side})
+
+
+def test_a_pin_deck_one_step_short_runs_again_with_a_longer_window(run, monkeypatch):
+    calls = []
+    monkeypatch.setattr(characterise.spice, "run", pin_runs([0.0361, 0.0359], calls))
+    values = capacitance_task(run, 0).execute()
+    assert len(values) == 2 and len(calls) == 2
+    assert all(later > first for first, later in zip(calls[0][1], calls[1][1]))
+
+
+def test_a_pin_deck_inside_its_band_runs_once(run, monkeypatch):
+    calls = []
+    monkeypatch.setattr(characterise.spice, "run", pin_runs([0.0359], calls))
+    capacitance_task(run, 0).execute()
+    assert len(calls) == 1
+
+
+def test_a_pin_deck_that_never_settles_stops_with_its_deck_after_two_doublings(run, monkeypatch):
+    calls = []
+    monkeypatch.setattr(characterise.spice, "run", pin_runs([0.0361], calls))
+    with pytest.raises(characterise.CharacteriseError, match="doubled twice") as error:
+        capacitance_task(run, 0).execute()
+    assert len(calls) == 3 and str(calls[-1][0]) in str(error.value)
+
+
+def test_an_energy_deck_is_judged_against_the_level_its_quiet_output_holds(run, monkeypatch):
+    # A=0 holds X at 0 while SLEEP toggles, so an X near 1.8 V at a window's end is not settled
+    run.arcs = [ARC]
+    task = next(task for pin, state, _, task in run.energy_jobs() if pin == "SLEEP" and state == {"A": 0})
+    runs = []
+
+    def fake(job):
+        runs.append(job.name)
+        return [dict({key: 0.0 for key in job.keys}, window=1e-9, end_X=1.75) for _ in range(job.points)]
+
+    monkeypatch.setattr(characterise.spice, "run", fake)
+    with pytest.raises(characterise.CharacteriseError, match="from its level 0"):
+        task.execute()
+    assert len(runs) == 3
+
+
+@pytest.mark.parametrize("value", ["nan", "garbled", "inf", ""])
+def test_a_garbled_end_level_fails(value):
+    text = f"scaline point=0 q_in=1.8e-15 end_X={value}\nscaline point=1 q_in=1.8e-15 end_X=0.0\n"
+    with pytest.raises(spice.SpiceError, match="end_X"):
+        spice.parse(text, "deck.sp", 2, ["q_in", "end_X"])
+
+
+# output limits: the kit gives X of inputiso0p_1 max_capacitance 0.169383 pF and max_transition 1.505472 ns
+
+def slew_entry(pin, edge, last_row):
+    return {"related_pin": pin, "output": "X", "edge": edge, "index_1": [0.01, 1.5],
+            "index_2": [0.0005, 0.0641533, 0.169383], "slew": [[0.02, 0.3, 0.7], list(last_row)]}
+
+
+def test_only_tables_past_the_kit_limit_are_searched(run):
+    run.result["timing"] = [slew_entry("A", "rise", [0.05, 0.6, 1.7]), slew_entry("A", "fall", [0.05, 0.4, 1.5])]
+    tasks = run.limit_tasks()
+    assert [(output, entry["edge"]) for output, entry in tasks] == [("X", "rise")]
+    entry = run.result["limits"]["X"]
+    assert entry["kit_max_capacitance"] == 0.169383 and entry["max_transition"] == 1.505472
+    assert [row["over"] for row in entry["at_kit"]] == [True, False]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_least_searched_load_is_written_in_either_order(run, order):
+    run.result["timing"] = [slew_entry("A", "rise", [0.05, 0.6, 1.7]), slew_entry("SLEEP", "rise", [0.05, 0.5, 1.9])]
+    tasks = run.limit_tasks()
+    rows = [{"related_pin": "A", "edge": "rise", "load": 0.15}, {"related_pin": "SLEEP", "edge": "rise", "load": 0.13}]
+    if order:
+        tasks, rows = tasks[::-1], rows[::-1]
+    run.apply_limits(tasks, rows)
+    assert run.result["limits"]["X"]["max_capacitance"] == 0.13
+
+
+def test_a_written_limit_that_the_tables_still_pass_stops_the_cell(run):
+    run.result["timing"] = [slew_entry("A", "rise", [0.05, 0.6, 1.7])]
+    tasks = run.limit_tasks()
+    with pytest.raises(characterise.CharacteriseError, match="still passes max_transition"):
+        run.apply_limits(tasks, [{"related_pin": "A", "edge": "rise", "load": 0.168}])
