@@ -389,12 +389,37 @@ Refinement
     cell centres are where signoff samples between the grid lines, so signoff's off-grid check
     runs on points that the refinement never saw.
 
+Output limits
+    Each output's tables are judged at their largest input slew (the last ``index_1``, 1.5 ns) and
+    the kit's ``max_capacitance``, by bilinear interpolation of the measured slews, against the
+    kit's ``max_transition``. The kit set both for its own equal-rail corners. Where a table passes
+    ``max_transition`` there, the load is searched by simulation at that input slew, with the
+    arc's delay deck and its slowest side state. The search runs between the largest grid load that
+    the table holds inside and the next grid load up (or the kit's value, where that comes first):
+    three rounds of seven loads spread evenly, each round keeping the part between the last load
+    inside and the first load outside, so the bracket shrinks 512 times. A load counts as inside
+    only where both the simulation and the written table stay within ``max_transition``. The
+    largest such load, rounded down to 1e-6 pF, is written as ``max_capacitance``, and the kit's
+    ``max_transition`` is kept. The Liberty writer judges every output again on the tables it
+    writes, and stops on a limit that they pass or on a garbled table. ``scaline limits`` lists
+    every output with both figures in ``build/report/limits.txt``.
+
 Capacitance
     Each input is ramped at the middle slew of the kit's grid with every output at the middle
     load, once rising and once falling, for every state of the other inputs. The charge drawn from
     the input's source over the swing gives the capacitance, and the largest over the states is
     written as ``rise_capacitance`` and ``fall_capacitance``, with ``capacitance`` the larger of
     the two.
+
+Settled pin decks
+    The capacitance and input-energy decks integrate over a window sized like the delay window.
+    Each of their points also reads every output one largest time step before the window's end.
+    An output more than 2 % of its swing away from its final level (the card's function of the
+    inputs after the edge, a closed latch keeping its stored level) means the window closed too
+    early. The whole deck then runs again with the settling part of every window doubled, at most
+    twice, and after that the run stops with the deck's path. A capacitance deck of inputiso0p_1
+    whose settling part is cut to 160 ps ends 0.154 V short of the rail and passes on the doubled
+    window with the same charge within 1 % (``tests/test_pin_window_sim.py``).
 
 Internal energy
     For each delay point the charge drawn from every rail is integrated over the window and
@@ -438,6 +463,9 @@ attribute                                      source
 ``timing_sense``, ``when``, ``sdf_cond``       truth table
 ``internal_power``                             measured, with the arc's ``when``
 ``leakage_power`` per state and rail           measured, with ``when`` and ``related_pg_pin``
+``max_capacitance``                            the kit's, or the largest load whose slew stays
+                                               within ``max_transition`` (Output limits)
+``max_transition``                             the kit's
 =============================================  ===================================================
 
 Capacitance is converted from farads in exactly one function, ``scaline.units.capacitance``,
@@ -770,7 +798,9 @@ out of CI too until the Yosys mapping came. inputiso0p_1 carries the isolation f
 library, ``scaline check-constraints`` on every library that holds the latch, the pending list,
 which must be empty, and ``signoff run --release`` on each of the six full configurations. It runs
 every step whatever the others gave and fails on any miss or pending row, so no release is cut
-while a view of the plan is missing.
+while a view of the plan is missing. signoff runs from the project's root and reads the folder
+that the configurations name (``build/``), so ``scaline --build DIR release`` refuses any other
+folder before it runs anything, with an error that names both.
 
 Not built yet
 -------------

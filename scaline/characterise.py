@@ -647,18 +647,33 @@ class CellRun:
         return combined
 
     WINDOW_SCALES = (1, 2, 4)
+    SETTLE_BAND = 0.02
 
     def delay_run(self, name, arc, input_rising, output_rising, state, points, stored, keys):
-        """One delay deck; where an output has not crossed its thresholds by the end of the window, the
-        whole deck runs again with the settling part of every window doubled, at most twice."""
+        """One delay deck; where an output has not crossed its thresholds by the end of the window, or
+        stands more than SETTLE_BAND of its swing from its final level there, the whole deck runs again
+        with the settling part of every window doubled, at most twice; then the run stops with the
+        deck's path."""
+        output = arc["output"]
+        outputs = {output: (self.rails[self.card.ground_of(output)], self.rails[self.card.rail_of(output)])}
+        finals = [{output: int(output_rising)} for _ in points]
         for scale in self.WINDOW_SCALES:
             deck = self.bench.delay(arc, input_rising, output_rising, state, points, stored, scale)
-            label = name if scale == 1 else f"{name} window x{scale}"
+            job = self.job(name if scale == 1 else f"{name} window x{scale}", deck, len(points),
+                           keys + [f"end_{output}"])
             try:
-                return spice.run(self.job(label, deck, len(points), keys))
+                values = spice.run(job)
             except spice.SpiceError as error:
                 if "was not measured" not in str(error) or scale == self.WINDOW_SCALES[-1]:
                     raise
+                continue
+            away = unsettled(values, finals, outputs, self.SETTLE_BAND)
+            if not away:
+                return values
+        index, _, volts, level = away[0]
+        raise CharacteriseError(
+            f"{job.deck_path}: {output} of point {index} stands at {volts:.4f} V at the end of a window "
+            f"doubled twice, more than {100 * self.SETTLE_BAND:g} % of its swing from its level {level}")
 
     def kit_grid(self, arc, output_rising):
         grids = self.kit_cell["pins"][arc["output"]].get("timing_grids", {}).get(arc["related_pin"])
@@ -803,8 +818,6 @@ class CellRun:
     def final_levels(self, after, stored):
         """The level each output ends at once the inputs stand at `after`, a closed latch keeping `stored`."""
         return {output: rails.expected_level(self.card, output, after, stored) for output in self.card.outputs}
-
-    SETTLE_BAND = 0.02
 
     def settled_task(self, name, deck_of, keys, finals):
         """A pin deck for the pool: every output must stand within SETTLE_BAND of its swing of its final

@@ -288,7 +288,8 @@ class Bench:
         return f" td={offset:.6g}" if offset else ""
 
     def delay(self, arc, input_rising, output_rising, state, points, stored=None, scale=1):
-        """One arc, edge and side state over (slew, load) points, all in one ngspice process."""
+        """One arc, edge and side state over (slew, load) points, all in one ngspice process; each point
+        also reads the output one largest time step before its window's end."""
         pin, output = arc["related_pin"], arc["output"]
         edge_in = "rise" if input_rising else "fall"
         edge_out = "rise" if output_rising else "fall"
@@ -309,8 +310,10 @@ class Bench:
                          f"{edge_out}=1{skip}")
             charges, names = self.charge_lines(stop, offset)
             lines += charges
+            lines.append(f"meas tran end_{output} find v({node(output)}) at={stop - step:.6g}")
             lines.append(f'echo "scaline point={index} delay=$&delay t_first=$&t_first '
-                         f't_second=$&t_second window={stop - offset:.6g} {" ".join(names)}"')
+                         f't_second=$&t_second window={stop - offset:.6g} {" ".join(names)} '
+                         f'end_{output}=$&end_{output}"')
             lines.append("destroy all")
         name = f"{pin}->{output} {edge_out} {self._state_text(state)}"
         return self.render("delay", "\n".join(lines), arc=name)

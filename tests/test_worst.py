@@ -32,7 +32,8 @@ def fake_runs(delays):
         for index in range(job.points):
             delay, slew = delays[state]
             values.append({"delay": delay * 1e-9, "t_first": 0.0, "t_second": slew * 1e-9, "window": 1e-9,
-                           "q_VPWR": 0.0, "q_VGND": 0.0, "q_VPB": 0.0, "q_VNB": 0.0})
+                           "q_VPWR": 0.0, "q_VGND": 0.0, "q_VPB": 0.0, "q_VNB": 0.0,
+                           "end_X": 1.8 if " rise " in job.name else 0.0})
         return values
     return run
 
@@ -90,13 +91,41 @@ def test_unsettled_output_runs_again_with_a_longer_window(run, monkeypatch):
         calls.append(stop)
         if len(calls) == 1:
             raise spice.SpiceError(f"{job.deck_path}: point 0: t_second was not measured")
-        return [{"delay": 1.0}]
+        return [{"delay": 1.0, "end_X": 1.8}]
 
     monkeypatch.setattr(characterise.spice, "run", fake)
     arc = {"related_pin": "A", "output": "X"}
     assert run.delay_run("delay test", arc, True, True, {"SLEEP": 0}, [(0.122474, 0.01)], None, ["delay"]) \
-        == [{"delay": 1.0}]
+        == [{"delay": 1.0, "end_X": 1.8}]
     assert len(calls) == 2 and calls[1] > calls[0]
+
+
+def delay_ends(misses, calls, rising=True):
+    """A stand-in for spice.run whose X crosses its thresholds and ends its windows `misses[n]` volts from
+    its level on the n-th run (the last entry for every later run)."""
+    def fake(job):
+        calls.append(job.deck_path)
+        miss = misses[min(len(calls), len(misses)) - 1]
+        return [{"delay": 1.0, "end_X": 1.8 - miss if rising else miss}]
+    return fake
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_a_delay_deck_crossed_but_one_step_short_of_settling_runs_again(run, monkeypatch, rising):
+    calls = []
+    monkeypatch.setattr(characterise.spice, "run", delay_ends([0.0361, 0.0359], calls, rising))
+    arc = {"related_pin": "A", "output": "X"}
+    run.delay_run("delay test", arc, rising, rising, {"SLEEP": 0}, [(0.122474, 0.01)], None, ["delay"])
+    assert len(calls) == 2
+
+
+def test_a_delay_deck_that_never_settles_stops_with_its_deck(run, monkeypatch):
+    calls = []
+    monkeypatch.setattr(characterise.spice, "run", delay_ends([0.0361], calls))
+    arc = {"related_pin": "A", "output": "X"}
+    with pytest.raises(characterise.CharacteriseError, match="doubled twice") as error:
+        run.delay_run("delay test", arc, True, True, {"SLEEP": 0}, [(0.122474, 0.01)], None, ["delay"])
+    assert len(calls) == 3 and str(calls[-1]) in str(error.value)
 
 
 @pytest.mark.parametrize("message, tries", [("t_second was not measured", 3), ("ngspice exited with 1", 1)])

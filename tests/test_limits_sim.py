@@ -1,0 +1,65 @@
+"""A second simulation of one written max_capacitance.
+
+tap_1 at tt_025C_1v40_in1v80 is the cell whose rise slew passes the kit's max_transition furthest at
+the kit's max_capacitance. Its X rise from A is simulated again with the deck of our own energy check
+(scaline/check.py, not the characterisation decks), at the library's largest input slew, at the written
+max_capacitance and at the kit's. A limit off by a factor of 2, or one searched on the fall, would put
+the slew at the written load far from max_transition.
+"""
+
+from pathlib import Path
+
+import pytest
+
+from scaline import check, kit, logic, netlist, plan, spice
+from scaline.cards import load as load_card
+
+ROOT = Path(__file__).resolve().parent.parent
+SAMPLE = ROOT / "lib" / "scaline_lpflow__tt_025C_1v40_in1v80__plain.lib"
+CELL = "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"
+KIT_MAX_CAPACITANCE = 0.128184    # pF, the kit's tt_025C_1v80 value for X
+
+pytestmark = pytest.mark.spice
+
+
+def rise_slew(card, library, cell, root, corner, netlist_path, ports, load_farads, folder):
+    """X's 20 % to 80 % rise time for an A rise at the largest slew of the driver waveform."""
+    entry = {"related_pin": "A", "output": "X", "edge": "rise", "when": None, "sense": "positive_unate",
+             "slew": library["waveform"]["slews"][-1] * library["seconds"], "load": load_farads}
+    case = check.energy_cases(card, entry, logic.Expression(card.functions["X"]))[0]
+    settings = check.energy_settings()
+    sources, start, stop = check.stimulus(card, library, cell, case)
+    lines = check.header_lines(f"{card.name} slew check", root, corner, library, cell, netlist_path, ports, settings)
+    lines += sources
+    step = (stop - start) * settings["step_share"]
+    rail = check.volts_of(library, cell, "X")
+    body = [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+            f"meas tran t_low when v(x)={0.2 * rail:.6g} rise=1 td={start:.6g}",
+            f"meas tran t_high when v(x)={0.8 * rail:.6g} rise=1 td={start:.6g}",
+            'echo "scaline point=0 t_low=$&t_low t_high=$&t_high"']
+    deck = "\n".join(lines + [".control"] + body + ["quit", ".endc", ".end"]) + "\n"
+    measured = spice.run(spice.Job("tap_1 slew check", folder, deck, 1, ["t_low", "t_high"]))[0]
+    return (measured["t_high"] - measured["t_low"]) / library["seconds"]
+
+
+def test_the_written_max_capacitance_holds_the_rise_at_max_transition(ngspice, root, tmp_path):
+    parsed = kit.parse_liberty_file(SAMPLE, check.CheckError)
+    library = check.read_library(SAMPLE, parsed)
+    for key in ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise", "slew_derate_from_library"):
+        assert float(parsed.get(key)) == {"slew_lower_threshold_pct_rise": 20, "slew_upper_threshold_pct_rise": 80,
+                                          "slew_derate_from_library": 1}[key]
+    pin = next(pin for cell in parsed.get_groups("cell") if str(cell.args[0]).strip('"') == CELL
+               for pin in cell.get_groups("pin") if str(pin.args[0]).strip('"') == "X")
+    written, transition = float(pin.get("max_capacitance")), float(pin.get("max_transition"))
+    assert written < KIT_MAX_CAPACITANCE
+
+    card = load_card(ROOT / "cells", CELL)
+    corner = plan.corner("tt_025C_1v40_in1v80")
+    ports, netlist_path = netlist.prepare(card, root, corner["process"], tmp_path / "netlist", "plain", tmp_path)
+    cell = library["cells"][CELL]
+    at_written = rise_slew(card, library, cell, root, corner, netlist_path, ports, written * library["farads"],
+                           tmp_path / "written")
+    at_kit = rise_slew(card, library, cell, root, corner, netlist_path, ports,
+                       KIT_MAX_CAPACITANCE * library["farads"], tmp_path / "kit")
+    assert at_written == pytest.approx(transition, rel=0.03)
+    assert at_kit > 1.5 * transition
