@@ -340,10 +340,16 @@ All points of one arc, edge and side state in one refinement pass share one ngsp
 the model load (0.27 s to 0.50 s in the runs of ``bench/point_cost.py`` listed in
 ``doc/report.rst``) is paid once per deck and pass. The input edge is the library's normalized driver waveform interpolated at
 the slew. The transient window is the edge plus 1 ns plus 30 ns per pF of load, with the maximum
-step one four-hundredth of the window. Where an output has not crossed its
-thresholds by the end of the window (the HL shifter at ``ss_n40C_1v35_in1v76``, where VPWR is 1.35 V
-at -40 C, is the case met so far), the whole deck runs again with the settling part of every
-window doubled, at most twice, so a point is never dropped and a slow corner is never cut short.
+step one four-hundredth of the window. Each point also reads its output one largest time step
+before the window's end. Where an output has not crossed its thresholds by the end of the window
+(the HL shifter at ``ss_n40C_1v35_in1v76``, where VPWR is 1.35 V at -40 C, is the case met so
+far), or stands more than 2 % of its swing away from its final level there, the whole deck runs
+again with the settling part of every window doubled, at most twice, and after that the run stops
+with the deck's path. A point is never dropped, and no charge is integrated over a window that
+ends with the output more than 2 % away from its level: in that HL case the doubled window let X cross both slew
+thresholds and still end 6.6 % short of VPWR, where the supplied charge was 5.7 % short of the
+settled run's and the internal energy 44 % short (``bench/settling.py``, its run in
+``bench/README.rst``; design review Q5).
 
 Runner
 ------
@@ -412,12 +418,13 @@ Capacitance
     the two.
 
 Settled pin decks
-    The capacitance and input-energy decks integrate over a window sized like the delay window.
-    Each of their points also reads every output one largest time step before the window's end.
-    An output more than 2 % of its swing away from its final level (the card's function of the
-    inputs after the edge, a closed latch keeping its stored level) means the window closed too
-    early. The whole deck then runs again with the settling part of every window doubled, at most
-    twice, and after that the run stops with the deck's path. A capacitance deck of inputiso0p_1
+    The capacitance and input-energy decks integrate over a window sized like the delay window,
+    and take the delay decks' settling test. Each of their points reads every output one largest
+    time step before the window's end. An output more than 2 % of its swing away from its final
+    level (the card's function of the inputs after the edge, a closed latch keeping its stored
+    level) means the window closed too early. The whole deck then runs again with the settling
+    part of every window doubled, at most twice, and after that the run stops with the deck's
+    path. A capacitance deck of inputiso0p_1
     whose settling part is cut to 160 ps ends 0.154 V short of the rail and passes on the doubled
     window with the same charge within 1 % (``tests/test_pin_window_sim.py``).
 

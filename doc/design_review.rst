@@ -7,7 +7,8 @@ the review of the revised corner plan (V1 to V4), the cases found while the rail
 built (B1 to B8), the findings of the review of the built parts (P1 to P3), and the cases found
 while the extracted flavour and the bounds were built or read again (E1 to E7), and the cases
 found while the Verilog models and the Yosys mapping were built or compared with signoff's
-verdicts and the kit's models (M1 to M11). Each row
+verdicts and the kit's models (M1 to M11), and the repairs found when what had landed was run again
+on a clean clone (Q1 to Q6). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
 
@@ -459,3 +460,67 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - No change. One rule for every set lets each check find the entry in the set's own library,
        and no set depends on another file. ``build/report/verilog.txt`` lists every set's entries.
      - ``doc/design.rst`` (the documented entry); ``scaline icarus``
+   * - Q1
+     - Every file carried the kit's ``max_capacitance``, which the kit set for its own equal-rail
+       corners, and at that load and the largest input slew our measured output slew passes the
+       kit's ``max_transition``: tap_1's rise at ``tt_025C_1v40_in1v80`` reads 3.06 ns against
+       1.51 ns, and the small gates read 1.7 to 1.8 ns at ``tt_025C_1v80`` (the libraries of the
+       full build at 9f9144d, read with the check's interpolation).
+     - high
+     - Output limits: each output's tables are judged at the largest input slew and the kit's
+       ``max_capacitance``; where one passes ``max_transition``, the largest load inside is
+       searched by simulation at that slew (and must hold in the written table too) and written,
+       with the kit's ``max_transition`` kept. The writer judges every output again on the tables
+       it writes. ``build/report/limits.txt`` lists every change with both figures.
+     - ``tests/test_limits.py`` (a table just past the limit and one just inside, the worst first
+       in either order, garbled tables and simulations, off-grid reads in the last interval);
+       ``tests/test_worst.py`` (which tables are searched, the least load in either order);
+       ``tests/test_liberty_writer.py`` (a written limit just inside and just past, a garbled
+       table); ``tests/test_limits_sim.py`` (second simulation of tap_1's written limit)
+   * - Q2
+     - The input-pin capacitance and energy decks keep the window sized at tt and had no test that
+       the output settled, so an integral over a window that closes early at ``ss_n40C_1v76`` would
+       be a wrong number with no error. With the settling part cut to 160 ps, inputiso0p_1's A
+       capacitance deck at tt ends with X 0.154 V short of the rail.
+     - high
+     - Each point of these decks reads every output one largest step before the window's end; an
+       output more than 2 % of its swing from its final level runs the whole deck again with the
+       settling part doubled, at most twice, and then stops the run with the deck's path.
+     - ``tests/test_worst.py`` (one step outside the band runs again, one step inside runs once,
+       three runs then the deck's path, a quiet output judged at its held level, a garbled end
+       level); ``tests/test_pin_window_sim.py`` (ngspice: a window one doubling short runs again
+       and agrees within 1 %; one still short after two doublings stops)
+   * - Q3
+     - ``scaline --build DIR release`` ran our checks on DIR and signoff on ``build/``, since the
+       configurations name ``build/`` and signoff runs from the project's root, so a release could
+       pass on a folder that was never judged by signoff.
+     - high
+     - The release reads the folder that the configurations name and refuses any other
+       ``--build`` before it runs anything, with an error that names both folders.
+     - ``tests/test_release.py`` (an empty folder is refused by name and left empty; the
+       configurations read ``build/``; configurations that read two folders, none, or cannot be
+       read fail)
+   * - Q4
+     - The missed build budget was not on the list of unmet figures.
+     - medium
+     - ``signoff/pending`` has a ``plan:budget:build`` row with the measured figure and its run;
+       the issue that repairs the build's cost removes it.
+     - ``signoff/pending``, printed by ``.ci/run``
+   * - Q5
+     - The delay decks retried only where the output had not crossed its slew thresholds, so an
+       output that crossed them but had not settled had its charge integrated over a short window:
+       tap_1's A to X rise at ``ss_n40C_1v35_in1v76`` at 1.5 ns and 0.0787 pF, on the once-doubled
+       window, ends 6.6 % short of VPWR with an internal energy 44 % short of the settled one.
+     - high
+     - The delay decks take the same settling test as the pin decks: the output read one largest
+       step before each window's end must stand within 2 % of its swing of its final level, or the
+       deck runs again with the settling part doubled, at most twice.
+     - ``tests/test_worst.py`` (a crossed output one step short of the band runs again, in either
+       direction; one that never settles stops with its deck); ``bench/settling.py`` and its run
+       in ``bench/README.rst``
+   * - Q6
+     - The runner read ``nan`` and ``inf`` as measured values, so a garbled number passed into a
+       table.
+     - medium
+     - A value that is not finite is an error that names the deck and the key.
+     - ``tests/test_worst.py`` (an end level of ``nan``, ``inf``, empty or text fails)

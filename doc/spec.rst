@@ -51,6 +51,29 @@ the other inputs go through all their states, and every case starts from each ou
 turn. An input left open keeps the level it had, so the function is taken with that level. For a
 closed latch the function gives the level it held.
 
+Windows and output limits
+-------------------------
+
+``scaline/characterise.py`` and ``scaline/limits.py`` hold the same figures.
+
+=====================================  ===================================================
+figure                                 limit
+=====================================  ===================================================
+settled output (delay, capacitance     within 2 % of the output's swing of its final
+and input-energy decks)                level, read one largest time step before the
+                                       window's end; otherwise the settling part of
+                                       every window of the deck doubles, at most twice,
+                                       and then the run stops
+output slew at ``max_capacitance``     at most the kit's ``max_transition``, at the
+                                       table's largest input slew, in every table of the
+                                       output, both in simulation and in the written
+                                       table
+search for ``max_capacitance``         3 rounds of 7 loads spread evenly over the
+                                       bracket, from the largest grid load inside to the
+                                       next one up (or the kit's value); the written load
+                                       is rounded down to 1e-6 pF
+=====================================  ===================================================
+
 Leakage and internal energy
 ---------------------------
 

@@ -655,19 +655,18 @@ class CellRun:
         with the settling part of every window doubled, at most twice; then the run stops with the
         deck's path."""
         output = arc["output"]
-        outputs = {output: (self.rails[self.card.ground_of(output)], self.rails[self.card.rail_of(output)])}
         finals = [{output: int(output_rising)} for _ in points]
         for scale in self.WINDOW_SCALES:
             deck = self.bench.delay(arc, input_rising, output_rising, state, points, stored, scale)
             job = self.job(name if scale == 1 else f"{name} window x{scale}", deck, len(points),
-                           keys + [f"end_{output}"])
+                           keys + end_keys([output]))
             try:
                 values = spice.run(job)
             except spice.SpiceError as error:
                 if "was not measured" not in str(error) or scale == self.WINDOW_SCALES[-1]:
                     raise
                 continue
-            away = unsettled(values, finals, outputs, self.SETTLE_BAND)
+            away = unsettled(values, finals, self.SETTLE_BAND)
             if not away:
                 return values
         index, _, volts, level = away[0]
@@ -824,16 +823,14 @@ class CellRun:
         level at the end of each window, or the whole deck runs again with the settling part of every
         window doubled, at most twice; then the run stops with the deck's path. `deck_of(scale)` writes
         the deck and `finals` holds the final levels of each point."""
-        outputs = {output: (self.rails[self.card.ground_of(output)], self.rails[self.card.rail_of(output)])
-                   for output in self.card.outputs}
-        keys = keys + [f"end_{output}" for output in outputs]
+        keys = keys + end_keys(self.card.outputs)
 
         def execute():
             for scale in self.WINDOW_SCALES:
                 job = self.job(name if scale == 1 else f"{name} window x{scale}", deck_of(scale), len(finals),
                                keys)
                 values = spice.run(job)
-                away = unsettled(values, finals, outputs, self.SETTLE_BAND)
+                away = unsettled(values, finals, self.SETTLE_BAND)
                 if not away:
                     return values
             index, output, volts, level = away[0]
@@ -915,17 +912,21 @@ class CellRun:
         self.result["input_energy"] = found
 
 
-def unsettled(values, finals, outputs, band):
+def end_keys(outputs):
+    """The keys of each output's level at a window's end and of its rail levels as the deck applied them."""
+    return [f"{prefix}_{output}" for output in outputs for prefix in ("end", "lo", "hi")]
+
+
+def unsettled(values, finals, band):
     """(point, output, volts, level) of every output that ends a window more than `band` of its swing away
-    from its final level; `outputs` maps each output to its (low, high) rail voltages."""
+    from its final level; the swing is the deck's own, between the output's lo_ and hi_ parameters."""
     if len(values) != len(finals):
         raise CharacteriseError(f"{len(values)} points measured against {len(finals)} final levels")
     away = []
     for index, (measured, levels) in enumerate(zip(values, finals)):
         for output, level in levels.items():
-            low, high = outputs[output]
             volts = measured[f"end_{output}"]
-            if not rails.settled(volts, level, low, high, band):
+            if not rails.settled(volts, level, measured[f"lo_{output}"], measured[f"hi_{output}"], band):
                 away.append((index, output, volts, level))
     return away
 

@@ -309,22 +309,22 @@ class Bench:
             lines.append(f"meas tran t_second when v({node(output)})=$&{second}_{edge_out}_{output} "
                          f"{edge_out}=1{skip}")
             charges, names = self.charge_lines(stop, offset)
-            lines += charges
-            lines.append(f"meas tran end_{output} find v({node(output)}) at={stop - step:.6g}")
+            ends, end_names = self.end_levels(stop, step, [output])
+            lines += charges + ends
             lines.append(f'echo "scaline point={index} delay=$&delay t_first=$&t_first '
-                         f't_second=$&t_second window={stop - offset:.6g} {" ".join(names)} '
-                         f'end_{output}=$&end_{output}"')
+                         f't_second=$&t_second window={stop - offset:.6g} {" ".join(names + end_names)}"')
             lines.append("destroy all")
         name = f"{pin}->{output} {edge_out} {self._state_text(state)}"
         return self.render("delay", "\n".join(lines), arc=name)
 
-    def end_levels(self, stop, step):
-        """A FIND of every output's level one largest step before the window's end (a FIND at the end itself
-        can fall just outside the run), and the names that the point's echo prints."""
+    def end_levels(self, stop, step, outputs=None):
+        """A FIND of each output's level one largest step before the window's end (a FIND at the end itself
+        can fall just outside the run), and the names that the point's echo prints: that level and the
+        output's rail levels as the deck applied them."""
         lines, names = [], []
-        for output in self.card.outputs:
+        for output in outputs or self.card.outputs:
             lines.append(f"meas tran end_{output} find v({node(output)}) at={stop - step:.6g}")
-            names.append(f"end_{output}=$&end_{output}")
+            names += [f"end_{output}=$&end_{output}", f"lo_{output}=$&lo_{output}", f"hi_{output}=$&hi_{output}"]
         return lines, names
 
     def capacitance(self, pin, state, slew, loads, edges=(True, False), stored=None, scale=1):

@@ -33,7 +33,7 @@ def fake_runs(delays):
             delay, slew = delays[state]
             values.append({"delay": delay * 1e-9, "t_first": 0.0, "t_second": slew * 1e-9, "window": 1e-9,
                            "q_VPWR": 0.0, "q_VGND": 0.0, "q_VPB": 0.0, "q_VNB": 0.0,
-                           "end_X": 1.8 if " rise " in job.name else 0.0})
+                           "end_X": 1.8 if " rise " in job.name else 0.0, "lo_X": 0.0, "hi_X": 1.8})
         return values
     return run
 
@@ -91,12 +91,12 @@ def test_unsettled_output_runs_again_with_a_longer_window(run, monkeypatch):
         calls.append(stop)
         if len(calls) == 1:
             raise spice.SpiceError(f"{job.deck_path}: point 0: t_second was not measured")
-        return [{"delay": 1.0, "end_X": 1.8}]
+        return [{"delay": 1.0, "end_X": 1.8, "lo_X": 0.0, "hi_X": 1.8}]
 
     monkeypatch.setattr(characterise.spice, "run", fake)
     arc = {"related_pin": "A", "output": "X"}
     assert run.delay_run("delay test", arc, True, True, {"SLEEP": 0}, [(0.122474, 0.01)], None, ["delay"]) \
-        == [{"delay": 1.0, "end_X": 1.8}]
+        == [{"delay": 1.0, "end_X": 1.8, "lo_X": 0.0, "hi_X": 1.8}]
     assert len(calls) == 2 and calls[1] > calls[0]
 
 
@@ -106,7 +106,7 @@ def delay_ends(misses, calls, rising=True):
     def fake(job):
         calls.append(job.deck_path)
         miss = misses[min(len(calls), len(misses)) - 1]
-        return [{"delay": 1.0, "end_X": 1.8 - miss if rising else miss}]
+        return [{"delay": 1.0, "end_X": 1.8 - miss if rising else miss, "lo_X": 0.0, "hi_X": 1.8}]
     return fake
 
 
@@ -156,7 +156,7 @@ def pin_runs(misses, calls):
         for index in range(job.points):
             # capacitance decks of A with SLEEP=0: X rises on point 0 and falls on point 1
             level = 1 if index == 0 else 0
-            values.append({"q_in": 1.8e-15, "end_X": 1.8 - miss if level else miss})
+            values.append({"q_in": 1.8e-15, "end_X": 1.8 - miss if level else miss, "lo_X": 0.0, "hi_X": 1.8})
         return values
     return fake
 
@@ -197,7 +197,7 @@ def test_an_energy_deck_is_judged_against_the_level_its_quiet_output_holds(run, 
 
     def fake(job):
         runs.append(job.name)
-        return [dict({key: 0.0 for key in job.keys}, window=1e-9, end_X=1.75) for _ in range(job.points)]
+        return [dict({key: 0.0 for key in job.keys}, window=1e-9, end_X=1.75, hi_X=1.8) for _ in range(job.points)]
 
     monkeypatch.setattr(characterise.spice, "run", fake)
     with pytest.raises(characterise.CharacteriseError, match="from its level 0"):
@@ -244,3 +244,17 @@ def test_a_written_limit_that_the_tables_still_pass_stops_the_cell(run):
     tasks = run.limit_tasks()
     with pytest.raises(characterise.CharacteriseError, match="still passes max_transition"):
         run.apply_limits(tasks, [{"related_pin": "A", "edge": "rise", "load": 0.168}])
+
+
+def test_an_output_is_judged_on_the_rail_levels_that_its_deck_applied(run, monkeypatch):
+    # a deck whose output rail stands at 1.4 V settles at 1.4 V, whatever the corner says
+    calls = []
+
+    def fake(job):
+        calls.append(job.name)
+        return [{"delay": 1.0, "end_X": 1.399, "lo_X": 0.0, "hi_X": 1.4}]
+
+    monkeypatch.setattr(characterise.spice, "run", fake)
+    arc = {"related_pin": "A", "output": "X"}
+    run.delay_run("delay test", arc, True, True, {"SLEEP": 0}, [(0.122474, 0.01)], None, ["delay"])
+    assert len(calls) == 1

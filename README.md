@@ -5,7 +5,9 @@ isolation cells) with ngspice, starting from the kit's own netlists, and writes 
 low-power attributes that flows read: pg pins, isolation and level shifter attributes, enable arcs
 with their `when` conditions, internal power and leakage per state and rail. Every number in the
 written tables comes from our own ngspice runs. The kit's Liberty supplies only the header, the
-index grids and the limits. The rail bindings and `power_down_function` of every pin are measured
+index grids, `max_transition` and `max_capacitance`. Where the kit's `max_capacitance` would let our
+measured output slew pass `max_transition` at the largest input slew, the largest load that keeps it
+inside is found by simulation and written instead. The rail bindings and `power_down_function` of every pin are measured
 too, and compared with the kit's values.
 
 The six cells are the isolation gates `lpflow_inputiso0p_1`, `lpflow_inputiso1p_1` and
@@ -69,6 +71,8 @@ in the project folder as they are written.
 | `.venv/bin/scaline noise-floor` | measures how far leakage and energy move over simulator settings that should not move them, in build/report/noise_floor.txt |
 | `.venv/bin/scaline check-constraints --corner tt_025C_1v80` | simulates each latch's written setup, hold and pulse width at chosen entries, at the value and one step past it |
 | `.venv/bin/scaline rails` | compares the measured rail bindings and `power_down_function` with the kit's, and lists the level shifters' lowest working rails, in build/report/rails.txt |
+| `.venv/bin/scaline limits` | lists each output's `max_capacitance`, the kit's against the one written, with the slew at each, in build/report/limits.txt |
+| `.venv/bin/scaline release` | every own check on every built library, signoff/pending empty, and every full configuration with `--release`; it judges build/, the folder the configurations read, and refuses any other `--build` |
 | `.venv/bin/scaline kit-check` | looks for the plan's six cells in every view of the installed kit |
 | `.venv/bin/scaline pending` | prints signoff/pending and fails on a row that names an accuracy check |
 | `signoff run signoff/ci_lpflow.toml` | signs off what CI builds at `tt_025C_1v80`; `ci_lpflow_extracted.toml`, `ci_lpflow_lh.toml` and `ci_lpflow_hl.toml` do the same for the extracted flavour and the two-rail corners |
