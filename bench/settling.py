@@ -1,15 +1,4 @@
-"""How far an output stands from its final level at the end of a delay window, and what that does to the
-integrated charge: one delay deck of one arc at its largest slew and load, run with the settling part
-of the window at 1, 2, 4 and 8 times its size, without the retry that the characterisation adds.
-
-    .venv/bin/python bench/settling.py --corner ss_n40C_1v35_in1v76 --cell lpflow_lsbuf_lh_hl_isowell_tap_1 \\
-        --pin A --side "" --rising
-
-It prints each window's length, the output's level one largest step before its end and its shortfall
-against the output's rail, the supplied energy (every rail's charge times its voltage), the internal
-energy (less the load's C V^2 on a rise; leakage is left out) and the 20 % to 80 % slew. A window whose
-output never crossed its thresholds is listed as such. It checks nothing and is not part of the tests.
-"""
+"""Where a delay window ends against the settling of its output, and what that does to the charge."""
 
 import argparse
 import sys
@@ -24,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", required=True)
     parser.add_argument("--cell", required=True, help="short name, as in cells/")
     parser.add_argument("--pin", required=True, help="the arc's related pin; the output is the cell's first")

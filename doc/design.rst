@@ -424,9 +424,9 @@ Settled pin decks
     level (the card's function of the inputs after the edge, a closed latch keeping its stored
     level) means the window closed too early. The whole deck then runs again with the settling
     part of every window doubled, at most twice, and after that the run stops with the deck's
-    path. A capacitance deck of inputiso0p_1
-    whose settling part is cut to 160 ps ends 0.154 V short of the rail and passes on the doubled
-    window with the same charge within 1 % (``tests/test_pin_window_sim.py``).
+    path. In ``tests/test_pin_window_sim.py`` a capacitance deck of inputiso0p_1 at tt whose
+    settling part is cut to 160 ps ends with X outside the band, runs again on the doubled window
+    and gives the same charge within 1 %, and one cut to 20 ps stops after its third run.
 
 Internal energy
     For each delay point the charge drawn from every rail is integrated over the window and

@@ -464,8 +464,8 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - Every file carried the kit's ``max_capacitance``, which the kit set for its own equal-rail
        corners, and at that load and the largest input slew our measured output slew passes the
        kit's ``max_transition``: tap_1's rise at ``tt_025C_1v40_in1v80`` reads 3.06 ns against
-       1.51 ns, and the small gates read 1.7 to 1.8 ns at ``tt_025C_1v80`` (the libraries of the
-       full build at 9f9144d, read with the check's interpolation).
+       1.51 ns, and the small gates read 1.70 to 1.79 ns at ``tt_025C_1v80`` (the full build in
+       ``doc/report.rst``, Output limits and settled windows).
      - high
      - Output limits: each output's tables are judged at the largest input slew and the kit's
        ``max_capacitance``; where one passes ``max_transition``, the largest load inside is
@@ -480,8 +480,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
    * - Q2
      - The input-pin capacitance and energy decks keep the window sized at tt and had no test that
        the output settled, so an integral over a window that closes early at ``ss_n40C_1v76`` would
-       be a wrong number with no error. With the settling part cut to 160 ps, inputiso0p_1's A
-       capacitance deck at tt ends with X 0.154 V short of the rail.
+       be a wrong number with no error.
      - high
      - Each point of these decks reads every output one largest step before the window's end; an
        output more than 2 % of its swing from its final level runs the whole deck again with the
@@ -517,7 +516,8 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        deck runs again with the settling part doubled, at most twice.
      - ``tests/test_worst.py`` (a crossed output one step short of the band runs again, in either
        direction; one that never settles stops with its deck); ``bench/settling.py`` and its run
-       in ``bench/README.rst``
+       in ``bench/README.rst``; the full build in ``doc/report.rst``, where tap_1's rise_power at
+       the largest load of three HL files was negative before
    * - Q6
      - The runner read ``nan`` and ``inf`` as measured values, so a garbled number passed into a
        table.

@@ -178,6 +178,80 @@ fail with the input rail at 1.2 V and with VPWR at 1.2 V, and at ``ff_n40C_1v95`
 VPWR at 1.2 V. Their lowest working input rails are 1.26 V at ss for both shifters, and 1.10 V
 (isowell_4) and 1.20 V (tap_1) at ff.
 
+Output limits and settled windows
+---------------------------------
+
+From ``make libs JOBS=6`` on a fresh clone of commit 23aac2b (``taskset -c 2-7``, 2317 s, while
+tests ran on the other two cores), which wrote ``build/report/limits.txt``. Later commits change
+no deck and no measurement. A slew that passes ``max_transition`` at the kit's
+``max_capacitance`` and the largest input slew (1.5 ns) is the table's value there, from the
+slowest table of the output, and the written value is the largest load inside found by
+simulation. The kit's ``max_transition`` is kept, between 1.486 and 1.511 ns.
+
+=========================  =========  ==============  ==============  ===========  ============
+corner                     flavour    cell, output    kit value (pF)  slew there   written (pF)
+=========================  =========  ==============  ==============  ===========  ============
+``tt_025C_1v80``           plain      inputiso0p_1 X  0.169383        1.7851 ns    0.142664
+``tt_025C_1v80``           plain      inputiso1p_1 X  0.164805        1.7363 ns    0.14247
+``tt_025C_1v80``           plain      latch Q         0.162058        1.7083 ns    0.142287
+``tt_025C_1v80``           plain      tap_1 X         0.128184        1.6997 ns    0.113534
+``tt_025C_1v80``           extracted  inputiso0p_1 X  0.169383        1.7941 ns    0.141842
+``tt_025C_1v80``           extracted  inputiso1p_1 X  0.164805        1.7473 ns    0.141473
+``tt_025C_1v80``           extracted  latch Q         0.162058        1.7165 ns    0.141504
+``tt_025C_1v80``           extracted  tap_1 X         0.128184        1.7107 ns    0.112779
+``ss_n40C_1v76``           extracted  inputiso0p_1 X  0.108042        1.5566 ns    0.104045
+``ss_n40C_1v76``           extracted  inputiso1p_1 X  0.105296        1.5193 ns    0.104567
+``ss_n40C_1v76``           extracted  tap_1 X         0.078745        1.4957 ns    0.078219
+``ff_n40C_1v95``           plain      inputiso0p_1 X  0.223399        2.1102 ns    0.158782
+``ff_n40C_1v95``           plain      inputiso1p_1 X  0.217905        2.0581 ns    0.159362
+``ff_n40C_1v95``           plain      latch Q         0.214243        2.0239 ns    0.158905
+``ff_n40C_1v95``           plain      tap_1 X         0.172129        1.9100 ns    0.135937
+``tt_025C_1v80_in1v40``    plain      tap_1 X         0.128184        1.6997 ns    0.113534
+``tt_025C_1v80_in1v40``    extracted  tap_1 X         0.128184        1.7107 ns    0.112779
+``ss_n40C_1v76_in1v35``    extracted  tap_1 X         0.078745        1.4957 ns    0.078219
+``ff_n40C_1v95_in1v56``    plain      tap_1 X         0.172129        1.9100 ns    0.135937
+``tt_025C_1v40_in1v80``    plain      tap_1 X         0.128184        3.0556 ns    0.062939
+``tt_025C_1v40_in1v80``    extracted  tap_1 X         0.128184        3.0761 ns    0.062033
+``ss_n40C_1v35_in1v76``    extracted  tap_1 X         0.078745        4.5117 ns    0.024949
+``ff_n40C_1v56_in1v95``    plain      tap_1 X         0.172129        2.8268 ns    0.091587
+=========================  =========  ==============  ==============  ===========  ============
+
+These 23 outputs change. In every one the slowest table is a rise (from A, from SLEEP or from
+D), so the output's pull-up sets the limit. isobufsrc_8 and isowell_4 stay inside the kit's
+value at every corner (1.02 to 1.45 ns), and so does the latch at ``ss_n40C_1v76`` (1.4907 ns).
+The kit set its values for its own equal-rail corners. Our equal-rail rises at the kit's load run
+0.6 % to 40 % past ``max_transition``. At the HL corners, where tap_1's VPWR is its lower rail,
+its rise runs 1.9 to 3 times past it, so its written limit falls to between a third and a half
+of the kit's. The second
+simulation of ``tests/test_limits_sim.py`` (the energy check's own deck) gives tap_1's rise at
+``tt_025C_1v40_in1v80`` plain as 1.50684 ns at the written 0.062939 pF, against 1.50688 ns in
+the search and 1.508223 ns allowed, and 3.05551 ns at the kit's 0.128184 pF (its ``rise_slew`` run
+once on the committed sample, at the commit that added it).
+
+The settling test ran 12 decks again with a doubled window, and one of them (tap_1's A to X
+rise at ``ss_n40C_1v35_in1v76``, first grid pass) a second time. None stopped the build. Every one
+is a tap_1 rise, except for tap_1's A capacitance deck at ``ss_n40C_1v35_in1v76``, whose
+capacitance moved by 0.01 %. Against the libraries of the full build at 9f9144d (written by the
+code of 71f3832), the delays move by 0.06 % at most and the slews by 0.6 % at most (the larger
+time step of a doubled window), while tap_1's A to X rise_power at the smallest slew and largest
+load moves a long way:
+
+=======================  =========  ====================  ====================
+corner                   flavour    before (pJ)           now (pJ)
+=======================  =========  ====================  ====================
+``tt_025C_1v40_in1v80``  plain      -0.01337              0.01451
+``tt_025C_1v40_in1v80``  extracted  -0.00552              0.02569
+``ss_n40C_1v35_in1v76``  extracted  -0.00216              0.02205
+``ff_n40C_1v56_in1v95``  plain      0.00930               0.01880
+``ss_n40C_1v76``         extracted  0.03539               0.04143
+``ss_n40C_1v76_in1v35``  extracted  0.03405               0.04016
+=======================  =========  ====================  ====================
+
+The earlier windows had let X cross its slew thresholds and stop short of VPWR, so the load's
+C V\ :sup:`2` was subtracted from a supply charge that had not all been drawn, and the internal
+energy came out short or negative. ``scaline check`` judges each table at its middle entry, so
+it did not see these corners of the tables.
+
 Extracted flavour
 -----------------
 

@@ -650,26 +650,30 @@ class CellRun:
     SETTLE_BAND = 0.02
 
     def delay_run(self, name, arc, input_rising, output_rising, state, points, stored, keys):
-        """One delay deck; where an output has not crossed its thresholds by the end of the window, or
-        stands more than SETTLE_BAND of its swing from its final level there, the whole deck runs again
-        with the settling part of every window doubled, at most twice; then the run stops with the
-        deck's path."""
+        """One delay deck, run until its output has crossed its thresholds and settled (settled_run)."""
         output = arc["output"]
-        finals = [{output: int(output_rising)} for _ in points]
+        return self.settled_run(
+            name, lambda scale: self.bench.delay(arc, input_rising, output_rising, state, points, stored, scale),
+            keys + end_keys([output]), [{output: int(output_rising)} for _ in points], crossing=True)
+
+    def settled_run(self, name, deck_of, keys, finals, crossing=False):
+        """Values of a deck whose outputs all stand within SETTLE_BAND of their swing of their final levels
+        one step before the end of each window. Otherwise, and with `crossing` where an output has not
+        crossed a threshold, the whole deck runs again with the settling part of every window doubled,
+        at most twice; then the run stops with the deck's path. `deck_of(scale)` writes the deck and
+        `finals` holds the final level of each output at each point."""
         for scale in self.WINDOW_SCALES:
-            deck = self.bench.delay(arc, input_rising, output_rising, state, points, stored, scale)
-            job = self.job(name if scale == 1 else f"{name} window x{scale}", deck, len(points),
-                           keys + end_keys([output]))
+            job = self.job(name if scale == 1 else f"{name} window x{scale}", deck_of(scale), len(finals), keys)
             try:
                 values = spice.run(job)
             except spice.SpiceError as error:
-                if "was not measured" not in str(error) or scale == self.WINDOW_SCALES[-1]:
+                if not crossing or "was not measured" not in str(error) or scale == self.WINDOW_SCALES[-1]:
                     raise
                 continue
             away = unsettled(values, finals, self.SETTLE_BAND)
             if not away:
                 return values
-        index, _, volts, level = away[0]
+        index, output, volts, level = away[0]
         raise CharacteriseError(
             f"{job.deck_path}: {output} of point {index} stands at {volts:.4f} V at the end of a window "
             f"doubled twice, more than {100 * self.SETTLE_BAND:g} % of its swing from its level {level}")
@@ -819,25 +823,9 @@ class CellRun:
         return {output: rails.expected_level(self.card, output, after, stored) for output in self.card.outputs}
 
     def settled_task(self, name, deck_of, keys, finals):
-        """A pin deck for the pool: every output must stand within SETTLE_BAND of its swing of its final
-        level at the end of each window, or the whole deck runs again with the settling part of every
-        window doubled, at most twice; then the run stops with the deck's path. `deck_of(scale)` writes
-        the deck and `finals` holds the final levels of each point."""
+        """A pin deck for the pool, run until every output has settled (settled_run)."""
         keys = keys + end_keys(self.card.outputs)
-
-        def execute():
-            for scale in self.WINDOW_SCALES:
-                job = self.job(name if scale == 1 else f"{name} window x{scale}", deck_of(scale), len(finals),
-                               keys)
-                values = spice.run(job)
-                away = unsettled(values, finals, self.SETTLE_BAND)
-                if not away:
-                    return values
-            index, output, volts, level = away[0]
-            raise CharacteriseError(
-                f"{job.deck_path}: {output} of point {index} stands at {volts:.4f} V at the end of a window "
-                f"doubled twice, more than {100 * self.SETTLE_BAND:g} % of its swing from its level {level}")
-        return spice.Task(f"{short(self.card.name)} {name}", execute)
+        return spice.Task(f"{short(self.card.name)} {name}", lambda: self.settled_run(name, deck_of, keys, finals))
 
     def apply_capacitance(self, jobs, values):
         found = {}

@@ -1,15 +1,4 @@
-"""Output limits: the largest load whose output slew stays within max_transition at the largest input slew.
-
-The kit set max_capacitance and max_transition for its own equal-rail corners. Each output's written
-tables are judged at their largest input slew (the last index_1) and the kit's max_capacitance, by
-bilinear interpolation of our own measured slews. Where a table passes the kit's max_transition there,
-the load is searched by simulation at that input slew, between the largest grid load that the table
-holds inside and the next one up: ROUNDS rounds of POINTS loads spread evenly across the bracket, each
-round keeping the part between the last load inside and the first load outside. A load counts as inside
-only where both the simulation and the written table stay within max_transition, and the written
-max_capacitance is the largest such load, rounded down to 1e-6 of the library's capacitance unit. The
-kit's max_transition is kept.
-"""
+"""Output limits: the largest load whose slew stays within max_transition at the largest input slew."""
 
 import math
 
@@ -120,6 +109,7 @@ def search(entry, max_capacitance, max_transition, simulate):
     arc's side states, in the table's unit.
     """
     low, low_slew, high = bracket(entry, max_capacitance, max_transition)
+    grid_load = low
     count = 0
     for _ in range(ROUNDS):
         loads = [low + (high - low) * step / (POINTS + 1) for step in range(1, POINTS + 1)]
@@ -135,4 +125,6 @@ def search(entry, max_capacitance, max_transition, simulate):
             else:
                 high = load
                 break
-    return round(math.floor(low * 10 ** DIGITS) / 10 ** DIGITS, DIGITS), low_slew, count
+    # rounded down, but never below the grid load that the table already holds inside
+    written = round(math.floor(low * 10 ** DIGITS) / 10 ** DIGITS, DIGITS)
+    return max(written, grid_load), low_slew, count

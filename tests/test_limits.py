@@ -129,3 +129,37 @@ def test_search_where_no_searched_load_is_inside_keeps_the_grid_load():
 def test_a_garbled_simulation_fails(answer, message):
     with pytest.raises(limits.LimitError, match=message):
         limits.search(entry(), 0.2, 0.8, answer)
+
+
+@pytest.mark.parametrize("transition, over", [(0.4999, True), (0.5, False)])
+def test_a_slew_equal_to_the_limit_is_inside(transition, over):
+    # on the grid load 0.05 pF the largest input slew's row holds 0.50 ns
+    assert limits.judge([entry()], 0.05, transition)[0]["over"] is over
+
+
+def recording(crossing):
+    """A stand-in simulation with its slew reaching 0.8 ns at `crossing`; records every load inside."""
+    inside = []
+
+    def simulate(loads):
+        slews = [0.8 * load / crossing for load in loads]
+        inside.extend(load for load, slew in zip(loads, slews) if slew <= 0.8)
+        return slews
+    return simulate, inside
+
+
+@pytest.mark.parametrize("crossing", [0.0875, 0.09123456, 0.0666666])
+def test_the_written_load_is_the_largest_inside_rounded_down(crossing):
+    simulate, inside = recording(crossing)
+    load, _, _ = limits.search(entry(), 0.2, 0.8, simulate)
+    largest = max(inside)
+    assert load <= largest and largest - load < 10 ** -limits.DIGITS
+    assert load == math.floor(largest * 10 ** limits.DIGITS) / 10 ** limits.DIGITS
+
+
+def test_a_grid_load_past_the_rounding_is_written_as_it_is():
+    # the grid load inside has seven decimals, and no searched load is inside
+    ys = [0.0012345678, 0.05, 0.2]
+    table = entry([[0.02, 0.30, 1.00], [0.05, 0.40, 1.20], [0.10, 0.50, 1.40]], ys=ys)
+    load, slew, _ = limits.search(table, 0.2, 0.2, lambda loads: [1.0] * len(loads))
+    assert (load, slew) == (0.0012345678, 0.10)

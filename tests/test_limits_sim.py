@@ -1,11 +1,4 @@
-"""A second simulation of one written max_capacitance.
-
-tap_1 at tt_025C_1v40_in1v80 is the cell whose rise slew passes the kit's max_transition furthest at
-the kit's max_capacitance. Its X rise from A is simulated again with the deck of our own energy check
-(scaline/check.py, not the characterisation decks), at the library's largest input slew, at the written
-max_capacitance and at the kit's. A limit off by a factor of 2, or one searched on the fall, would put
-the slew at the written load far from max_transition.
-"""
+"""A second simulation of tap_1's written max_capacitance at tt_025C_1v40_in1v80, with our energy check's deck."""
 
 from pathlib import Path
 
@@ -61,5 +54,7 @@ def test_the_written_max_capacitance_holds_the_rise_at_max_transition(ngspice, r
                            tmp_path / "written")
     at_kit = rise_slew(card, library, cell, root, corner, netlist_path, ports,
                        KIT_MAX_CAPACITANCE * library["farads"], tmp_path / "kit")
-    assert at_written == pytest.approx(transition, rel=0.03)
+    # within max_transition, less the 0.1 % that two different decks may differ by, and within the 1 %
+    # that the search's last bracket spans
+    assert 0.99 * transition <= at_written <= 1.001 * transition
     assert at_kit > 1.5 * transition

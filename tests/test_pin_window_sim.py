@@ -1,7 +1,4 @@
-"""Pin decks whose window closes before the output settles: a real ngspice run of inputiso0p_1's A
-capacitance deck (SLEEP=0, so X follows A) at the nominal slew and load, with the settling part of the
-window cut down. At tt the output is 0.154 V from its level 160 ps after the input edge and 4.5 mV
-from it 320 ps after (runs of this deck with the working tree before commit, one at each length)."""
+"""Pin decks whose window closes before the output settles, run in ngspice."""
 
 import json
 from pathlib import Path
@@ -43,6 +40,10 @@ def test_a_window_one_doubling_too_short_runs_again_and_agrees_with_a_long_one(c
     monkeypatch.setattr(decks, "SETTLE_PER_FARAD", 0.0)
     short = task(cell).execute()
     assert windows(cell) == ["capacitance_A_0", "capacitance_A_0_window_x2"]
+    # the first window ended with the rising X more than 2 % of 1.8 V short of VPWR
+    first = (cell.run_dir / "capacitance_A_0" / "deck.log").read_text()
+    rising = next(line for line in first.splitlines() if line.startswith("scaline point=0 "))
+    assert float(rising.split("end_X=")[1].split()[0]) < 1.8 - 0.036
     for long_point, short_point in zip(full, short):
         assert short_point["q_in"] == pytest.approx(long_point["q_in"], rel=0.01)
 

@@ -57,6 +57,7 @@ def test_the_configurations_read_the_project_build():
 
 @pytest.mark.parametrize("second, message", [
     ('[[corner]]\nlib = ["other/lib/a.lib"]\n[library]\nverilog = "build/v/{cell}.v"\n', "2 build folders"),
+    ('[[corner]]\nlib = ["build/lib/a.lib"]\n[library]\nverilog = "other/v/{cell}.v"\n', "2 build folders"),
     ('[[corner]]\nlib = [\n', "cannot be read"),
     ('kind = "models"\n', "names no Liberty"),
 ])

@@ -149,3 +149,33 @@ def test_summary_splits_the_kit_median_by_cell(tmp_path):
 def test_summary_stops_when_the_table_does_not_give_signoffs_median(tmp_path):
     with pytest.raises(report.ReportError, match="its reference table gives 10.000 %"):
         run_with_median(tmp_path, 10.5)
+
+
+def limits_result(corner, kit_cap, cap, slew):
+    row = {"related_pin": "A", "edge": "rise", "input_slew": 1.5, "slew": slew, "over": slew > 1.5}
+    searched = [] if cap == kit_cap else [{"related_pin": "A", "edge": "rise", "input_slew": 1.5, "load": cap,
+                                           "slew": 1.499, "simulated": 21}]
+    return {"cell": "sky130_fd_sc_hd__c", "corner": corner, "flavour": "plain",
+            "limits": {"X": {"kit_max_capacitance": kit_cap, "max_capacitance": cap, "max_transition": 1.5,
+                             "at_kit": [row], "searched": searched}}}
+
+
+def test_limits_summary_lists_every_changed_load_with_both_figures(tmp_path):
+    for corner, cap, slew in (("one", 0.128, 1.4), ("two", 0.0625, 3.05)):
+        folder = tmp_path / corner / "plain"
+        folder.mkdir(parents=True)
+        (folder / "c.json").write_text(json.dumps(limits_result(corner, 0.128, cap, slew)))
+    text = report.limits_summary(tmp_path)
+    assert "Changed max_capacitance: 1\n" in text
+    assert "c X at two plain: max_capacitance 0.128 -> 0.0625 pF (slew at the kit's value 3.0500 ns" in text
+    assert "c X at one plain: kit max_capacitance 0.128 pF, slew 1.4000 ns in A rise" in text
+
+
+def test_limits_summary_of_a_measurement_without_limits_fails(tmp_path):
+    folder = tmp_path / "one" / "plain"
+    folder.mkdir(parents=True)
+    result = limits_result("one", 0.128, 0.128, 1.4)
+    del result["limits"]
+    (folder / "c.json").write_text(json.dumps(result))
+    with pytest.raises(report.ReportError, match="no output limits"):
+        report.limits_summary(tmp_path)

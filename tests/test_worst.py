@@ -258,3 +258,34 @@ def test_an_output_is_judged_on_the_rail_levels_that_its_deck_applied(run, monke
     arc = {"related_pin": "A", "output": "X"}
     run.delay_run("delay test", arc, True, True, {"SLEEP": 0}, [(0.122474, 0.01)], None, ["delay"])
     assert len(calls) == 1
+
+
+def test_every_pin_task_runs_the_deck_of_its_own_pin_and_state(run, monkeypatch):
+    run.arcs = [ARC]
+    titles = []
+
+    def fake(job):
+        titles.append(job.deck.splitlines()[0])
+        return [{key: 0.0 for key in job.keys} | {"window": 1e-9, "hi_X": 1.8, "end_X": 0.0}
+                for _ in range(job.points)]
+
+    monkeypatch.setattr(characterise.spice, "run", fake)
+    expected = []
+    for pin, state, task in run.capacitance_jobs():
+        expected.append(f"capacitance by charge over swing (transient): {CELL} {pin} "
+                        + " ".join(f"{name}={bit}" for name, bit in state.items()) + " at")
+        try:
+            task.execute()
+        except characterise.CharacteriseError:
+            pass
+    for pin, state, _, task in run.energy_jobs():
+        expected.append(f"internal energy with the outputs held (transient): {CELL} {pin} "
+                        + " ".join(f"{name}={bit}" for name, bit in state.items()) + " at")
+        try:
+            task.execute()
+        except characterise.CharacteriseError:
+            pass
+    assert len(expected) == 6
+    # a task that never settles runs three times, each time with its own deck
+    seen = [next(text for text in expected if text in title) for title in titles]
+    assert sorted(set(seen)) == sorted(expected)
