@@ -183,7 +183,9 @@ Output limits and settled windows
 
 From ``make libs JOBS=6`` on a fresh clone of commit 23aac2b (``taskset -c 2-7``, 2317 s, while
 tests ran on the other two cores), which wrote ``build/report/limits.txt``. Later commits change
-no deck and no measurement. A slew that passes ``max_transition`` at the kit's
+no deck. The one later change to the measurement code keeps a search from writing a load below
+its grid load, which matters only where no searched load is inside, and no output of this build
+met that case. A slew that passes ``max_transition`` at the kit's
 ``max_capacitance`` and the largest input slew (1.5 ns) is the table's value there, from the
 slowest table of the output, and the written value is the largest load inside found by
 simulation. The kit's ``max_transition`` is kept, between 1.486 and 1.511 ns.
