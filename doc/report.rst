@@ -310,8 +310,7 @@ Rails
 
 These figures come from ``.ci/run`` on a fresh clone of commit 19ac918 (empty HOME,
 ``taskset -c 0,1``), whose ``make libs`` ends with ``scaline rails`` (the full text is
-``build/report/rails.txt``). The libraries of that build are the committed samples in ``lib/``
-apart from the first line. The 2-core time of that run was 1658 s, with other ngspice jobs on the
+``build/report/rails.txt``). The 2-core time of that run was 1658 s, with other ngspice jobs on the
 machine's remaining cores.
 
 The measured ``related_power_pin``, ``related_ground_pin`` and ``power_down_function`` agree with
@@ -581,4 +580,9 @@ clone of commit 1001dc6 with an empty HOME and ``taskset -c 0,1``, against the 4
 (2700 s). A run of the same kind at commit 327cd89, before the cut and without the fast corner,
 took 2427 s. With the Verilog model sets (four sets played back, and the power, x and Yosys checks
 with their four planted errors), ``.ci/run`` on a fresh clone of commit 33acd4d was green in 2285 s
-in the same way, with no other job on the machine. We did not time its parts.
+in the same way, with no other job on the machine. We did not time its parts. With the output
+limits and the settling test, ``.ci/run`` on a fresh clone of commit 9a6f8bc was green in 2259 s
+in the same way (577 tests, every CI configuration ``SIGNOFF PASS``, every ``rebuilt`` item
+passing against the samples in ``lib/``), with only a short test run on the other cores in its
+first minutes. The characterisation steps took 437 s (``tt_025C_1v80`` plain), 411 s (extracted), 476 s (``ff_n40C_1v95``), 97 s and
+95 s (the two-rail corners).
