@@ -228,7 +228,7 @@ of the kit's. The second
 simulation of ``tests/test_limits_sim.py`` (the energy check's own deck) gives tap_1's rise at
 ``tt_025C_1v40_in1v80`` plain as 1.50684 ns at the written 0.062939 pF, against 1.50688 ns in
 the search and 1.508223 ns allowed, and 3.05551 ns at the kit's 0.128184 pF (its ``rise_slew`` run
-once on the committed sample, at the commit that added it).
+once on the committed sample at commit a98b565).
 
 The settling test ran 12 decks again with a doubled window, and one of them (tap_1's A to X
 rise at ``ss_n40C_1v35_in1v76``, first grid pass) a second time. None stopped the build. Every one

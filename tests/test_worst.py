@@ -266,26 +266,18 @@ def test_every_pin_task_runs_the_deck_of_its_own_pin_and_state(run, monkeypatch)
 
     def fake(job):
         titles.append(job.deck.splitlines()[0])
-        return [{key: 0.0 for key in job.keys} | {"window": 1e-9, "hi_X": 1.8, "end_X": 0.0}
-                for _ in range(job.points)]
+        return [{key: 0.0 for key in job.keys} | {"window": 1e-9} for _ in range(job.points)]
 
+    # every window counts as settled here, so each task runs its deck once
     monkeypatch.setattr(characterise.spice, "run", fake)
+    monkeypatch.setattr(characterise, "unsettled", lambda values, finals, band: [])
+    tasks = [("capacitance by charge over swing", pin, state, task) for pin, state, task in run.capacitance_jobs()]
+    tasks += [("internal energy with the outputs held", pin, state, task)
+              for pin, state, _, task in run.energy_jobs()]
     expected = []
-    for pin, state, task in run.capacitance_jobs():
-        expected.append(f"capacitance by charge over swing (transient): {CELL} {pin} "
+    for kind, pin, state, task in tasks:
+        expected.append(f"{kind} (transient): {CELL} {pin} "
                         + " ".join(f"{name}={bit}" for name, bit in state.items()) + " at")
-        try:
-            task.execute()
-        except characterise.CharacteriseError:
-            pass
-    for pin, state, _, task in run.energy_jobs():
-        expected.append(f"internal energy with the outputs held (transient): {CELL} {pin} "
-                        + " ".join(f"{name}={bit}" for name, bit in state.items()) + " at")
-        try:
-            task.execute()
-        except characterise.CharacteriseError:
-            pass
-    assert len(expected) == 6
-    # a task that never settles runs three times, each time with its own deck
-    seen = [next(text for text in expected if text in title) for title in titles]
-    assert sorted(set(seen)) == sorted(expected)
+        task.execute()
+    assert len(expected) == 6 and len(titles) == 6
+    assert all(text in title for text, title in zip(expected, titles))
