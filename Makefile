@@ -6,14 +6,9 @@ JOBS ?= $(shell nproc)
 BUILD ?= build
 SCALINE = $(VENV)/bin/scaline --build $(BUILD)
 
-ALL_CELLS := lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_isobufsrc_8 lpflow_inputisolatch_1 \
-	lpflow_lsbuf_lh_isowell_4 lpflow_lsbuf_lh_hl_isowell_tap_1
-LH_CELLS := lpflow_lsbuf_lh_isowell_4 lpflow_lsbuf_lh_hl_isowell_tap_1
-HL_CELLS := lpflow_lsbuf_lh_hl_isowell_tap_1
-
-# the CI sample, cut by one cell to fit 45 minutes on two cores (doc/design.rst, CI)
-CI_CELLS := lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_inputisolatch_1 lpflow_lsbuf_lh_isowell_4 \
-	lpflow_lsbuf_lh_hl_isowell_tap_1
+# a dask.distributed scheduler's address runs the build's jobs on that cluster
+SCHEDULER ?=
+SCHEDULER_OPTION = $(if $(SCHEDULER),--scheduler $(SCHEDULER))
 
 .PHONY: libs ci-libs release write test check clean
 
@@ -24,21 +19,10 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# the twelve deliverable files of the plan
+# the twelve deliverable files of the plan, in one worker pool
 libs: $(VENV)/installed
 	$(SCALINE) extract
-	$(SCALINE) characterise --corner tt_025C_1v80 --flavour plain --cells $(ALL_CELLS) --jobs $(JOBS)
-	$(SCALINE) characterise --corner tt_025C_1v80 --flavour extracted --cells $(ALL_CELLS) --jobs $(JOBS)
-	$(SCALINE) characterise --corner ss_n40C_1v76 --flavour extracted --cells $(ALL_CELLS) --jobs $(JOBS)
-	$(SCALINE) characterise --corner ff_n40C_1v95 --flavour plain --cells $(ALL_CELLS) --jobs $(JOBS)
-	$(SCALINE) characterise --corner tt_025C_1v80_in1v40 --flavour plain --cells $(LH_CELLS) --jobs $(JOBS)
-	$(SCALINE) characterise --corner tt_025C_1v80_in1v40 --flavour extracted --cells $(LH_CELLS) --jobs $(JOBS)
-	$(SCALINE) characterise --corner ss_n40C_1v76_in1v35 --flavour extracted --cells $(LH_CELLS) --jobs $(JOBS)
-	$(SCALINE) characterise --corner ff_n40C_1v95_in1v56 --flavour plain --cells $(LH_CELLS) --jobs $(JOBS)
-	$(SCALINE) characterise --corner tt_025C_1v40_in1v80 --flavour plain --cells $(HL_CELLS) --jobs $(JOBS)
-	$(SCALINE) characterise --corner tt_025C_1v40_in1v80 --flavour extracted --cells $(HL_CELLS) --jobs $(JOBS)
-	$(SCALINE) characterise --corner ss_n40C_1v35_in1v76 --flavour extracted --cells $(HL_CELLS) --jobs $(JOBS)
-	$(SCALINE) characterise --corner ff_n40C_1v56_in1v95 --flavour plain --cells $(HL_CELLS) --jobs $(JOBS)
+	$(SCALINE) build --jobs $(JOBS) $(SCHEDULER_OPTION)
 	$(SCALINE) check-constraints --corner tt_025C_1v80
 	$(SCALINE) check-constraints --corner tt_025C_1v80 --flavour extracted
 	$(SCALINE) check-constraints --corner ss_n40C_1v76 --flavour extracted
@@ -46,15 +30,10 @@ libs: $(VENV)/installed
 	$(SCALINE) rails
 	$(SCALINE) limits
 
-# what CI builds: the typical corner in both flavours, the fast corner plain, and the two-rail
-# typical corners plain
+# what CI builds: the plan's sample ci (plan.toml), in one worker pool
 ci-libs: $(VENV)/installed
 	$(SCALINE) extract
-	$(SCALINE) characterise --corner tt_025C_1v80 --flavour plain --cells $(CI_CELLS) --jobs $(JOBS)
-	$(SCALINE) characterise --corner tt_025C_1v80 --flavour extracted --cells $(CI_CELLS) --jobs $(JOBS)
-	$(SCALINE) characterise --corner ff_n40C_1v95 --flavour plain --cells $(CI_CELLS) --jobs $(JOBS)
-	$(SCALINE) characterise --corner tt_025C_1v80_in1v40 --flavour plain --cells $(LH_CELLS) --jobs $(JOBS)
-	$(SCALINE) characterise --corner tt_025C_1v40_in1v80 --flavour plain --cells $(HL_CELLS) --jobs $(JOBS)
+	$(SCALINE) build --sample ci --jobs $(JOBS) $(SCHEDULER_OPTION)
 	$(SCALINE) check-constraints --corner tt_025C_1v80
 	$(SCALINE) check-constraints --corner tt_025C_1v80 --flavour extracted
 	$(SCALINE) check-constraints --corner ff_n40C_1v95

@@ -4,10 +4,10 @@ import json
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import grid, kit, limits, logic, netlist, plan, rails, spice, units
+from . import pool as pools
 from .cards import load as load_card
 from .decks import Bench
 
@@ -25,7 +25,8 @@ def state_key(vector, names):
 
 
 class CellRun:
-    def __init__(self, card, corner, flavour, header, root, build):
+    def __init__(self, card, corner, flavour, header, root, build, pool=None):
+        self.pool = pool or pools.Inline()
         self.card = card
         self.corner = corner
         self.flavour = flavour
@@ -35,12 +36,21 @@ class CellRun:
         self.run_dir = Path(build) / "run" / corner["name"] / flavour / short(card.name)
         ports, path = netlist.prepare(card, root, corner["process"], self.run_dir / "netlist", flavour, build)
         self.bench = Bench(card, ports, path, corner, self.rails, header, root)
+        self.point_seconds = pools.point_seconds(pools.devices(Path(path).read_text()))
         self.kit_cell = header["cells"].get(card.name)
         if self.kit_cell is None:
             raise CharacteriseError(f"{card.name}: not in the kit header of {header['source']}")
         self.time_scale = units.time_scale(header)
         self.result = {"generator": "scaline characterise (scaline/characterise.py)", "cell": card.name,
                        "corner": corner["name"], "flavour": flavour, "rails": self.rails, "kit_header": header["source"], "temp": corner["temp"]}
+
+    def __getstate__(self):
+        # a cluster worker gets the cell without the pool, which holds threads and locks
+        return {key: value for key, value in self.__dict__.items() if key != "pool"}
+
+    def __setstate__(self, state):
+        self.__dict__.update(state)
+        self.pool = pools.Inline()
 
     def job(self, name, deck, points, keys):
         return spice.Job(f"{short(self.card.name)} {name}", self.run_dir / name.replace(" ", "_"),
@@ -622,12 +632,17 @@ class CellRun:
         cap = units.capacitance_scale(self.header)
         keys = ["delay", "t_first", "t_second", "window"] + [f"q_{name}" for name in self.rails]
         combined = [None] * len(points)
-        for state, input_rising, before, after, stored in self.combinations(arc, inputs):
-            if stored is not None and after[self.card.latch["data_in"]] != int(output_rising):
-                continue
+        chosen = [(state, input_rising, before, after, stored)
+                  for state, input_rising, before, after, stored in self.combinations(arc, inputs)
+                  if stored is None or after[self.card.latch["data_in"]] == int(output_rising)]
+        calls = []
+        for state, input_rising, _, _, stored in chosen:
             name = (f"delay {arc['related_pin']}-{output} {'rise' if output_rising else 'fall'} "
                     f"{state_key(state, list(state)) or 'none'} {'r' if input_rising else 'f'} {tag}")
-            values = self.delay_run(name, arc, input_rising, output_rising, state, points, stored, keys)
+            calls.append(lambda name=name, state=state, input_rising=input_rising, stored=stored: self.delay_run(
+                name, arc, input_rising, output_rising, state, points, stored, keys))
+        runs = pools.parallel(calls) if len(calls) > 1 else [call() for call in calls]
+        for (state, input_rising, before, after, stored), values in zip(chosen, runs):
             leak = (self.leak(before, stored) + self.leak(after)) / 2
             for index, ((slew, load), measured) in enumerate(zip(points, values)):
                 supplied = sum(-volts * measured[f"q_{rail_name}"] for rail_name, volts in self.rails.items())
@@ -650,30 +665,52 @@ class CellRun:
     SETTLE_BAND = 0.02
 
     def delay_run(self, name, arc, input_rising, output_rising, state, points, stored, keys):
-        """One delay deck, run until its output has crossed its thresholds and settled (settled_run)."""
+        """One delay deck, run until its output has crossed its thresholds and settled (settled_run); where
+        pool slots would sit idle, its points are shared among several decks."""
         output = arc["output"]
         return self.settled_run(
-            name, lambda scale: self.bench.delay(arc, input_rising, output_rising, state, points, stored, scale),
-            keys + end_keys([output]), [{output: int(output_rising)} for _ in points], crossing=True)
+            name, lambda scale, chosen: self.bench.delay(arc, input_rising, output_rising, state,
+                                                         [points[index] for index in chosen], stored, scale),
+            keys + end_keys([output]), [{output: int(output_rising)} for _ in points], crossing=True,
+            parts=self.pool.slices(len(points), self.point_seconds), phase="delay")
 
-    def settled_run(self, name, deck_of, keys, finals, crossing=False):
+    def settled_run(self, name, deck_of, keys, finals, crossing=False, parts=1, phase="pins"):
         """Values of a deck whose outputs all stand within SETTLE_BAND of their swing of their final levels
         one step before the end of each window. Otherwise, and with `crossing` where an output has not
         crossed a threshold, the whole deck runs again with the settling part of every window doubled,
-        at most twice; then the run stops with the deck's path. `deck_of(scale)` writes the deck and
-        `finals` holds the final level of each output at each point."""
+        at most twice; then the run stops with the deck's path. `deck_of(scale, chosen)` writes the deck
+        of the points numbered in `chosen`, `finals` holds the final level of each output at each point,
+        and `parts` is the number of decks that share the points."""
+        count = len(finals)
+        groups = [list(range(count))[part::parts] for part in range(parts)] if parts > 1 else [list(range(count))]
+        cost = pools.URGENT if phase == "pins" else count * self.point_seconds / len(groups)
         for scale in self.WINDOW_SCALES:
-            job = self.job(name if scale == 1 else f"{name} window x{scale}", deck_of(scale), len(finals), keys)
-            try:
-                values = spice.run(job)
-            except spice.SpiceError as error:
-                if not crossing or "was not measured" not in str(error) or scale == self.WINDOW_SCALES[-1]:
-                    raise
+            label = name if scale == 1 else f"{name} window x{scale}"
+            jobs = [self.job(label if len(groups) == 1 else f"{label} part{number + 1}", deck_of(scale, chosen),
+                             len(chosen), keys) for number, chosen in enumerate(groups)]
+            futures = [self.pool.submit(spice.run, job, cost=cost, phase=phase, name=job.name) for job in jobs]
+            outcomes = []
+            for future in futures:
+                try:
+                    outcomes.append(future.result())
+                except spice.SpiceError as error:
+                    outcomes.append(error)
+            errors = [outcome for outcome in outcomes if isinstance(outcome, spice.SpiceError)]
+            fatal = [error for error in errors
+                     if not crossing or "was not measured" not in str(error) or scale == self.WINDOW_SCALES[-1]]
+            if fatal:
+                raise fatal[0]
+            if errors:
                 continue
+            values = [None] * count
+            for chosen, measured in zip(groups, outcomes):
+                for index, entry in zip(chosen, measured):
+                    values[index] = entry
             away = unsettled(values, finals, self.SETTLE_BAND)
             if not away:
                 return values
         index, output, volts, level = away[0]
+        job = next(job for job, chosen in zip(jobs, groups) if index in chosen)
         raise CharacteriseError(
             f"{job.deck_path}: {output} of point {index} stands at {volts:.4f} V at the end of a window "
             f"doubled twice, more than {100 * self.SETTLE_BAND:g} % of its swing from its level {level}")
@@ -825,7 +862,8 @@ class CellRun:
     def settled_task(self, name, deck_of, keys, finals):
         """A pin deck for the pool, run until every output has settled (settled_run)."""
         keys = keys + end_keys(self.card.outputs)
-        return spice.Task(f"{short(self.card.name)} {name}", lambda: self.settled_run(name, deck_of, keys, finals))
+        return spice.Task(f"{short(self.card.name)} {name}",
+                          lambda: self.settled_run(name, lambda scale, _: deck_of(scale), keys, finals))
 
     def apply_capacitance(self, jobs, values):
         found = {}
@@ -919,44 +957,74 @@ def unsettled(values, finals, band):
     return away
 
 
-def characterise(cells, corner_name, flavour, build, workers, cells_dir, root=None, stream=sys.stderr):
-    """Characterise the cells at one corner and flavour, and cache what was measured in build/."""
+# A latch's search runs many short transients in one ngspice session, about this long in all.
+CONSTRAINT_SECONDS = 20.0
+
+
+def phase(pool, items, label, say):
+    """Values of Jobs run in the pool and of Tasks run in threads of their own that use it, in order."""
+    if not items:
+        return []
     started = time.monotonic()
-    root = Path(root) if root else kit.kit_root()
-    the_plan = plan.load()
-    corner = plan.corner(corner_name, the_plan)
-    plan.deliverable(corner_name, flavour, cells, the_plan)
-    kit.check_cells(the_plan["cells"], root)
-    header = kit.header(corner["kit"], the_plan["cells"], root, Path(build))
-    runs = [CellRun(load_card(cells_dir, cell), corner, flavour, header, root, build) for cell in cells]
+    done = [0]
+    lock = threading.Lock()
 
-    def say(text):
-        if stream:
-            print(text, file=stream, flush=True)
+    def counted(item, value):
+        with lock:
+            done[0] += 1
+            say(f"  [{done[0]}/{len(items)}] {label} {item.name} ({time.monotonic() - started:.1f} s)")
+        return value
 
-    say(f"{corner_name} {flavour}: rail bindings, truth tables and leakage of {len(runs)} cells")
-    values = spice.run_all([run.binding_job() for run in runs], workers, "bindings", stream)
+    def call(item):
+        if isinstance(item, spice.Task):
+            return lambda: counted(item, item.execute())
+        future = pool.submit(spice.run, item, cost=pools.URGENT, phase=label, name=item.name)
+        return lambda: counted(item, future.result())
+
+    return pools.parallel([call(item) for item in items])
+
+
+def characterise_file(pool, cells, corner_name, flavour, build, cells_dir, root, header, say):
+    """One file's cells at one corner and flavour, with every ngspice run in `pool`; caches what was
+    measured in build/measure and returns the results."""
+    started = time.monotonic()
+    corner = plan.corner(corner_name)
+    runs = [CellRun(load_card(cells_dir, cell), corner, flavour, header, root, build, pool) for cell in cells]
+    where = f"{corner_name} {flavour}"
+
+    def run_phase(items, label):
+        return phase(pool, items, f"{where} {label}", say)
+
+    say(f"{where}: rail bindings, truth tables and leakage of {len(runs)} cells")
+    values = run_phase([run.binding_job() for run in runs], "bindings")
     for run, measured in zip(runs, values):
         run.apply_binding(measured)
-    values = spice.run_all([run.truth_job() for run in runs], workers, "truth", stream)
+    values = run_phase([run.truth_job() for run in runs], "truth")
     for run, measured in zip(runs, values):
         run.apply_truth(measured)
     latches = [run for run in runs if run.card.latch]
-    values = spice.run_all([run.sequence_job() for run in latches], workers, "sequences", stream)
+    values = run_phase([run.sequence_job() for run in latches], "sequences")
     for run, measured in zip(latches, values):
         run.apply_sequences(measured)
-    values = spice.run_all([run.leakage_job() for run in runs] + [run.hold_leakage_job() for run in latches],
-                           workers, "leakage", stream)
+
+    # the latch's searches need only its bindings, so they run beside everything that follows
+    searches = [(run, task) for run in latches for task in run.constraint_tasks()]
+    if searches:
+        say(f"{where}: latch setup, hold and pulse width, one ngspice session a search")
+    searched = [pool.submit(run.constraint_point, task, cost=CONSTRAINT_SECONDS, phase="constraints",
+                            name=f"{short(run.card.name)} {task[1]} {task[2]}") for run, task in searches]
+
+    values = run_phase([run.leakage_job() for run in runs] + [run.hold_leakage_job() for run in latches], "leakage")
     for run, measured in zip(runs, values):
         run.apply_leakage(measured)
     for run, measured in zip(latches, values[len(runs):]):
         run.apply_hold_leakage(measured)
 
-    say("power-down, and the level shifters' working rails")
+    say(f"{where}: power-down, and the level shifters' working rails")
     shifters = [run for run in runs if run.scans()]
     references = [run.scan_reference_jobs() for run in shifters]
     jobs = [run.power_down_job() for run in runs] + [job for found in references for *_, job in found]
-    values = spice.run_all(jobs, workers, "power-down", stream)
+    values = run_phase(jobs, "power-down")
     for run, measured in zip(runs, values):
         run.apply_power_down(measured)
     values = iter(values[len(runs):])
@@ -964,54 +1032,43 @@ def characterise(cells, corner_name, flavour, build, workers, cells_dir, root=No
     for run, found in zip(shifters, references):
         delays = {input_rising: (output_rising, next(values)[0]["delay"]) for input_rising, output_rising, _ in found}
         scans.append(run.scan_job(delays))
-    for run, measured in zip(shifters, spice.run_all(scans, workers, "rail scans", stream)):
+    for run, measured in zip(shifters, run_phase(scans, "rail scans")):
         run.apply_scans(measured)
 
-    say("input capacitance and input pin energy")
+    say(f"{where}: input capacitance and input pin energy")
     capacitance = [run.capacitance_jobs() for run in runs]
     energy = [run.energy_jobs() for run in runs]
     flat = [entry[-1] for jobs in capacitance for entry in jobs] + [entry[-1] for jobs in energy for entry in jobs]
-    values = iter(spice.run_all(flat, workers, "pins", stream))
+    values = iter(run_phase(flat, "pins"))
     for run, jobs in zip(runs, capacitance):
         run.apply_capacitance(jobs, [next(values) for _ in jobs])
     for run, jobs in zip(runs, energy):
         run.apply_energy(jobs, [next(values) for _ in jobs])
 
-    say("delay, slew and internal energy on the kit grid, then refinement")
-    lock = threading.Lock()
-
-    def progress(text):
-        with lock:
-            say("  " + text)
-
+    say(f"{where}: delay, slew and internal energy on the kit grid, then refinement")
     tasks = [(run, arc, output_rising, inputs) for run in runs for arc in run.arcs
              for output_rising, inputs in run.edges(arc)]
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        entries = list(pool.map(lambda task: task[0].timing(task[1], task[2], task[3], progress), tasks))
+    entries = pools.parallel([lambda task=task: task[0].timing(task[1], task[2], task[3],
+                                                                lambda text: say(f"  {where} {text}"))
+                              for task in tasks])
     for run in runs:
         run.result["timing"] = [entry for (owner, *_), entry in zip(tasks, entries) if owner is run]
 
-    say("output limits: max_capacitance against max_transition at the largest input slew")
+    say(f"{where}: output limits, max_capacitance against max_transition at the largest input slew")
     work = [(run, task) for run in runs for task in run.limit_tasks()]
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        found = list(pool.map(lambda item: item[0].limit_search(item[1][1]), work))
+    found = pools.parallel([lambda item=item: item[0].limit_search(item[1][1]) for item in work])
     for run in runs:
         mine = [(task, row) for (owner, task), row in zip(work, found) if owner is run]
         run.apply_limits([task for task, _ in mine], [row for _, row in mine])
         for output, entry in run.result["limits"].items():
             if entry["max_capacitance"] != entry["kit_max_capacitance"]:
-                say(f"  {short(run.card.name)} {output}: max_capacitance {entry['kit_max_capacitance']:g} -> "
-                    f"{entry['max_capacitance']:g} for max_transition {entry['max_transition']:g}")
+                say(f"  {where} {short(run.card.name)} {output}: max_capacitance {entry['kit_max_capacitance']:g} "
+                    f"-> {entry['max_capacitance']:g} for max_transition {entry['max_transition']:g}")
 
-    latches = [run for run in runs if run.card.latch]
-    if latches:
-        say("latch setup, hold and pulse width, one ngspice session a search")
-        work = [(run, task) for run in latches for task in run.constraint_tasks()]
-        with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-            found = list(pool.map(lambda item: item[0].constraint_point(item[1]), work))
-        for run in latches:
-            mine = [(task, value) for (owner, task), value in zip(work, found) if owner is run]
-            run.apply_constraints([task for task, _ in mine], [value for _, value in mine])
+    found = pools.gather(searched)
+    for run in latches:
+        mine = [(task, value) for (owner, task), value in zip(searches, found) if owner is run]
+        run.apply_constraints([task for task, _ in mine], [value for _, value in mine])
 
     out = Path(build) / "measure" / corner_name / flavour
     out.mkdir(parents=True, exist_ok=True)
@@ -1022,9 +1079,63 @@ def characterise(cells, corner_name, flavour, build, workers, cells_dir, root=No
             f"worst miss {100 * entry['worst_miss']['relative']:+.1f} % in {entry['worst_miss']['table']}"
             for entry in failed)
         (out / f"{run.card.name}.json").write_text(json.dumps(run.result, indent=1))
-        say(f"{run.card.name}: {run.result['status']}")
-    say(f"{corner_name} {flavour}: {len(runs)} cells in {time.monotonic() - started:.0f} s")
+        say(f"{run.card.name} at {where}: {run.result['status']}")
+    say(f"{where}: {len(runs)} cells in {time.monotonic() - started:.0f} s")
     return [run.result for run in runs]
+
+
+def build_files(files, build, workers, cells_dir, root=None, stream=sys.stderr, scheduler=None):
+    """Characterise every (corner, flavour, cells) of `files` in one pool, and cache what was measured
+    in build/. The first failure stops the build and is raised. Returns the results of each file and
+    the pool's profile."""
+    root = Path(root) if root else kit.kit_root()
+    the_plan = plan.load()
+    for corner_name, flavour, cells in files:
+        plan.deliverable(corner_name, flavour, cells, the_plan)
+    kit.check_cells(the_plan["cells"], root)
+    headers = {}
+    for corner_name, _, _ in files:
+        name = plan.corner(corner_name, the_plan)["kit"]
+        if name not in headers:
+            headers[name] = kit.header(name, the_plan["cells"], root, Path(build))
+    lock = threading.Lock()
+
+    def say(text):
+        if stream:
+            with lock:
+                print(text, file=stream, flush=True)
+
+    pool = pools.Pool(workers, scheduler)
+    failed = []
+
+    def flow(corner_name, flavour, cells):
+        try:
+            return characterise_file(pool, cells, corner_name, flavour, build, cells_dir, root,
+                                     headers[plan.corner(corner_name, the_plan)["kit"]], say)
+        except BaseException as error:
+            # the first failure empties the queue, so the other files stop at their next job
+            with lock:
+                first = not failed
+                failed.append(error)
+            if first:
+                pool.close(cancel=True)
+            raise
+
+    try:
+        results = pools.parallel([lambda entry=entry: flow(*entry) for entry in files])
+    except BaseException as error:
+        raise (failed[0] if failed else error) from None
+    finally:
+        if not failed:
+            pool.close()
+    return results, pool.profile()
+
+
+def characterise(cells, corner_name, flavour, build, workers, cells_dir, root=None, stream=sys.stderr,
+                 scheduler=None):
+    """Characterise the cells at one corner and flavour, and cache what was measured in build/."""
+    results, _ = build_files([(corner_name, flavour, cells)], build, workers, cells_dir, root, stream, scheduler)
+    return results[0]
 
 
 def check_constraints(build, corner_name, flavour, cells_dir, root=None, stream=sys.stdout):

@@ -205,11 +205,13 @@ def edge_points(library, slew, rising, start):
             for time, level in zip(column, waveform["levels"])]
 
 
+def pwl_values(points, stop):
+    """Time and value pairs of a PWL source, held at the last level until `stop`."""
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points + [(stop, points[-1][1])])
+
+
 def pwl(points, stop):
-    values = []
-    for time, level in points + [(stop, points[-1][1])]:
-        values.append(f"{time:.6g} {level:.6g}")
-    return "pwl(" + " ".join(values) + ")"
+    return f"pwl({pwl_values(points, stop)})"
 
 
 def waveforms(card, library, cell, case):
@@ -244,21 +246,35 @@ def stimulus(card, library, cell, case):
     return lines, start, stop
 
 
-def energy_deck(card, library, cell, root, corner, netlist_path, ports, case, settings):
-    """One edge of one arc in one side state; prints every rail's charge over the window and the quiet power."""
-    output = case["output"]
-    sources, start, stop = stimulus(card, library, cell, case)
+def energy_deck(card, library, cell, root, corner, netlist_path, ports, cases, settings):
+    """Every energy case of a cell in one ngspice process, one transient each, so the models load once.
+
+    Each case alters the input waveforms and the load, and its point prints every rail's charge over
+    its window and the quiet power before its edge.
+    """
+    outputs = list(dict.fromkeys(case["output"] for case in cases))
+    if len(outputs) > 1:
+        raise CheckError(f"{card.name}: the energy cases load {', '.join(outputs)}, but the energy deck has one load")
+    output = outputs[0]
     lines = header_lines(f"{card.name} energy check", root, corner, library, cell, netlist_path, ports, settings)
-    lines += sources
-    step = (stop - start) * settings["step_share"]
-    body = [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
-    names = []
-    for rail in cell["pg"]:
-        body.append(f"meas tran q_{rail} integ i(v_{rail.lower()}) from={start:.6g} to={stop:.6g}")
-        body.append(f"meas tran quiet_{rail} integ i(v_{rail.lower()}) from={start - QUIET:.6g} to={start:.6g}")
-        names += [f"q_{rail}=$&q_{rail}", f"quiet_{rail}=$&quiet_{rail}"]
-    body.append(f"meas tran out_end find v({output.lower()}) at={stop - 2 * step:.6g}")
-    body += [f'echo "scaline point=0 window={stop - start:.6g} {" ".join(names)} out_end=$&out_end"', "destroy all"]
+    lines += [f"v_{name.lower()}_in {name.lower()} 0 pwl(0 0 1 0)" for name in card.inputs]
+    lines.append(f"c_load {output.lower()} 0 1f")
+    body = []
+    for index, case in enumerate(cases):
+        found, start, stop = waveforms(card, library, cell, case)
+        for name, points in found.items():
+            body.append(f"alter @v_{name.lower()}_in[pwl] = [ {pwl_values(points, stop + 1e-9)} ]")
+        body.append(f"alter c_load = {case['load']:.6g}")
+        step = (stop - start) * settings["step_share"]
+        body.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
+        names = []
+        for rail in cell["pg"]:
+            body.append(f"meas tran q_{rail} integ i(v_{rail.lower()}) from={start:.6g} to={stop:.6g}")
+            body.append(f"meas tran quiet_{rail} integ i(v_{rail.lower()}) from={start - QUIET:.6g} to={start:.6g}")
+            names += [f"q_{rail}=$&q_{rail}", f"quiet_{rail}=$&quiet_{rail}"]
+        body.append(f"meas tran out_end find v({output.lower()}) at={stop - 2 * step:.6g}")
+        body += [f'echo "scaline point={index} window={stop - start:.6g} {" ".join(names)} out_end=$&out_end"',
+                 "destroy all"]
     return "\n".join(lines + [".control"] + body + ["quit", ".endc", ".end"]) + "\n"
 
 
@@ -379,15 +395,21 @@ def library_jobs(path, build, flavour, root, cells_dir, folder, leakage=None, en
         keys = list(cell["pg"]) + [f"out_{pin}" for pin in card.outputs]
         jobs.append(spice.Job(f"{short} leakage check", Path(folder) / short / "leakage", deck, len(states), keys))
         readers.append(("leakage", card, cell, kind, whens, states))
-        for number, entry in enumerate(cell["energy"]):
+
+        # every case of every table in one deck, numbered in the cell's order
+        cases, groups = [], []
+        for entry in cell["energy"]:
             function = None if card.latch else logic.Expression(card.functions[entry["output"]])
-            cases = energy_cases(card, entry, function)
-            for index, case in enumerate(cases):
-                deck = energy_deck(card, library, cell, root, corner, netlist_path, ports, case, energy)
-                keys = ["window", "out_end"] + [f"{prefix}_{rail}" for rail in cell["pg"] for prefix in ("q", "quiet")]
-                label = f"energy_{entry['related_pin']}-{entry['output']}_{entry['edge']}_{number}_{index}"
-                jobs.append(spice.Job(f"{short} {label}", Path(folder) / short / label, deck, 1, keys))
-            readers.append(("energy", card, cell, kind, entry, cases))
+            found = energy_cases(card, entry, function)
+            groups.append((entry, list(range(len(cases), len(cases) + len(found)))))
+            cases += found
+        if not cases:
+            continue
+        deck = energy_deck(card, library, cell, root, corner, netlist_path, ports, cases, energy)
+        keys = ["window", "out_end"] + [f"{prefix}_{rail}" for rail in cell["pg"] for prefix in ("q", "quiet")]
+        job = spice.Job(f"{short} energy check", Path(folder) / short / "energy", deck, len(cases), keys)
+        jobs.append(job)
+        readers.append(("energy", card, cell, kind, job.deck_path, cases, groups))
     return library, jobs, readers
 
 
@@ -412,22 +434,28 @@ def rows_from(library, readers, values, bounds):
                                  "class": kind, "kind": "leakage", "library": entry["watts"],
                                  "simulated": -volts * point[entry["rail"]], "bound": bounds[kind]["leakage"]})
             continue
-        _, card, cell, kind, entry, cases = reader
-        found = []
-        for case in cases:
-            point = next(values)[0]
-            rail = volts_of(library, cell, case["output"])
-            if abs(point["out_end"] - case["output_rising"] * rail) > 0.1 * rail:
-                raise CheckError(f"{card.name}: {case['output']} ends at {point['out_end']:.3f} V after the "
-                                 f"{entry['edge']} edge from {case['related_pin']} in {case['state']}")
-            energy = energy_of(point, library, cell, card, case)
-            if energy != energy:
-                raise CheckError(f"{card.name}: the energy of {entry['related_pin']}->{entry['output']} is not a number")
-            found.append(energy)
-        rows.append({"what": f"{card.name} energy {entry['related_pin']}->{entry['output']} {entry['edge']}"
-                             + (f" when {entry['when']}" if entry["when"] else ""),
-                     "cell": card.name, "class": kind, "kind": "energy", "library": entry["joules"],
-                     "simulated": max(found), "bound": bounds[kind]["energy"]})
+        _, card, cell, kind, deck, cases, groups = reader
+        measured = next(values)
+        if len(measured) != len(cases):
+            raise CheckError(f"{deck}: {len(measured)} results for {len(cases)} energy cases")
+        for entry, indices in groups:
+            found = []
+            for index in indices:
+                case, point = cases[index], measured[index]
+                rail = volts_of(library, cell, case["output"])
+                if abs(point["out_end"] - case["output_rising"] * rail) > 0.1 * rail:
+                    raise CheckError(f"{card.name}: {case['output']} ends at {point['out_end']:.3f} V after the "
+                                     f"{entry['edge']} edge from {case['related_pin']} in {case['state']} "
+                                     f"(point {index} of {deck})")
+                energy = energy_of(point, library, cell, card, case)
+                if energy != energy:
+                    raise CheckError(f"{card.name}: the energy of {entry['related_pin']}->{entry['output']} "
+                                     f"is not a number (point {index} of {deck})")
+                found.append(energy)
+            rows.append({"what": f"{card.name} energy {entry['related_pin']}->{entry['output']} {entry['edge']}"
+                                 + (f" when {entry['when']}" if entry["when"] else ""),
+                         "cell": card.name, "class": kind, "kind": "energy", "library": entry["joules"],
+                         "simulated": max(found), "bound": bounds[kind]["energy"]})
     return rows
 
 

@@ -21,6 +21,7 @@ def _errors():
     from .logic import LogicError
     from .netlist import NetlistError
     from .plan import PlanError
+    from .pool import PoolError
     from .rails import RailsError
     from .release import ReleaseError
     from .report import ReportError
@@ -29,8 +30,8 @@ def _errors():
     from .verilog import VerilogError
     from .yosys import YosysError
     return (BehaviourError, CardError, CharacteriseError, CheckError, ConstraintError, GridError, KitError,
-            LibertyError, LimitError, LogicError, NetlistError, PlanError, RailsError, ReleaseError, ReportError,
-            SpiceError, UnitError, VerilogError, YosysError)
+            LibertyError, LimitError, LogicError, NetlistError, PlanError, PoolError, RailsError, ReleaseError,
+            ReportError, SpiceError, UnitError, VerilogError, YosysError)
 
 
 def main(argv=None):
@@ -45,6 +46,16 @@ def main(argv=None):
     run.add_argument("--cells", nargs="+", required=True, help="full or short cell names")
     run.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
     run.add_argument("--no-write", action="store_true", help="leave the Liberty files as they are")
+    run.add_argument("--scheduler", default=None, help="address of a dask.distributed scheduler that runs the "
+                                                       "jobs instead of local threads")
+
+    build = commands.add_parser("build", help="characterise every file of the plan, or of a sample of it, in one "
+                                              "worker pool, then write the views")
+    build.add_argument("--sample", default=None, help="a sample named in the plan, such as ci (default: every "
+                                                      "deliverable file)")
+    build.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    build.add_argument("--scheduler", default=None, help="address of a dask.distributed scheduler that runs the "
+                                                         "jobs instead of local threads")
 
     extract = commands.add_parser("extract", help="extract the kit's layouts with signoff extract into "
                                                    "build/extracted")
@@ -137,10 +148,24 @@ def dispatch(arguments):
         from .characterise import characterise
         cells = [full_name(cell) for cell in arguments.cells]
         results = characterise(cells, arguments.corner, arguments.flavour, Path(arguments.build),
-                               arguments.jobs, arguments.cells_dir)
+                               arguments.jobs, arguments.cells_dir, scheduler=arguments.scheduler)
         if not arguments.no_write:
             write_views(arguments, arguments.flavour)
         return 0 if all(result["status"] == "pass" for result in results) else 3
+    if arguments.command == "build":
+        from .characterise import build_files
+        from .pool import profile_text
+        files = plan.sample(arguments.sample) if arguments.sample else plan.deliverables()
+        build = Path(arguments.build)
+        results, profile = build_files(files, build, arguments.jobs, arguments.cells_dir,
+                                       scheduler=arguments.scheduler)
+        title = (f"build profile: {len(files)} files of " + (f"sample {arguments.sample}" if arguments.sample
+                                                             else "the plan") + f", --jobs {arguments.jobs}"
+                 + (f", scheduler {arguments.scheduler}" if arguments.scheduler else ""))
+        save(build, "build_profile.txt", profile_text(profile, title))
+        for flavour in dict.fromkeys(flavour for _, flavour, _ in files):
+            write_views(arguments, flavour)
+        return 0 if all(result["status"] == "pass" for found in results for result in found) else 3
     if arguments.command == "extract":
         from .netlist import extract
         config = Path(arguments.config)

@@ -15,6 +15,7 @@ TOLERANCE_ABS_PS = 2.0
 MAX_PASSES = 4
 MAX_POINTS = 25
 THIRDS = (1.0 / 3.0, 2.0 / 3.0)
+CELL_POINTS = tuple(itertools.product(THIRDS, THIRDS))
 
 
 class GridError(Exception):
@@ -48,8 +49,11 @@ def between(low, high, share):
     return low + share * (high - low)
 
 
-def test_points(xs, ys, done=frozenset()):
-    """Points between the grid lines: (x, y, split_x, split_y) where split_* names the interval to split."""
+def test_points(xs, ys, done=frozenset(), cell_points=CELL_POINTS):
+    """Points between the grid lines: (x, y, split_x, split_y, key) where split_* names the interval to split.
+
+    cell_points holds the (x, y) shares of the points tested inside each cell.
+    """
     points = []
     for i, (x0, x1) in enumerate(zip(xs, xs[1:])):
         for y in ys:
@@ -65,8 +69,7 @@ def test_points(xs, ys, done=frozenset()):
                                                          enumerate(zip(ys, ys[1:]))):
         key = ("c", x0, x1, y0, y1)
         if key not in done:
-            points += [(between(x0, x1, sx), between(y0, y1, sy), i, j, key)
-                       for sx, sy in itertools.product(THIRDS, THIRDS)]
+            points += [(between(x0, x1, sx), between(y0, y1, sy), i, j, key) for sx, sy in cell_points]
     return points
 
 
@@ -126,11 +129,13 @@ def worst(found):
 
 
 def refine(xs, ys, grid_values, simulate, time_scale_ps, names=("delay", "slew"),
-           max_passes=MAX_PASSES, max_points=MAX_POINTS):
+           max_passes=MAX_PASSES, max_points=MAX_POINTS, cell_points=CELL_POINTS, trace=None):
     """Simulate between the grid lines and split intervals until interpolation holds everywhere tested.
 
     grid_values: {(x, y): {name: value}} for every grid point; simulate(points) returns the same
-    dicts for a list of (x, y). Returns the final grid and what it took.
+    dicts for a list of (x, y). Returns the final grid and what it took. A list given as trace
+    receives one dict a pass: its grid as the pass starts, then its tested points, their values,
+    the misses found and the edge scores that split them.
     """
     xs, ys = sorted(xs), sorted(ys)
     values = dict(grid_values)
@@ -139,9 +144,13 @@ def refine(xs, ys, grid_values, simulate, time_scale_ps, names=("delay", "slew")
     passes = 0
     tested = 0
     while True:
+        step = {"index_1": xs, "index_2": ys}
+        if trace is not None:
+            trace.append(step)
+
         # new grid points and tested points share one simulate call, so one model load a pass
         missing = [(x, y) for x in xs for y in ys if (x, y) not in values]
-        points = test_points(xs, ys, done)
+        points = test_points(xs, ys, done, cell_points)
         asked = missing + [(x, y) for x, y, _, _, _ in points]
         answers = simulate(asked) if asked else []
         if len(answers) != len(asked):
@@ -153,6 +162,7 @@ def refine(xs, ys, grid_values, simulate, time_scale_ps, names=("delay", "slew")
         found = misses(xs, ys, tables, points, measured, time_scale_ps)
         edge_scores.update(scores(xs, ys, tables, points, measured, time_scale_ps))
         done |= {point[4] for point in points}
+        step.update(points=points, measured=measured, found=found, edge_scores=dict(edge_scores))
         result = {"index_1": xs, "index_2": ys, "tables": tables, "passes": passes, "tested": tested,
                   "misses": len(found), "worst": worst(found)}
         if not found:

@@ -42,6 +42,24 @@ def deliverables(plan=None):
     return found
 
 
+def sample(name, plan=None):
+    """(corner, flavour, cells) of every file of a named sample of the deliverables, such as CI's."""
+    plan = plan or load()
+    entries = [entry for entry in plan.get("sample", []) if entry.get("name") == name]
+    if not entries:
+        raise PlanError(f"no sample {name} in the plan; samples are "
+                        + ", ".join(sorted({entry.get("name", "?") for entry in plan.get("sample", [])})))
+    found = []
+    for entry in entries:
+        try:
+            corner_name, flavour, cells = entry["corner"], entry["flavour"], entry["cells"]
+        except KeyError as error:
+            raise PlanError(f"sample {name}: an entry has no {error.args[0]}") from None
+        deliverable(corner_name, flavour, cells, plan)
+        found.append((corner_name, flavour, cells))
+    return found
+
+
 def deliverable(corner_name, flavour, cells, plan=None):
     """Refuse a corner, flavour or cell that the plan does not deliver."""
     for name, kind, planned in deliverables(plan):

@@ -1,9 +1,11 @@
 import math
+import re
+import sys
 from pathlib import Path
 
 import pytest
 
-from scaline import cards, check, plan
+from scaline import cards, check, logic, plan, spice
 from scaline.check import CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -164,6 +166,103 @@ def test_table_of_the_wrong_shape_fails(tmp_path):
                    '        variable_2 : "input_transition_time";')
     with pytest.raises(CheckError, match="not input_transition_time and total_output_net_capacitance"):
         check.read_library(path)
+
+
+# the energy deck of a cell
+
+def sample_jobs(root, tmp_path):
+    return check.library_jobs(SAMPLE, tmp_path, "plain", root, ROOT / "cells", tmp_path / "run")
+
+
+def cases_of(library, cell_name):
+    card = cards.load(ROOT / "cells", cell_name)
+    cases = []
+    for entry in library["cells"][cell_name]["energy"]:
+        function = None if card.latch else logic.Expression(card.functions[entry["output"]])
+        cases += check.energy_cases(card, entry, function)
+    return card, cases
+
+
+@pytest.mark.parametrize("cell_name", [ISO0, LATCH])
+def test_one_energy_deck_holds_every_case_once_in_order(root, tmp_path, cell_name):
+    library, jobs, _ = sample_jobs(root, tmp_path)
+    short = cell_name.removeprefix("sky130_fd_sc_hd__")
+    energy = [job for job in jobs if job.name.startswith(short) and "leakage" not in job.name]
+    assert [job.name for job in energy] == [f"{short} energy check"]
+    job = energy[0]
+    card, cases = cases_of(library, cell_name)
+    cell = library["cells"][cell_name]
+    assert job.points == len(cases) == len(cell["energy"])
+
+    # one source an input and one load, each altered by every case
+    netlist_part, control = job.deck.split(".control\n")
+    for pin in card.inputs:
+        assert netlist_part.count(f"v_{pin.lower()}_in {pin.lower()} 0 pwl(") == 1
+    assert netlist_part.count(f"c_load {card.outputs[0].lower()} 0 ") == 1
+    blocks = control.split("destroy all\n")
+    assert blocks[-1] == "quit\n.endc\n.end\n"
+    assert len(blocks) - 1 == len(cases)
+
+    steps = set()
+    for index, (block, case) in enumerate(zip(blocks, cases)):
+        found, start, stop = check.waveforms(card, library, cell, case)
+        alters = [line for line in block.splitlines() if line.startswith("alter")]
+        assert alters == [f"alter @v_{pin.lower()}_in[pwl] = [ {check.pwl_values(points, stop + 1e-9)} ]"
+                          for pin, points in found.items()] + [f"alter c_load = {case['load']:.6g}"]
+        step = (stop - start) * check.energy_settings()["step_share"]
+        assert f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\n" in block
+        assert f"integ i(v_vpwr) from={start:.6g} to={stop:.6g}" in block
+        assert re.findall(r"scaline point=(\d+)", block) == [str(index)]
+        steps.add(f"{step:.6g}")
+    if card.latch:
+        # the prelude of a closed latch's edge gives those cases a window of their own
+        assert len(steps) > 1
+
+
+FAKE_NGSPICE = """#!{python}
+import re, sys
+for line in open(sys.argv[-1]):
+    found = re.match(r'echo "(scaline point=(\\d+) .*)"', line)
+    if found and found.group(2) != "{dropped}":
+        print(re.sub(r"\\$&\\w+", "1e-15", found.group(1)))
+"""
+
+
+def test_a_case_without_a_result_fails_naming_the_deck(root, tmp_path):
+    library, jobs, readers = sample_jobs(root, tmp_path)
+    job = next(job for job in jobs if job.name == "lpflow_inputiso0p_1 energy check")
+    fake = tmp_path / "ngspice"
+    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, dropped=2))
+    fake.chmod(0o755)
+    with pytest.raises(spice.SpiceError) as error:
+        spice.run(job, ngspice=str(fake))
+    assert str(job.deck_path) in str(error.value)
+    assert "no result for points [2]" in str(error.value)
+
+    # the reader refuses a short list as well
+    reader = next(reader for reader in readers if reader[0] == "energy" and reader[1].name == ISO0)
+    point = {key: 0.0 for key in job.keys}
+    with pytest.raises(CheckError, match=re.escape(f"{job.deck_path}: 3 results for 4 energy cases")):
+        check.rows_from(library, [reader], [[point] * 3], check.BOUNDS)
+
+
+def test_each_case_is_read_from_its_own_point(root, tmp_path):
+    library, jobs, readers = sample_jobs(root, tmp_path)
+    card, cases = cases_of(library, LATCH)
+    cell = library["cells"][LATCH]
+    reader = next(reader for reader in readers if reader[0] == "energy" and reader[1].name == LATCH)
+    rail = check.volts_of(library, cell, "Q")
+    points = []
+    for index, case in enumerate(cases):
+        point = {f"{prefix}_{pg}": 0.0 for pg in cell["pg"] for prefix in ("q", "quiet")}
+        point.update({"window": 2e-9, "out_end": case["output_rising"] * rail, "q_VPWR": -(index + 1) * 1e-14})
+        points.append(point)
+    rows = check.rows_from(library, [reader], [points], check.BOUNDS)
+    assert len(rows) == len(cases) == len(cell["energy"])
+    for index, (row, entry, case) in enumerate(zip(rows, cell["energy"], cases)):
+        assert (case["related_pin"], case["output_rising"]) == (entry["related_pin"], entry["edge"] == "rise")
+        assert row["what"].startswith(f"{LATCH} energy {entry['related_pin']}->Q {entry['edge']}")
+        assert row["simulated"] == pytest.approx(check.energy_of(points[index], library, cell, card, case))
 
 
 # simulated, on the committed sample

@@ -1,0 +1,81 @@
+"""The build pool in ngspice: a dask cluster against local threads, and a sliced file against whole decks."""
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from scaline import characterise, plan, spice
+from scaline import pool as pools
+
+from measured import bound_card
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "build"
+CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+ARC = {"related_pin": "A", "output": "X", "timing_sense": "positive_unate", "timing_type": "combinational",
+       "when": "!SLEEP", "side_states": [{"SLEEP": 0}]}
+
+pytestmark = pytest.mark.spice
+
+
+def cell_run(root, folder, pool):
+    header = json.loads((CASES / "kit_header.tt_025C_1v80.json").read_text())
+    run = characterise.CellRun(bound_card(CELL), plan.corner("tt_025C_1v80"), "plain", header, root, folder, pool)
+    run.table = {(0, 0): {"X": 0}, (0, 1): {"X": 0}, (1, 0): {"X": 1}, (1, 1): {"X": 0}}
+    run.leakage = {"00": 0.0, "01": 0.0, "10": 0.0, "11": 0.0}
+    return run
+
+
+def small_table(run):
+    slews, loads = run.kit_grid(ARC, True)
+    return [(slew, load) for slew in (slews[0], slews[3], slews[-1]) for load in (loads[0], loads[3], loads[-1])]
+
+
+@pytest.fixture(scope="module")
+def cluster():
+    import distributed
+    with distributed.LocalCluster(n_workers=2, threads_per_worker=1, processes=True,
+                                  dashboard_address=None) as found:
+        yield found.scheduler_address
+
+
+def test_a_table_built_on_a_two_worker_cluster_equals_the_local_pool(ngspice, root, tmp_path, cluster):
+    local = pools.Pool(2)
+    remote = pools.Pool(0, scheduler=cluster)
+    assert remote.slots == 2
+    try:
+        here = cell_run(root, tmp_path / "local", local)
+        there = cell_run(root, tmp_path / "cluster", remote)
+        expected = here.simulate_points(ARC, True, [True], small_table(here), "local")
+        found = there.simulate_points(ARC, True, [True], small_table(there), "cluster")
+    finally:
+        local.close()
+        remote.close()
+    assert len(found) == 9
+    assert found == expected
+
+
+def test_a_job_that_fails_on_a_worker_fails_with_its_deck(ngspice, tmp_path, cluster):
+    remote = pools.Pool(0, scheduler=cluster)
+    job = spice.Job("broken", tmp_path / "broken", "* broken deck\nv1 a 0 1\n.control\nquit\n.endc\n.end\n",
+                    1, ["delay"])
+    try:
+        with pytest.raises(spice.SpiceError, match=str(job.deck_path)):
+            remote.submit(spice.run, job).result()
+    finally:
+        remote.close()
+
+
+def test_a_file_built_in_sliced_parallel_decks_equals_the_one_built_in_whole_decks(ngspice, root, tmp_path):
+    # the case was measured by a full build at commit 23aac2b, one whole deck a table pass, tables in threads
+    corner, cell = "tt_025C_1v40_in1v80", "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"
+    shutil.copy(CASES / "kit_header.tt_025C_1v80.json", tmp_path)
+    results, profile = characterise.build_files([(corner, "plain", [cell])], tmp_path, 3, ROOT / "cells", root,
+                                                stream=None)
+    assert list((tmp_path / "run").rglob("*_part2")), "three workers cut no deck into slices"
+    assert profile["phases"]
+    expected = json.loads((CASES / "measure" / corner / "plain" / f"{cell}.json").read_text())
+    found = json.loads((tmp_path / "measure" / corner / "plain" / f"{cell}.json").read_text())
+    assert found == expected
