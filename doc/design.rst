@@ -14,8 +14,9 @@ of two small designs. Everything else of the plan stands in ``signoff/pending``.
 Flow
 ----
 
-``scaline characterise`` works on a list of cells at one corner and one flavour. It runs these
-steps, each a set of independent ngspice jobs that a pool of workers executes:
+``scaline characterise`` works on a list of cells at one corner and one flavour, and ``scaline
+build`` on every file of the plan at once (see Build pool below). Each file runs these steps, each
+a set of independent ngspice jobs that a pool of workers executes:
 
 1. The kit check looks for all six cells of ``plan.toml`` in the kit's SPICE, CDL, Verilog model
    and in the Liberty of every shipped corner. A missing kit or cell stops the run with a list of
@@ -364,6 +365,43 @@ number (a failed ``meas``, a threshold never crossed), a point that is missing o
 non-zero exit and any of ngspice's convergence messages are errors that name the deck. No value
 is defaulted and no point is dropped.
 
+Build pool
+----------
+
+``scaline build`` characterises every file of the plan, or of a sample that the plan names (CI's
+is ``ci``), in one worker pool, and ``make libs`` and ``make ci-libs`` call it. Each file runs the
+steps above in a thread of its own, and every ngspice run of every file goes through one queue. A
+job starts when a slot is free, and the queued job with the largest estimated cost goes first. The
+jobs of the steps before the delay tables are short and gate the rest of their file, so they go
+ahead of every delay deck. A delay deck's cost is its points times 5 ms for each transistor of the
+cell, which matches the profile of commit 9f9144d (40 ms a point for the eight transistors of the
+isolation gates, 180 ms for the 36 of isobufsrc_8). The latch's setup, hold and pulse-width
+searches are queued once its truth table is in and run beside the other steps of every file.
+
+A pass of a table is one deck per side state and input edge, as before, unless slots would sit
+idle. When a pass is queued while some slots are free that no running or queued job will fill,
+its points are dealt over that many decks, each in a run folder of its own (``..._part2`` and so
+on), as long as each deck keeps at least ten model loads of work (5 s at 0.5 s a load). On a busy
+2-core machine nothing is cut, and a large table spreads over the idle slots at the end of a build
+(design review W2). A table's next pass is queued as soon as its previous pass is in. A point's
+values do not depend on the deck it runs in, because each point alters every source and the load
+and finds its own operating point, so a sliced build writes the same numbers. Where one slice of a
+pass has not settled, every slice of it runs again with the longer window, as the whole deck would.
+``tests/test_pool_sim.py`` builds tap_1 at ``tt_025C_1v40_in1v80`` with three workers, which cut
+decks into slices, and compares it entry for entry with the committed case that a full build in
+the old order measured.
+
+The pool feeds a ``concurrent.futures`` executor, local threads by default. ``--scheduler
+ADDRESS`` (``make libs SCHEDULER=tcp://HOST:8786``) hands the same jobs to a dask.distributed
+cluster through the client's own executor. The slots are then the cluster's worker threads, and
+each worker must run one ngspice a thread and see the kit and the build folder at the same paths.
+A job that fails on a worker raises its error, with the deck's path, in the build, as it does
+locally. The first failure empties the queue and stops the build.
+
+``scaline build`` writes ``build/report/build_profile.txt``: the wall time of the pool and of each
+step, the seconds of jobs, the busy share of the slots and the processor time of ngspice.
+``bench/build_profile.py`` runs a build and keeps that profile (``bench/README.rst``).
+
 Method
 ------
 
@@ -394,6 +432,15 @@ Refinement
     midpoints, so a tested point is never a grid point or a cell centre of any later grid. The
     cell centres are where signoff samples between the grid lines, so signoff's off-grid check
     runs on points that the refinement never saw.
+
+    Of all points simulated for the tables, 88 % are tested points. One tested point inside each
+    cell instead of four would cut a 7 by 7 table from 312 tested points to 204, and is kept out
+    because it does not make the same decisions. ``bench/refine_replay.py`` replays every table of
+    the full build at commit 23aac2b on its recorded points: the present rule gives every recorded
+    grid, and of the four choices of the one point, (1/3, 1/3) differs on one table of 104 and the
+    others on 10 to 17. At (1/3, 1/3), ``ff_n40C_1v95`` plain inputiso0p_1 A to X rise would lose two
+    delay misses of its second pass (1.01 and 1.00 of the tolerance, -1.50 ps and -2.21 ps) and stop
+    at 9 by 8 points instead of 10 by 9 (``bench/README.rst`` has the whole list).
 
 Output limits
     Each output's tables are judged at their largest input slew (the last ``index_1``, 1.5 ns) and
@@ -781,27 +828,15 @@ each ``signoff/ci_*.toml`` and ``scaline report`` after it, and prints the pendi
 when an own check misses, when a report cannot run, or unless every run ends ``SIGNOFF PASS`` (or
 ``SIGNOFF OPEN`` with only ``tool:`` rows).
 
-The CI sample is ``tt_025C_1v80`` in both flavours, ``ff_n40C_1v95`` plain (one corner that is not
-typical, judged on every landing), and the two-rail typical corners plain. It must end within 45
-minutes on two cores, and with all six cells it would not. The 2-core run of commit 9dd9af6, before
-the fast corner was added, already took 2676 s, and at ``ff_n40C_1v95`` the six cells took 2544 s
-of ngspice time on the first build of that corner (``scaline characterise --jobs 6`` on the working
-tree between commits 327cd89 and 1001dc6, with more refinement passes than at tt). The sample is therefore cut
-by one cell, never by a corner, flavour or check:
-
-=========================  ===============================  =====================================
-cell left out of CI        ngspice time, tt plain and       reason
-                           extracted (9dd9af6, 2 cores)
-=========================  ===============================  =====================================
-``lpflow_isobufsrc_8``     793 s and 788 s                  the largest tables (12 by 13 at tt,
-                                                            12 by 16 at ff), 906 s at ff
-=========================  ===============================  =====================================
-
-The ngspice times are summed over each cell's run folders. The cell is characterised and signed
-off by ``make libs`` and ``make release`` with the other five. The sample keeps the latch (the only
-cell with constraints), both level shifters, and both clamps, because Yosys maps the isolation
-design with every equal-rail library that CI builds. inputiso1p_1 (114 s and 106 s at tt) was left
-out of CI too until the Yosys mapping came. inputiso0p_1 carries the isolation faults.
+The CI sample is the plan's sample ``ci``: all six cells at ``tt_025C_1v80`` and ``ff_n40C_1v95``
+plain, five at ``tt_025C_1v80`` extracted, and the two-rail typical and fast corners plain. It
+must end within 45 minutes on two cores. isobufsrc_8 was left out of CI to fit that time while
+the files ran one after another (its tt tables took 793 s and 788 s of ngspice time plain and
+extracted in the 2-core run of commit 9dd9af6). It is back at the plain equal-rail corners, with the fast two-rail
+twins ``ff_n40C_1v95_in1v56`` and ``ff_n40C_1v56_in1v95``, because the crossing design reads those
+files (design review W2). It stays out of the extracted typical file, which the crossing design
+does not read. inputiso0p_1 carries the isolation faults, and Yosys maps the isolation design with
+every equal-rail library that CI builds.
 
 ``make release`` builds the twelve files, then runs ``scaline release``: ``scaline check`` on every
 library, ``scaline check-constraints`` on every library that holds the latch, the pending list,

@@ -7,8 +7,9 @@ the review of the revised corner plan (V1 to V4), the cases found while the rail
 built (B1 to B8), the findings of the review of the built parts (P1 to P3), and the cases found
 while the extracted flavour and the bounds were built or read again (E1 to E7), and the cases
 found while the Verilog models and the Yosys mapping were built or compared with signoff's
-verdicts and the kit's models (M1 to M11), and the repairs found when what had landed was run again
-on a clean clone (Q1 to Q6). Each row
+verdicts and the kit's models (M1 to M11), the repairs found when what had landed was run again
+on a clean clone (Q1 to Q6), the findings of the review of the STA, CCS and build revision (W1 to
+W5), and the cases found while the build pool was built (T1 to T7). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
 
@@ -524,3 +525,106 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - medium
      - A value that is not finite is an error that names the deck and the key.
      - ``tests/test_worst.py`` (an end level of ``nan``, ``inf``, empty or text fails)
+   * - W1
+     - dmp_ceff_two_pole reports zero wire delay when it runs after dmp_ceff_elmore in one OpenSTA
+       session, because it reuses the cached reduction.
+     - high
+     - One fresh session per calculator with the SPEF read anew. Not built yet.
+     - pending ``plan:view:crossing``
+   * - W2
+     - The crossing design reads isobufsrc_8 at the CI corners, which the CI sample left out for
+       time, and cutting every table into slices of a few dozen points would add a model load of
+       0.27 to 0.50 s to each, a fifth to a third of a slice on a busy 2-core machine.
+     - high
+     - One pool for the whole build, and a pass is cut into slices only for slots that would sit
+       idle, each slice at least ten model loads long. The CI sample holds isobufsrc_8 at
+       ``tt_025C_1v80`` and ``ff_n40C_1v95`` plain and the fast two-rail twins. The 2-core CI time
+       with the crossing flow in it is measured by the crossing issue.
+     - ``tests/test_pool.py`` (a busy pool keeps a table whole, slices just under and past ten loads,
+       no more slices than free slots); the CI run in ``doc/report.rst`` (Cost); pending
+       ``plan:view:crossing`` for the crossing flow's share
+   * - W3
+     - prima and ccs_ceff fall back to dmp_ceff_elmore with no message where a slew or load lies off
+       the waveform axes (SLEEP_B at the wire's 0.4 ps).
+     - medium
+     - An input transition on the grid for every input port, and the axes checked before the
+       report. Not built yet.
+     - pending ``plan:view:crossing`` and ``plan:view:prima``
+   * - W4
+     - One ngspice reference per net charges an upstream slew error to the downstream stage.
+     - medium
+     - References at the input slew that each calculator printed. Not built yet.
+     - pending ``plan:view:crossing``
+   * - W5
+     - An SDF written and read back by one tool annotates every arc by construction, so a dropped
+       arc still counts as annotated.
+     - medium
+     - Expected arcs and checks derived by Scaline, read into a fresh session without the SPEF.
+       Not built yet.
+     - pending ``plan:view:crossing``
+   * - T1
+     - The twelve files ran one after another, each with its own pool, and in a file the three
+       passes of isobufsrc_8's SLEEP to X fall table ran in one process each, one after the other
+       (67, 128 and 125 s at ``tt_025C_1v80`` plain at commit 9f9144d), with every other job done
+       and the cores 60 % busy. The latch's searches ran alone after every delay table.
+     - high
+     - ``scaline build`` runs every file in one pool, longest job first, with the latch's searches
+       beside the other steps; a pass queued while slots sit idle is dealt over them, and a table's
+       next pass is queued as soon as its previous one is in.
+     - ``tests/test_pool.py`` (the longest queued job first in every order, equal costs in order,
+       never more jobs than slots); ``tests/test_pool_sim.py`` (a sliced file equal entry for entry
+       to the case of a build in the old order); the build profile in ``doc/report.rst`` (Cost)
+   * - T2
+     - A pass dealt over several decks that ran again only the slice that had not settled would mix
+       points of two window lengths in one table, where a whole deck runs again as a whole.
+     - medium
+     - Where one slice has not settled or has not crossed a threshold, every slice of the pass runs
+       again with the longer window, and each point goes back to its place in the pass.
+     - ``tests/test_worst.py`` (one late slice reruns all four; five points over three decks come
+       back in order)
+   * - T3
+     - With every file in one pool, a failure in one file left the others running for the rest of
+       the build, and the error raised could be another file's cancellation instead of the cause.
+     - medium
+     - The first failure empties the queue, the running jobs end, and the build raises that first
+       failure.
+     - ``tests/test_pool.py`` (a failing file listed second is the one raised, and the other
+       file's queued jobs are cancelled)
+   * - T4
+     - A job that fails on a dask.distributed worker could be lost or reported without its deck.
+     - medium
+     - The cluster runs the same job functions through the client's executor, and the job's own
+       error, which names its deck, is raised in the build.
+     - ``tests/test_pool_sim.py`` (a two-worker local cluster builds a small table with the same
+       numbers as the local pool, and a broken deck fails with its path); ``tests/test_pool.py``
+       (a scheduler that does not answer fails)
+   * - T5
+     - One tested point inside each cell instead of four would cut a 7 by 7 table's tested points
+       from 312 to 204, and would lose refinement decisions if the data did not allow it.
+     - medium
+     - Not adopted. The replay of every table of the full build at commit 23aac2b on its recorded
+       points finds a lost decision for each of the four choices of the point, the best of them
+       on one table of 104 (``ff_n40C_1v95`` plain inputiso0p_1 A to X rise, two delay misses at
+       1.01 and 1.00 of the tolerance). The four points stay.
+     - ``tests/test_replay.py``; ``bench/refine_replay.py`` and its run in ``bench/README.rst``
+   * - T6
+     - ``scaline check`` ran one ngspice process per energy case, so model loading took most of its
+       time.
+     - low
+     - Every energy case of a cell in a library runs in one ngspice process that alters the
+       waveforms and the load between cases. The figures of five libraries of the full build
+       match the old runs within 6.2e-25 J, about 2e-9 of the bound.
+     - ``tests/test_check.py`` (every case once and in order with its own step and load, a missing
+       case's result fails with the deck)
+   * - T7
+     - isobufsrc_8's points cost 180 ms against 40 ms for the small gates, about half of every
+       equal-rail file's delay time.
+     - medium
+     - No change to the method here. Its windows are longer (up to 16 ns for its 0.42 pF loads
+       against 8.6 ns) but ngspice takes the same 460 or so steps a point, so window, time step and
+       load range do not set the cost. The kit's netlist has 36 transistors, eight parallel copies
+       of each, against eight for the small gates, and each step evaluates every one. Merging the
+       copies with ``m=`` brings a point to 39 to 44 ms and moves the measured values by up to
+       0.1 %, which is a method change for the issue that takes it up.
+     - the point-cost probe of the closing note of this change; pending ``plan:budget:build``
+

@@ -4,6 +4,7 @@ import json
 import sys
 import threading
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import grid, kit, limits, logic, netlist, plan, rails, spice, units
@@ -621,7 +622,7 @@ class CellRun:
                     chosen.append((state, input_rising, before, after, None))
         return chosen
 
-    def simulate_points(self, arc, output_rising, inputs, points, tag):
+    def simulate_points(self, arc, output_rising, inputs, points, tag, phase="delay"):
         """Worst over side states and input edges of delay, slew and internal energy at each point."""
         if not points:
             return []
@@ -640,7 +641,7 @@ class CellRun:
             name = (f"delay {arc['related_pin']}-{output} {'rise' if output_rising else 'fall'} "
                     f"{state_key(state, list(state)) or 'none'} {'r' if input_rising else 'f'} {tag}")
             calls.append(lambda name=name, state=state, input_rising=input_rising, stored=stored: self.delay_run(
-                name, arc, input_rising, output_rising, state, points, stored, keys))
+                name, arc, input_rising, output_rising, state, points, stored, keys, phase))
         runs = pools.parallel(calls) if len(calls) > 1 else [call() for call in calls]
         for (state, input_rising, before, after, stored), values in zip(chosen, runs):
             leak = (self.leak(before, stored) + self.leak(after)) / 2
@@ -664,7 +665,7 @@ class CellRun:
     WINDOW_SCALES = (1, 2, 4)
     SETTLE_BAND = 0.02
 
-    def delay_run(self, name, arc, input_rising, output_rising, state, points, stored, keys):
+    def delay_run(self, name, arc, input_rising, output_rising, state, points, stored, keys, phase="delay"):
         """One delay deck, run until its output has crossed its thresholds and settled (settled_run); where
         pool slots would sit idle, its points are shared among several decks."""
         output = arc["output"]
@@ -672,7 +673,7 @@ class CellRun:
             name, lambda scale, chosen: self.bench.delay(arc, input_rising, output_rising, state,
                                                          [points[index] for index in chosen], stored, scale),
             keys + end_keys([output]), [{output: int(output_rising)} for _ in points], crossing=True,
-            parts=self.pool.slices(len(points), self.point_seconds), phase="delay")
+            parts=self.pool.slices(len(points), self.point_seconds), phase=phase)
 
     def settled_run(self, name, deck_of, keys, finals, crossing=False, parts=1, phase="pins"):
         """Values of a deck whose outputs all stand within SETTLE_BAND of their swing of their final levels
@@ -789,7 +790,7 @@ class CellRun:
         def simulate(loads):
             rounds[0] += 1
             values = self.simulate_points(arc, output_rising, inputs, [(slew, load) for load in loads],
-                                          f"limit{rounds[0]}")
+                                          f"limit{rounds[0]}", "limits")
             return [value["slew"] for value in values]
 
         load, found, count = limits.search(entry, kit_pin["max_capacitance"], kit_pin["max_transition"], simulate)
@@ -961,8 +962,9 @@ def unsettled(values, finals, band):
 CONSTRAINT_SECONDS = 20.0
 
 
-def phase(pool, items, label, say):
-    """Values of Jobs run in the pool and of Tasks run in threads of their own that use it, in order."""
+def phase(pool, items, label, say, step=None):
+    """Values of Jobs run in the pool and of Tasks run in threads of their own that use it, in order;
+    the pool's profile counts the Jobs under `step`."""
     if not items:
         return []
     started = time.monotonic()
@@ -978,7 +980,7 @@ def phase(pool, items, label, say):
     def call(item):
         if isinstance(item, spice.Task):
             return lambda: counted(item, item.execute())
-        future = pool.submit(spice.run, item, cost=pools.URGENT, phase=label, name=item.name)
+        future = pool.submit(spice.run, item, cost=pools.URGENT, phase=step or label, name=item.name)
         return lambda: counted(item, future.result())
 
     return pools.parallel([call(item) for item in items])
@@ -993,7 +995,7 @@ def characterise_file(pool, cells, corner_name, flavour, build, cells_dir, root,
     where = f"{corner_name} {flavour}"
 
     def run_phase(items, label):
-        return phase(pool, items, f"{where} {label}", say)
+        return phase(pool, items, f"{where} {label}", say, label)
 
     say(f"{where}: rail bindings, truth tables and leakage of {len(runs)} cells")
     values = run_phase([run.binding_job() for run in runs], "bindings")
@@ -1093,17 +1095,21 @@ def build_files(files, build, workers, cells_dir, root=None, stream=sys.stderr, 
     for corner_name, flavour, cells in files:
         plan.deliverable(corner_name, flavour, cells, the_plan)
     kit.check_cells(the_plan["cells"], root)
-    headers = {}
-    for corner_name, _, _ in files:
-        name = plan.corner(corner_name, the_plan)["kit"]
-        if name not in headers:
-            headers[name] = kit.header(name, the_plan["cells"], root, Path(build))
+    # each kit Liberty takes about 10 s to parse, so the uncached ones are parsed side by side
+    names = list(dict.fromkeys(plan.corner(corner_name, the_plan)["kit"] for corner_name, _, _ in files))
+    arguments = (names, [the_plan["cells"]] * len(names), [root] * len(names), [Path(build)] * len(names))
+    if len(names) > 1 and workers > 1:
+        with ProcessPoolExecutor(max_workers=min(len(names), workers)) as parsers:
+            headers = dict(zip(names, parsers.map(kit.header, *arguments)))
+    else:
+        headers = dict(zip(names, map(kit.header, *arguments)))
     lock = threading.Lock()
 
     def say(text):
         if stream:
             with lock:
-                print(text, file=stream, flush=True)
+                stream.write(text + "\n")
+                stream.flush()
 
     pool = pools.Pool(workers, scheduler)
     failed = []

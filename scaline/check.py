@@ -1,8 +1,7 @@
-"""Second simulations of a written library's leakage and internal energy, judged against fixed bounds.
+"""Second simulations of a written library's leakage and internal energy, judged against fixed bounds."""
 
-The decks here are built from the written Liberty and the cell's netlist alone, never from
-scaline/decks.py, so that a fault in the characterisation decks shows as a miss.
-"""
+# The decks here are built from the written Liberty and the cell's netlist alone, never from
+# scaline/decks.py, so that a fault in the characterisation decks shows as a miss.
 
 import json
 from pathlib import Path

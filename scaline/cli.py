@@ -44,7 +44,7 @@ def main(argv=None):
     run.add_argument("--corner", required=True)
     run.add_argument("--flavour", default="plain", choices=["plain", "extracted"])
     run.add_argument("--cells", nargs="+", required=True, help="full or short cell names")
-    run.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    run.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
     run.add_argument("--no-write", action="store_true", help="leave the Liberty files as they are")
     run.add_argument("--scheduler", default=None, help="address of a dask.distributed scheduler that runs the "
                                                        "jobs instead of local threads")
@@ -53,7 +53,7 @@ def main(argv=None):
                                               "worker pool, then write the views")
     build.add_argument("--sample", default=None, help="a sample named in the plan, such as ci (default: every "
                                                       "deliverable file)")
-    build.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    build.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
     build.add_argument("--scheduler", default=None, help="address of a dask.distributed scheduler that runs the "
                                                          "jobs instead of local threads")
 
@@ -77,16 +77,16 @@ def main(argv=None):
 
     own = commands.add_parser("check", help="judge the leakage and internal energy of every built library "
                                             "against a second simulation, into build/report/check.txt")
-    own.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    own.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
 
     release = commands.add_parser("release", help="every own check on every built library, signoff/pending "
                                                   "empty, and every full configuration with --release")
-    release.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    release.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
 
     floor = commands.add_parser("noise-floor", help="measure the spread of leakage and energy over simulator "
                                                     "settings, into build/report/noise_floor.txt")
     floor.add_argument("--corner", default="tt_025C_1v80")
-    floor.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    floor.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
 
     pending = commands.add_parser("pending", help="print signoff/pending and fail on a row that names an "
                                                   "accuracy check")
@@ -98,7 +98,7 @@ def main(argv=None):
 
     played = commands.add_parser("playback", help="the Icarus check, and every path played back in ngspice at the "
                                                   "documented entry, into build/report/verilog.txt")
-    played.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    played.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
 
     commands.add_parser("yosys", help="map designs/isolation with every equal-rail library and check "
                                       "designs/shifters against every two-rail library, into build/report/yosys.txt")

@@ -1,10 +1,9 @@
-"""Table grids: bilinear interpolation and refinement by tested points between the indexes.
+"""Table grids: bilinear interpolation and refinement by tested points between the indexes."""
 
-Refinement tests each interval at its one-third and two-thirds points, along both indexes and
-inside every cell, and splits a missing interval at its midpoint. The centres of the final grid
-are dyadic fractions of the kit's intervals and the tested points are thirds, so the points that
-signoff samples (cell centres) are never simulated here.
-"""
+# Refinement tests each interval at its one-third and two-thirds points, along both indexes and
+# inside every cell, and splits a missing interval at its midpoint. The centres of the final grid
+# are dyadic fractions of the kit's intervals and the tested points are thirds, so the points that
+# signoff samples (cell centres) are never simulated here.
 
 import bisect
 import itertools
@@ -148,7 +147,7 @@ def refine(xs, ys, grid_values, simulate, time_scale_ps, names=("delay", "slew")
         if trace is not None:
             trace.append(step)
 
-        # new grid points and tested points share one simulate call, so one model load a pass
+        # new grid points and tested points go to ngspice together
         missing = [(x, y) for x in xs for y in ys if (x, y) not in values]
         points = test_points(xs, ys, done, cell_points)
         asked = missing + [(x, y) for x, y, _, _, _ in points]

@@ -97,40 +97,67 @@ def deck_loads(deck_text, output):
     return [float(value) for value in re.findall(rf"^alter c_{output.lower()} = (\S+)$", deck_text, re.MULTILINE)]
 
 
-def read_deck(folder, points, keys, output, output_rising, load_scale):
-    """Values of a deck as the build used them: the first of its window scales whose output settled.
+def read_one(path, points, keys, output, load_scale):
+    """Values of one deck folder, whose loads must be those of the points asked, in the same order."""
+    try:
+        log = (path / "deck.log").read_text()
+        deck = (path / "deck.sp").read_text()
+    except OSError as error:
+        raise ReplayError(f"{path}: {error}") from error
+    failure = spice.FAILURES.search(log)
+    if failure:
+        raise ReplayError(f"{path}: ngspice reports '{failure.group(0)}', which stops a build")
+    # deck.sp gives each load to six digits, which 1e-5 of it covers
+    loads = deck_loads(deck, output)
+    if len(loads) != len(points):
+        raise ReplayError(f"{path}: the deck has {len(loads)} loads for {len(points)} points asked")
+    for index, (load, (_, asked)) in enumerate(zip(loads, points)):
+        if abs(load - asked * load_scale) > 1e-5 * abs(asked * load_scale):
+            raise ReplayError(f"{path}: point {index} has load {load:g} F where {asked * load_scale:g} F "
+                              f"was asked")
+    return spice.parse(log, path / "deck.sp", len(points), keys)
 
-    The loads in deck.sp must be those of the points asked, in the same order.
-    """
+
+def slices(path):
+    """The folders of a pass run as one deck, or dealt over decks path_part1, path_part2 and so on."""
+    if path.exists():
+        if path.with_name(f"{path.name}_part1").exists():
+            raise ReplayError(f"{path} exists beside its slices, so the folders mix two builds")
+        return [path]
+    found = []
+    while path.with_name(f"{path.name}_part{len(found) + 1}").exists():
+        found.append(path.with_name(f"{path.name}_part{len(found) + 1}"))
+    return found or [path]
+
+
+def read_pass(path, points, keys, output, load_scale):
+    """Values of a pass at one window scale; a pass dealt over n decks gave deck k the points k-1,
+    k-1+n and so on, as the build pool deals them."""
+    folders = slices(path)
+    values = [None] * len(points)
+    for number, folder in enumerate(folders):
+        chosen = list(range(len(points)))[number::len(folders)]
+        for index, entry in zip(chosen, read_one(folder, [points[index] for index in chosen], keys, output,
+                                                 load_scale)):
+            values[index] = entry
+    return values
+
+
+def read_deck(folder, points, keys, output, output_rising, load_scale):
+    """Values of a deck as the build used them: the first of its window scales whose output settled."""
     scales = CellRun.WINDOW_SCALES
     finals = [{output: int(output_rising)} for _ in points]
     for scale in scales:
         path = folder if scale == 1 else folder.with_name(f"{folder.name}_window_x{scale}")
         try:
-            log = (path / "deck.log").read_text()
-            deck = (path / "deck.sp").read_text()
-        except OSError as error:
-            raise ReplayError(f"{path}: {error}") from error
-        failure = spice.FAILURES.search(log)
-        if failure:
-            raise ReplayError(f"{path}: ngspice reports '{failure.group(0)}', which stops a build")
-        # deck.sp gives each load to six digits, which 1e-5 of it covers
-        loads = deck_loads(deck, output)
-        if len(loads) != len(points):
-            raise ReplayError(f"{path}: the deck has {len(loads)} loads for {len(points)} points asked")
-        for index, (load, (_, asked)) in enumerate(zip(loads, points)):
-            if abs(load - asked * load_scale) > 1e-5 * abs(asked * load_scale):
-                raise ReplayError(f"{path}: point {index} has load {load:g} F where {asked * load_scale:g} F "
-                                  f"was asked")
-        try:
-            values = spice.parse(log, path / "deck.sp", len(points), keys)
+            values = read_pass(path, points, keys, output, load_scale)
         except spice.SpiceError as error:
             if "was not measured" not in str(error) or scale == scales[-1]:
                 raise ReplayError(str(error)) from error
             continue
         if not unsettled(values, finals, CellRun.SETTLE_BAND):
             later = [folder.with_name(f"{folder.name}_window_x{other}") for other in scales if other > scale]
-            stale = [str(other) for other in later if other.exists()]
+            stale = [str(other) for other in later if slices(other)[0].exists()]
             if stale:
                 raise ReplayError(f"{path} settled, yet {', '.join(stale)} exists, so the folders mix two builds")
             return values
@@ -224,7 +251,7 @@ class Table:
         if wrong:
             raise ReplayError(f"{self.label}: the replay differs from the measure file in {', '.join(wrong)}")
         extra = [f"{stem}_run{len(trace) + 1}" for stem, _ in self.decks
-                 if (self.folder / f"{stem}_run{len(trace) + 1}").exists()]
+                 if slices(self.folder / f"{stem}_run{len(trace) + 1}")[0].exists()]
         if extra:
             raise ReplayError(f"{self.label}: {', '.join(extra)} exists beyond the recorded passes")
         return {"result": refined, "trace": trace}

@@ -81,7 +81,9 @@ def parse(text, deck, points, keys):
 
 def started(deck_path):
     """Name the deck as it starts: ngspice has no time limit here, so a run that never ends is named in the log."""
-    print(f"  ngspice {deck_path}", file=sys.stderr, flush=True)
+    # one write a line, so that lines from several threads never run into each other
+    sys.stderr.write(f"  ngspice {deck_path}\n")
+    sys.stderr.flush()
 
 
 def run(job, ngspice="ngspice"):

@@ -173,3 +173,28 @@ def test_devices_count_the_cell_and_not_its_instance():
     assert pools.devices(netlist) == 2
     assert pools.point_seconds(36) == pytest.approx(36 * pools.POINT_SECONDS_PER_DEVICE)
     assert pools.point_seconds(0) == pools.POINT_SECONDS_PER_DEVICE
+
+
+def test_the_first_failure_of_a_file_stops_the_build_and_is_the_one_raised(monkeypatch, tmp_path):
+    from scaline import characterise
+
+    held = threading.Event()
+    queued = []
+
+    def fake_file(pool, cells, corner_name, flavour, build, cells_dir, root, header, say):
+        if flavour == "extracted":
+            held.wait()
+            raise characterise.CharacteriseError("extracted: the first failure")
+        hold = pool.submit(time.sleep, 0.1)
+        queued.extend(pool.submit(lambda: None) for _ in range(3))
+        held.set()
+        return pools.gather([hold] + queued)
+
+    monkeypatch.setattr(characterise, "characterise_file", fake_file)
+    monkeypatch.setattr(characterise.kit, "check_cells", lambda cells, root: None)
+    monkeypatch.setattr(characterise.kit, "header", lambda *arguments: {})
+    cells = ["sky130_fd_sc_hd__lpflow_inputiso0p_1"]
+    with pytest.raises(characterise.CharacteriseError, match="the first failure"):
+        characterise.build_files([("tt_025C_1v80", "plain", cells), ("tt_025C_1v80", "extracted", cells)],
+                                 tmp_path, 1, tmp_path, tmp_path, stream=None)
+    assert queued and all(future.cancelled() for future in queued)

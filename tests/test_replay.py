@@ -440,3 +440,46 @@ def test_tested_points_on_the_same_grids(build):
 
 def test_candidates_are_the_four_thirds():
     assert set(replay.CANDIDATES) == set(itertools.product(grid.THIRDS, grid.THIRDS))
+
+
+def deal(folder, parts):
+    """Split one recorded deck folder into slices as the build pool deals a pass over `parts` decks."""
+    deck = (folder / "deck.sp").read_text().splitlines(keepends=True)
+    head = [text for text in deck if not text.startswith("alter c_x")]
+    loads = [text for text in deck if text.startswith("alter c_x")]
+    results = (folder / "deck.log").read_text().splitlines(keepends=True)
+    for number in range(parts):
+        chosen = list(range(len(loads)))[number::parts]
+        part = folder.with_name(f"{folder.name}_part{number + 1}")
+        part.mkdir()
+        (part / "deck.sp").write_text("".join(head + [loads[index] for index in chosen]))
+        (part / "deck.log").write_text("".join(
+            results[index].replace(f"point={index} ", f"point={place} ", 1) for place, index in enumerate(chosen)))
+    shutil.rmtree(folder)
+
+
+@pytest.mark.parametrize("parts", [2, 3])
+def test_a_pass_dealt_over_slices_replays_as_the_whole_deck(build, parts):
+    deal(run_folder(build, f"{STEMS[0]}_run1"), parts)
+    deal(run_folder(build, f"{STEMS[1]}_run2"), parts)
+    assert table(build).replay_recorded()["result"]["status"] == measure(build)["timing"][0]["status"]
+
+
+def test_slices_beside_their_whole_deck_raise(build):
+    folder = run_folder(build, f"{STEMS[0]}_run1")
+    shutil.copytree(folder, folder.with_name(f"{folder.name}_copy"))
+    deal(folder, 2)
+    shutil.copytree(folder.with_name(f"{folder.name}_copy"), folder)
+    with pytest.raises(ReplayError, match="beside its slices"):
+        table(build).replay_recorded()
+
+
+def test_slices_dealt_in_another_order_raise(build):
+    folder = run_folder(build, f"{STEMS[0]}_run1")
+    deal(folder, 2)
+    first, second = folder.with_name(f"{folder.name}_part1"), folder.with_name(f"{folder.name}_part2")
+    first.rename(folder.with_name("swap"))
+    second.rename(first)
+    folder.with_name("swap").rename(second)
+    with pytest.raises(ReplayError):
+        table(build).replay_recorded()

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from scaline import characterise, kit, plan, spice
+from scaline import pool as pools
 
 from measured import bound_card
 
@@ -281,3 +282,52 @@ def test_every_pin_task_runs_the_deck_of_its_own_pin_and_state(run, monkeypatch)
         task.execute()
     assert len(expected) == 6 and len(titles) == 6
     assert all(text in title for text, title in zip(expected, titles))
+
+
+# a pass dealt over several decks
+
+def test_a_sliced_pass_whose_one_slice_has_not_settled_runs_every_slice_again(run, monkeypatch):
+    # four points of 5 s each make four slices in an idle pool of four slots
+    calls = []
+
+    def fake(job):
+        calls.append(job.name)
+        late = job.name.endswith("run part2")
+        return [{"delay": 1.0 + 0.5 * ("window" in job.name), "end_X": 1.7 if late else 1.8, "lo_X": 0.0,
+                 "hi_X": 1.8} for _ in range(job.points)]
+
+    monkeypatch.setattr(characterise.spice, "run", fake)
+    run.pool = pools.Pool(4)
+    run.point_seconds = 5.0
+    arc = {"related_pin": "A", "output": "X"}
+    points = [(0.122474, load) for load in (0.001, 0.002, 0.004, 0.008)]
+    try:
+        values = run.delay_run("delay run", arc, True, True, {"SLEEP": 0}, points, None, ["delay"])
+    finally:
+        run.pool.close()
+    assert sorted(calls) == sorted([f"lpflow_inputiso0p_1 delay run part{number}" for number in range(1, 5)]
+                                   + [f"lpflow_inputiso0p_1 delay run window x2 part{number}"
+                                      for number in range(1, 5)])
+    assert [value["delay"] for value in values] == [1.5] * 4
+
+
+def test_a_sliced_pass_puts_every_point_back_in_its_place(run, monkeypatch):
+    names = []
+
+    def fake(job):
+        names.append(job.name)
+        loads = [float(line.split()[-1]) for line in job.deck.splitlines() if line.startswith("alter c_x")]
+        return [{"delay": load, "end_X": 1.8, "lo_X": 0.0, "hi_X": 1.8} for load in loads]
+
+    monkeypatch.setattr(characterise.spice, "run", fake)
+    run.pool = pools.Pool(3)
+    run.point_seconds = 5.0
+    arc = {"related_pin": "A", "output": "X"}
+    loads = [0.001, 0.002, 0.004, 0.008, 0.016]
+    try:
+        values = run.delay_run("delay run", arc, True, True, {"SLEEP": 0}, [(0.122474, load) for load in loads],
+                               None, ["delay"])
+    finally:
+        run.pool.close()
+    assert [value["delay"] for value in values] == pytest.approx([load * 1e-12 for load in loads])
+    assert sorted(names) == [f"lpflow_inputiso0p_1 delay run part{number}" for number in range(1, 4)]

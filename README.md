@@ -41,7 +41,10 @@ The tests:
 
     make test
 
-Both make a virtual environment in .venv with the Python packages from pyproject.toml. `make check`
+Both make a virtual environment in .venv with the Python packages from pyproject.toml. `make libs`
+puts every file into one pool of `JOBS` ngspice processes (all cores by default), and
+`make libs SCHEDULER=tcp://HOST:8786` hands the same jobs to a dask.distributed cluster instead.
+`make check`
 runs the whole CI script, .ci/run, which also rebuilds the smaller CI sample (`make ci-libs`) and
 signs it off. `make release` builds the twelve files and fails unless every own check passes,
 signoff/pending is empty and every full configuration passes with `--release`.
@@ -61,7 +64,8 @@ in the project folder as they are written.
 
 | command | what it does |
 | --- | --- |
-| `.venv/bin/scaline characterise --corner tt_025C_1v80 --flavour plain --cells lpflow_inputiso0p_1 ...` | simulates the cells, caches the measurements in build/measure and writes the Liberty |
+| `.venv/bin/scaline build` | characterises every file of the plan in one worker pool (`--sample ci` for the CI sample, `--scheduler ADDRESS` for a dask.distributed cluster), writes the Liberty and Verilog views, and leaves the pool's profile in build/report/build_profile.txt |
+| `.venv/bin/scaline characterise --corner tt_025C_1v80 --flavour plain --cells lpflow_inputiso0p_1 ...` | simulates the cells of one file, caches the measurements in build/measure and writes the Liberty |
 | `.venv/bin/scaline extract` | extracts the kit's layouts with `signoff extract` into build/extracted, for `--flavour extracted` |
 | `.venv/bin/scaline write` | rewrites every Liberty file of a flavour from build/measure, and the Verilog model sets of that flavour in build/verilog/FLAVOUR/CORNER, simulating nothing |
 | `.venv/bin/scaline icarus` | checks every model set that the build wrote: each path's delay in Icarus against the written Liberty, the power-down and x behaviour in Icarus, and a Yosys proof of each model read with `FUNCTIONAL`, in build/report/icarus.txt |
