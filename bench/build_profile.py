@@ -11,13 +11,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from point_cost import busy_seconds, child_seconds, cpu_list  # noqa: E402
+from point_cost import busy_seconds, child_seconds, cpu_list, say  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def say(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 def scaline(build, arguments, cpus, log):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from point_cost import warm_header  # noqa: E402
+from point_cost import say, warm_header  # noqa: E402
 
 from scaline import kit, plan, pool, spice  # noqa: E402
 from scaline.cards import load as load_card  # noqa: E402
@@ -21,10 +21,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_025C_1v80"
 CELLS = ["sky130_fd_sc_hd__lpflow_inputiso0p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_8"]
 POINTS = 21
-
-
-def say(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 def merged(netlist):

@@ -527,10 +527,10 @@ with the header's ``capacitive_load_unit``. Energy is written in capacitance uni
 unit squared (pJ), and leakage in ``leakage_power_unit``. Each table carries its own index, and
 templates named by shape (``delay_8x7``, ``energy_7``) are declared for every shape used.
 
-Samples of the five libraries that CI builds are committed in ``lib/``, and signoff's ``rebuilt``
+Samples of the seven libraries that CI builds are committed in ``lib/``, and signoff's ``rebuilt``
 check compares each with the one CI builds. The samples were written by ``scaline write`` from
-the measurements of the CI cells in the full build of ``doc/report.rst`` (Output limits and
-settled windows), and every ``rebuilt`` item of the CI run at commit 9a6f8bc passed against them.
+the measurements of the CI sample's cells in the one-pool full build of ``doc/report.rst`` (Cost),
+whose measurements equal those of the earlier full build at commit 23aac2b.
 
 Own checks of leakage and energy
 --------------------------------

@@ -595,9 +595,9 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - medium
      - The cluster runs the same job functions through the client's executor, and the job's own
        error, which names its deck, is raised in the build.
-     - ``tests/test_pool_sim.py`` (a two-worker local cluster builds a small table with the same
-       numbers as the local pool, and a broken deck fails with its path); ``tests/test_pool.py``
-       (a scheduler that does not answer fails)
+     - ``tests/test_pool_sim.py`` (a two-worker local cluster builds a small table and runs a latch
+       search with the same numbers as the local pool, and a broken deck fails with its path);
+       ``tests/test_pool.py`` (a scheduler that does not answer fails)
    * - T5
      - One tested point inside each cell instead of four would cut a 7 by 7 table's tested points
        from 312 to 204, and would lose refinement decisions if the data did not allow it.

@@ -586,3 +586,40 @@ in the same way (577 tests, every CI configuration ``SIGNOFF PASS``, every ``reb
 passing against the samples in ``lib/``), with only a short test run on the other cores in its
 first minutes. The characterisation steps took 437 s (``tt_025C_1v80`` plain), 411 s (extracted), 476 s (``ff_n40C_1v95``), 97 s and
 95 s (the two-rail corners).
+
+One pool for the twelve files
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make libs JOBS=8`` on a fresh clone of commit 7a4ce59, with nothing else running on the 8
+cores, took 1119 s: 67 s to make the virtual environment, 4 s to extract the layouts, 34 s to
+parse three kit headers side by side, 956 s for the twelve files in one pool, and 52 s for the
+four constraint checks. The pool's slots were busy 100 % of its 956 s, with 7630 s of jobs, and
+ngspice used 7511 s of processor time. Every measurement file and every library of the build is
+identical to those of the full build at commit 23aac2b, which ran the files one after another.
+The steps over all twelve files (``build/report/build_profile.txt``, summed over the files by
+step):
+
+============  ======  ===========  ======  ========  ======
+step          jobs    from (s)     wall    job s     busy
+============  ======  ===========  ======  ========  ======
+bindings      36      1            89      520       73 %
+truth         36      56           41      15        5 %
+sequences     4       66           41      11        3 %
+leakage       40      59           60      22        5 %
+power-down    52      61           65      40        8 %
+rail scans    8       84           69      121       22 %
+pins          121     64           134     150       14 %
+delay         259     66           890     6150      86 %
+constraints   156     694          99      598       76 %
+============  ======  ===========  ======  ========  ======
+
+A step's busy share is its job seconds over its wall time on 8 slots. The steps overlap, and the
+slots were never idle. The delay tables and the output-limit searches (counted with them in this
+run) take 81 % of the work, and no deck was cut into slices because the queue never ran short.
+With every slot busy, the wall time is the ngspice work over eight cores, so the plan's 12
+minutes on 8 cores are missed by a third (``signoff/pending``, ``plan:budget:build``).
+
+What a point costs was measured with ``bench/device_cost.py`` (``bench/README.rst``): the window,
+the time step and the load range do not set it, because isobufsrc_8's points take as many time
+steps as the small gates' (about 460). Its netlist has 36 transistors, eight parallel copies of
+each, against eight in inputiso0p_1, and each time step evaluates every one.

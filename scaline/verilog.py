@@ -587,8 +587,7 @@ def playback_deck(card, library, cell, thresholds, root, corner, netlist_path, p
         pin, output = case["related_pin"], case["output"]
         found, start, stop = check.waveforms(card, library, cell, case)
         for name, points in found.items():
-            values = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points + [(stop + 1e-9, points[-1][1])])
-            body.append(f"alter @v_{name.lower()}_in[pwl] = [ {values} ]")
+            body.append(f"alter @v_{name.lower()}_in[pwl] = [ {check.pwl_values(points, stop + 1e-9)} ]")
         body.append(f"alter c_load_{output.lower()} = {case['load']:.6g}")
         edge_in = "rise" if case["rising"] else "fall"
         edge_out = "rise" if case["output_rising"] else "fall"

@@ -57,6 +57,22 @@ def test_a_table_built_on_a_two_worker_cluster_equals_the_local_pool(ngspice, ro
     assert found == expected
 
 
+def test_a_latch_search_on_the_cluster_equals_the_local_one(ngspice, root, tmp_path, cluster):
+    header = json.loads((CASES / "kit_header.tt_025C_1v80.json").read_text())
+    latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+    remote = pools.Pool(0, scheduler=cluster)
+    try:
+        run = characterise.CellRun(bound_card(latch), plan.corner("tt_025C_1v80"), "plain", header, root,
+                                   tmp_path / "cluster", remote)
+        task = next(task for task in run.constraint_tasks() if task[1] == "hold_falling")
+        found = remote.submit(run.constraint_point, task).result()
+    finally:
+        remote.close()
+    here = characterise.CellRun(bound_card(latch), plan.corner("tt_025C_1v80"), "plain", header, root,
+                                tmp_path / "local")
+    assert found == here.constraint_point(task)
+
+
 def test_a_job_that_fails_on_a_worker_fails_with_its_deck(ngspice, tmp_path, cluster):
     remote = pools.Pool(0, scheduler=cluster)
     job = spice.Job("broken", tmp_path / "broken", "* broken deck\nv1 a 0 1\n.control\nquit\n.endc\n.end\n",
