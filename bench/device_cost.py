@@ -46,6 +46,7 @@ class Deck:
 
     def __init__(self, cell, corner, header, build):
         self.run = CellRun(load_card(ROOT / "cells", cell), corner, "plain", header, kit.kit_root(), build)
+        self.run.apply_binding(spice.run(self.run.binding_job()))
         self.run.apply_truth(spice.run(self.run.truth_job()))
         self.arc = next(arc for arc in self.run.arcs if arc["related_pin"] == "SLEEP")
         rising, inputs = self.run.edges(self.arc)[0]
@@ -98,7 +99,7 @@ def main(argv=None):
 
     rows = []
     for cell in CELLS:
-        say(f"{cell}: truth table, then {POINTS} points of its SLEEP rise table")
+        say(f"{cell}: truth table, then {POINTS} points of its SLEEP to X rise table")
         deck = Deck(cell, corner, header, build / "cost")
         text = deck.netlist.read_text()
         cost, steps, values = deck.per_point("plain", None)
@@ -116,7 +117,7 @@ def main(argv=None):
             change = max(abs(new["delay"] - old["delay"]) / abs(old["delay"]) for old, new in zip(values, found))
             rows.append((cell, "copies merged with m=", count, cost3, steps3, max(windows), change))
 
-    print(f"delay points at {CORNER}, {POINTS} points of the kit grid of each cell's SLEEP rise table")
+    print(f"delay points at {CORNER}, {POINTS} points of the kit grid of each cell's SLEEP to X rise table")
     print(f"{'cell':<24} {'deck':<22} {'devices':>7} {'ms a point':>10} {'steps':>6} {'window ns':>9} {'delay moved':>11}")
     for cell, label, devices, cost, steps, window, change in rows:
         moved = "" if change is None else f"{100 * change:.3f} %"

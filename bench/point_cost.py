@@ -65,6 +65,7 @@ class Arc:
 
     def __init__(self, corner, header, build):
         self.run = CellRun(load_card(ROOT / "cells", CELL), corner, "plain", header, kit.kit_root(), build)
+        self.run.apply_binding(spice.run(self.run.binding_job()))
         self.run.apply_truth(spice.run(self.run.truth_job()))
         self.arc = next(arc for arc in self.run.arcs if arc["related_pin"] == "A" and arc["output"] == "X")
         (_, inputs), = [edge for edge in self.run.edges(self.arc) if edge[0]]

@@ -620,11 +620,12 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - isobufsrc_8's points cost 180 ms against 40 ms for the small gates, about half of every
        equal-rail file's delay time.
      - medium
-     - No change to the method here. Its windows are longer (up to 16 ns for its 0.42 pF loads
-       against 8.6 ns) but ngspice takes the same 460 or so steps a point, so window, time step and
-       load range do not set the cost. The kit's netlist has 36 transistors, eight parallel copies
-       of each, against eight for the small gates, and each step evaluates every one. Merging the
-       copies with ``m=`` brings a point to 39 to 44 ms and moves the measured values by up to
-       0.1 %, which is a method change for the issue that takes it up.
-     - the point-cost probe of the closing note of this change; pending ``plan:budget:build``
+     - No change to the method here. Its windows are longer (14.1 ns against 6.6 ns on the points
+       measured, for its 0.42 pF loads) but the largest step is the window over 400, so both cells
+       take about 450 steps a point, and window, time step and load range do not set the
+       difference. The kit's netlist has 36 transistors (eight parallel copies of each output-stage
+       device) against eight for the small gates, and each step evaluates every one. Merging the
+       copies with ``m=`` brings a point from 208 ms to 34 ms and moves the largest delay by
+       0.072 %, which is a method change left to the issue that takes it up.
+     - ``bench/device_cost.py`` and its run in ``bench/README.rst``; pending ``plan:budget:build``
 

@@ -619,7 +619,9 @@ run) take 81 % of the work, and no deck was cut into slices because the queue ne
 With every slot busy, the wall time is the ngspice work over eight cores, so the plan's 12
 minutes on 8 cores are missed by a third (``signoff/pending``, ``plan:budget:build``).
 
-What a point costs was measured with ``bench/device_cost.py`` (``bench/README.rst``): the window,
-the time step and the load range do not set it, because isobufsrc_8's points take as many time
-steps as the small gates' (about 460). Its netlist has 36 transistors, eight parallel copies of
-each, against eight in inputiso0p_1, and each time step evaluates every one.
+What a point costs was measured with ``bench/device_cost.py`` (its run in ``bench/README.rst``).
+isobufsrc_8's points take about as many time steps as the small gates' (447 against 462), because
+the largest step is a fixed share of the window, so its longer window and larger loads do not
+make it dear. Its netlist has 36 transistors (eight parallel copies of each output-stage device)
+against eight in inputiso0p_1, and each time step evaluates every one: 208 ms a point against
+52 ms in that run, and 34 ms with the copies merged by ``m=``.
