@@ -46,3 +46,36 @@ def test_each_family_has_one_typical_corner():
     twice["corner"].append(dict(plan.corner("tt_025C_1v80"), name="tt_100C_1v80", temp=100))
     with pytest.raises(PlanError, match="two typical corners"):
         plan.typical_corners(twice)
+
+
+# the CI sample
+
+ISOBUFSRC = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
+
+
+def test_ci_sample_holds_every_file_that_the_crossing_design_reads():
+    found = {(corner, flavour): cells for corner, flavour, cells in plan.sample("ci")}
+    assert len(found) == 7
+    for corner in ("tt_025C_1v80", "ff_n40C_1v95"):
+        assert len(found[(corner, "plain")]) == 6
+    assert ISOBUFSRC not in found[("tt_025C_1v80", "extracted")]
+    for corner in ("tt_025C_1v80_in1v40", "ff_n40C_1v95_in1v56", "tt_025C_1v40_in1v80", "ff_n40C_1v56_in1v95"):
+        assert (corner, "plain") in found
+
+
+def test_unknown_sample_fails():
+    with pytest.raises(PlanError, match="no sample nightly"):
+        plan.sample("nightly")
+
+
+def test_sample_entry_without_a_corner_fails():
+    broken = dict(plan.load(), sample=[{"name": "ci", "flavour": "plain", "cells": [LATCH]}])
+    with pytest.raises(PlanError, match="has no corner"):
+        plan.sample("ci", broken)
+
+
+def test_sample_of_a_file_the_plan_does_not_deliver_fails():
+    broken = dict(plan.load(), sample=[{"name": "ci", "corner": "ss_n40C_1v76", "flavour": "plain",
+                                        "cells": [LATCH]}])
+    with pytest.raises(PlanError, match="not a deliverable"):
+        plan.sample("ci", broken)
