@@ -530,7 +530,8 @@ templates named by shape (``delay_8x7``, ``energy_7``) are declared for every sh
 Samples of the seven libraries that CI builds are committed in ``lib/``, and signoff's ``rebuilt``
 check compares each with the one CI builds. The samples were written by ``scaline write`` from
 the measurements of the CI sample's cells in the one-pool full build of ``doc/report.rst`` (Cost),
-whose measurements equal those of the earlier full build at commit 23aac2b.
+whose measurements equal those of the earlier full build at commit 23aac2b. Every ``rebuilt`` item
+of the CI runs at commits c4725a8 and 192daed passed against them.
 
 Own checks of leakage and energy
 --------------------------------
@@ -819,15 +820,14 @@ CI
 --
 
 ``.ci/run`` checks for ngspice, ``sta``, ``yosys``, ``iverilog`` and ``signoff``, installs the
-system packages it needs and makes a fresh virtual environment. It runs ``make test`` beside ``make
-ci-libs``, which characterises the CI sample afresh, because the tests keep one core busy for most
-of their run and the build's pool takes up the rest. ``make ci-libs`` also writes the four Verilog
-model sets of the sample (equal-rail plain and extracted, LH plain and HL plain). CI then runs
-``scaline check`` on every library it built, ``scaline playback`` on every model set and ``scaline
-yosys`` on every library, validates every configuration, runs ``signoff run`` whole on each
-``signoff/ci_*.toml`` and ``scaline report`` after it, and prints the pending list. It fails when an
-own check misses, when a report cannot run, or unless every run ends ``SIGNOFF PASS`` (or ``SIGNOFF
-OPEN`` with only ``tool:`` rows).
+system packages it needs, makes a fresh virtual environment and runs ``make test``. Then it
+characterises the CI sample afresh with ``make ci-libs``, which also writes the four Verilog model
+sets of the sample (equal-rail plain and extracted, LH plain and HL plain), runs ``scaline check``
+on every library it built, ``scaline playback`` on every model set and ``scaline yosys`` on every
+library, validates every configuration, runs ``signoff run`` whole on each ``signoff/ci_*.toml`` and
+``scaline report`` after it, and prints the pending list. It fails when an own check misses, when a
+report cannot run, or unless every run ends ``SIGNOFF PASS`` (or ``SIGNOFF OPEN`` with only
+``tool:`` rows).
 
 The CI sample is the plan's sample ``ci``: all six cells at ``tt_025C_1v80`` and ``ff_n40C_1v95``
 plain, five at ``tt_025C_1v80`` extracted, and the two-rail typical and fast corners plain. It must
@@ -837,7 +837,12 @@ ran one after another (its tt tables took 793 s and 788 s of ngspice time plain 
 twins ``ff_n40C_1v95_in1v56`` and ``ff_n40C_1v56_in1v95``, because the crossing design reads those
 files (design review W2). It stays out of the extracted typical file, which the crossing design does
 not read. inputiso0p_1 carries the isolation faults, and Yosys maps the isolation design with every
-equal-rail library that CI builds.
+equal-rail library that CI builds. The whole of ``.ci/run`` must end within 45 minutes on two cores,
+and with this sample it does not yet: 3323 s on a fresh clone of commit c4725a8 (``doc/report.rst``,
+Cost), where the sample's characterisation kept both cores busy for 2388 s. The pool cannot shorten
+that, because it is the ngspice work itself, so the row ``plan:budget:ci`` stands in
+``signoff/pending``. Running the tests beside the characterisation was tried at commit 192daed and
+took longer (3450 s), so CI runs them first.
 
 ``make release`` builds the twelve files, then runs ``scaline release``: ``scaline check`` on every
 library, ``scaline check-constraints`` on every library that holds the latch, the pending list,

@@ -538,11 +538,12 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - high
      - One pool for the whole build, and a pass is cut into slices only for slots that would sit
        idle, each slice at least ten model loads long. The CI sample holds isobufsrc_8 at
-       ``tt_025C_1v80`` and ``ff_n40C_1v95`` plain and the fast two-rail twins. The 2-core CI time
-       with the crossing flow in it is measured by the crossing issue.
+       ``tt_025C_1v80`` and ``ff_n40C_1v95`` plain and the fast two-rail twins. CI then takes 3323 s
+       on two cores against 2700 s before the crossing flow is in, with both cores busy through the
+       characterisation, so the room must come from less ngspice work.
      - ``tests/test_pool.py`` (a busy pool keeps a table whole, slices just under and past ten loads,
-       no more slices than free slots); the CI run in ``doc/report.rst`` (Cost); pending
-       ``plan:view:crossing`` for the crossing flow's share
+       no more slices than free slots); the CI runs in ``doc/report.rst`` (Cost); pending
+       ``plan:budget:ci``, and ``plan:view:crossing`` for the crossing flow's share
    * - W3
      - prima and ccs_ceff fall back to dmp_ceff_elmore with no message where a slew or load lies off
        the waveform axes (SLEEP_B at the wire's 0.4 ps).

@@ -619,6 +619,18 @@ run) take 81 % of the work, and no deck was cut into slices because the queue ne
 With every slot busy, the wall time is the ngspice work over eight cores, so the plan's 12
 minutes on 8 cores are missed by a third (``signoff/pending``, ``plan:budget:build``).
 
+The CI sample now holds isobufsrc_8 at ``tt_025C_1v80`` and ``ff_n40C_1v95`` plain and the fast
+two-rail twins. ``taskset -c 0,1 .ci/run`` on a fresh clone of commit c4725a8 with an empty HOME
+was green in 3323 s (658 tests in 457 s, every CI configuration ``SIGNOFF PASS``, every
+``rebuilt`` item passing), while the full build's sign-off and the benchmarks of ``bench/README.rst``
+used cores 2 to 7 for most of it. The
+pool of ``make ci-libs`` ran 2388 s with both slots busy (4774 s of jobs, 4710 s of ngspice
+processor time), and the four sign-off runs took about 340 s, 233 s of it for their faults. That
+is over the 45 minutes (2700 s) of the plan, against the 1906 to 2447 s of the earlier sample
+without isobufsrc_8, and it stands in ``signoff/pending`` as ``plan:budget:ci``. A second run at
+commit 192daed, with the tests beside the characterisation and nothing else on the machine, took
+3450 s (the tests 907 s and the pool 2920 s), so the tests went back to running first.
+
 What a point costs was measured with ``bench/device_cost.py`` (its run in ``bench/README.rst``).
 isobufsrc_8's points take about as many time steps as the small gates' (447 against 462), because
 the largest step is a fixed share of the window, so its longer window and larger loads do not
