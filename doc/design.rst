@@ -376,7 +376,8 @@ jobs of the steps before the delay tables are short and gate the rest of their f
 ahead of every delay deck. A delay deck's cost is its points times 5 ms for each transistor of the
 cell, which matches the profile of commit 9f9144d (40 ms a point for the eight transistors of the
 isolation gates, 180 ms for the 36 of isobufsrc_8). The latch's setup, hold and pulse-width
-searches are queued once its truth table is in and run beside the other steps of every file.
+searches are queued once its truth table and sequences are in, and run beside the other steps of
+every file. Kit headers that are not cached yet are parsed side by side before the pool starts.
 
 A pass of a table is one deck per side state and input edge, as before, unless slots would sit
 idle. When a pass is queued while some slots are free that no running or queued job will fill,

@@ -590,12 +590,13 @@ first minutes. The characterisation steps took 437 s (``tt_025C_1v80`` plain), 4
 One pool for the twelve files
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make libs JOBS=8`` on a fresh clone of commit 7a4ce59, with nothing else running on the 8
-cores, took 1119 s: 67 s to make the virtual environment, 4 s to extract the layouts, 34 s to
-parse three kit headers side by side, 956 s for the twelve files in one pool, and 52 s for the
-four constraint checks. The pool's slots were busy 100 % of its 956 s, with 7630 s of jobs, and
-ngspice used 7511 s of processor time. Every measurement file and every library of the build is
-identical to those of the full build at commit 23aac2b, which ran the files one after another.
+``make libs JOBS=8`` on a fresh clone of commit 7a4ce59, with only a few seconds of unit tests
+beside it on the 8 cores, took 1119 s: 67 s to make the virtual environment, 4 s to extract the
+layouts, 34 s to parse three kit headers one after another (later commits parse them side by
+side), 956 s for the twelve files in one pool, and 52 s for the four constraint checks. The pool's
+slots were busy 100 % of its 956 s, with 7630 s of jobs, and ngspice used 7511 s of processor
+time. Every measurement file and every library of the build is identical to those of the full
+build at commit 23aac2b, which ran the files one after another.
 The steps over all twelve files (``build/report/build_profile.txt``, summed over the files by
 step):
 
