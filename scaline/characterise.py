@@ -7,7 +7,8 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import grid, kit, limits, logic, netlist, plan, rails, spice, units
+from . import decks as bench_decks
+from . import grid, grid_files, kit, limits, logic, netlist, plan, rails, spice, units
 from . import pool as pools
 from .cards import load as load_card
 from .decks import Bench
@@ -26,7 +27,7 @@ def state_key(vector, names):
 
 
 class CellRun:
-    def __init__(self, card, corner, flavour, header, root, build, pool=None):
+    def __init__(self, card, corner, flavour, header, root, build, pool=None, merge=True, run_dir=None):
         self.pool = pool or pools.Inline()
         self.card = card
         self.corner = corner
@@ -34,8 +35,8 @@ class CellRun:
         self.header = header
         self.root = root
         self.rails = plan.rails(card, corner)
-        self.run_dir = Path(build) / "run" / corner["name"] / flavour / short(card.name)
-        ports, path = netlist.prepare(card, root, corner["process"], self.run_dir / "netlist", flavour, build)
+        self.run_dir = Path(run_dir) if run_dir else Path(build) / "run" / corner["name"] / flavour / short(card.name)
+        ports, path = netlist.prepare(card, root, corner["process"], self.run_dir / "netlist", flavour, build, merge)
         self.bench = Bench(card, ports, path, corner, self.rails, header, root)
         self.point_seconds = pools.point_seconds(pools.devices(Path(path).read_text()))
         self.kit_cell = header["cells"].get(card.name)
@@ -622,8 +623,18 @@ class CellRun:
                     chosen.append((state, input_rising, before, after, None))
         return chosen
 
-    def simulate_points(self, arc, output_rising, inputs, points, tag, phase="delay"):
-        """Worst over side states and input edges of delay, slew and internal energy at each point."""
+    def chosen(self, arc, output_rising, inputs):
+        """(state, input rising, before, after, stored) of every run that makes one output edge of an arc."""
+        return [(state, input_rising, before, after, stored)
+                for state, input_rising, before, after, stored in self.combinations(arc, inputs)
+                if stored is None or after[self.card.latch["data_in"]] == int(output_rising)]
+
+    def simulate_points(self, arc, output_rising, inputs, points, tag, phase="delay", windows=None, record=None):
+        """Worst over side states and input edges of delay, slew and internal energy at each point.
+
+        windows: {run number: {point: scale}} of points whose deck starts with a longer settling part;
+        record: a dict that receives the same for every point of this call.
+        """
         if not points:
             return []
         output = arc["output"]
@@ -633,19 +644,31 @@ class CellRun:
         cap = units.capacitance_scale(self.header)
         keys = ["delay", "t_first", "t_second", "window"] + [f"q_{name}" for name in self.rails]
         combined = [None] * len(points)
-        chosen = [(state, input_rising, before, after, stored)
-                  for state, input_rising, before, after, stored in self.combinations(arc, inputs)
-                  if stored is None or after[self.card.latch["data_in"]] == int(output_rising)]
+        chosen = self.chosen(arc, output_rising, inputs)
         calls = []
-        for state, input_rising, _, _, stored in chosen:
+        for number, (state, input_rising, _, _, stored) in enumerate(chosen):
             name = (f"delay {arc['related_pin']}-{output} {'rise' if output_rising else 'fall'} "
                     f"{state_key(state, list(state)) or 'none'} {'r' if input_rising else 'f'} {tag}")
-            calls.append(lambda name=name, state=state, input_rising=input_rising, stored=stored: self.delay_run(
-                name, arc, input_rising, output_rising, state, points, stored, keys, phase))
-        runs = pools.parallel(calls) if len(calls) > 1 else [call() for call in calls]
-        for (state, input_rising, before, after, stored), values in zip(chosen, runs):
+            scales = (windows or {}).get(number, {})
+            groups = {}
+            for index, point in enumerate(points):
+                groups.setdefault(scales.get(point, 1), []).append(index)
+            for scale, indexes in sorted(groups.items()):
+                calls.append((number, indexes, lambda name=name, state=state, input_rising=input_rising,
+                              stored=stored, indexes=indexes, scale=scale: self.delay_run(
+                                  name, arc, input_rising, output_rising, state, [points[i] for i in indexes],
+                                  stored, keys, phase, scale)))
+        runs = pools.parallel([call for *_, call in calls]) if len(calls) > 1 else [call() for *_, call in calls]
+        found = {}
+        for (number, indexes, _), (values, scale) in zip(calls, runs):
+            for index, measured in zip(indexes, values):
+                found[(number, index)] = measured
+                if record is not None:
+                    record.setdefault(number, {})[points[index]] = scale
+        for number, (state, input_rising, before, after, stored) in enumerate(chosen):
             leak = (self.leak(before, stored) + self.leak(after)) / 2
-            for index, ((slew, load), measured) in enumerate(zip(points, values)):
+            for index, (slew, load) in enumerate(points):
+                measured = found[(number, index)]
                 supplied = sum(-volts * measured[f"q_{rail_name}"] for rail_name, volts in self.rails.items())
                 internal = supplied - leak * measured["window"]
                 if output_rising:
@@ -665,27 +688,36 @@ class CellRun:
     WINDOW_SCALES = (1, 2, 4)
     SETTLE_BAND = 0.02
 
-    def delay_run(self, name, arc, input_rising, output_rising, state, points, stored, keys, phase="delay"):
+    def delay_run(self, name, arc, input_rising, output_rising, state, points, stored, keys, phase="delay",
+                  first_scale=1):
         """One delay deck, run until its output has crossed its thresholds and settled (settled_run); where
-        pool slots would sit idle, its points are shared among several decks."""
+        pool slots would sit idle, its points are shared among several decks. Returns the values and
+        the window scale that they were measured at."""
         output = arc["output"]
-        return self.settled_run(
+        used = []
+        values = self.settled_run(
             name, lambda scale, chosen: self.bench.delay(arc, input_rising, output_rising, state,
                                                          [points[index] for index in chosen], stored, scale),
             keys + end_keys([output]), [{output: int(output_rising)} for _ in points], crossing=True,
-            parts=self.pool.slices(len(points), self.point_seconds), phase=phase)
+            parts=self.pool.slices(len(points), self.point_seconds), phase=phase, first_scale=first_scale,
+            used=used)
+        return values, used[0]
 
-    def settled_run(self, name, deck_of, keys, finals, crossing=False, parts=1, phase="pins"):
+    def settled_run(self, name, deck_of, keys, finals, crossing=False, parts=1, phase="pins", first_scale=1,
+                    used=None):
         """Values of a deck whose outputs all stand within SETTLE_BAND of their swing of their final levels
         one step before the end of each window. Otherwise, and with `crossing` where an output has not
         crossed a threshold, the whole deck runs again with the settling part of every window doubled,
         at most twice; then the run stops with the deck's path. `deck_of(scale, chosen)` writes the deck
         of the points numbered in `chosen`, `finals` holds the final level of each output at each point,
-        and `parts` is the number of decks that share the points."""
+        and `parts` is the number of decks that share the points. A run can start at a longer window
+        (`first_scale`, one of WINDOW_SCALES), and the list `used` receives the scale that settled."""
         count = len(finals)
         groups = [list(range(count))[part::parts] for part in range(parts)] if parts > 1 else [list(range(count))]
         cost = pools.URGENT if phase == "pins" else count * self.point_seconds / len(groups)
-        for scale in self.WINDOW_SCALES:
+        if first_scale not in self.WINDOW_SCALES:
+            raise CharacteriseError(f"{name}: no window scale {first_scale}")
+        for scale in self.WINDOW_SCALES[self.WINDOW_SCALES.index(first_scale):]:
             label = name if scale == 1 else f"{name} window x{scale}"
             jobs = [self.job(label if len(groups) == 1 else f"{label} part{number + 1}", deck_of(scale, chosen),
                              len(chosen), keys) for number, chosen in enumerate(groups)]
@@ -709,6 +741,8 @@ class CellRun:
                     values[index] = entry
             away = unsettled(values, finals, self.SETTLE_BAND)
             if not away:
+                if used is not None:
+                    used.append(scale)
                 return values
         index, output, volts, level = away[0]
         job = next(job for job, chosen in zip(jobs, groups) if index in chosen)
@@ -724,23 +758,79 @@ class CellRun:
                                     f"{arc['related_pin']}->{arc['output']}")
         return grids[table]["index_1"], grids[table]["index_2"]
 
-    def timing(self, arc, output_rising, inputs, progress):
+    def table_key(self, arc, output_rising):
+        return grid_files.table_key(self.card.name, arc["related_pin"], arc["output"],
+                                    "rise" if output_rising else "fall")
+
+    def grid_digest(self, arc, output_rising, inputs):
+        """A digest of everything that the refinement of one table reads, computed without simulating:
+        the merged netlist, the decks of the kit grid with the model and netlist paths taken out, the
+        rails, temperature and model files, the header, the side states, the kit grid and the constants
+        of refinement and settling."""
         xs, ys = self.kit_grid(arc, output_rising)
-        counter = [0]
+        points = [(x, y) for x in xs for y in ys]
+        runs = self.chosen(arc, output_rising, inputs)
+        models = self.bench.models()
+        path = str(self.bench.netlist.resolve())
+        decks = [self.bench.delay(arc, input_rising, output_rising, state, points, stored)
+                 .replace(models, "MODELS").replace(path, "NETLIST")
+                 for state, input_rising, _, _, stored in runs]
+        text = self.bench.netlist.read_text()
+        parts = {
+            "netlist": [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")],
+            "template": bench_decks.template("delay").template,
+            "decks": decks,
+            "rails": self.rails, "temp": self.corner["temp"], "process": self.corner["process"],
+            "models": netlist.model_digest(self.root, self.corner["process"]),
+            "attributes": self.header["attributes"], "driver_waveform": self.header["driver_waveform"],
+            "units": [self.time_scale, units.capacitance_scale(self.header)],
+            "side_states": arc["side_states"],
+            "runs": [[state, input_rising, stored] for state, input_rising, _, _, stored in runs],
+            "kit_grid": [list(xs), list(ys)],
+            "refinement": grid.constants(),
+            "settling": {"scales": list(self.WINDOW_SCALES), "band": self.SETTLE_BAND},
+        }
+        return grid_files.digest(parts)
 
-        def simulate(points):
-            counter[0] += 1
-            return self.simulate_points(arc, output_rising, inputs, points, f"run{counter[0]}")
+    def tables(self):
+        """(key, arc, output rising, input edges) of every delay table of the cell."""
+        return [(self.table_key(arc, output_rising), arc, output_rising, inputs)
+                for arc in self.arcs for output_rising, inputs in self.edges(arc)]
 
-        # the kit grid is simulated by refine, together with its first tested points
-        values = {}
-        time_ps = self.time_scale / 1e-12
-        refined = grid.refine(xs, ys, {},
-                              lambda points: [{k: v[k] for k in ("delay", "slew")} for v in
-                                              self._keep(values, points, simulate(points))],
-                              time_ps)
+    def choose_grids(self, book):
+        """For each table, the committed entry to simulate or None to refine it (GridBook.decide)."""
+        self.grid_choice = {}
+        for key, arc, output_rising, inputs in self.tables():
+            if not book.wanted(key):
+                continue
+            xs, ys = self.kit_grid(arc, output_rising)
+            found = self.grid_digest(arc, output_rising, inputs)
+            self.grid_choice[key] = (found, book.decide(key, found, xs, ys))
+        return self.grid_choice
+
+    def timing(self, arc, output_rising, inputs, progress, book=None):
+        """One table: the committed grid's points alone, or the refinement from the kit grid where no
+        committed grid is taken; a refined grid goes into the book."""
+        key = self.table_key(arc, output_rising)
+        found, committed = self.grid_choice[key] if book is not None else (None, None)
+        if committed is not None:
+            xs, ys = committed["index_1"], committed["index_2"]
+            points = [(x, y) for x in xs for y in ys]
+            windows = {}
+            for window in committed["windows"]:
+                windows.setdefault(window["deck"], {}).update({tuple(point): window["scale"]
+                                                                for point in window["points"]})
+            values = dict(zip(points, self.simulate_points(arc, output_rising, inputs, points, "grid",
+                                                           windows=windows)))
+            refined = {"index_1": xs, "index_2": ys, "passes": committed["passes"], "tested": committed["tested"],
+                       "status": committed["status"], "worst_miss": committed.get("worst_miss"),
+                       "tables": {name: [[values[(x, y)][name] for y in ys] for x in xs]
+                                  for name in ("delay", "slew")}}
+            how = "committed grid"
+        else:
+            refined, values = self.refine_table(arc, output_rising, inputs, key, found, book)
+            how = f"after {refined['passes']} passes"
         energy = [[values[(x, y)]["energy"] for y in refined["index_2"]] for x in refined["index_1"]]
-        worst = refined["worst"]
         entry = {
             "related_pin": arc["related_pin"], "output": arc["output"],
             "edge": "rise" if output_rising else "fall", "timing_sense": arc["timing_sense"],
@@ -748,13 +838,54 @@ class CellRun:
             "index_1": refined["index_1"], "index_2": refined["index_2"],
             "delay": refined["tables"]["delay"], "slew": refined["tables"]["slew"], "energy": energy,
             "passes": refined["passes"], "tested": refined["tested"], "status": refined["status"],
-            "worst_miss": None if worst is None else {"error": worst[0], "slew": worst[1], "load": worst[2],
-                                                     "table": worst[3], "relative": worst[6]},
+            "worst_miss": refined["worst_miss"],
         }
         progress(f"{short(self.card.name)} {arc['related_pin']}->{arc['output']} {entry['edge']}: "
-                 f"{len(entry['index_1'])} by {len(entry['index_2'])} after {entry['passes']} passes, "
-                 f"{entry['status']}")
+                 f"{len(entry['index_1'])} by {len(entry['index_2'])} {how}, {entry['status']}")
         return entry
+
+    def refine_table(self, arc, output_rising, inputs, key, found, book):
+        """Refinement from the kit grid (grid.refine): the result with its worst miss, the values of the
+        grid points, and the window scale that each grid point settled at, kept in the book."""
+        xs, ys = self.kit_grid(arc, output_rising)
+        counter = [0]
+        values = {}
+        scales = {}
+
+        def simulate(points):
+            counter[0] += 1
+            record = {}
+            simulated = self.simulate_points(arc, output_rising, inputs, points, f"run{counter[0]}", record=record)
+            for number, by_point in record.items():
+                for point, scale in by_point.items():
+                    scales.setdefault((number, point), scale)
+            return simulated
+
+        # the kit grid is simulated by refine, together with its first tested points
+        time_ps = self.time_scale / 1e-12
+        refined = grid.refine(xs, ys, {},
+                              lambda points: [{k: v[k] for k in ("delay", "slew")} for v in
+                                              self._keep(values, points, simulate(points))],
+                              time_ps)
+        worst = refined["worst"]
+        refined["worst_miss"] = None if worst is None else {"error": worst[0], "slew": worst[1], "load": worst[2],
+                                                            "table": worst[3], "relative": worst[6]}
+        if book is not None:
+            longer = {}
+            for x in refined["index_1"]:
+                for y in refined["index_2"]:
+                    for (number, point), scale in scales.items():
+                        if point == (x, y) and scale != 1:
+                            longer.setdefault((number, scale), []).append([x, y])
+            book.keep(key, {
+                "tables": grid_files.liberty_tables("rise" if output_rising else "fall"),
+                "index_1": list(refined["index_1"]), "index_2": list(refined["index_2"]),
+                "status": refined["status"], "passes": refined["passes"], "tested": refined["tested"],
+                "worst_miss": refined["worst_miss"],
+                "windows": [{"deck": number, "scale": scale, "points": points}
+                            for (number, scale), points in sorted(longer.items())],
+                "digest": found, "run": book.run})
+        return refined, values
 
     def limit_tasks(self):
         """(output, timing entry) of every table whose slew at the largest input slew passes the kit's
@@ -986,9 +1117,14 @@ def phase(pool, items, label, say, step=None):
     return pools.parallel([call(item) for item in items])
 
 
-def characterise_file(pool, cells, corner_name, flavour, build, cells_dir, root, header, say):
+def characterise_file(pool, cells, corner_name, flavour, build, cells_dir, root, header, say, book=None,
+                      timing_only=False):
     """One file's cells at one corner and flavour, with every ngspice run in `pool`; caches what was
-    measured in build/measure and returns the results."""
+    measured in build/measure and returns the results.
+
+    The delay tables take their grids from `book` (a GridBook). With `timing_only`, only the steps that
+    the tables need run (bindings, truth tables, leakage) and nothing is cached or returned but the
+    tables themselves."""
     started = time.monotonic()
     corner = plan.corner(corner_name)
     runs = [CellRun(load_card(cells_dir, cell), corner, flavour, header, root, build, pool) for cell in cells]
@@ -1009,8 +1145,11 @@ def characterise_file(pool, cells, corner_name, flavour, build, cells_dir, root,
     for run, measured in zip(latches, values):
         run.apply_sequences(measured)
 
+    if book is not None:
+        choose_grids(runs, book, where)
+
     # the latch's searches need only its bindings, so they run beside everything that follows
-    searches = [(run, task) for run in latches for task in run.constraint_tasks()]
+    searches = [(run, task) for run in latches for task in run.constraint_tasks()] if not timing_only else []
     if searches:
         say(f"{where}: latch setup, hold and pulse width, one ngspice session a search")
     searched = [pool.submit(run.constraint_point, task, cost=CONSTRAINT_SECONDS, phase="constraints",
@@ -1021,6 +1160,9 @@ def characterise_file(pool, cells, corner_name, flavour, build, cells_dir, root,
         run.apply_leakage(measured)
     for run, measured in zip(latches, values[len(runs):]):
         run.apply_hold_leakage(measured)
+
+    if timing_only:
+        return timing_phase(runs, where, say, book)
 
     say(f"{where}: power-down, and the level shifters' working rails")
     shifters = [run for run in runs if run.scans()]
@@ -1047,14 +1189,8 @@ def characterise_file(pool, cells, corner_name, flavour, build, cells_dir, root,
     for run, jobs in zip(runs, energy):
         run.apply_energy(jobs, [next(values) for _ in jobs])
 
-    say(f"{where}: delay, slew and internal energy on the kit grid, then refinement")
-    tasks = [(run, arc, output_rising, inputs) for run in runs for arc in run.arcs
-             for output_rising, inputs in run.edges(arc)]
-    entries = pools.parallel([lambda task=task: task[0].timing(task[1], task[2], task[3],
-                                                                lambda text: say(f"  {where} {text}"))
-                              for task in tasks])
-    for run in runs:
-        run.result["timing"] = [entry for (owner, *_), entry in zip(tasks, entries) if owner is run]
+    for run, entries in zip(runs, timing_phase(runs, where, say, book)):
+        run.result["timing"] = entries
 
     say(f"{where}: output limits, max_capacitance against max_transition at the largest input slew")
     work = [(run, task) for run in runs for task in run.limit_tasks()]
@@ -1086,11 +1222,50 @@ def characterise_file(pool, cells, corner_name, flavour, build, cells_dir, root,
     return [run.result for run in runs]
 
 
-def build_files(files, build, workers, cells_dir, root=None, stream=sys.stderr, scheduler=None):
+def choose_grids(runs, book, where):
+    """Decide every table's grid before any is simulated; a committed build stops here, naming the file
+    and every table that has no committed grid or whose digest differs."""
+    chosen = set()
+    for run in runs:
+        chosen |= set(run.choose_grids(book))
+    unknown = sorted(book.only - chosen) if book.only is not None else []
+    if unknown:
+        raise CharacteriseError(f"{where}: no table {', '.join(unknown)} among the cells asked")
+    stale = book.stale()
+    if stale and book.mode == "committed":
+        raise CharacteriseError(
+            f"{book.path}: {len(stale)} tables have no grid to build on: "
+            + "; ".join(f"{key} ({reason})" for key, reason in sorted(stale.items()))
+            + ". Run scaline refine and commit the grids, or build with --refine-missing")
+
+
+def timing_phase(runs, where, say, book):
+    """Every delay table of every cell, each in a thread of its own; the entries of each cell."""
+    say(f"{where}: delay, slew and internal energy on the committed grids, or refined from the kit grid")
+    tasks = [(run, arc, output_rising, inputs) for run in runs for key, arc, output_rising, inputs in run.tables()
+             if book is None or book.wanted(key)]
+    entries = pools.parallel([lambda task=task: task[0].timing(task[1], task[2], task[3],
+                                                                lambda text: say(f"  {where} {text}"), book)
+                              for task in tasks])
+    return [[entry for (owner, *_), entry in zip(tasks, entries) if owner is run] for run in runs]
+
+
+def build_files(files, build, workers, cells_dir, root=None, stream=sys.stderr, scheduler=None,
+                grids=grid_files.FOLDER, mode="committed", only=None, timing_only=False, books=None):
     """Characterise every (corner, flavour, cells) of `files` in one pool, and cache what was measured
     in build/. The first failure stops the build and is raised. Returns the results of each file and
-    the pool's profile."""
+    the pool's profile.
+
+    Each file's delay tables take their grids from its file in `grids` as `mode` says (GridBook);
+    `only` maps a file's (corner, flavour) to the table keys to build, and `books` receives each file's
+    GridBook. With mode "missing", the grids that the build refined are written into build/grids."""
     root = Path(root) if root else kit.kit_root()
+    command = "scaline refine" if mode == "refine" else "scaline build --refine-missing"
+    found_books = {(corner_name, flavour): grid_files.GridBook(grids, corner_name, flavour, mode,
+                                                               (only or {}).get((corner_name, flavour)), command)
+                   for corner_name, flavour, _ in files}
+    if books is not None:
+        books.update(found_books)
     the_plan = plan.load()
     for corner_name, flavour, cells in files:
         plan.deliverable(corner_name, flavour, cells, the_plan)
@@ -1117,7 +1292,8 @@ def build_files(files, build, workers, cells_dir, root=None, stream=sys.stderr, 
     def flow(corner_name, flavour, cells):
         try:
             return characterise_file(pool, cells, corner_name, flavour, build, cells_dir, root,
-                                     headers[plan.corner(corner_name, the_plan)["kit"]], say)
+                                     headers[plan.corner(corner_name, the_plan)["kit"]], say,
+                                     found_books[(corner_name, flavour)], timing_only)
         except BaseException as error:
             # the first failure empties the queue, so the other files stop at their next job
             with lock:
@@ -1134,13 +1310,22 @@ def build_files(files, build, workers, cells_dir, root=None, stream=sys.stderr, 
     finally:
         if not failed:
             pool.close()
+    if mode == "missing":
+        for book in found_books.values():
+            if not book.refined:
+                continue
+            path = grid_files.write(Path(build) / "grids" / book.path.name, book.merged(), book.corner, book.flavour)
+            say(f"{book.path}: refined in this build, with --refine-missing: "
+                + "; ".join(f"{key} ({reason})" for key, reason in sorted(book.refined.items()))
+                + f". The file with these grids is {path}")
     return results, pool.profile()
 
 
 def characterise(cells, corner_name, flavour, build, workers, cells_dir, root=None, stream=sys.stderr,
-                 scheduler=None):
+                 scheduler=None, grids=grid_files.FOLDER, mode="committed"):
     """Characterise the cells at one corner and flavour, and cache what was measured in build/."""
-    results, _ = build_files([(corner_name, flavour, cells)], build, workers, cells_dir, root, stream, scheduler)
+    results, _ = build_files([(corner_name, flavour, cells)], build, workers, cells_dir, root, stream, scheduler,
+                             grids, mode)
     return results[0]
 
 
@@ -1183,3 +1368,54 @@ def check_constraints(build, corner_name, flavour, cells_dir, root=None, stream=
     if stream:
         print(text, end="", file=stream)
     return [row for row in rows if not row["verdict"].startswith("pass")]
+
+
+def table_files(tables, files):
+    """The one file of `files` that holds every table key given, with those keys and their cells."""
+    if len(files) != 1:
+        raise CharacteriseError("--table needs exactly one file: give --corner and --flavour")
+    (corner_name, flavour, cells), = files
+    named = list(dict.fromkeys(key.split("/")[0] for key in tables))
+    unknown = [cell for cell in named if cell not in cells]
+    if unknown:
+        raise CharacteriseError(f"{', '.join(unknown)} not in the file of {corner_name} {flavour}")
+    return [(corner_name, flavour, named)], {(corner_name, flavour): set(tables)}
+
+
+def refine(files, build, workers, cells_dir, grids=grid_files.FOLDER, check=False, tables=None, partial=False,
+           root=None, stream=sys.stderr, scheduler=None):
+    """Refine every table of `files` from the kit grid, as a build without committed grids does, and
+    write each file's grids, or with `check` compare them with the committed ones.
+
+    A partial refinement (some cells, or the `tables` given) runs only the steps that the tables need
+    and keeps the other entries of the file. Returns the report, the keys of tables that did not pass,
+    the keys whose committed grid differs, the results of a whole build and the pool's profile."""
+    only = None
+    if tables:
+        files, only = table_files(tables, files)
+        partial = True
+    books = {}
+    results, profile = build_files(files, build, workers, cells_dir, root, stream, scheduler, grids, "refine", only,
+                                   partial, books)
+    lines, failed, differ = [], [], []
+    for (corner_name, flavour), book in books.items():
+        for key, entry in sorted(book.derived.items()):
+            if entry["status"] != "pass":
+                failed.append(key)
+                lines.append(f"did not pass: {key}: {entry['status']}")
+            if check:
+                found = grid_files.differences(book.entries.get(key), entry)
+                if found:
+                    differ.append(key)
+                lines.append(f"grid differs: {key}: " + "; ".join(found) if found else f"grid matches: {key}")
+        if check and not partial:
+            for key in sorted(set(book.entries) - set(book.derived)):
+                differ.append(key)
+                lines.append(f"grid differs: {key}: committed in {book.path}, but the plan has no such table now")
+        if not check:
+            entries = book.merged() if partial else dict(book.derived)
+            lines.append(f"wrote {grid_files.write(book.path, entries, corner_name, flavour)} "
+                         f"({len(book.derived)} tables refined)")
+    head = (f"refine{' --check' if check else ''}: {sum(len(book.derived) for book in books.values())} tables of "
+            f"{len(books)} files against {Path(grids)}")
+    return "\n".join([head] + lines) + "\n", failed, differ, (None if partial else results), profile

@@ -15,6 +15,7 @@ def _errors():
     from .check import CheckError
     from .constraints import ConstraintError
     from .grid import GridError
+    from .grid_files import GridFileError
     from .kit import KitError
     from .liberty import LibertyError
     from .limits import LimitError
@@ -29,8 +30,8 @@ def _errors():
     from .units import UnitError
     from .verilog import VerilogError
     from .yosys import YosysError
-    return (BehaviourError, CardError, CharacteriseError, CheckError, ConstraintError, GridError, KitError,
-            LibertyError, LimitError, LogicError, NetlistError, PlanError, PoolError, RailsError, ReleaseError,
+    return (BehaviourError, CardError, CharacteriseError, CheckError, ConstraintError, GridError, GridFileError,
+            KitError, LibertyError, LimitError, LogicError, NetlistError, PlanError, PoolError, RailsError, ReleaseError,
             ReportError, SpiceError, UnitError, VerilogError, YosysError)
 
 
@@ -48,6 +49,7 @@ def main(argv=None):
     run.add_argument("--no-write", action="store_true", help="leave the Liberty files as they are")
     run.add_argument("--scheduler", default=None, help="address of a dask.distributed scheduler that runs the "
                                                        "jobs instead of local threads")
+    grid_options(run)
 
     build = commands.add_parser("build", help="characterise every file of the plan, or of a sample of it, in one "
                                               "worker pool, then write the views")
@@ -56,6 +58,25 @@ def main(argv=None):
     build.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
     build.add_argument("--scheduler", default=None, help="address of a dask.distributed scheduler that runs the "
                                                          "jobs instead of local threads")
+    grid_options(build)
+
+    refine = commands.add_parser("refine", help="refine every delay table from the kit grid and write the grids "
+                                                "into grids/, or compare them with the committed ones")
+    refine.add_argument("--sample", default=None, help="a sample named in the plan, such as ci (default: every "
+                                                       "deliverable file)")
+    refine.add_argument("--corner", default=None, help="one file: its corner, with --flavour")
+    refine.add_argument("--flavour", default=None, choices=["plain", "extracted"])
+    refine.add_argument("--cells", nargs="+", default=None, help="only these cells (full or short names); the "
+                                                                 "file's other entries are kept")
+    refine.add_argument("--table", action="append", default=None,
+                        help="only this table, as CELL/PIN-OUTPUT/EDGE (lpflow_isobufsrc_8/SLEEP-X/fall); "
+                             "may be given again")
+    refine.add_argument("--check", action="store_true", help="compare with the committed grids and fail on any "
+                                                             "difference, writing nothing into the grid folder")
+    refine.add_argument("--grids", default=str(plan.ROOT / "grids"), help="folder of the grid files (default: "
+                                                                          "grids/)")
+    refine.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
+    refine.add_argument("--scheduler", default=None, help="address of a dask.distributed scheduler")
 
     extract = commands.add_parser("extract", help="extract the kit's layouts with signoff extract into "
                                                    "build/extracted")
@@ -120,6 +141,18 @@ def main(argv=None):
         return 1
 
 
+def grid_options(parser):
+    parser.add_argument("--grids", default=str(plan.ROOT / "grids"), help="folder of the committed grid files "
+                                                                          "(default: grids/)")
+    parser.add_argument("--refine-missing", action="store_true",
+                        help="refine the tables that have no committed grid or whose digest differs, instead of "
+                             "stopping, and write the grids found into build/grids")
+
+
+def grid_mode(arguments):
+    return "missing" if arguments.refine_missing else "committed"
+
+
 def save(build, name, text):
     """Write a report into build/report and print it."""
     out = build / "report" / name
@@ -148,7 +181,8 @@ def dispatch(arguments):
         from .characterise import characterise
         cells = [full_name(cell) for cell in arguments.cells]
         results = characterise(cells, arguments.corner, arguments.flavour, Path(arguments.build),
-                               arguments.jobs, arguments.cells_dir, scheduler=arguments.scheduler)
+                               arguments.jobs, arguments.cells_dir, scheduler=arguments.scheduler,
+                               grids=Path(arguments.grids), mode=grid_mode(arguments))
         if not arguments.no_write:
             write_views(arguments, arguments.flavour)
         return 0 if all(result["status"] == "pass" for result in results) else 3
@@ -158,7 +192,8 @@ def dispatch(arguments):
         files = plan.sample(arguments.sample) if arguments.sample else plan.deliverables()
         build = Path(arguments.build)
         results, profile = build_files(files, build, arguments.jobs, arguments.cells_dir,
-                                       scheduler=arguments.scheduler)
+                                       scheduler=arguments.scheduler, grids=Path(arguments.grids),
+                                       mode=grid_mode(arguments))
         title = (f"build profile: {len(files)} files of " + (f"sample {arguments.sample}" if arguments.sample
                                                              else "the plan") + f", --jobs {arguments.jobs}"
                  + (f", scheduler {arguments.scheduler}" if arguments.scheduler else ""))
@@ -166,6 +201,8 @@ def dispatch(arguments):
         for flavour in dict.fromkeys(flavour for _, flavour, _ in files):
             write_views(arguments, flavour)
         return 0 if all(result["status"] == "pass" for found in results for result in found) else 3
+    if arguments.command == "refine":
+        return refine_command(arguments)
     if arguments.command == "extract":
         from .netlist import extract
         config = Path(arguments.config)
@@ -240,3 +277,40 @@ def dispatch(arguments):
         from .pending import report
         return report(arguments.path)
     return 2
+
+
+def refine_command(arguments):
+    from .characterise import refine
+    from .pool import profile_text
+    if arguments.corner or arguments.flavour:
+        if not (arguments.corner and arguments.flavour) or arguments.sample:
+            print("scaline: refine takes --corner with --flavour, or --sample, not both", file=sys.stderr)
+            return 2
+        files = [entry for entry in plan.deliverables()
+                 if (entry[0], entry[1]) == (arguments.corner, arguments.flavour)]
+        if not files:
+            raise plan.PlanError(f"{arguments.flavour} at {arguments.corner} is not a deliverable of the plan")
+    else:
+        files = plan.sample(arguments.sample) if arguments.sample else plan.deliverables()
+    partial = False
+    if arguments.cells:
+        cells = [full_name(cell) for cell in arguments.cells]
+        files = [(corner, flavour, [cell for cell in found if cell in cells]) for corner, flavour, found in files]
+        files = [entry for entry in files if entry[2]]
+        if not files:
+            raise plan.PlanError(f"none of {', '.join(cells)} is in the files asked")
+        partial = True
+    tables = None
+    if arguments.table:
+        tables = [full_name(key) for key in arguments.table]
+    build = Path(arguments.build)
+    text, failed, differ, results, profile = refine(
+        files, build, arguments.jobs, arguments.cells_dir, Path(arguments.grids), arguments.check, tables, partial,
+        scheduler=arguments.scheduler)
+    save(build, "refine_check.txt" if arguments.check else "refine.txt", text)
+    if results is not None:
+        save(build, "refine_profile.txt", profile_text(profile, f"refine profile: {len(files)} files, --jobs "
+                                                                f"{arguments.jobs}"))
+        for flavour in dict.fromkeys(flavour for _, flavour, _ in files):
+            write_views(arguments, flavour)
+    return 1 if failed or differ else 0

@@ -21,6 +21,13 @@ class GridError(Exception):
     pass
 
 
+def constants():
+    """What decides a refinement besides the simulated values, for the digest of a committed grid."""
+    return {"share": TOLERANCE_SHARE, "percent": TOLERANCE_PCT, "picoseconds": TOLERANCE_ABS_PS,
+            "passes": MAX_PASSES, "points": MAX_POINTS, "thirds": list(THIRDS),
+            "cell_points": [list(point) for point in CELL_POINTS]}
+
+
 def locate(axis, value):
     """Index of the interval of a sorted axis that holds value; the last interval takes its end."""
     if len(axis) < 2:

@@ -1,5 +1,6 @@
 """The cell's subcircuit from the kit, and the device models that it must find."""
 
+import hashlib
 import re
 from functools import lru_cache
 from pathlib import Path
@@ -56,6 +57,29 @@ def _defined_in(path):
             raise KitError(f"{path} includes {include}, which is missing")
         names |= _defined_in(str(target))
     return frozenset(names)
+
+
+@lru_cache(maxsize=None)
+def model_digest(root, process):
+    """sha256 of every model file that the include set reads, by its path under the kit root."""
+    root = Path(root).resolve()
+    found = {}
+
+    def visit(path):
+        path = path.resolve()
+        name = str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
+        if name in found:
+            return
+        if not path.is_file():
+            raise KitError(f"model file {path} is missing")
+        data = path.read_bytes()
+        found[name] = hashlib.sha256(data).hexdigest()
+        for include in _INCLUDE.findall(data.decode(errors="replace")):
+            visit(path.parent / include)
+
+    for path in include_set(root, process):
+        visit(path)
+    return sorted(found.items())
 
 
 def defined_models(root, process):
@@ -169,10 +193,74 @@ def cdl_to_spice(text, where):
     return "\n".join(out) + "\n"
 
 
-def prepare(card, root, process, run_dir, flavour="plain", build="build"):
+# parameters that belong to one end of the channel, swapped when drain and source are
+SIDED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd"}
+
+
+def _count(value, name, where):
+    try:
+        count = float(value)
+    except ValueError:
+        raise NetlistError(f"{where}: {name} has m={value}, which is no count") from None
+    if count <= 0 or count != int(count):
+        raise NetlistError(f"{where}: {name} has m={value}, which is no count")
+    return int(count)
+
+
+def merge_parallel(text, where):
+    """Parallel transistors of a subcircuit written as one device with m= their count.
+
+    Devices merge when model, gate, bulk, the drain and source pair (either way round) and every
+    other parameter are equal; a device listed the other way round has its drain and source
+    parameters swapped before it is compared. Returns (text, devices before, devices after).
+    """
+    groups = {}
+    order = []
+    lines = []
+    before = 0
+    for line in _logical_lines(text):
+        fields = line.split()
+        if not fields or fields[0][0] not in "Xx" or line.lstrip().startswith("*"):
+            lines.append(line)
+            continue
+        positional = [field for field in fields[1:] if "=" not in field]
+        named = [field for field in fields[1:] if "=" in field]
+        if len(positional) != 5 or fields[1:6] != positional:
+            raise NetlistError(f"{where}: {fields[0]} needs four nets and a model before its parameters: {line}")
+        drain, gate, source, bulk, model = positional
+        parameters = {}
+        for field in named:
+            key, _, value = field.partition("=")
+            key = key.lower()
+            if not key or not value or key in parameters:
+                raise NetlistError(f"{where}: {fields[0]} has a parameter that cannot be read: {field}")
+            parameters[key] = value
+        count = _count(parameters.pop("m", "1"), fields[0], where)
+        if source < drain:
+            drain, source = source, drain
+            parameters = {SIDED.get(key, key): value for key, value in parameters.items()}
+        before += 1
+        key = (model, gate, bulk, drain, source, tuple(sorted(parameters.items())))
+        if key in groups:
+            groups[key]["count"] += count
+            continue
+        groups[key] = {"name": fields[0], "line": len(lines), "fields": fields, "count": count}
+        order.append(key)
+        lines.append(None)
+    for key in order:
+        group = groups[key]
+        kept = [field for field in group["fields"] if field.split("=")[0].lower() != "m"]
+        if group["count"] > 1:
+            kept.append(f"m={group['count']}")
+        lines[group["line"]] = " ".join(kept)
+    return "\n".join(lines) + "\n", before, len(order)
+
+
+def prepare(card, root, process, run_dir, flavour="plain", build="build", merge=True):
     """Write the cell's netlist into the run folder and return (ports, path).
 
     The plain flavour takes the kit's SPICE or CDL view, the extracted one build/extracted/CELL.spice.
+    Parallel devices are merged unless `merge` is false (the merge's own second simulation).
     """
     if flavour == "extracted":
         source = Path(build) / "extracted" / f"{card.name}.spice"
@@ -196,7 +284,11 @@ def prepare(card, root, process, run_dir, flavour="plain", build="build"):
     path = Path(run_dir) / f"{card.name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     converted = ", converted to SPICE by scaline (scaline/netlist.py)" if view == "CDL" else ""
-    path.write_text(f"* {card.name} from {source}{converted}\n" + text)
+    head = f"* {card.name} from {source}{converted}\n"
+    if merge:
+        text, before, after = merge_parallel(text, f"{card.name} in {source}")
+        head += f"* parallel devices merged by scaline (scaline/netlist.py): {before} devices written as {after}\n"
+    path.write_text(head + text)
     return ports, path
 
 

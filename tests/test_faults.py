@@ -132,8 +132,9 @@ def test_capacitance_fault_scales_every_pin_by_1000(clean, tmp_path):
 
 def characterise(copy, corner, cell):
     environment = dict(os.environ, PYTHONPATH=str(copy))
+    # the patched deck or netlist changes the digest of every table of the cell, so they are refined
     result = subprocess.run([sys.executable, "-m", "scaline", "--build", str(copy / "build"), "characterise",
-                             "--corner", corner, "--cells", cell], cwd=copy, env=environment,
+                             "--corner", corner, "--cells", cell, "--refine-missing"], cwd=copy, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 0, f"scaline characterise failed in {copy}:\n{result.stderr[-3000:]}"
     path = copy / "build" / "lib" / "plain" / f"scaline_lpflow__{corner}__plain.lib"

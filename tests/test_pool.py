@@ -181,7 +181,7 @@ def test_the_first_failure_of_a_file_stops_the_build_and_is_the_one_raised(monke
     held = threading.Event()
     queued = []
 
-    def fake_file(pool, cells, corner_name, flavour, build, cells_dir, root, header, say):
+    def fake_file(pool, cells, corner_name, flavour, build, cells_dir, root, header, say, book=None, timing_only=False):
         if flavour == "extracted":
             held.wait()
             raise characterise.CharacteriseError("extracted: the first failure")

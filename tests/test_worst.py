@@ -97,7 +97,7 @@ def test_unsettled_output_runs_again_with_a_longer_window(run, monkeypatch):
     monkeypatch.setattr(characterise.spice, "run", fake)
     arc = {"related_pin": "A", "output": "X"}
     assert run.delay_run("delay test", arc, True, True, {"SLEEP": 0}, [(0.122474, 0.01)], None, ["delay"]) \
-        == [{"delay": 1.0, "end_X": 1.8, "lo_X": 0.0, "hi_X": 1.8}]
+        == ([{"delay": 1.0, "end_X": 1.8, "lo_X": 0.0, "hi_X": 1.8}], 2)
     assert len(calls) == 2 and calls[1] > calls[0]
 
 
@@ -302,9 +302,10 @@ def test_a_sliced_pass_whose_one_slice_has_not_settled_runs_every_slice_again(ru
     arc = {"related_pin": "A", "output": "X"}
     points = [(0.122474, load) for load in (0.001, 0.002, 0.004, 0.008)]
     try:
-        values = run.delay_run("delay run", arc, True, True, {"SLEEP": 0}, points, None, ["delay"])
+        values, scale = run.delay_run("delay run", arc, True, True, {"SLEEP": 0}, points, None, ["delay"])
     finally:
         run.pool.close()
+    assert scale == 2
     assert sorted(calls) == sorted([f"lpflow_inputiso0p_1 delay run part{number}" for number in range(1, 5)]
                                    + [f"lpflow_inputiso0p_1 delay run window x2 part{number}"
                                       for number in range(1, 5)])
@@ -325,9 +326,30 @@ def test_a_sliced_pass_puts_every_point_back_in_its_place(run, monkeypatch):
     arc = {"related_pin": "A", "output": "X"}
     loads = [0.001, 0.002, 0.004, 0.008, 0.016]
     try:
-        values = run.delay_run("delay run", arc, True, True, {"SLEEP": 0}, [(0.122474, load) for load in loads],
-                               None, ["delay"])
+        values, _ = run.delay_run("delay run", arc, True, True, {"SLEEP": 0},
+                                  [(0.122474, load) for load in loads], None, ["delay"])
     finally:
         run.pool.close()
     assert [value["delay"] for value in values] == pytest.approx([load * 1e-12 for load in loads])
     assert sorted(names) == [f"lpflow_inputiso0p_1 delay run part{number}" for number in range(1, 4)]
+
+
+def test_points_with_a_recorded_window_start_there_and_every_point_records_its_window(run, monkeypatch):
+    starts = []
+
+    def fake(job):
+        starts.append((job.name, job.points))
+        stop = float(job.deck.split("\ntran ")[1].split()[1])
+        return [{"delay": stop, "t_first": 0.0, "t_second": 1e-10, "window": 1e-9, "q_VPWR": 0.0, "q_VGND": 0.0,
+                 "q_VPB": 0.0, "q_VNB": 0.0, "end_X": 1.8, "lo_X": 0.0, "hi_X": 1.8} for _ in range(job.points)]
+
+    monkeypatch.setattr(characterise.spice, "run", fake)
+    arc = dict(ARC, side_states=[{"SLEEP": 0}])
+    points = [(0.01, 0.0005), (0.1, 0.01), (1.5, 0.1)]
+    record = {}
+    values = run.simulate_points(arc, True, [True], points, "grid", windows={0: {(0.1, 0.01): 2}}, record=record)
+    assert sorted(starts) == [("lpflow_inputiso0p_1 delay A-X rise 0 r grid", 2),
+                              ("lpflow_inputiso0p_1 delay A-X rise 0 r grid window x2", 1)]
+    assert record == {0: {(0.01, 0.0005): 1, (0.1, 0.01): 2, (1.5, 0.1): 1}}
+    whole = run.simulate_points(arc, True, [True], points[1:2], "whole")
+    assert values[1]["delay"] > whole[0]["delay"]
