@@ -10,7 +10,7 @@ SCALINE = $(VENV)/bin/scaline --build $(BUILD)
 SCHEDULER ?=
 SCHEDULER_OPTION = $(if $(SCHEDULER),--scheduler $(SCHEDULER))
 
-.PHONY: libs ci-libs release write test check clean
+.PHONY: libs ci-libs grids release write test check clean
 
 $(VENV)/installed: pyproject.toml
 	rm -rf $(VENV)
@@ -19,7 +19,7 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# the twelve deliverable files of the plan, in one worker pool
+# the twelve deliverable files of the plan, in one worker pool, on the committed grids of grids/
 libs: $(VENV)/installed
 	$(SCALINE) extract
 	$(SCALINE) build --jobs $(JOBS) $(SCHEDULER_OPTION)
@@ -40,9 +40,17 @@ ci-libs: $(VENV)/installed
 	$(SCALINE) rails
 	$(SCALINE) limits
 
-# every deliverable, every own check, and every full configuration with --release; any miss or
-# pending row fails it
+# every table refined again from the kit grid, and the grids written into grids/ (commit them)
+grids: $(VENV)/installed
+	$(VENV)/bin/scaline --build $(BUILD)/refine extract
+	$(VENV)/bin/scaline --build $(BUILD)/refine refine --jobs $(JOBS)
+
+# every deliverable, every committed grid derived again, the merge of every netlist, every own
+# check, and every full configuration with --release; any miss, changed grid or pending row fails it
 release: libs
+	$(VENV)/bin/scaline --build $(BUILD)/refine extract
+	$(VENV)/bin/scaline --build $(BUILD)/refine refine --check --jobs $(JOBS)
+	$(SCALINE) merge-check --jobs $(JOBS)
 	$(SCALINE) release --jobs $(JOBS)
 
 write: $(VENV)/installed

@@ -1,9 +1,9 @@
-"""What sets the cost of a delay point: the window, the time step or the transistors of the cell."""
+"""What sets the cost of a delay point: the window, the time step or the transistors of the cell, and what
+merging parallel devices saves."""
 
 import argparse
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from point_cost import say, warm_header  # noqa: E402
 
-from scaline import kit, plan, pool, spice  # noqa: E402
+from scaline import kit, netlist, plan, pool, spice  # noqa: E402
 from scaline.cards import load as load_card  # noqa: E402
 from scaline.characterise import CellRun  # noqa: E402
 
@@ -21,24 +21,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_025C_1v80"
 CELLS = ["sky130_fd_sc_hd__lpflow_inputiso0p_1", "sky130_fd_sc_hd__lpflow_isobufsrc_8"]
 POINTS = 21
-
-
-def merged(netlist):
-    """The subcircuit with parallel copies of a transistor (same nodes, model and size) made one device
-    with m=; the copies list drain and source either way round."""
-    devices, kept = {}, []
-    for line in netlist.splitlines():
-        fields = line.split()
-        if line[:1] in "Xx" and len(fields) > 5:
-            drain, gate, source, body = fields[1:5]
-            key = (tuple(sorted((drain, source))), gate, body, tuple(fields[5:]))
-            devices[key] = devices.get(key, 0) + 1
-        else:
-            kept.append(line)
-    lines = [f"X{number} {key[0][0]} {key[1]} {key[0][1]} {key[2]} {' '.join(key[3])} m={count}"
-             for number, (key, count) in enumerate(devices.items())]
-    ends = kept.index(".ends")
-    return "\n".join(kept[:ends] + lines + kept[ends:]) + "\n", len(devices)
 
 
 class Deck:
@@ -87,6 +69,25 @@ class Deck:
         return (every - one) / (len(self.points) - 1), steps, values
 
 
+def device_counts(build):
+    """(cell, flavour, devices as the kit lists them, devices after merging) of every cell of the plan."""
+    found = []
+    extracted = ROOT / "build" / "extracted"
+    for cell in plan.load()["cells"]:
+        card = load_card(ROOT / "cells", cell)
+        for flavour in ("plain", "extracted"):
+            if flavour == "extracted" and not (extracted / f"{cell}.spice").is_file():
+                found.append((cell, flavour, None, None))
+                continue
+            counts = []
+            for merge in (False, True):
+                _, path = netlist.prepare(card, kit.kit_root(), "tt", build / "counts" / f"{flavour}_{merge}",
+                                          flavour, ROOT / "build", merge)
+                counts.append(pool.devices(path.read_text()))
+            found.append((cell, flavour, *counts))
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="cost of a delay point against window, time step and transistors")
     parser.add_argument("--build", default=None, help="scratch build folder (default: a temporary one)")
@@ -101,28 +102,34 @@ def main(argv=None):
     for cell in CELLS:
         say(f"{cell}: truth table, then {POINTS} points of its SLEEP to X rise table")
         deck = Deck(cell, corner, header, build / "cost")
-        text = deck.netlist.read_text()
-        cost, steps, values = deck.per_point("plain", None)
+        whole = Path(deck.run.bench.dc_netlist)
+        merged = deck.netlist.read_text()
         windows = [float(line.split()[2]) for line in deck.text(deck.points).splitlines() if line.startswith("tran ")]
-        rows.append((cell, "as characterised", pool.devices(text), cost, steps, max(windows), None))
+        cost, steps, values = deck.per_point("whole", whole)
+        rows.append((cell, "kit's devices", pool.devices(whole.read_text()), cost, steps, max(windows), None))
         say(f"{cell}: largest time step doubled")
-        cost2, steps2, _ = deck.per_point("tmax", None, 2.0)
-        rows.append((cell, "largest step doubled", pool.devices(text), cost2, steps2, max(windows), None))
-        text_merged, count = merged(text)
-        if count < pool.devices(text):
-            path = build / f"{cell}.merged.spice"
-            path.write_text(text_merged)
-            say(f"{cell}: parallel copies merged into {count} devices")
-            cost3, steps3, found = deck.per_point("merged", path)
-            change = max(abs(new["delay"] - old["delay"]) / abs(old["delay"]) for old, new in zip(values, found))
-            rows.append((cell, "copies merged with m=", count, cost3, steps3, max(windows), change))
+        cost, steps, _ = deck.per_point("tmax", whole, 2.0)
+        rows.append((cell, "largest step doubled", pool.devices(whole.read_text()), cost, steps, max(windows), None))
+        say(f"{cell}: parallel devices merged, as characterised")
+        cost, steps, found = deck.per_point("merged")
+        change = max(abs(new["delay"] - old["delay"]) / abs(old["delay"]) for old, new in zip(values, found))
+        rows.append((cell, "merged, as built", pool.devices(merged), cost, steps, max(windows), change))
 
     print(f"delay points at {CORNER}, {POINTS} points of the kit grid of each cell's SLEEP to X rise table")
-    print(f"{'cell':<24} {'deck':<22} {'devices':>7} {'ms a point':>10} {'steps':>6} {'window ns':>9} {'delay moved':>11}")
+    print(f"{'cell':<24} {'deck':<22} {'devices':>7} {'ms a point':>10} {'steps':>6} {'window ns':>9} "
+          f"{'delay moved':>11}")
     for cell, label, devices, cost, steps, window, change in rows:
-        moved = "" if change is None else f"{100 * change:.3f} %"
+        moved = "" if change is None else f"{100 * change:.4f} %"
         print(f"{cell.removeprefix('sky130_fd_sc_hd__'):<24} {label:<22} {devices:>7} {1000 * cost:>10.0f} "
               f"{steps:>6.0f} {window * 1e9:>9.2f} {moved:>11}")
+
+    print("\ndevices before and after merging, kit's netlists (plain) and build/extracted (extracted)")
+    print(f"{'cell':<34} {'flavour':<10} {'devices':>7} {'merged':>7}")
+    for cell, flavour, before, after in device_counts(build):
+        if before is None:
+            print(f"{cell.removeprefix('sky130_fd_sc_hd__'):<34} {flavour:<10} no build/extracted netlist, not counted")
+            continue
+        print(f"{cell.removeprefix('sky130_fd_sc_hd__'):<34} {flavour:<10} {before:>7} {after:>7}")
     if scratch:
         shutil.rmtree(build)
     return 0

@@ -25,7 +25,8 @@ a set of independent ngspice jobs that a pool of workers executes:
    ``build/kit_header.CORNER.json``.
 3. The cell's subcircuit is copied from the kit's SPICE netlist (or converted from its CDL, see
    below) into its run folder, and every device model it names must resolve in the model include
-   set (design review R10).
+   set (design review R10). Parallel devices are merged into one with ``m=`` for the transients,
+   and the leakage decks read the devices as the kit lists them (see Merged devices below).
 4. DC sweeps of every input, with each rail raised in turn, give each signal pin's
    ``related_power_pin`` and ``related_ground_pin`` (see Rails below). Every later deck drives
    and judges a pin by these measured rails.
@@ -34,8 +35,9 @@ a set of independent ngspice jobs that a pool of workers executes:
 7. Transients with one primary rail at 0 V give ``power_down_function``, and at an equal-rail
    corner the level shifters' rails are stepped down to find their lowest working rails.
 8. Input capacitance and the internal energy of input pins are measured.
-9. Delay, slew and internal energy are simulated on the kit's grid, and the grid is refined until
-   interpolation holds between the grid lines.
+9. Delay, slew and internal energy are simulated on each table's refined grid, committed in
+   ``grids/`` (see Committed grids below). ``scaline refine`` derives those grids from the kit's
+   grid, refining until interpolation holds between the grid lines.
 10. The measurements are cached in ``build/measure/CORNER/FLAVOUR/CELL.json``, and the Liberty
     writer turns them into ``build/lib/FLAVOUR/``. The Verilog model sets of the flavour are
     written from the typical library of each rail family into ``build/verilog/FLAVOUR/CORNER/``
@@ -402,6 +404,99 @@ locally. The first failure empties the queue and stops the build.
 ``scaline build`` writes ``build/report/build_profile.txt``: the wall time of the pool and of each
 step, the seconds of jobs, the busy share of the slots and the processor time of ngspice.
 ``bench/build_profile.py`` runs a build and keeps that profile (``bench/README.rst``).
+
+Committed grids
+---------------
+
+The refined grids are part of the design, so they are committed as data. ``grids/`` holds one
+TOML file per Liberty file of the plan (``grids/tt_025C_1v80__plain.toml`` and so on), written by
+``scaline refine``, with one entry per cell, arc and output edge. An entry gives the Liberty tables
+it sets (``cell_rise``, ``rise_transition`` and ``rise_power``, say), the refined ``index_1`` in ns
+and ``index_2`` in pF, the table's status and worst miss, the passes and tested points it took,
+the window scale of any grid point whose deck had to run with a longer settling window, and a
+sha256 digest of everything its refinement read. The first line of each file names the run that
+derived it. The numbers are written as Python's ``repr`` of the float, the shortest text that
+reads back as the same value, so a build simulates exactly the points that the refinement did
+(the Liberty writer prints them to ten digits).
+
+The digest covers the netlist after merging (comments dropped), the delay deck template, the delay
+decks of the kit grid for every side state and input edge of the arc with the model and netlist
+paths taken out (so the rails, temperature, thresholds, driver waveform, window and measurement
+lines are in it), the contents of every model file the include set reads, the header's
+attributes, units and driver waveform, the side states, the kit grid, and the constants of
+refinement and settling. It is computed from the truth table and the bindings, without simulating
+a table.
+
+``scaline build`` and ``make libs`` read the file of each Liberty file, compute each table's
+digest, and simulate the grid points alone. The status is carried into the measurement, so a
+table that did not pass leaves its cell out of the library as a refining build would. A table
+with no entry, or whose digest differs, stops the build before any table is simulated, and the
+error names the file and every such table. ``--refine-missing`` refines those tables in the build
+instead, names them, and writes the file with their grids into ``build/grids``. No make target
+passes it, because a quiet fallback would let CI drift back to refining every table (design
+review G3). A file that cannot be read, or an entry whose lines are not strictly ascending or lack
+a kit line or the kit's ends, stops the build with its path.
+
+``scaline refine`` runs the refinement below, unchanged, from the kit's grid: the build of the
+files asked with every table refined, writing the views as ``scaline build`` does and then the
+grid files. It exits non-zero on a table that did not pass, after writing its entry (design review
+G2). ``scaline refine --check`` derives the grids the same way and compares them with the
+committed ones, naming each table and the grid lines, status or digest that differ, and writes
+nothing into ``grids/``. ``--corner`` with ``--flavour``, ``--cells`` and ``--table
+CELL/PIN-OUT/EDGE`` narrow the run to part of a file, and then only the steps that the tables
+need (bindings, truth tables and leakage) run and no view is written. ``make grids`` refines every
+file into ``grids/``, ``make release`` checks every file before it signs anything off, and CI
+checks ``lpflow_isobufsrc_8/SLEEP-X/fall`` at ``tt_025C_1v80`` plain, a table that took two
+refinement passes.
+
+Merged devices
+--------------
+
+The kit's netlist of isobufsrc_8 lists every finger of its output stage as a device of its own,
+and each time step evaluates every device, so its points cost several times the small gates'.
+Before a netlist is simulated, devices with the same model, the same gate and bulk nets, the same
+drain and source nets (either way round, with ``ad`` and ``as``, ``pd`` and ``ps``, ``nrd`` and
+``nrs`` swapped to match) and every other instance parameter equal are written as one device with
+``m=`` their count (``scaline.netlist.merge_parallel``). A device that already carries ``m=``
+adds its count, and devices that differ in any parameter stay apart, so the end fingers of an
+extracted netlist, with their larger diffusion areas, are not merged. The netlist in the run
+folder says in its second line how many devices were written as how many. The model files are
+loaded with the Monte Carlo switches off, so ``m=`` and separate copies see the same parameters.
+
+========================================  ===========  ===========  ===========  ===========
+cell                                      plain        plain        extracted    extracted
+                                          devices      merged       devices      merged
+========================================  ===========  ===========  ===========  ===========
+``lpflow_lsbuf_lh_isowell_4``             10           10           22           20
+``lpflow_lsbuf_lh_hl_isowell_tap_1``      16           10           16           13
+``lpflow_inputiso0p_1``                   8            8            8            8
+``lpflow_inputiso1p_1``                   6            6            6            6
+``lpflow_isobufsrc_8``                    36           6            36           12
+``lpflow_inputisolatch_1``                16           16           16           16
+========================================  ===========  ===========  ===========  ===========
+
+isowell_4's CDL already carries ``m=`` on its output stage, so its plain netlist has nothing left
+to merge. The transients of a merged netlist agree with the unmerged one within ngspice's own
+noise (``scaline merge-check`` below). Leakage does not: at the femtoampere level ngspice's
+``m=`` on these BSIM4 devices moves the bulk current of an on pfet, by 1.33 fA on isobufsrc_8's
+VPB when its eight SLEEP pfets are merged (3.02307 pA against 3.02174 pA with A high and SLEEP
+low, plain, ``tt_025C_1v80``), where a reorder of the same devices moves it by 0.05 fA and a
+reltol change not at all. So the leakage and closed-latch leakage decks read a second copy of the
+netlist, as the kit lists it, in ``netlist_unmerged/`` of the run folder, and so does the leakage
+deck of ``scaline check``. DC decks cost a few operating points, so nothing is lost.
+
+``scaline merge-check`` is the second simulation of the merge, because our other checks prepare
+the same merged netlist and could not see a mis-merge (design review G4). For each cell it runs
+the bindings and truth table once, then every delay deck that ``simulate_points`` would run for
+each arc, output edge, side state and input edge, at the middle point of the kit grid, three
+times: on the merged netlist, on the unmerged one, and on the unmerged one with ``reltol`` changed
+from 1e-4 to 1e-5. The noise of each kind of figure (delay, slew, and the supply charge of each
+rail) is the largest difference that the reltol change made to any figure of that kind in the
+run, and a merged figure that differs from the unmerged one by more is a miss. Leakage in every
+state is simulated the same way and reported, and it is not judged, because the build reads
+leakage from the unmerged netlist. CI runs it on every cell and flavour of the CI sample at the
+first corner where the sample holds it (``tt_025C_1v80``, plain and extracted), since a netlist
+does not change with the corner, and ``make release`` on every cell of the plan in both flavours.
 
 Method
 ------

@@ -9,7 +9,9 @@ while the extracted flavour and the bounds were built or read again (E1 to E7), 
 found while the Verilog models and the Yosys mapping were built or compared with signoff's
 verdicts and the kit's models (M1 to M11), the repairs found when what had landed was run again
 on a clean clone (Q1 to Q6), the findings of the review of the STA, CCS and build revision (W1 to
-W5), and the cases found while the build pool was built (T1 to T7). Each row
+W5), the cases found while the build pool was built (T1 to T7), and the findings of the review of
+the grids as data and the device merge (G1 to G4) with the case found while the merge was checked
+(G5). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
 
@@ -627,6 +629,64 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        difference. The kit's netlist has 36 transistors (eight parallel copies of each output-stage
        device) against eight for the small gates, and each step evaluates every one. Merging the
        copies with ``m=`` brings a point from 208 ms to 34 ms and moves the largest delay by
-       0.072 %, which is a method change left to the issue that takes it up.
-     - ``bench/device_cost.py`` and its run in ``bench/README.rst``; pending ``plan:budget:build``
+       0.072 %, which was a method change left to the issue that took it up. Parallel devices are
+       now merged with ``m=`` before a netlist is simulated (G4, G5).
+     - ``bench/device_cost.py`` and its run in ``bench/README.rst``
+   * - G1
+     - A committed grid goes stale when a deck, rail, threshold, side state or extracted netlist
+       changes, and only a release would see it: the build would keep simulating the old lines,
+       and CI derives only one table again.
+     - high
+     - Every entry carries a sha256 digest of what its refinement read: the merged netlist, the
+       deck template and the kit grid's decks with their rails, temperature, thresholds and driver
+       waveform, the model files, the header, the side states, the kit grid and the refinement and
+       settling constants. The build computes it without simulating, and a changed digest stops it
+       as a missing entry does (G3).
+     - ``tests/test_grid_files.py`` (the digest moves with the netlist, the template, a rail, a
+       threshold, the driver waveform, the temperature, two refinement constants, the settling
+       band, the model files, the kit grid and the side states, and not with the build folder; a
+       stale entry stops the build)
+   * - G2
+     - A refinement that stopped without passing is committed as a grid, and the build then
+       writes the cell as passing.
+     - high
+     - Every entry records its status and worst miss. ``scaline refine`` exits non-zero on a table
+       that did not pass, the build carries the status into the measurement so the writer leaves
+       the cell out as before, and ``--check`` compares the status too.
+     - ``tests/test_grid_files.py`` (a committed failing status and worst miss reach the
+       measurement; refine fails on a table that did not pass; status and worst miss must agree
+       in the file)
+   * - G3
+     - A missing entry is refined quietly inside the build, so CI time drifts back with no
+       failure.
+     - medium
+     - The build stops on a missing or stale entry and names the file and every such table, unless
+       ``--refine-missing`` is given, which no make target passes. A file that cannot be read, or an
+       entry that is not strictly ascending or lacks a kit line or the kit's ends, stops the build
+       with its path.
+     - ``tests/test_grid_files.py`` (every missing and stale table named with the file; a refined
+       build names what it refined; garbled, unordered and short entries fail with the path)
+   * - G4
+     - Our own second simulations read the merged netlist too, so a mis-merge off the one arc that
+       signoff compares would be seen only by signoff's bounds.
+     - medium
+     - ``scaline merge-check`` simulates the merged and the unmerged netlist of every cell of the
+       CI sample, both flavours, at one grid point of every arc and edge and leakage in every
+       state, and fails where a delay, slew or supply charge differs by more than the largest
+       difference that a reltol change from 1e-4 to 1e-5 made. A planted fault that swaps the
+       drain and source areas of one finger of isobufsrc_8's extracted netlist is a ``[[fault]]``
+       entry that it catches on delay and charge.
+     - ``.ci/run``; ``tests/test_mergecheck.py``; ``tests/test_merge.py``; the fault
+       ``merge_swapped_areas`` in ``signoff/ci_lpflow_extracted.toml``
+   * - G5
+     - ngspice's ``m=`` on the kit's BSIM4 devices is not exact for leakage at the femtoampere
+       level: merging isobufsrc_8's eight SLEEP pfets moves the VPB current by 1.33 fA in one
+       state (3.02307 against 3.02174 pA), where reordering the same devices moves it by 0.05 fA
+       and a reltol change does not move it.
+     - low
+     - The leakage and closed-latch leakage decks, and the leakage deck of ``scaline check``, read
+       the devices as the kit lists them. The merge check reports the merged leakage and does not
+       judge it.
+     - ``tests/test_merge.py`` (the leakage deck includes the unmerged netlist and the delay deck
+       the merged one); ``scaline merge-check`` reports the leakage difference of every cell
 

@@ -37,7 +37,9 @@ class CellRun:
         self.rails = plan.rails(card, corner)
         self.run_dir = Path(run_dir) if run_dir else Path(build) / "run" / corner["name"] / flavour / short(card.name)
         ports, path = netlist.prepare(card, root, corner["process"], self.run_dir / "netlist", flavour, build, merge)
-        self.bench = Bench(card, ports, path, corner, self.rails, header, root)
+        _, devices = netlist.prepare(card, root, corner["process"], self.run_dir / "netlist_unmerged", flavour, build,
+                                     merge=False)
+        self.bench = Bench(card, ports, path, corner, self.rails, header, root, devices)
         self.point_seconds = pools.point_seconds(pools.devices(Path(path).read_text()))
         self.kit_cell = header["cells"].get(card.name)
         if self.kit_cell is None:

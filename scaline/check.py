@@ -3,7 +3,6 @@
 # The decks here are built from the written Liberty and the cell's netlist alone, never from
 # scaline/decks.py, so that a fault in the characterisation decks shows as a miss.
 
-import json
 from pathlib import Path
 
 import numpy as np
@@ -381,6 +380,9 @@ def library_jobs(path, build, flavour, root, cells_dir, folder, leakage=None, en
         short = cell_name.removeprefix("sky130_fd_sc_hd__")
         ports, netlist_path = netlist.prepare(card, root, corner["process"], Path(folder) / short / "netlist",
                                               flavour, build)
+        # leakage as the build reads it, on the devices as the kit lists them
+        _, devices_path = netlist.prepare(card, root, corner["process"], Path(folder) / short / "netlist_unmerged",
+                                          flavour, build, merge=False)
         kind = cell_class(card)
         whens = list(dict.fromkeys(entry["when"] for entry in cell["leakage"]))
         if not whens:
@@ -390,7 +392,7 @@ def library_jobs(path, build, flavour, root, cells_dir, folder, leakage=None, en
             missing = [pin for pin in card.inputs if pin not in state]
             if missing:
                 raise CheckError(f"{path}: {cell_name} leakage when {when!r} leaves out {', '.join(missing)}")
-        deck = leakage_deck(card, library, cell, root, corner, netlist_path, ports, states, leakage)
+        deck = leakage_deck(card, library, cell, root, corner, devices_path, ports, states, leakage)
         keys = list(cell["pg"]) + [f"out_{pin}" for pin in card.outputs]
         jobs.append(spice.Job(f"{short} leakage check", Path(folder) / short / "leakage", deck, len(states), keys))
         readers.append(("leakage", card, cell, kind, whens, states))

@@ -20,6 +20,7 @@ def _errors():
     from .liberty import LibertyError
     from .limits import LimitError
     from .logic import LogicError
+    from .mergecheck import MergeCheckError
     from .netlist import NetlistError
     from .plan import PlanError
     from .pool import PoolError
@@ -31,8 +32,8 @@ def _errors():
     from .verilog import VerilogError
     from .yosys import YosysError
     return (BehaviourError, CardError, CharacteriseError, CheckError, ConstraintError, GridError, GridFileError,
-            KitError, LibertyError, LimitError, LogicError, NetlistError, PlanError, PoolError, RailsError, ReleaseError,
-            ReportError, SpiceError, UnitError, VerilogError, YosysError)
+            KitError, LibertyError, LimitError, LogicError, MergeCheckError, NetlistError, PlanError, PoolError,
+            RailsError, ReleaseError, ReportError, SpiceError, UnitError, VerilogError, YosysError)
 
 
 def main(argv=None):
@@ -130,6 +131,15 @@ def main(argv=None):
     commands.add_parser("limits", help="list each output's max_capacitance, the kit's against the one written, "
                                        "into build/report/limits.txt")
 
+    merged = commands.add_parser("merge-check", help="simulate every cell asked on its merged and its unmerged "
+                                                     "netlist at one point of every arc and edge, and fail beyond "
+                                                     "ngspice's own noise, into build/report/merge_check.txt")
+    merged.add_argument("--sample", default=None, help="a sample named in the plan, such as ci")
+    merged.add_argument("--corner", default=None, help="one file: its corner, with --flavour")
+    merged.add_argument("--flavour", default=None, choices=["plain", "extracted"])
+    merged.add_argument("--cells", nargs="+", default=None, help="only these cells (full or short names)")
+    merged.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
+
     figures = commands.add_parser("report", help="gather a signoff run's figures and the grids into build/report")
     figures.add_argument("--config", default="ci_lpflow", help="signoff configuration name")
 
@@ -203,6 +213,14 @@ def dispatch(arguments):
         return 0 if all(result["status"] == "pass" for found in results for result in found) else 3
     if arguments.command == "refine":
         return refine_command(arguments)
+    if arguments.command == "merge-check":
+        from .kit import kit_root
+        from .mergecheck import run as merge_check
+        build = Path(arguments.build)
+        text, misses = merge_check(build, arguments.cells_dir, kit_root(), merge_files(arguments), arguments.jobs,
+                                   sys.stderr)
+        save(build, "merge_check.txt", text)
+        return 1 if misses else 0
     if arguments.command == "extract":
         from .netlist import extract
         config = Path(arguments.config)
@@ -277,6 +295,29 @@ def dispatch(arguments):
         from .pending import report
         return report(arguments.path)
     return 2
+
+
+def merge_files(arguments):
+    """Each cell and flavour of a sample once, at the first of its corners, or the one file asked; a
+    netlist does not change with the corner."""
+    if arguments.corner or arguments.flavour:
+        if not (arguments.corner and arguments.flavour) or arguments.sample:
+            raise plan.PlanError("merge-check takes --corner with --flavour, or --sample, not both")
+        files = [entry for entry in plan.deliverables() if entry[:2] == (arguments.corner, arguments.flavour)]
+        if not files:
+            raise plan.PlanError(f"{arguments.flavour} at {arguments.corner} is not a deliverable of the plan")
+    else:
+        files = plan.sample(arguments.sample) if arguments.sample else plan.deliverables()
+    cells = [full_name(cell) for cell in arguments.cells] if arguments.cells else None
+    seen, found = set(), []
+    for corner, flavour, names in files:
+        chosen = [cell for cell in names if (cell, flavour) not in seen and (cells is None or cell in cells)]
+        seen |= {(cell, flavour) for cell in chosen}
+        if chosen:
+            found.append((corner, flavour, chosen))
+    if not found:
+        raise plan.PlanError("no cell of the files asked is left to check")
+    return found
 
 
 def refine_command(arguments):

@@ -32,6 +32,10 @@ OFF_RAMP = 1e-9
 OFF_SETTLE = 200e-9
 
 
+# decks that read leakage, on the netlist whose devices are not merged
+DC_DECKS = ("leakage", "hold_leakage")
+
+
 def template(name):
     path = DECKS / f"{name}.sp"
     text = path.read_text()
@@ -63,10 +67,13 @@ def driver_times(header, slew):
 class Bench:
     """One cell at one corner: its rails, drivers and loads, and the decks built from them."""
 
-    def __init__(self, card, ports, netlist, corner, rails, header, root):
+    def __init__(self, card, ports, netlist, corner, rails, header, root, dc_netlist=None):
         self.card = card
         self.ports = ports
         self.netlist = Path(netlist)
+        # leakage is read from the kit's devices as listed: m= moves the bulk current of an on pfet by a
+        # few fA in ngspice, where the transients agree to seven digits
+        self.dc_netlist = Path(dc_netlist or netlist)
         self.corner = corner
         self.rails = rails
         self.header = header
@@ -133,7 +140,8 @@ class Bench:
         parts = {
             "cell": lambda: self.card.name, "corner": lambda: self.corner["name"], "arc": lambda: arc,
             "models": self.models, "temp": lambda: f"{self.corner['temp']:g}", "rails": self.rail_lines,
-            "netlist": lambda: str(self.netlist.resolve()), "dut": self.dut, "loads": self.loads,
+            "netlist": lambda: str((self.dc_netlist if name in DC_DECKS else self.netlist).resolve()),
+            "dut": self.dut, "loads": self.loads,
             "drivers": lambda: self.drivers(dc=name in ("truth", "leakage", "hold_leakage")),
             "nodesets": self.nodesets, "thresholds": self.threshold_lines, "body": lambda: body,
         }

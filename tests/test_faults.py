@@ -1,5 +1,6 @@
 """The deliberate faults of tests/faults must apply to a copy of the project and change what the copy writes."""
 
+import json
 import os
 import shutil
 import subprocess
@@ -198,3 +199,46 @@ def test_long_output_pfet_builds_and_slows_only_the_rise(clean_libraries, tmp_pa
     assert min(rise) > 0.05 and max(rise) > 0.30
     # the longer gate loads the stage before it too, so the fall moves a little, far less than the rise
     assert max(abs(change) for change in fall) < max(rise) / 3
+
+
+# the merge fault: the copy prepares isobufsrc_8's extracted netlist and must still write it
+
+def test_swapped_areas_prepare_one_finger_swapped_and_leave_the_unmerged_netlist(tmp_path):
+    copy = copy_project(tmp_path / "project")
+    extracted = copy / "build" / "extracted"
+    extracted.mkdir(parents=True)
+    shutil.copy(ROOT / "tests" / "fixtures" / "extracted" / f"{ISOBUF}.spice", extracted)
+    apply(FAULTS / "merge_swapped_areas.patch", copy)
+    script = ("import sys\n"
+              "from scaline import kit, netlist\n"
+              "from scaline.cards import load\n"
+              f"card = load('cells', '{ISOBUF}')\n"
+              "for merge in (True, False):\n"
+              "    _, path = netlist.prepare(card, kit.kit_root(), 'tt', f'out/{merge}', 'extracted', 'build', merge)\n"
+              "    print(path)\n")
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    result = subprocess.run([sys.executable, "-c", script], cwd=copy, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr[-3000:]
+    merged, whole = (Path(copy / line) for line in result.stdout.split())
+    finger = [line for line in merged.read_text().splitlines() if line.startswith("X12 ")]
+    assert finger == ["X12 VPWR a_123_297 a_321_297 VPB sky130_fd_pr__pfet_01v8_hvt ad=0.28 pd=2.56 as=0.135 ps=1.27 "
+                      "w=1 l=0.15"]
+    assert "X12 VPWR a_123_297 a_321_297 VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.28 ps=2.56" \
+        in whole.read_text()
+
+
+# the grid fault: the copy's grid file still reads, keeps the kit's lines and differs on one value
+
+def test_a_dropped_grid_line_reads_and_differs_from_the_committed_grid_on_that_line(tmp_path):
+    from scaline import grid_files
+
+    copy = copy_project(tmp_path / "project")
+    apply(FAULTS / "grid_line_dropped.patch", copy)
+    key = f"{ISOBUF}/SLEEP-X/fall"
+    committed = grid_files.read(ROOT / "grids" / f"{CORNER}__plain.toml")[key]
+    patched = grid_files.read(copy / "grids" / f"{CORNER}__plain.toml")[key]
+    header = json.loads((MEASURED / f"kit_header.{CORNER}.json").read_text())
+    kit = header["cells"][ISOBUF]["pins"]["X"]["timing_grids"]["SLEEP"]["cell_fall"]
+    grid_files.check_shape(patched, kit["index_1"], kit["index_2"], "patched")
+    assert grid_files.differences(patched, committed) == ["index_1 lacks 0.466527, which the refinement gives"]
+

@@ -107,3 +107,23 @@ def test_the_kit_netlist_of_isobufsrc_8_merges_from_36_devices_to_6(tmp_path):
     assert counts == [2, 2, 8, 8, 8, 8]
     assert len(netlist.devices(whole.read_text())) == 36
     assert "merged" not in whole.read_text()
+
+
+def test_leakage_decks_read_the_unmerged_netlist_and_transients_the_merged_one(tmp_path):
+    import json
+
+    from scaline import characterise, plan
+
+    from measured import bound_card
+
+    header = json.loads((ROOT / "tests" / "cases" / "build" / "kit_header.tt_025C_1v80.json").read_text())
+    run = characterise.CellRun(bound_card(ISOBUF), plan.corner("tt_025C_1v80"), "plain", header, kit.kit_root(),
+                               tmp_path)
+    merged, devices = run.bench.netlist.resolve(), run.bench.dc_netlist.resolve()
+    assert "36 devices written as 6" in merged.read_text()
+    assert len(netlist.devices(devices.read_text())) == 36
+    vectors = [{"A": 0, "SLEEP": 0}]
+    assert f'.include "{devices}"' in run.bench.leakage(vectors)
+    arc = {"related_pin": "A", "output": "X"}
+    deck = run.bench.delay(arc, True, True, {"SLEEP": 0}, [(0.01, 0.0005)])
+    assert f'.include "{merged}"' in deck and str(devices) not in deck

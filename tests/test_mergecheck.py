@@ -1,0 +1,185 @@
+"""The merge check: its judgement of merged against unmerged figures, and one cell in ngspice."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from scaline import mergecheck, spice
+from scaline.mergecheck import MergeCheckError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "build"
+DECK = Path("merge_check/cell/unmerged/delay/deck.sp")
+
+
+def row(kind, merged, unmerged=1.0e-10, reltol=1.001e-10, what="figure"):
+    return {"cell": "tt_025C_1v80 plain cell", "kind": kind, "what": what, "merged": merged,
+            "unmerged": unmerged, "unmerged_reltol": reltol}
+
+
+def quiet_rows():
+    """One row of every kind whose merged value equals the unmerged one; each has a noise of 1e-13."""
+    return [row(kind, 1.0e-10) for kind in mergecheck.KINDS]
+
+
+# noise limit
+
+def test_a_merged_value_just_past_the_noise_misses():
+    rows = quiet_rows() + [row("delay", 1.0011e-10, reltol=1.0e-10, what="late")]
+    noise, misses = mergecheck.judge(rows)
+    assert noise["delay"][0] == pytest.approx(1e-13)
+    assert [entry["what"] for entry in misses] == ["late"]
+
+
+def test_a_merged_value_just_inside_the_noise_passes():
+    rows = quiet_rows() + [row("delay", 1.0009e-10, reltol=1.0e-10, what="late")]
+    _, misses = mergecheck.judge(rows)
+    assert misses == []
+
+
+def test_a_merged_value_below_the_unmerged_one_misses_as_one_above_does():
+    rows = quiet_rows() + [row("slew", 0.9989e-10, reltol=1.0e-10, what="early")]
+    _, misses = mergecheck.judge(rows)
+    assert [entry["what"] for entry in misses] == ["early"]
+
+
+def test_leakage_is_reported_and_not_judged():
+    rows = quiet_rows() + [row("leakage", 1.5e-10, what="moved")]
+    noise, misses = mergecheck.judge(rows)
+    assert misses == []
+    assert rows[-1]["difference"] == pytest.approx(5e-11)
+    assert noise["leakage"][0] == pytest.approx(1e-13)
+
+
+def test_leakage_that_no_reltol_moves_is_no_error():
+    rows = [row(kind, 1.0e-10) for kind in mergecheck.JUDGED] + [row("leakage", 1.0e-10, reltol=1.0e-10)]
+    assert mergecheck.judge(rows)[1] == []
+
+
+# worst of several
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_noise_is_the_largest_reltol_difference_in_either_order(order):
+    rows = quiet_rows() + [row("charge", 1e-10, reltol=1.002e-10, what="wide"),
+                           row("charge", 1e-10, reltol=0.9995e-10, what="narrow")][::order]
+    noise, _ = mergecheck.judge(rows)
+    value, worst = noise["charge"]
+    assert value == pytest.approx(2e-13)
+    assert worst["what"] == "wide"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_merged_difference_is_picked_in_either_order(order):
+    rows = quiet_rows() + [row("delay", 1.0002e-10, what="small"), row("delay", 0.9995e-10, what="large")][::order]
+    mergecheck.judge(rows)
+    worst = mergecheck.worst(rows, "delay")
+    assert worst["what"] == "large"
+    assert worst["difference"] == pytest.approx(5e-14)
+
+
+# missing and garbled results
+
+@pytest.mark.parametrize("value", [None, float("nan"), float("inf"), "1e-10", True])
+def test_a_figure_that_is_no_number_fails(value):
+    rows = quiet_rows() + [row("delay", value, what="broken")]
+    with pytest.raises(MergeCheckError, match="broken: merged is"):
+        mergecheck.judge(rows)
+
+
+def test_a_kind_without_figures_fails():
+    rows = [entry for entry in quiet_rows() if entry["kind"] != "leakage"]
+    with pytest.raises(MergeCheckError, match="no leakage figure"):
+        mergecheck.judge(rows)
+
+
+def test_nothing_simulated_fails():
+    with pytest.raises(MergeCheckError, match="nothing was simulated"):
+        mergecheck.judge([])
+
+
+def test_a_noise_of_zero_fails():
+    rows = [row(kind, 1.0e-10, reltol=1.0e-10) for kind in mergecheck.KINDS]
+    with pytest.raises(MergeCheckError, match="moved no delay figure"):
+        mergecheck.judge(rows)
+
+
+def test_a_delay_point_without_a_charge_fails_with_its_deck():
+    measured = {"delay": 1e-10, "t_first": 1e-10, "t_second": 1.5e-10, "q_VPWR": -1e-14}
+    with pytest.raises(MergeCheckError, match=f"{DECK}: q_VGND is None"):
+        mergecheck.delay_figures(measured, {"VPWR": 1.8, "VGND": 0.0}, DECK)
+
+
+def test_a_garbled_delay_point_fails_with_its_deck():
+    text = "scaline point=0 delay=1e-10 t_first=1e-10 t_second=failed q_VPWR=-1e-14\n"
+    with pytest.raises(spice.SpiceError, match=f"{DECK}: point 0: t_second was not measured"):
+        spice.parse(text, DECK, 1, ["delay", "t_first", "t_second", "q_VPWR"])
+
+
+def test_a_run_without_its_result_fails():
+    found = {"merged": {("delay", "delay"): 1e-10}, "unmerged": {("delay", "delay"): 1e-10}}
+    with pytest.raises(MergeCheckError, match="no result from the unmerged_reltol run"):
+        mergecheck.rows_of("cell", "delay A-X rise", found)
+
+
+def test_a_run_that_lacks_a_figure_of_the_merged_one_fails():
+    found = {"merged": {("delay", "delay"): 1e-10, ("slew", "slew"): 2e-11},
+             "unmerged": {("delay", "delay"): 1e-10, ("slew", "slew"): 2e-11},
+             "unmerged_reltol": {("delay", "delay"): 1e-10}}
+    with pytest.raises(MergeCheckError, match="the unmerged_reltol run has no slew"):
+        mergecheck.rows_of("cell", "delay A-X rise", found)
+
+
+def test_leakage_without_a_state_fails():
+    with pytest.raises(MergeCheckError, match="no leakage state"):
+        mergecheck.leakage_figures([], {"VPWR": 1.8}, DECK)
+
+
+# the reltol change in the deck text
+
+DELAY_DECK = "* title\n.option seed=1\n.option klu method=gear reltol=1e-4 abstol=1e-13\n.control\n.endc\n"
+LEAKAGE_DECK = "* title\n.option seed=1\n.option gmin=1e-15 abstol=1e-16 vntol=1e-9\n.control\n.endc\n"
+
+
+def test_the_reltol_of_a_delay_deck_is_tightened():
+    text = mergecheck.tightened(DELAY_DECK, "delay", DECK)
+    assert ".option klu method=gear reltol=1e-5 abstol=1e-13\n" in text
+    assert "1e-4" not in text
+
+
+def test_a_leakage_deck_gains_a_reltol():
+    text = mergecheck.tightened(LEAKAGE_DECK, "leakage", DECK)
+    assert ".option gmin=1e-15 reltol=1e-5 abstol=1e-16 vntol=1e-9\n" in text
+
+
+@pytest.mark.parametrize("deck, kind", [
+    (DELAY_DECK.replace("reltol=1e-4 ", "reltol=1e-3 "), "delay"),
+    (DELAY_DECK + ".option reltol=1e-4 abstol=1e-12\n", "delay"),
+    (DELAY_DECK.replace(".option klu", "* klu"), "delay"),
+    (LEAKAGE_DECK.replace("gmin=1e-15", "gmin=1e-14"), "leakage"),
+])
+def test_a_deck_whose_reltol_cannot_be_found_once_fails(deck, kind):
+    with pytest.raises(MergeCheckError, match=str(DECK)):
+        mergecheck.tightened(deck, kind, DECK)
+
+
+def test_a_leakage_deck_that_already_sets_reltol_fails():
+    with pytest.raises(MergeCheckError, match="sets reltol 2 times"):
+        mergecheck.tightened(LEAKAGE_DECK + ".option reltol=1e-3\n", "leakage", DECK)
+
+
+# one cell in ngspice
+
+@pytest.mark.spice
+def test_inputiso0p_1_merges_without_a_miss(ngspice, root, tmp_path):
+    shutil.copy(CASES / "kit_header.tt_025C_1v80.json", tmp_path)
+    cell = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+    text, misses = mergecheck.run(tmp_path, ROOT / "cells", root, [("tt_025C_1v80", "plain", [cell])], 2,
+                                  stream=None)
+    assert misses == []
+    assert "tt_025C_1v80 plain lpflow_inputiso0p_1: 8 devices, 8 merged" in text
+    for variant in mergecheck.VARIANTS:
+        assert (tmp_path / "merge_check" / "tt_025C_1v80" / "plain" / "lpflow_inputiso0p_1" / variant
+                / "leakage" / "deck.log").is_file()
+    tightened = tmp_path / "merge_check" / "tt_025C_1v80" / "plain" / "lpflow_inputiso0p_1" / "unmerged_reltol"
+    assert all("reltol=1e-5" in path.read_text() for path in tightened.glob("*/deck.sp"))

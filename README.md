@@ -44,10 +44,14 @@ The tests:
 Both make a virtual environment in .venv with the Python packages from pyproject.toml. `make libs`
 puts every file into one pool of `JOBS` ngspice processes (all cores by default), and
 `make libs SCHEDULER=tcp://HOST:8786` hands the same jobs to a dask.distributed cluster instead.
+The delay tables are simulated on the refined grids committed in grids/, one file per Liberty file,
+and a table whose grid is missing or was derived from other inputs stops the build. `make grids`
+refines every table again from the kit's grid and writes those files.
 `make check`
 runs the whole CI script, .ci/run, which also rebuilds the smaller CI sample (`make ci-libs`) and
-signs it off. `make release` builds the twelve files and fails unless every own check passes,
-signoff/pending is empty and every full configuration passes with `--release`.
+signs it off. `make release` builds the twelve files and fails unless every committed grid is what
+the refinement gives now, every own check passes, signoff/pending is empty and every full
+configuration passes with `--release`.
 
 ## Tools
 
@@ -66,6 +70,9 @@ in the project folder as they are written.
 | --- | --- |
 | `.venv/bin/scaline build` | characterises every file of the plan in one worker pool (`--sample ci` for the CI sample, `--scheduler ADDRESS` for a dask.distributed cluster), writes the Liberty and Verilog views, and leaves the pool's profile in build/report/build_profile.txt |
 | `.venv/bin/scaline characterise --corner tt_025C_1v80 --flavour plain --cells lpflow_inputiso0p_1 ...` | simulates the cells of one file, caches the measurements in build/measure and writes the Liberty |
+| `.venv/bin/scaline refine` | refines every delay table of the plan from the kit's grid, as a build without committed grids does, writes the views and the grid files in grids/, and fails on a table that did not pass; `--check` compares with the committed grids instead and fails on any difference; `--corner`, `--flavour`, `--cells` and `--table CELL/PIN-OUT/EDGE` refine only part of a file |
+| `.venv/bin/scaline build --refine-missing` | the build, refining the tables that have no committed grid or whose digest differs instead of stopping; it names them and writes their grids into build/grids (no make target passes it) |
+| `.venv/bin/scaline merge-check --sample ci` | simulates every cell of the sample on its merged and its unmerged netlist at one point of every arc and edge, and fails where they differ by more than ngspice's own noise, in build/report/merge_check.txt |
 | `.venv/bin/scaline extract` | extracts the kit's layouts with `signoff extract` into build/extracted, for `--flavour extracted` |
 | `.venv/bin/scaline write` | rewrites every Liberty file of a flavour from build/measure, and the Verilog model sets of that flavour in build/verilog/FLAVOUR/CORNER, simulating nothing |
 | `.venv/bin/scaline icarus` | checks every model set that the build wrote: each path's delay in Icarus against the written Liberty, the power-down and x behaviour in Icarus, and a Yosys proof of each model read with `FUNCTIONAL`, in build/report/icarus.txt |
@@ -84,7 +91,8 @@ in the project folder as they are written.
 Long runs print their progress on the terminal. The written files are build/lib/FLAVOUR/ with one
 library per corner and one file per cell under build/lib/FLAVOUR/cells/CORNER/, and the model sets
 are in build/verilog/FLAVOUR/CORNER/. Samples of the libraries that CI builds are committed in lib/,
-and the six model sets of the full build in verilog/FLAVOUR/CORNER/.
+the six model sets of the full build in verilog/FLAVOUR/CORNER/, and the refined grids of every file
+in grids/.
 
 The design is described in doc/design.rst, the design review table is doc/design_review.rst, and
 the limits of our own runs and checks are in doc/spec.rst, and the measured figures of the last
