@@ -26,7 +26,7 @@ a set of independent ngspice jobs that a pool of workers executes:
 3. The cell's subcircuit is copied from the kit's SPICE netlist (or converted from its CDL, see
    below) into its run folder, and every device model it names must resolve in the model include
    set (design review R10). Parallel devices are merged into one with ``m=`` for the transients,
-   and the leakage decks read the devices as the kit lists them (see Merged devices below).
+   and the DC decks read the devices as the kit lists them (see Merged devices below).
 4. DC sweeps of every input, with each rail raised in turn, give each signal pin's
    ``related_power_pin`` and ``related_ground_pin`` (see Rails below). Every later deck drives
    and judges a pin by these measured rails.
@@ -390,9 +390,12 @@ on), as long as each deck keeps at least ten model loads of work (5 s at 0.5 s a
 values do not depend on the deck it runs in, because each point alters every source and the load
 and finds its own operating point, so a sliced build writes the same numbers. Where one slice of a
 pass has not settled, every slice of it runs again with the longer window, as the whole deck would.
-``tests/test_pool_sim.py`` builds tap_1 at ``tt_025C_1v40_in1v80`` with three workers, which cut
-decks into slices, and compares it entry for entry with the committed case that a full build in
-the old order measured.
+``tests/test_pool_sim.py`` builds tap_1 at ``tt_025C_1v40_in1v80`` on its committed grid with three
+workers, which cut decks into slices, and compares it entry for entry with the committed case that
+the refining build of ``scaline refine --check`` at commit 410db91 measured, and its Liberty file
+with the committed sample. A build from committed grids runs the grid points in other decks than the
+refinement did, and a grid point whose refinement deck needed a longer window starts at that window
+(``windows`` in the grid file), so it writes the same numbers.
 
 The pool feeds a ``concurrent.futures`` executor, local threads by default. ``--scheduler
 ADDRESS`` (``make libs SCHEDULER=tcp://HOST:8786``) hands the same jobs to a dask.distributed
@@ -477,13 +480,19 @@ cell                                      plain        plain        extracted   
 
 isowell_4's CDL already carries ``m=`` on its output stage, so its plain netlist has nothing left
 to merge. The transients of a merged netlist agree with the unmerged one within ngspice's own
-noise (``scaline merge-check`` below). Leakage does not: at the femtoampere level ngspice's
-``m=`` on these BSIM4 devices moves the bulk current of an on pfet, by 1.33 fA on isobufsrc_8's
-VPB when its eight SLEEP pfets are merged (3.02307 pA against 3.02174 pA with A high and SLEEP
-low, plain, ``tt_025C_1v80``), where a reorder of the same devices moves it by 0.05 fA and a
-reltol change not at all. So the leakage and closed-latch leakage decks read a second copy of the
-netlist, as the kit lists it, in ``netlist_unmerged/`` of the run folder, and so does the leakage
-deck of ``scaline check``. DC decks cost a few operating points, so nothing is lost.
+noise (``scaline merge-check`` below). The DC decks do not, for two reasons. At the femtoampere
+level ngspice's ``m=`` on these BSIM4 devices moves the bulk current of an on pfet, by 1.33 fA on
+isobufsrc_8's VPB when its eight SLEEP pfets are merged (3.02307 pA against 3.02174 pA with A high
+and SLEEP low, plain, ``tt_025C_1v80``), where a reorder of the same devices moves it by 0.05 fA
+and a reltol change not at all (leakage decks of the merge check run by hand at commit 410db91,
+one group merged at a time). And the DC sweep that binds tap_1's A at the LH corner
+``tt_025C_1v80_in1v40`` follows its cross-coupled pair onto another branch when the four nfets on
+each side are one device: the switching point moves from 0.675 V to 0.721 V and the rail that
+moves it most from VPWRIN to VPWR, which then moves A's thresholds, its power-down cases and every
+delay of the corner (design review G6). So the binding sweeps, the truth table and the leakage
+decks read a second copy of the netlist, as the kit lists it, in ``netlist_unmerged/`` of the run
+folder, and so does the leakage deck of ``scaline check``. DC decks cost a few operating points, so
+nothing is lost.
 
 ``scaline merge-check`` is the second simulation of the merge, because our other checks prepare
 the same merged netlist and could not see a mis-merge (design review G4). For each cell it runs
@@ -494,7 +503,8 @@ from 1e-4 to 1e-5. The noise of each kind of figure (delay, slew, and the supply
 rail) is the largest difference that the reltol change made to any figure of that kind in the
 run, and a merged figure that differs from the unmerged one by more is a miss. Leakage in every
 state is simulated the same way and reported, and it is not judged, because the build reads
-leakage from the unmerged netlist. CI runs it on every cell and flavour of the CI sample at the
+leakage from the unmerged netlist. The bindings and the truth table that choose the decks run once
+on the unmerged netlist, as in the build. CI runs it on every cell and flavour of the CI sample at the
 first corner where the sample holds it (``tt_025C_1v80``, plain and extracted), since a netlist
 does not change with the corner, and ``make release`` on every cell of the plan in both flavours.
 
@@ -522,7 +532,8 @@ Refinement
     arc bound (5 % or 2 ps, whichever is larger), the interval is split at its midpoint. A miss
     inside a cell splits the index whose edges of that cell miss by more. Up to four passes and
     25 points per axis are allowed, counted and not timed. A table that still misses leaves its
-    cell out of the library with the measured error.
+    cell out of the library with the measured error. ``scaline refine`` runs this and commits the
+    grids, and a build simulates the committed grid points alone (Committed grids above).
 
     The tested points are thirds of the kit's intervals and the new grid points are dyadic
     midpoints, so a tested point is never a grid point or a cell centre of any later grid. The
@@ -877,7 +888,10 @@ project and runs the fault's build there. A fault of the models is caught by our
 which the ``[[fault]]`` entry runs as its command. A writer fault rewrites the Liberty from the cached
 measurements (``.venv/bin/python -m scaline write``, which works from a fresh shell because
 signoff's copy holds the project's ``.venv``), and a deck or netlist fault characterises the one
-cell that it touches again.
+cell that it touches again. A deck or netlist fault changes the digest of every table of that cell,
+so its build passes ``--refine-missing`` and refines them as a build without committed grids would.
+The grid fault and the merge fault are caught by our own checks, ``scaline refine --check`` and
+``scaline merge-check``, which their entries run as the command.
 
 =================================  =============================================  ==============
 fault                              patch                                          must fail
@@ -905,6 +919,12 @@ latch keeps Q at an x enable       the model writer leaves out the latch's      
                                    branch for an unknown enable                   icarus``, x
 notifier outside ``FUNCTIONAL``    the model writer puts the notifier block       ``scaline
                                    ahead of the ``FUNCTIONAL`` guard              icarus``, Yosys
+grid line dropped                  the committed grid of isobufsrc_8 SLEEP to X   ``scaline refine
+                                   fall at ``tt_025C_1v80`` plain loses its       --check``, the
+                                   refined line at 0.466527 ns                    line it lacks
+swapped drain and source areas     the merged extracted netlist of isobufsrc_8    ``scaline
+                                   gets ``ad`` and ``as``, ``pd`` and ``ps`` of   merge-check``,
+                                   its end finger X12 swapped                     delay and charge
 =================================  =============================================  ==============
 
 ``signoff/pending`` is the one list of what is not met or not built. Rows named ``lpflow``,
@@ -917,9 +937,11 @@ CI
 
 ``.ci/run`` checks for ngspice, ``sta``, ``yosys``, ``iverilog`` and ``signoff``, installs the
 system packages it needs, makes a fresh virtual environment and runs ``make test``. Then it
-characterises the CI sample afresh with ``make ci-libs``, which also writes the four Verilog model
-sets of the sample (equal-rail plain and extracted, LH plain and HL plain), runs ``scaline check``
-on every library it built, ``scaline playback`` on every model set and ``scaline yosys`` on every
+characterises the CI sample afresh on the committed grids with ``make ci-libs``, which also writes
+the four Verilog model sets of the sample (equal-rail plain and extracted, LH plain and HL plain),
+derives the grid of isobufsrc_8 SLEEP to X fall at ``tt_025C_1v80`` plain again with ``scaline
+refine --check``, runs ``scaline merge-check --sample ci``, runs ``scaline check`` on every library
+it built, ``scaline playback`` on every model set and ``scaline yosys`` on every
 library, validates every configuration, runs ``signoff run`` whole on each ``signoff/ci_*.toml`` and
 ``scaline report`` after it, and prints the pending list. It fails when an own check misses, when a
 report cannot run, or unless every run ends ``SIGNOFF PASS`` (or ``SIGNOFF OPEN`` with only
@@ -940,7 +962,9 @@ that, because it is the ngspice work itself, so the row ``plan:budget:ci`` stand
 ``signoff/pending``. Running the tests beside the characterisation was tried at commit 192daed and
 took longer (3450 s), so CI runs them first.
 
-``make release`` builds the twelve files, then runs ``scaline release``: ``scaline check`` on every
+``make release`` builds the twelve files from the committed grids, derives every grid again with
+``scaline refine --check`` (in ``build/refine``), runs ``scaline merge-check`` on every cell of the
+plan in both flavours, and then runs ``scaline release``: ``scaline check`` on every
 library, ``scaline check-constraints`` on every library that holds the latch, the pending list,
 which must be empty, and ``signoff run --release`` on each of the six full configurations. It runs
 every step whatever the others gave and fails on any miss or pending row, so no release is cut

@@ -684,9 +684,23 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        state (3.02307 against 3.02174 pA), where reordering the same devices moves it by 0.05 fA
        and a reltol change does not move it.
      - low
-     - The leakage and closed-latch leakage decks, and the leakage deck of ``scaline check``, read
-       the devices as the kit lists them. The merge check reports the merged leakage and does not
-       judge it.
+     - Every DC deck (bindings, truth table, leakage and closed-latch leakage) and the leakage deck
+       of ``scaline check`` read the devices as the kit lists them. The merge check reports the
+       merged leakage and does not judge it.
      - ``tests/test_merge.py`` (the leakage deck includes the unmerged netlist and the delay deck
        the merged one); ``scaline merge-check`` reports the leakage difference of every cell
+   * - G6
+     - The DC sweep that binds tap_1's A at the LH corner ``tt_025C_1v80_in1v40`` depends on how the
+       solver follows the cross-coupled pair: with the merged netlist it gives a switching point of
+       0.721 V moved most by VPWR (-0.047 V), with the kit's devices 0.675 V moved most by VPWRIN
+       (+0.046 V). The wrong binding moved A's thresholds and power-down cases, and the first grids
+       of the LH files, derived at commit 74f3243 with merged DC decks, were on the wrong binding.
+       The digest caught them as stale once the DC decks changed.
+     - high
+     - The DC decks read the unmerged netlist, which gives the kit's VPWRIN, and the LH grids were
+       derived again. The sweep itself stays path-dependent, so a binding that is decided by a
+       branch of the solver is a weakness of the method that remains open: a sweep that follows
+       the pair in time, as the latch's ramps do, is the likely repair.
+     - ``tests/test_merge.py`` (listed miss, strict xfail: the binding on the merged netlist
+       differs from the one on the kit's devices)
 

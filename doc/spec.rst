@@ -74,6 +74,37 @@ search for ``max_capacitance``         3 rounds of 7 loads spread evenly over th
                                        is rounded down to 1e-6 pF
 =====================================  ===================================================
 
+Refinement and committed grids
+------------------------------
+
+``scaline/grid.py`` and ``scaline/grid_files.py`` hold the same figures.
+
+=====================================  ===================================================
+figure                                 limit
+=====================================  ===================================================
+interpolation at a tested point        within 60 % of 5 % of the simulated value or 2 ps,
+                                       whichever is larger, for delay and slew
+refinement                             at most 4 passes and 25 points per axis, counted
+committed grid                         strictly ascending, every kit line present, the
+                                       kit's first and last line at its ends, and a
+                                       digest equal to the one that the build computes;
+                                       otherwise the build stops
+``scaline refine --check``             every committed grid line, status, worst miss,
+                                       pass and tested count and window scale equal to
+                                       what the refinement gives
+=====================================  ===================================================
+
+Merged devices
+--------------
+
+``scaline merge-check`` runs each delay deck of a cell at the middle entry of the kit's grid on
+the merged netlist, on the unmerged netlist, and on the unmerged netlist with reltol changed from
+1e-4 to 1e-5. The noise of a kind of figure (delay, slew, or the supply charge of a rail) is the
+largest absolute difference that the reltol change made to any figure of that kind in the run,
+and every merged figure must lie within that noise of the unmerged one. Leakage is simulated in
+every state the same way and reported. It has no limit, because the build reads it from the
+unmerged netlist.
+
 Leakage and internal energy
 ---------------------------
 

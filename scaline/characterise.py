@@ -878,7 +878,7 @@ class CellRun:
                 for y in refined["index_2"]:
                     for (number, point), scale in scales.items():
                         if point == (x, y) and scale != 1:
-                            longer.setdefault((number, scale), []).append([x, y])
+                            longer.setdefault((number, scale), []).append((x, y))
             book.keep(key, {
                 "tables": grid_files.liberty_tables("rise" if output_rising else "fall"),
                 "index_1": list(refined["index_1"]), "index_2": list(refined["index_2"]),
@@ -1262,7 +1262,7 @@ def build_files(files, build, workers, cells_dir, root=None, stream=sys.stderr, 
     `only` maps a file's (corner, flavour) to the table keys to build, and `books` receives each file's
     GridBook. With mode "missing", the grids that the build refined are written into build/grids."""
     root = Path(root) if root else kit.kit_root()
-    command = "scaline refine" if mode == "refine" else "scaline build --refine-missing"
+    command = "scaline refine" if mode == "refine" else "a build with --refine-missing"
     found_books = {(corner_name, flavour): grid_files.GridBook(grids, corner_name, flavour, mode,
                                                                (only or {}).get((corner_name, flavour)), command)
                    for corner_name, flavour, _ in files}

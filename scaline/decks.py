@@ -32,8 +32,8 @@ OFF_RAMP = 1e-9
 OFF_SETTLE = 200e-9
 
 
-# decks that read leakage, on the netlist whose devices are not merged
-DC_DECKS = ("leakage", "hold_leakage")
+# operating points and DC sweeps, on the netlist whose devices are not merged
+DC_DECKS = ("binding", "truth", "leakage", "hold_leakage")
 
 
 def template(name):
@@ -71,8 +71,8 @@ class Bench:
         self.card = card
         self.ports = ports
         self.netlist = Path(netlist)
-        # leakage is read from the kit's devices as listed: m= moves the bulk current of an on pfet by a
-        # few fA in ngspice, where the transients agree to seven digits
+        # DC decks read the kit's devices as listed: m= moves the bulk current of an on pfet by a few fA
+        # in ngspice, and a DC sweep through tap_1's cross-coupled pair can land on the other branch
         self.dc_netlist = Path(dc_netlist or netlist)
         self.corner = corner
         self.rails = rails

@@ -216,10 +216,24 @@ def differences(committed, derived):
             found.append(f"{name} lacks {', '.join(f'{line:.10g}' for line in lacking)}, which the refinement gives")
     if committed["status"] != derived["status"]:
         found.append(f"status {committed['status']!r} where the refinement gives {derived['status']!r}")
-    for name in ("passes", "tested", "worst_miss", "windows"):
+    for name in ("passes", "tested", "worst_miss"):
         if not found and committed.get(name) != derived.get(name):
             found.append(f"{name} {committed.get(name)!r} where the refinement gives {derived.get(name)!r}")
+    if not found and windows(committed) != windows(derived):
+        found.append(f"longer windows {summary(windows(committed))} where the refinement gives "
+                     f"{summary(windows(derived))}")
     return found
+
+
+def windows(entry):
+    """{(deck, scale): grid points} of the points of an entry that start at a longer window."""
+    return {(window["deck"], window["scale"]): tuple(sorted(tuple(point) for point in window["points"]))
+            for window in entry.get("windows") or []}
+
+
+def summary(found):
+    parts = [f"deck {deck} x{scale} on {len(points)} points" for (deck, scale), points in sorted(found.items())]
+    return ", ".join(parts) or "none"
 
 
 class GridBook:

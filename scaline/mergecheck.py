@@ -150,9 +150,6 @@ class CellCheck:
         folder = Path(build) / "merge_check" / corner["name"] / flavour / short(card.name)
         self.runs = {variant: CellRun(card, corner, flavour, header, root, build, merge=variant == "merged",
                                       run_dir=folder / variant) for variant in VARIANTS}
-        # the merged run's leakage decks read the merged netlist, which the build leaves to the transients
-        merged = self.runs["merged"].bench
-        merged.dc_netlist = merged.netlist
         self.card = card
         self.decks = 0
         self.lock = threading.Lock()
@@ -236,6 +233,9 @@ class CellCheck:
     def leakage_rows(self):
         found = {}
         latch = bool(self.card.latch)
+        # the merged run's leakage reads the merged netlist, which the build leaves to the transients
+        merged = self.runs["merged"].bench
+        merged.dc_netlist = merged.netlist
         for variant, run in self.runs.items():
             jobs = [(run.leakage_job(), run.apply_leakage)]
             if latch:

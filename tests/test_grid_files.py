@@ -137,6 +137,15 @@ def test_check_names_what_differs(changes, found):
     assert grid_files.differences(entry(), entry(**changes)) == found
 
 
+def test_check_takes_window_points_as_read_or_as_derived_and_names_a_changed_window():
+    committed = entry(windows=[{"deck": 0, "scale": 2, "points": [(0.01, 0.0005), (1.5, 0.169383)]}])
+    derived = entry(windows=[{"deck": 0, "scale": 2, "points": [[1.5, 0.169383], [0.01, 0.0005]]}])
+    assert grid_files.differences(committed, derived) == []
+    longer = entry(windows=[{"deck": 0, "scale": 4, "points": [(0.01, 0.0005), (1.5, 0.169383)]}])
+    assert grid_files.differences(committed, longer) == [
+        "longer windows deck 0 x2 on 2 points where the refinement gives deck 0 x4 on 2 points"]
+
+
 def test_check_of_a_table_with_no_committed_grid_fails():
     assert grid_files.differences(None, entry()) == ["no committed grid"]
 

@@ -84,14 +84,23 @@ def test_a_job_that_fails_on_a_worker_fails_with_its_deck(ngspice, tmp_path, clu
         remote.close()
 
 
-def test_a_file_built_in_sliced_parallel_decks_equals_the_one_built_in_whole_decks(ngspice, root, tmp_path):
-    # the case was measured by a full build at commit 23aac2b, one whole deck a table pass, tables in threads
+def test_a_file_built_on_its_committed_grid_in_sliced_decks_equals_the_refining_build(ngspice, root, tmp_path):
+    # the case and the committed sample library come from the refining build of scaline refine --check at
+    # commit 410db91, one whole deck a table pass; this build simulates the committed grid points alone
+    from scaline import liberty
+
     corner, cell = "tt_025C_1v40_in1v80", "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"
     shutil.copy(CASES / "kit_header.tt_025C_1v80.json", tmp_path)
+    books = {}
     results, profile = characterise.build_files([(corner, "plain", [cell])], tmp_path, 3, ROOT / "cells", root,
-                                                stream=None)
+                                                stream=None, books=books)
     assert list((tmp_path / "run").rglob("*_part2")), "three workers cut no deck into slices"
+    assert not list((tmp_path / "run").rglob("*_run2")), "a table was refined"
+    assert books[(corner, "plain")].refined == {}
     assert profile["phases"]
     expected = json.loads((CASES / "measure" / corner / "plain" / f"{cell}.json").read_text())
     found = json.loads((tmp_path / "measure" / corner / "plain" / f"{cell}.json").read_text())
     assert found == expected
+    written, = [path for path in liberty.write(tmp_path, ROOT / "cells", "plain", stream=None)
+                if path.name == f"scaline_lpflow__{corner}__plain.lib"]
+    assert written.read_text() == (ROOT / "lib" / written.name).read_text()
