@@ -391,9 +391,9 @@ values do not depend on the deck it runs in, because each point alters every sou
 and finds its own operating point, so a sliced build writes the same numbers. Where one slice of a
 pass has not settled, every slice of it runs again with the longer window, as the whole deck would.
 ``tests/test_pool_sim.py`` builds tap_1 at ``tt_025C_1v40_in1v80`` on its committed grid with three
-workers, which cut decks into slices, and compares it entry for entry with the committed case that
-the refining build of ``scaline refine --check`` at commit 410db91 measured, and its Liberty file
-with the committed sample. A build from committed grids runs the grid points in other decks than the
+workers, with its points costed ten times over so that they cut its decks into slices, and compares
+it entry for entry with the committed case that the refining build of ``scaline refine`` at commit
+7d897e7 measured, and its Liberty file with the committed sample. A build from committed grids runs the grid points in other decks than the
 refinement did, and a grid point whose refinement deck needed a longer window starts at that window
 (``windows`` in the grid file), so it writes the same numbers.
 

@@ -84,11 +84,14 @@ def test_a_job_that_fails_on_a_worker_fails_with_its_deck(ngspice, tmp_path, clu
         remote.close()
 
 
-def test_a_file_built_on_its_committed_grid_in_sliced_decks_equals_the_refining_build(ngspice, root, tmp_path):
-    # the case and the committed sample library come from the refining build of scaline refine --check at
-    # commit 410db91, one whole deck a table pass; this build simulates the committed grid points alone
+def test_a_file_built_on_its_committed_grid_in_sliced_decks_equals_the_refining_build(ngspice, root, tmp_path,
+                                                                                      monkeypatch):
+    # the case and the committed sample library come from the refining build of scaline refine at commit
+    # 7d897e7, one whole deck a table pass; this build simulates the committed grid points alone
     from scaline import liberty
 
+    # a merged tap_1's 49 grid points are too short a deck to cut, so its points are costed ten times over
+    monkeypatch.setattr(pools, "POINT_SECONDS_PER_DEVICE", 10 * pools.POINT_SECONDS_PER_DEVICE)
     corner, cell = "tt_025C_1v40_in1v80", "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"
     shutil.copy(CASES / "kit_header.tt_025C_1v80.json", tmp_path)
     books = {}
