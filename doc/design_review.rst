@@ -8,7 +8,7 @@ built (B1 to B8), the findings of the review of the built parts (P1 to P3), and 
 while the extracted flavour and the bounds were built or read again (E1 to E7), and the cases
 found while the Verilog models and the Yosys mapping were built or compared with signoff's
 verdicts and the kit's models (M1 to M11), the repairs found when what had landed was run again
-on a clean clone (Q1 to Q6), the findings of the review of the STA, CCS and build revision (W1 to
+on a clean clone (Q1 to Q7), the findings of the review of the STA, CCS and build revision (W1 to
 W5), the cases found while the build pool was built (T1 to T7), and the findings of the review of
 the grids as data and the device merge (G1 to G4) with the case found while the merge was checked
 (G5). Each row
@@ -527,6 +527,12 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - medium
      - A value that is not finite is an error that names the deck and the key.
      - ``tests/test_worst.py`` (an end level of ``nan``, ``inf``, empty or text fails)
+   * - Q7
+     - With ``TERM=dumb``, as in a clean-clone run of ``.ci/run`` at commit 2c84037 under ``env -i``,
+       ABC hangs inside every Yosys mapping until the 120 s time-out, so three Yosys tests failed.
+     - medium
+     - The mapping runs Yosys with ``TERM=xterm`` where TERM is unset or dumb.
+     - ``tests/test_yosys.py`` (the isolation design maps with TERM unset and with TERM dumb)
    * - W1
      - dmp_ceff_two_pole reports zero wire delay when it runs after dmp_ceff_elmore in one OpenSTA
        session, because it reuses the cached reduction.
@@ -655,7 +661,8 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        the cell out as before, and ``--check`` compares the status too.
      - ``tests/test_grid_files.py`` (a committed failing status and worst miss reach the
        measurement; refine fails on a table that did not pass; status and worst miss must agree
-       in the file)
+       in the file); ``scaline refine --check`` in ``.ci/run`` and ``make release``; the fault
+       ``grid_line_dropped`` in ``signoff/ci_lpflow.toml``, caught on the line it lacks
    * - G3
      - A missing entry is refined quietly inside the build, so CI time drifts back with no
        failure.
@@ -693,12 +700,13 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - The DC sweep that binds tap_1's A at the LH corner ``tt_025C_1v80_in1v40`` depends on how the
        solver follows the cross-coupled pair: with the merged netlist it gives a switching point of
        0.721 V moved most by VPWR (-0.047 V), with the kit's devices 0.675 V moved most by VPWRIN
-       (+0.046 V). The wrong binding moved A's thresholds and power-down cases, and the first grids
-       of the LH files, derived at commit 74f3243 with merged DC decks, were on the wrong binding.
-       The digest caught them as stale once the DC decks changed.
+       (+0.046 V). The other rail moved A's thresholds and power-down cases, and tap_1's two grids of
+       ``tt_025C_1v80_in1v40`` plain, derived at commit 74f3243 with merged DC decks, were derived
+       on it. Their digests caught them as stale once the DC decks changed. The extracted netlist
+       and the other LH corners kept the kit's binding either way.
      - high
-     - The DC decks read the unmerged netlist, which gives the kit's VPWRIN, and the LH grids were
-       derived again. The sweep itself stays path-dependent, so a binding that is decided by a
+     - The DC decks read the unmerged netlist, which gives the kit's VPWRIN, and every grid was
+       derived again at commit 7d897e7. The sweep itself stays path-dependent, so a binding that is decided by a
        branch of the solver is a weakness of the method that remains open: a sweep that follows
        the pair in time, as the latch's ramps do, is the likely repair.
      - ``tests/test_merge.py`` (listed miss, strict xfail: the binding on the merged netlist

@@ -618,7 +618,7 @@ A step's busy share is its job seconds over its wall time on 8 slots. The steps 
 slots were never idle. The delay tables and the output-limit searches (counted with them in this
 run) take 81 % of the work, and no deck was cut into slices because the queue never ran short.
 With every slot busy, the wall time is the ngspice work over eight cores, so the plan's 12
-minutes on 8 cores are missed by a third (``signoff/pending``, ``plan:budget:build``).
+minutes on 8 cores were missed by a third at that commit (the grids and the merge below met them).
 
 The CI sample now holds isobufsrc_8 at ``tt_025C_1v80`` and ``ff_n40C_1v95`` plain and the fast
 two-rail twins. ``taskset -c 0,1 .ci/run`` on a fresh clone of commit c4725a8 with an empty HOME
@@ -638,3 +638,44 @@ the largest step is a fixed share of the window, so its longer window and larger
 make it dear. Its netlist has 36 transistors (eight parallel copies of each output-stage device)
 against eight in inputiso0p_1, and each time step evaluates every one: 208 ms a point against
 52 ms in that run, and 34 ms with the copies merged by ``m=``.
+
+Committed grids and merged devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the refined grids committed in ``grids/`` and parallel devices merged for the transients, a
+build simulates the grid points alone, on fewer devices.
+
+``scaline refine`` at commit 7d897e7 (``.venv/bin/scaline --build build/refine refine --jobs 8``,
+with the layouts extracted and the three kit headers cached beforehand, nothing else on the 8
+cores) derived the grids that are committed: 620 s for the whole command, of which the pool ran
+617 s on 8 slots, busy 98 %, with 4855 s of jobs and 4774 s of ngspice processor time. Every one of
+the 104 tables passed. That is the build of every file with the refinement of every table, the
+work of the 1119 s run at 7a4ce59 less what the merge saves.
+
+``make libs JOBS=8`` on a fresh clone of commit 2c84037 with an empty HOME and nothing else on the
+machine took 415 s, against 1119 s at 7a4ce59, the plan's 12 minutes and its goal of 6. That
+includes the virtual environment, the extraction, the kit headers, the four constraint checks and
+the reports. The pool ran 270 s on 8 slots, busy 99 %, with 2137 s of jobs and 2090 s of ngspice
+processor time (``build/report/build_profile.txt``):
+
+============  ======  ===========  ======  ========  ======
+step          jobs    from (s)     wall    job s     busy
+============  ======  ===========  ======  ========  ======
+bindings      36      2            90      558       77 %
+truth         36      59           36      20        7 %
+leakage       40      62           37      22        7 %
+power-down    52      65           39      37        12 %
+pins          121     68           66      123       23 %
+sequences     4       68           29      11        5 %
+delay         104     71           185     538       36 %
+rail scans    8       82           45      105       29 %
+constraints   156     82           117     613       65 %
+limits        107     254          15      111       90 %
+============  ======  ===========  ======  ========  ======
+
+The delay tables fell from 6150 s of jobs to 538 s. The latch's searches (613 s) and the binding
+sweeps (558 s, on the kit's devices, since the DC decks are not merged) are now the largest steps,
+and the 6-minute goal is missed by 55 s. Every Liberty file of the build (12 libraries and 36
+per-cell files), every measurement file and every Verilog model is byte-identical to those of the
+refining build above.
+

@@ -634,8 +634,9 @@ class CellRun:
     def simulate_points(self, arc, output_rising, inputs, points, tag, phase="delay", windows=None, record=None):
         """Worst over side states and input edges of delay, slew and internal energy at each point.
 
-        windows: {run number: {point: scale}} of points whose deck starts with a longer settling part;
-        record: a dict that receives the same for every point of this call.
+        windows: {deck number: {point: scale}} of points whose deck starts with a longer settling part,
+        the decks numbered as chosen() lists their side states and input edges; record: a dict that
+        receives the same for every point of this call.
         """
         if not points:
             return []

@@ -187,10 +187,7 @@ class CellCheck:
         slew, load = self.merged.nominal()
         for arc in self.merged.arcs:
             for output_rising, inputs in self.merged.edges(arc):
-                for state, input_rising, _, after, stored in self.merged.combinations(arc, inputs):
-                    # as simulate_points does: a latch that opens is timed only onto the data's level
-                    if stored is not None and after[self.card.latch["data_in"]] != int(output_rising):
-                        continue
+                for state, input_rising, _, _, stored in self.merged.chosen(arc, output_rising, inputs):
                     name = (f"delay {arc['related_pin']}-{arc['output']} {'rise' if output_rising else 'fall'} "
                             f"{state_key(state, list(state)) or 'none'} {'r' if input_rising else 'f'}")
                     tasks.append(spice.Task(
@@ -251,8 +248,8 @@ class CellCheck:
 
 
 def prelims(checks, workers, stream):
-    """Rail bindings, truth table and the latch's sequences, on the merged netlist only; returns the
-    number of decks run."""
+    """Rail bindings, truth table and the latch's sequences, once, in the merged run, whose DC decks read
+    the unmerged netlist as the build's do; returns the number of decks run."""
     runs = [check.merged for check in checks]
     for run, values in zip(runs, spice.run_all([run.binding_job() for run in runs], workers, "bindings", stream)):
         run.apply_binding(values)

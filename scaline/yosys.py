@@ -181,9 +181,12 @@ def tool(name):
 
 
 def run(command, env, log, what):
+    environment = dict(os.environ, **env)
+    # ABC hangs until the time-out where TERM is unset or dumb, so it is given a plain terminal
+    if environment.get("TERM", "dumb") == "dumb":
+        environment["TERM"] = "xterm"
     try:
-        done = subprocess.run(command, env=dict(os.environ, **env), capture_output=True, text=True,
-                              timeout=TIMEOUT)
+        done = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=TIMEOUT)
     except OSError as error:
         raise YosysError(f"{what} cannot be started: {error}") from error
     except subprocess.TimeoutExpired as error:

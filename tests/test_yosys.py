@@ -191,6 +191,16 @@ def test_isolation_on_the_sample(tmp_path):
     assert counts == Counter({ISO0: 1, ISO1: 1, LATCH: 1})
 
 
+@pytest.mark.parametrize("term", [None, "dumb"])
+def test_the_mapping_ends_where_the_terminal_is_dumb_or_unset(tmp_path, monkeypatch, term):
+    if term is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", term)
+    counts, misses = yosys.run_library(ISOLATION_LIBRARY, yosys.ISOLATION, tmp_path)
+    assert misses == [] and sum(counts.values()) == 3
+
+
 def test_isolation_without_a_clamp_to_one_fails(tmp_path):
     # the four-cell sample of an earlier CI cut leaves ABC no cell for the OR
     with pytest.raises(YosysError, match="ABC"):
