@@ -484,15 +484,16 @@ noise (``scaline merge-check`` below). The DC decks do not, for two reasons. At 
 level ngspice's ``m=`` on these BSIM4 devices moves the bulk current of an on pfet, by 1.33 fA on
 isobufsrc_8's VPB when its eight SLEEP pfets are merged (3.02307 pA against 3.02174 pA with A high
 and SLEEP low, plain, ``tt_025C_1v80``), where a reorder of the same devices moves it by 0.05 fA
-and a reltol change not at all (leakage decks of the merge check run by hand at commit 410db91,
-one group merged at a time). And the DC sweep that binds tap_1's A at the LH corner
+and a reltol change not at all (the leakage decks that the merge check wrote at commit 74f3243,
+run again with one group merged at a time). And the DC sweep that binds tap_1's A at the LH corner
 ``tt_025C_1v80_in1v40`` follows its cross-coupled pair onto another branch when the four nfets on
 each side are one device: the switching point moves from 0.675 V to 0.721 V and the rail that
 moves it most from VPWRIN to VPWR, which then moves A's thresholds, its power-down cases and every
 delay of the corner (design review G6). So the binding sweeps, the truth table and the leakage
 decks read a second copy of the netlist, as the kit lists it, in ``netlist_unmerged/`` of the run
-folder, and so does the leakage deck of ``scaline check``. DC decks cost a few operating points, so
-nothing is lost.
+folder, and so does the leakage deck of ``scaline check``. The binding sweeps are the dearest of
+them, and they cost what they did before the merge (558 s of jobs in the ``make libs`` run of
+``doc/report.rst``).
 
 ``scaline merge-check`` is the second simulation of the merge, because our other checks prepare
 the same merged netlist and could not see a mis-merge (design review G4). For each cell it runs
@@ -504,8 +505,8 @@ rail) is the largest difference that the reltol change made to any figure of tha
 run, and a merged figure that differs from the unmerged one by more is a miss. Leakage in every
 state is simulated the same way and reported, and it is not judged, because the build reads
 leakage from the unmerged netlist. The bindings and the truth table that choose the decks run once
-on the unmerged netlist, as in the build. CI runs it on every cell and flavour of the CI sample at the
-first corner where the sample holds it (``tt_025C_1v80``, plain and extracted), since a netlist
+on the unmerged netlist, as in the build. CI runs it on every cell and flavour of the CI sample at
+the first corner where the sample holds it (``tt_025C_1v80``, plain and extracted), since a netlist
 does not change with the corner, and ``make release`` on every cell of the plan in both flavours.
 
 Method

@@ -10,8 +10,8 @@ found while the Verilog models and the Yosys mapping were built or compared with
 verdicts and the kit's models (M1 to M11), the repairs found when what had landed was run again
 on a clean clone (Q1 to Q7), the findings of the review of the STA, CCS and build revision (W1 to
 W5), the cases found while the build pool was built (T1 to T7), and the findings of the review of
-the grids as data and the device merge (G1 to G4) with the case found while the merge was checked
-(G5). Each row
+the grids as data and the device merge (G1 to G4) with the cases found while the grids and the
+merge were built and checked (G5 to G7). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
 
@@ -710,5 +710,13 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        branch of the solver is a weakness of the method that remains open: a sweep that follows
        the pair in time, as the latch's ramps do, is the likely repair.
      - ``tests/test_merge.py`` (listed miss, strict xfail: the binding on the merged netlist
-       differs from the one on the kit's devices)
-
+       differs from the one on the kit's devices); pending ``plan:method:bindings``
+   * - G7
+     - ``scaline refine --check`` compared the window points of an entry as read (tuples) with the
+       ones just derived (lists), so the six tables whose grid points run at a longer window were
+       reported as differing in a run at commit 410db91 where their points were the same.
+     - low
+     - The points are compared as sets of tuples, and a difference is reported as the deck, scale
+       and number of points.
+     - ``tests/test_grid_files.py`` (window points as read and as derived are equal; a changed
+       scale is named)

@@ -632,12 +632,14 @@ without isobufsrc_8, and it stands in ``signoff/pending`` as ``plan:budget:ci``.
 commit 192daed, with the tests beside the characterisation and nothing else on the machine, took
 3450 s (the tests 907 s and the pool 2920 s), so the tests went back to running first.
 
-What a point costs was measured with ``bench/device_cost.py`` (its run in ``bench/README.rst``).
-isobufsrc_8's points take about as many time steps as the small gates' (447 against 462), because
-the largest step is a fixed share of the window, so its longer window and larger loads do not
-make it dear. Its netlist has 36 transistors (eight parallel copies of each output-stage device)
-against eight in inputiso0p_1, and each time step evaluates every one: 208 ms a point against
-52 ms in that run, and 34 ms with the copies merged by ``m=``.
+What a point costs was measured with ``bench/device_cost.py``. isobufsrc_8's points take about as
+many time steps as the small gates' (447 against 462), because the largest step is a fixed share
+of the window, so its longer window and larger loads do not make it dear. Its netlist has 36
+transistors (eight parallel copies of each output-stage device) against eight in inputiso0p_1, and
+each time step evaluates every one: 208 ms a point against 52 ms in the run at commit 55ca3f8, and
+34 ms with the copies merged by ``m=``. The run at commit 6f0f89e (``bench/README.rst``), with
+the merge in the build, gave 157 ms a point on the kit's 36 devices and 30 ms on the 6 merged
+ones, against 42 ms for inputiso0p_1.
 
 Committed grids and merged devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -672,6 +674,10 @@ rail scans    8       82           45      105       29 %
 constraints   156     82           117     613       65 %
 limits        107     254          15      111       90 %
 ============  ======  ===========  ======  ========  ======
+
+``scaline refine --check`` on a fresh clone of commit 2c84037 (``--jobs 6`` under ``taskset -c
+2-7``, while CI runs held cores 0 and 1) derived every grid again and found all 104 equal to the
+committed ones, in 927 s for the whole command (922 s of pool, 5518 s of jobs).
 
 The delay tables fell from 6150 s of jobs to 538 s. The latch's searches (613 s) and the binding
 sweeps (558 s, on the kit's devices, since the DC decks are not merged) are now the largest steps,

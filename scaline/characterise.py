@@ -657,9 +657,12 @@ class CellRun:
             for index, point in enumerate(points):
                 groups.setdefault(scales.get(point, 1), []).append(index)
             for scale, indexes in sorted(groups.items()):
-                calls.append((number, indexes, lambda name=name, state=state, input_rising=input_rising,
+                # a group that starts longer gets a name of its own, so that no escalation of another
+                # group shares its run folder
+                label = name if scale == 1 else f"{name} from x{scale}"
+                calls.append((number, indexes, lambda label=label, state=state, input_rising=input_rising,
                               stored=stored, indexes=indexes, scale=scale: self.delay_run(
-                                  name, arc, input_rising, output_rising, state, [points[i] for i in indexes],
+                                  label, arc, input_rising, output_rising, state, [points[i] for i in indexes],
                                   stored, keys, phase, scale)))
         runs = pools.parallel([call for *_, call in calls]) if len(calls) > 1 else [call() for *_, call in calls]
         found = {}
@@ -768,8 +771,8 @@ class CellRun:
     def grid_digest(self, arc, output_rising, inputs):
         """A digest of everything that the refinement of one table reads, computed without simulating:
         the merged netlist, the decks of the kit grid with the model and netlist paths taken out, the
-        rails, temperature and model files, the header, the side states, the kit grid and the constants
-        of refinement and settling."""
+        rails, temperature and model files, ngspice's version, the header, the side states, the kit
+        grid and the constants of refinement and settling."""
         xs, ys = self.kit_grid(arc, output_rising)
         points = [(x, y) for x in xs for y in ys]
         runs = self.chosen(arc, output_rising, inputs)
@@ -784,7 +787,7 @@ class CellRun:
             "template": bench_decks.template("delay").template,
             "decks": decks,
             "rails": self.rails, "temp": self.corner["temp"], "process": self.corner["process"],
-            "models": netlist.model_digest(self.root, self.corner["process"]),
+            "models": netlist.model_digest(self.root, self.corner["process"]), "simulator": spice.version(),
             "attributes": self.header["attributes"], "driver_waveform": self.header["driver_waveform"],
             "units": [self.time_scale, units.capacitance_scale(self.header)],
             "side_states": arc["side_states"],
@@ -1254,18 +1257,21 @@ def timing_phase(runs, where, say, book):
 
 
 def build_files(files, build, workers, cells_dir, root=None, stream=sys.stderr, scheduler=None,
-                grids=grid_files.FOLDER, mode="committed", only=None, timing_only=False, books=None):
+                grids=grid_files.FOLDER, mode="committed", only=None, timing_only=False, books=None, committed=True):
     """Characterise every (corner, flavour, cells) of `files` in one pool, and cache what was measured
     in build/. The first failure stops the build and is raised. Returns the results of each file and
     the pool's profile.
 
     Each file's delay tables take their grids from its file in `grids` as `mode` says (GridBook);
     `only` maps a file's (corner, flavour) to the table keys to build, and `books` receives each file's
-    GridBook. With mode "missing", the grids that the build refined are written into build/grids."""
+    GridBook, which reads the committed grids unless `committed` is false (a whole refinement, which
+    takes none of them). With mode "missing", the grids that the build refined are written into
+    build/grids."""
     root = Path(root) if root else kit.kit_root()
     command = "scaline refine" if mode == "refine" else "a build with --refine-missing"
     found_books = {(corner_name, flavour): grid_files.GridBook(grids, corner_name, flavour, mode,
-                                                               (only or {}).get((corner_name, flavour)), command)
+                                                               (only or {}).get((corner_name, flavour)), command,
+                                                               committed)
                    for corner_name, flavour, _ in files}
     if books is not None:
         books.update(found_books)
@@ -1397,9 +1403,13 @@ def refine(files, build, workers, cells_dir, grids=grid_files.FOLDER, check=Fals
     if tables:
         files, only = table_files(tables, files)
         partial = True
+    planned = {(corner_name, flavour): set(cells) for corner_name, flavour, cells in plan.deliverables()}
+    if any(set(cells) != planned.get((corner_name, flavour)) for corner_name, flavour, cells in files):
+        # a sample or a list of cells leaves the other cells' entries as they are
+        partial = True
     books = {}
     results, profile = build_files(files, build, workers, cells_dir, root, stream, scheduler, grids, "refine", only,
-                                   partial, books)
+                                   partial, books, committed=check or partial)
     lines, failed, differ = [], [], []
     for (corner_name, flavour), book in books.items():
         for key, entry in sorted(book.derived.items()):

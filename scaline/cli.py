@@ -297,20 +297,24 @@ def dispatch(arguments):
     return 2
 
 
-def merge_files(arguments):
-    """Each cell and flavour of a sample once, at the first of its corners, or the one file asked; a
-    netlist does not change with the corner."""
+def files_asked(arguments, verb):
+    """(corner, flavour, cells) of the one file that --corner and --flavour name, of --sample, or of the plan."""
     if arguments.corner or arguments.flavour:
         if not (arguments.corner and arguments.flavour) or arguments.sample:
-            raise plan.PlanError("merge-check takes --corner with --flavour, or --sample, not both")
+            raise plan.PlanError(f"{verb} takes --corner with --flavour, or --sample, not both")
         files = [entry for entry in plan.deliverables() if entry[:2] == (arguments.corner, arguments.flavour)]
         if not files:
             raise plan.PlanError(f"{arguments.flavour} at {arguments.corner} is not a deliverable of the plan")
-    else:
-        files = plan.sample(arguments.sample) if arguments.sample else plan.deliverables()
+        return files
+    return plan.sample(arguments.sample) if arguments.sample else plan.deliverables()
+
+
+def merge_files(arguments):
+    """Each cell and flavour of the files asked once, at the first of its corners; a netlist does not
+    change with the corner."""
     cells = [full_name(cell) for cell in arguments.cells] if arguments.cells else None
     seen, found = set(), []
-    for corner, flavour, names in files:
+    for corner, flavour, names in files_asked(arguments, "merge-check"):
         chosen = [cell for cell in names if (cell, flavour) not in seen and (cells is None or cell in cells)]
         seen |= {(cell, flavour) for cell in chosen}
         if chosen:
@@ -323,16 +327,7 @@ def merge_files(arguments):
 def refine_command(arguments):
     from .characterise import refine
     from .pool import profile_text
-    if arguments.corner or arguments.flavour:
-        if not (arguments.corner and arguments.flavour) or arguments.sample:
-            print("scaline: refine takes --corner with --flavour, or --sample, not both", file=sys.stderr)
-            return 2
-        files = [entry for entry in plan.deliverables()
-                 if (entry[0], entry[1]) == (arguments.corner, arguments.flavour)]
-        if not files:
-            raise plan.PlanError(f"{arguments.flavour} at {arguments.corner} is not a deliverable of the plan")
-    else:
-        files = plan.sample(arguments.sample) if arguments.sample else plan.deliverables()
+    files = files_asked(arguments, "refine")
     partial = False
     if arguments.cells:
         cells = [full_name(cell) for cell in arguments.cells]

@@ -14,6 +14,8 @@ from . import plan
 FOLDER = plan.ROOT / "grids"
 GENERATOR = "scaline refine (scaline/grid_files.py)"
 DIGEST = re.compile(r"^[0-9a-f]{64}$")
+# the longer windows of CellRun.WINDOW_SCALES
+SCALES = (2, 4)
 
 
 class GridFileError(Exception):
@@ -86,11 +88,18 @@ def _entry(raw, path):
     if worst is not None:
         if not isinstance(worst, dict) or set(worst) != {"error", "slew", "load", "table", "relative"}:
             raise GridFileError(f"{where}: worst_miss needs error, slew, load, table and relative")
+        numbers = [worst[name] for name in ("error", "slew", "load", "relative")]
+        if not isinstance(worst["table"], str) or not all(
+                isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                for value in numbers):
+            raise GridFileError(f"{where}: worst_miss holds a value that is no number, or a table that is no name")
     windows = []
     for window in raw.get("windows", []):
         if not isinstance(window, dict) or set(window) != {"deck", "scale", "points"} \
-                or not isinstance(window["deck"], int) or not isinstance(window["scale"], int):
-            raise GridFileError(f"{where}: a window needs an integer deck and scale, and its points")
+                or any(isinstance(window[name], bool) or not isinstance(window[name], int)
+                       for name in ("deck", "scale")) or window["deck"] < 0 or window["scale"] not in SCALES:
+            raise GridFileError(f"{where}: a window needs a deck number, a scale of "
+                                f"{' or '.join(str(scale) for scale in SCALES)}, and its points")
         points = [tuple(_number_list(point, "a window point", where)) for point in window["points"]]
         if any(len(point) != 2 or point[0] not in entry["index_1"] or point[1] not in entry["index_2"]
                for point in points):
@@ -243,7 +252,7 @@ class GridBook:
     refined in the build) or "refine" (every table is refined).
     """
 
-    def __init__(self, folder, corner, flavour, mode="committed", only=None, command="scaline refine"):
+    def __init__(self, folder, corner, flavour, mode="committed", only=None, command="scaline refine", committed=True):
         if mode not in ("committed", "missing", "refine"):
             raise GridFileError(f"no grid mode {mode}")
         self.corner = corner
@@ -251,7 +260,7 @@ class GridBook:
         self.path = Path(folder) / file_name(corner, flavour)
         self.mode = mode
         self.only = None if only is None else set(only)
-        self.entries = read(self.path)
+        self.entries = read(self.path) if committed else {}
         self.derived = {}
         self.refined = {}
         self.lock = threading.Lock()

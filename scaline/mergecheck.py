@@ -83,20 +83,20 @@ def rows_of(label, deck, found):
             if (kind, name) not in found[variant]:
                 raise MergeCheckError(f"{label} {deck}: the {variant} run has no {name}")
             values[variant] = found[variant][(kind, name)]
-        rows.append({"cell": label, "kind": kind, "what": f"{deck} {name}", **values})
+        rows.append({"cell": label, "kind": kind, "figure": name.split()[0], "what": f"{deck} {name}", **values})
     return rows
 
 
 # judgement
 
 def judge(rows):
-    """The noise of each kind, and every row that misses it.
+    """The noise of each figure of each cell, and every row that misses it.
 
-    The noise of a kind is the largest difference, in its own unit, that the reltol change made to any
-    figure of that kind. A merged figure misses when it differs from the unmerged one at the build's
-    reltol by more. Leakage is measured and reported but not judged, because the build reads leakage
-    from the unmerged netlist. Each row gains its "difference" and "noise". Returns ({kind: (noise,
-    row)}, misses).
+    A figure is the delay, the slew, or the charge or leakage current of one rail. Its noise is the
+    largest difference that the reltol change made to it over the cell's decks, and a merged value
+    misses when it differs from the unmerged one at the build's reltol by more. Leakage is measured
+    and reported but not judged, because the build reads leakage from the unmerged netlist. Each row
+    gains its "difference" and "noise". Returns ({(cell, figure): (noise, row)}, misses).
     """
     if not rows:
         raise MergeCheckError("nothing was simulated")
@@ -108,33 +108,40 @@ def judge(rows):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise MergeCheckError(f"{row['cell']} {row.get('what', 'a row')}: {variant} is {value!r}, "
                                       "not a number")
+    missing = [kind for kind in KINDS if not any(row["kind"] == kind for row in rows)]
+    if missing:
+        raise MergeCheckError(f"no {', '.join(missing)} figure was simulated")
     noise = {}
-    for kind in KINDS:
-        chosen = [row for row in rows if row["kind"] == kind]
-        if not chosen:
-            raise MergeCheckError(f"no {kind} figure was simulated")
-        worst_row = None
-        for row in chosen:
-            spread = abs(row["unmerged_reltol"] - row["unmerged"])
-            if worst_row is None or spread > worst_row[0]:
-                worst_row = (spread, row)
-        if kind in JUDGED and worst_row[0] <= 0:
-            raise MergeCheckError(f"the reltol change moved no {kind} figure, so there is no noise to judge against")
-        noise[kind] = worst_row
+    for row in rows:
+        key = (row["cell"], row["figure"])
+        spread = abs(row["unmerged_reltol"] - row["unmerged"])
+        if key not in noise or spread > noise[key][0]:
+            noise[key] = (spread, row)
+    for (cell, figure), (spread, row) in noise.items():
+        if row["kind"] in JUDGED and spread <= 0:
+            raise MergeCheckError(f"{cell}: the reltol change moved no {figure}, so there is no noise to judge "
+                                  "against")
     misses = []
     for row in rows:
         row["difference"] = abs(row["merged"] - row["unmerged"])
-        row["noise"] = noise[row["kind"]][0]
+        row["noise"] = noise[(row["cell"], row["figure"])][0]
         if row["kind"] in JUDGED and row["difference"] > row["noise"]:
             misses.append(row)
     return noise, misses
 
 
+def share(row):
+    """A row's merged difference as a share of its figure's noise."""
+    if row["noise"] > 0:
+        return row["difference"] / row["noise"]
+    return 0.0 if row["difference"] == 0 else math.inf
+
+
 def worst(rows, kind):
-    """The row of one kind with the largest merged difference, or None."""
+    """The row of one kind whose merged difference is the largest share of its noise, or None."""
     found = None
     for row in rows:
-        if row["kind"] == kind and (found is None or row["difference"] > found["difference"]):
+        if row["kind"] == kind and (found is None or share(row) > share(found)):
             found = row
     return found
 
@@ -302,27 +309,32 @@ def run(build, cells_dir, root, files, workers, stream=sys.stderr):
 def report(checks, by_cell, noise, misses, decks, seconds):
     lines = ["Merge check: every cell on its merged netlist against its unmerged one, each delay deck at the "
              "middle of the kit grid and every leakage state.",
-             "The noise of a kind is the largest difference that changing reltol made to a figure of that kind "
-             "on the unmerged netlist (1e-4 to 1e-5 in the delay decks, ngspice's default of 1e-3 to 1e-5 in the "
-             "leakage decks). Leakage is not judged: the build reads it from the unmerged netlist.",
-             "", "Noise:"]
-    for kind in KINDS:
-        value, row = noise[kind]
-        lines.append(f"  {kind}: {value:.3g} {UNITS[kind]}, at {row['cell']} {row['what']}"
-                     + ("" if kind in JUDGED else " (reported, not judged)"))
-    lines += ["", "Cells (largest merged difference of each kind, against the noise):"]
+             "The noise of a figure (the delay, the slew, or the charge or leakage current of one rail) is the "
+             "largest difference that changing reltol made to it over the cell's decks on the unmerged netlist "
+             "(1e-4 to 1e-5 in the delay decks, ngspice's default of 1e-3 to 1e-5 in the leakage decks). Leakage "
+             "is not judged: the build reads it from the unmerged netlist.",
+             "", "Cells (of each kind, the figure whose merged difference is the largest share of its noise):"]
     for check in checks:
         rows = by_cell[check.label]
         parts = []
         for kind in KINDS:
             row = worst(rows, kind)
-            parts.append(f"{kind} {row['difference']:.3g} against {noise[kind][0]:.3g} {UNITS[kind]}" if row
-                         else f"{kind} none")
+            if row is None:
+                parts.append(f"{kind} none")
+                continue
+            parts.append(f"{kind} {row['figure']} {row['difference']:.3g} against {row['noise']:.3g} {UNITS[kind]}"
+                         + ("" if kind in JUDGED else " (not judged)"))
         before, after = check.devices
         lines.append(f"  {check.label}: {before} devices, {after} merged, {len(rows)} figures; " + ", ".join(parts))
+    lines += ["", "Noise of each figure, over the cells:"]
+    for kind in KINDS:
+        found = [(spread, row) for (_, figure), (spread, row) in noise.items() if row["kind"] == kind]
+        low, high = min(found, key=lambda item: item[0]), max(found, key=lambda item: item[0])
+        lines.append(f"  {kind}: {low[0]:.3g} ({low[1]['cell']} {low[1]['figure']}) to {high[0]:.3g} "
+                     f"({high[1]['cell']} {high[1]['figure']}) {UNITS[kind]}")
     lines += ["", f"{decks} ngspice runs in {seconds:.0f} s.", f"Misses: {len(misses) or 'none'}"]
     for row in misses:
         lines.append(f"miss: {row['cell']} {row['what']}: merged {row['merged']:.6g}, unmerged {row['unmerged']:.6g} "
-                     f"{UNITS[row['kind']]}, difference {row['difference']:.3g} over the {row['kind']} noise "
+                     f"{UNITS[row['kind']]}, difference {row['difference']:.3g} over the noise of its figure "
                      f"{row['noise']:.3g}")
     return "\n".join(lines) + "\n"

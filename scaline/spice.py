@@ -7,6 +7,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from functools import lru_cache
 from pathlib import Path
 
 SPICEINIT = """set num_threads=1
@@ -77,6 +78,19 @@ def parse(text, deck, points, keys):
     if missing:
         raise SpiceError(f"{deck}: no result for points {missing}")
     return [found[index] for index in range(points)]
+
+
+@lru_cache(maxsize=None)
+def version(ngspice="ngspice"):
+    """ngspice's name and version as it prints them, such as 'ngspice-45'."""
+    try:
+        result = subprocess.run([ngspice, "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError as error:
+        raise SpiceError(f"ngspice cannot be started: {error}") from error
+    found = re.search(r"\b(ngspice-\S+)", result.stdout + result.stderr)
+    if result.returncode != 0 or not found:
+        raise SpiceError(f"ngspice --version printed no version (exit {result.returncode})")
+    return found.group(1)
 
 
 def started(deck_path):

@@ -73,6 +73,32 @@ def test_a_garbled_grid_file_stops_with_its_path(tmp_path, old, new, message):
         grid_files.read(path)
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ("error = 1.0", 'error = "large"', "worst_miss holds"),
+    ('table = "delay"', "table = 3", "worst_miss holds"),
+    ("scale = 2", "scale = 3", "a scale of 2 or 4"),
+    ("deck = 0", "deck = true", "a deck number"),
+    ("points = [[0.01, 0.0005]]", "points = [[0.02, 0.0005]]", "no grid point"),
+])
+def test_a_garbled_worst_miss_or_window_stops_with_the_path(tmp_path, old, new, message):
+    path = written(tmp_path, {KEY: entry(
+        status="interpolation still misses after 4 passes",
+        worst_miss={"error": 1.0, "slew": 0.1, "load": 0.01, "table": "delay", "relative": 0.1},
+        windows=[{"deck": 0, "scale": 2, "points": [(0.01, 0.0005)]}])})
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(GridFileError, match=f"{path}: table {KEY}: .*{message}"):
+        grid_files.read(path)
+
+
+def test_a_whole_refinement_does_not_read_the_committed_file(tmp_path):
+    (tmp_path / "tt_025C_1v80__plain.toml").write_text("[[table]\n")
+    with pytest.raises(GridFileError, match="unreadable grid file"):
+        GridBook(tmp_path, "tt_025C_1v80", "plain", "refine")
+    assert GridBook(tmp_path, "tt_025C_1v80", "plain", "refine", committed=False).entries == {}
+
+
 def test_a_table_listed_twice_stops(tmp_path):
     path = written(tmp_path, {KEY: entry()})
     text = path.read_text()
@@ -198,6 +224,7 @@ def edit_template(monkeypatch):
     lambda run, monkeypatch: monkeypatch.setattr(characterise.CellRun, "SETTLE_BAND", 0.03),
     lambda run, monkeypatch: monkeypatch.setattr(characterise.netlist, "model_digest",
                                                  lambda root, process: [("models", "0" * 64)]),
+    lambda run, monkeypatch: monkeypatch.setattr(characterise.spice, "version", lambda: "ngspice-46"),
     lambda run, monkeypatch: run.kit_cell["pins"]["X"]["timing_grids"]["A"]["cell_rise"]["index_1"].__setitem__(
         3, 0.12),
 ])
@@ -278,7 +305,8 @@ def test_refine_fails_on_a_table_that_did_not_pass_and_on_a_check_that_differs(m
     written(tmp_path, {KEY: entry()})
     failing = f"{CELL}/A-X/fall"
 
-    def fake_build(files, build, workers, cells_dir, root, stream, scheduler, grids, mode, only, partial, books):
+    def fake_build(files, build, workers, cells_dir, root, stream, scheduler, grids, mode, only, partial, books,
+                   committed=True):
         book = GridBook(grids, "tt_025C_1v80", "plain", mode, only[("tt_025C_1v80", "plain")])
         book.keep(KEY, entry(tested=401))
         book.keep(failing, entry(status="interpolation still misses after 4 passes", worst_miss={
@@ -295,3 +323,37 @@ def test_refine_fails_on_a_table_that_did_not_pass_and_on_a_check_that_differs(m
     assert f"grid differs: {KEY}: tested 400 where the refinement gives 401" in text
     assert f"grid differs: {failing}: no committed grid" in text
     assert grid_files.read(tmp_path / "tt_025C_1v80__plain.toml")[KEY]["tested"] == 400
+
+
+def refine_writing(monkeypatch, tmp_path, files):
+    """Run refine with a build that derives one table of inputiso0p_1 at tt_025C_1v80 plain."""
+    written(tmp_path, {KEY: entry(), f"{CELL}/A-X/fall": entry(), "other/A-X/rise": entry()})
+    seen = {}
+
+    def fake_build(files, build, workers, cells_dir, root, stream, scheduler, grids, mode, only, partial, books,
+                   committed=True):
+        seen.update(partial=partial, committed=committed)
+        book = GridBook(grids, "tt_025C_1v80", "plain", mode, None, committed=committed)
+        book.keep(KEY, entry(tested=401))
+        books[("tt_025C_1v80", "plain")] = book
+        return None, None
+
+    monkeypatch.setattr(characterise, "build_files", fake_build)
+    characterise.refine(files, tmp_path, 1, ROOT / "cells", tmp_path)
+    return grid_files.read(tmp_path / "tt_025C_1v80__plain.toml"), seen
+
+
+def test_refining_a_whole_file_writes_what_it_derived_alone(monkeypatch, tmp_path):
+    planned = next(cells for corner, flavour, cells in plan.deliverables() if (corner, flavour) == (
+        "tt_025C_1v80", "plain"))
+    found, seen = refine_writing(monkeypatch, tmp_path, [("tt_025C_1v80", "plain", planned)])
+    assert seen == {"partial": False, "committed": False}
+    assert list(found) == [KEY] and found[KEY]["tested"] == 401
+
+
+def test_refining_part_of_a_file_keeps_its_other_entries(monkeypatch, tmp_path):
+    found, seen = refine_writing(monkeypatch, tmp_path, [("tt_025C_1v80", "plain", [CELL])])
+    assert seen == {"partial": True, "committed": True}
+    assert sorted(found) == sorted([KEY, f"{CELL}/A-X/fall", "other/A-X/rise"])
+    assert found[KEY]["tested"] == 401 and found[f"{CELL}/A-X/fall"]["tested"] == 400
+

@@ -1,5 +1,6 @@
 """The merge check: its judgement of merged against unmerged figures, and one cell in ngspice."""
 
+import json
 import shutil
 from pathlib import Path
 
@@ -13,9 +14,9 @@ CASES = ROOT / "tests" / "cases" / "build"
 DECK = Path("merge_check/cell/unmerged/delay/deck.sp")
 
 
-def row(kind, merged, unmerged=1.0e-10, reltol=1.001e-10, what="figure"):
-    return {"cell": "tt_025C_1v80 plain cell", "kind": kind, "what": what, "merged": merged,
-            "unmerged": unmerged, "unmerged_reltol": reltol}
+def row(kind, merged, unmerged=1.0e-10, reltol=1.001e-10, what="figure", figure=None, cell="cell"):
+    return {"cell": f"tt_025C_1v80 plain {cell}", "kind": kind, "figure": figure or kind, "what": what,
+            "merged": merged, "unmerged": unmerged, "unmerged_reltol": reltol}
 
 
 def quiet_rows():
@@ -28,7 +29,7 @@ def quiet_rows():
 def test_a_merged_value_just_past_the_noise_misses():
     rows = quiet_rows() + [row("delay", 1.0011e-10, reltol=1.0e-10, what="late")]
     noise, misses = mergecheck.judge(rows)
-    assert noise["delay"][0] == pytest.approx(1e-13)
+    assert noise[("tt_025C_1v80 plain cell", "delay")][0] == pytest.approx(1e-13)
     assert [entry["what"] for entry in misses] == ["late"]
 
 
@@ -49,7 +50,7 @@ def test_leakage_is_reported_and_not_judged():
     noise, misses = mergecheck.judge(rows)
     assert misses == []
     assert rows[-1]["difference"] == pytest.approx(5e-11)
-    assert noise["leakage"][0] == pytest.approx(1e-13)
+    assert noise[("tt_025C_1v80 plain cell", "leakage")][0] == pytest.approx(1e-13)
 
 
 def test_leakage_that_no_reltol_moves_is_no_error():
@@ -64,18 +65,29 @@ def test_the_noise_is_the_largest_reltol_difference_in_either_order(order):
     rows = quiet_rows() + [row("charge", 1e-10, reltol=1.002e-10, what="wide"),
                            row("charge", 1e-10, reltol=0.9995e-10, what="narrow")][::order]
     noise, _ = mergecheck.judge(rows)
-    value, worst = noise["charge"]
+    value, worst = noise[("tt_025C_1v80 plain cell", "charge")]
     assert value == pytest.approx(2e-13)
     assert worst["what"] == "wide"
 
 
+def test_each_rail_and_cell_is_judged_against_its_own_noise():
+    # a large noise on VPWR or on another cell does not cover a difference on VPB
+    rows = quiet_rows() + [row("charge", 1e-10, reltol=1.01e-10, figure="q_VPWR"),
+                           row("charge", 1e-10, reltol=1.01e-10, figure="q_VPB", cell="other"),
+                           row("charge", 1.0002e-10, reltol=1.0001e-10, figure="q_VPB", what="small rail")]
+    _, misses = mergecheck.judge(rows)
+    assert [entry["what"] for entry in misses] == ["small rail"]
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_worst_merged_difference_is_picked_in_either_order(order):
-    rows = quiet_rows() + [row("delay", 1.0002e-10, what="small"), row("delay", 0.9995e-10, what="large")][::order]
+    # a smaller difference can be the larger share, because each figure has a noise of its own
+    rows = quiet_rows() + [row("delay", 1.0002e-10, reltol=1.001e-10, what="small", figure="delay"),
+                           row("delay", 0.9999e-10, reltol=1.0001e-10, what="large", figure="other")][::order]
     mergecheck.judge(rows)
     worst = mergecheck.worst(rows, "delay")
     assert worst["what"] == "large"
-    assert worst["difference"] == pytest.approx(5e-14)
+    assert worst["difference"] == pytest.approx(1e-14)
 
 
 # missing and garbled results
@@ -100,7 +112,7 @@ def test_nothing_simulated_fails():
 
 def test_a_noise_of_zero_fails():
     rows = [row(kind, 1.0e-10, reltol=1.0e-10) for kind in mergecheck.KINDS]
-    with pytest.raises(MergeCheckError, match="moved no delay figure"):
+    with pytest.raises(MergeCheckError, match="plain cell: the reltol change moved no delay"):
         mergecheck.judge(rows)
 
 
@@ -171,15 +183,19 @@ def test_a_leakage_deck_that_already_sets_reltol_fails():
 # one cell in ngspice
 
 @pytest.mark.spice
-def test_inputiso0p_1_merges_without_a_miss(ngspice, root, tmp_path):
+def test_tap_1_merges_without_a_miss(ngspice, root, tmp_path):
     shutil.copy(CASES / "kit_header.tt_025C_1v80.json", tmp_path)
-    cell = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+    cell = "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"
     text, misses = mergecheck.run(tmp_path, ROOT / "cells", root, [("tt_025C_1v80", "plain", [cell])], 2,
                                   stream=None)
     assert misses == []
-    assert "tt_025C_1v80 plain lpflow_inputiso0p_1: 8 devices, 8 merged" in text
+    assert "tt_025C_1v80 plain lpflow_lsbuf_lh_hl_isowell_tap_1: 16 devices, 10 merged" in text
+    folder = tmp_path / "merge_check" / "tt_025C_1v80" / "plain" / "lpflow_lsbuf_lh_hl_isowell_tap_1"
     for variant in mergecheck.VARIANTS:
-        assert (tmp_path / "merge_check" / "tt_025C_1v80" / "plain" / "lpflow_inputiso0p_1" / variant
-                / "leakage" / "deck.log").is_file()
-    tightened = tmp_path / "merge_check" / "tt_025C_1v80" / "plain" / "lpflow_inputiso0p_1" / "unmerged_reltol"
-    assert all("reltol=1e-5" in path.read_text() for path in tightened.glob("*/deck.sp"))
+        assert (folder / variant / "leakage" / "deck.log").is_file()
+    # the merged decks read a netlist with fewer devices, and only the third run is tightened
+    assert "16 devices written as 10" in next((folder / "merged" / "netlist").glob("*.spice")).read_text()
+    assert all("reltol=1e-5" in path.read_text() for path in (folder / "unmerged_reltol").glob("*/deck.sp"))
+    assert not any("reltol=1e-5" in path.read_text() for path in (folder / "unmerged").glob("*/deck.sp"))
+    figures = json.loads((tmp_path / "merge_check" / "figures.json").read_text())
+    assert any(row["kind"] == "delay" and row["merged"] != row["unmerged"] for row in figures)

@@ -349,7 +349,7 @@ def test_points_with_a_recorded_window_start_there_and_every_point_records_its_w
     record = {}
     values = run.simulate_points(arc, True, [True], points, "grid", windows={0: {(0.1, 0.01): 2}}, record=record)
     assert sorted(starts) == [("lpflow_inputiso0p_1 delay A-X rise 0 r grid", 2),
-                              ("lpflow_inputiso0p_1 delay A-X rise 0 r grid window x2", 1)]
+                              ("lpflow_inputiso0p_1 delay A-X rise 0 r grid from x2 window x2", 1)]
     assert record == {0: {(0.01, 0.0005): 1, (0.1, 0.01): 2, (1.5, 0.1): 1}}
     whole = run.simulate_points(arc, True, [True], points[1:2], "whole")
     assert values[1]["delay"] > whole[0]["delay"]
