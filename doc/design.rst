@@ -425,16 +425,20 @@ reads back as the same value, so a build simulates exactly the points that the r
 The digest covers the netlist after merging (comments dropped), the delay deck template, the delay
 decks of the kit grid for every side state and input edge of the arc with the model and netlist
 paths taken out (so the rails, temperature, thresholds, driver waveform, window and measurement
-lines are in it), the contents of every model file the include set reads, the header's
-attributes, units and driver waveform, the side states, the kit grid, and the constants of
+lines are in it), the contents of every model file the include set reads, ngspice's version, the
+header's attributes, units and driver waveform, the side states, the kit grid, and the constants of
 refinement and settling. It is computed from the truth table and the bindings, without simulating
-a table.
+a table. It does not cover the code of the refinement itself (``scaline/grid.py`` and the settling
+rule), so a change there is seen only by ``scaline refine --check``, which ``make release`` runs on
+every file.
 
 ``scaline build`` and ``make libs`` read the file of each Liberty file, compute each table's
 digest, and simulate the grid points alone. The status is carried into the measurement, so a
 table that did not pass leaves its cell out of the library as a refining build would. A table
 with no entry, or whose digest differs, stops the build before any table is simulated, and the
-error names the file and every such table. ``--refine-missing`` refines those tables in the build
+error names the file and every such table. The files are checked as each reaches its tables, and
+the first file to fail stops the others, so a change that touches every digest is named in one
+file. ``--refine-missing`` refines those tables in the build
 instead, names them, and writes the file with their grids into ``build/grids``. No make target
 passes it, because a quiet fallback would let CI drift back to refining every table (design
 review G3). A file that cannot be read, or an entry whose lines are not strictly ascending or lack
@@ -500,9 +504,10 @@ the same merged netlist and could not see a mis-merge (design review G4). For ea
 the bindings and truth table once, then every delay deck that ``simulate_points`` would run for
 each arc, output edge, side state and input edge, at the middle point of the kit grid, three
 times: on the merged netlist, on the unmerged one, and on the unmerged one with ``reltol`` changed
-from 1e-4 to 1e-5. The noise of each kind of figure (delay, slew, and the supply charge of each
-rail) is the largest difference that the reltol change made to any figure of that kind in the
-run, and a merged figure that differs from the unmerged one by more is a miss. Leakage in every
+from 1e-4 to 1e-5. A figure is the delay, the slew or the supply charge of one rail, and its noise
+is the largest difference that the reltol change made to it over the cell's decks. A merged value
+that differs from the unmerged one by more than the noise of its figure is a miss, so a small rail
+or a small cell is judged on its own noise and not on that of isobufsrc_8's VPWR. Leakage in every
 state is simulated the same way and reported, and it is not judged, because the build reads
 leakage from the unmerged netlist. The bindings and the truth table that choose the decks run once
 on the unmerged netlist, as in the build. CI runs it on every cell and flavour of the CI sample at
@@ -956,12 +961,11 @@ ran one after another (its tt tables took 793 s and 788 s of ngspice time plain 
 twins ``ff_n40C_1v95_in1v56`` and ``ff_n40C_1v56_in1v95``, because the crossing design reads those
 files (design review W2). It stays out of the extracted typical file, which the crossing design does
 not read. inputiso0p_1 carries the isolation faults, and Yosys maps the isolation design with every
-equal-rail library that CI builds. The whole of ``.ci/run`` must end within 45 minutes on two cores,
-and with this sample it does not yet: 3323 s on a fresh clone of commit c4725a8 (``doc/report.rst``,
-Cost), where the sample's characterisation kept both cores busy for 2388 s. The pool cannot shorten
-that, because it is the ngspice work itself, so the row ``plan:budget:ci`` stands in
-``signoff/pending``. Running the tests beside the characterisation was tried at commit 192daed and
-took longer (3450 s), so CI runs them first.
+equal-rail library that CI builds. The whole of ``.ci/run`` must end within 45 minutes on two cores.
+With the committed grids and the merge it took 1864 s on a fresh clone of commit 6f0f89e, where the
+sample's characterisation kept both cores busy for 599 s, against 3323 s and 2388 s at commit
+c4725a8 (``doc/report.rst``, Cost). Running the tests beside the characterisation was tried at
+commit 192daed and took longer (3450 s), so CI runs them first.
 
 ``make release`` builds the twelve files from the committed grids, derives every grid again with
 ``scaline refine --check`` (in ``build/refine``), runs ``scaline merge-check`` on every cell of the

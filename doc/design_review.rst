@@ -645,13 +645,14 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - high
      - Every entry carries a sha256 digest of what its refinement read: the merged netlist, the
        deck template and the kit grid's decks with their rails, temperature, thresholds and driver
-       waveform, the model files, the header, the side states, the kit grid and the refinement and
-       settling constants. The build computes it without simulating, and a changed digest stops it
-       as a missing entry does (G3).
+       waveform, the model files, ngspice's version, the header, the side states, the kit grid and
+       the refinement and settling constants. The build computes it without simulating, and a
+       changed digest stops it as a missing entry does (G3). The code of the refinement is not in
+       it, so a change there is seen by ``scaline refine --check`` in ``make release`` alone.
      - ``tests/test_grid_files.py`` (the digest moves with the netlist, the template, a rail, a
        threshold, the driver waveform, the temperature, two refinement constants, the settling
-       band, the model files, the kit grid and the side states, and not with the build folder; a
-       stale entry stops the build)
+       band, the model files, ngspice's version, the kit grid and the side states, and not with the
+       build folder; a stale entry stops the build)
    * - G2
      - A refinement that stopped without passing is committed as a grid, and the build then
        writes the cell as passing.
@@ -680,7 +681,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - ``scaline merge-check`` simulates the merged and the unmerged netlist of every cell of the
        CI sample, both flavours, at one grid point of every arc and edge and leakage in every
        state, and fails where a delay, slew or supply charge differs by more than the largest
-       difference that a reltol change from 1e-4 to 1e-5 made. A planted fault that swaps the
+       difference that a reltol change from 1e-4 to 1e-5 made to that figure of that cell. A planted fault that swaps the
        drain and source areas of one finger of isobufsrc_8's extracted netlist is a ``[[fault]]``
        entry that it catches on delay and charge.
      - ``.ci/run``; ``tests/test_mergecheck.py``; ``tests/test_merge.py``; the fault

@@ -675,9 +675,36 @@ constraints   156     82           117     613       65 %
 limits        107     254          15      111       90 %
 ============  ======  ===========  ======  ========  ======
 
+``signoff run`` on each of the six full configurations of that build (``taskset -c 2-7``, one after
+another, while a CI run held cores 0 and 1) ended ``SIGNOFF PASS`` every time: ``lpflow`` in 226 s
+with its ten faults caught (the dropped grid line among them, on the line it lacks),
+``lpflow_extracted`` in 107 s with the merge fault caught, ``lpflow_lh`` in 48
+s, and the other three in 6 s or less.
+
 ``scaline refine --check`` on a fresh clone of commit 2c84037 (``--jobs 6`` under ``taskset -c
 2-7``, while CI runs held cores 0 and 1) derived every grid again and found all 104 equal to the
 committed ones, in 927 s for the whole command (922 s of pool, 5518 s of jobs).
+
+``.ci/run`` on a fresh clone of commit 6f0f89e with an empty HOME, ``TERM=dumb`` and ``taskset -c
+0,1`` was green in 1864 s, against 3323 s at c4725a8, the plan's 45 minutes and its goal of 30
+(1800 s). Other runs held cores 2 to 7 for most of it (the refinement of commit dc05d06 and, at the
+start, this sign-off of the full build). Its parts:
+
+==============================================  ==========================================
+part (2 cores)                                  time
+==============================================  ==========================================
+``make test`` (763 tests and one listed miss)   443 s
+pool of ``make ci-libs`` (7 files)              599 s, both slots busy, 1196 s of jobs
+``scaline merge-check --sample ci``             105 s (171 ngspice runs)
+faults of ``ci_lpflow``                         250 s
+faults of ``ci_lpflow_extracted``               82 s
+faults of ``ci_lpflow_lh``                      68 s
+whole ``.ci/run``                               1864 s
+==============================================  ==========================================
+
+All four CI configurations ended ``SIGNOFF PASS``, with every ``rebuilt`` item passing against the
+samples in ``lib/``. The first run of the same kind, at commit 2c84037, failed in ``make test``:
+with ``TERM=dumb`` ABC hung inside three Yosys tests until their time-out (design review Q7).
 
 The delay tables fell from 6150 s of jobs to 538 s. The latch's searches (613 s) and the binding
 sweeps (558 s, on the kit's devices, since the DC decks are not merged) are now the largest steps,

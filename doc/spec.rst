@@ -99,9 +99,9 @@ Merged devices
 
 ``scaline merge-check`` runs each delay deck of a cell at the middle entry of the kit's grid on
 the merged netlist, on the unmerged netlist, and on the unmerged netlist with reltol changed from
-1e-4 to 1e-5. The noise of a kind of figure (delay, slew, or the supply charge of a rail) is the
-largest absolute difference that the reltol change made to any figure of that kind in the run,
-and every merged figure must lie within that noise of the unmerged one. Leakage is simulated in
+1e-4 to 1e-5. A figure is the delay, the slew or the supply charge of one rail of one cell, and its
+noise is the largest absolute difference that the reltol change made to it over the cell's decks.
+Every merged value must lie within the noise of its figure of the unmerged value. Leakage is simulated in
 every state the same way and reported. It has no limit, because the build reads it from the
 unmerged netlist.
 

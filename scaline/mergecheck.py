@@ -322,7 +322,8 @@ def report(checks, by_cell, noise, misses, decks, seconds):
             if row is None:
                 parts.append(f"{kind} none")
                 continue
-            parts.append(f"{kind} {row['figure']} {row['difference']:.3g} against {row['noise']:.3g} {UNITS[kind]}"
+            name = kind if row["figure"] == kind else f"{kind} {row['figure']}"
+            parts.append(f"{name} {row['difference']:.3g} against {row['noise']:.3g} {UNITS[kind]}"
                          + ("" if kind in JUDGED else " (not judged)"))
         before, after = check.devices
         lines.append(f"  {check.label}: {before} devices, {after} merged, {len(rows)} figures; " + ", ".join(parts))
