@@ -980,5 +980,7 @@ folder before it runs anything, with an error that names both.
 Not built yet
 -------------
 
-The crossing design with its paths and SDF, the datasheets and the shipped-corner study are not
-built. Each has its row in ``signoff/pending``, so ``make release`` fails on them until they are.
+The crossing design with its paths and SDF, the CCS driver waveforms, the datasheets, the
+shipped-corner study and the package layout by method step are not built, and the binding sweep
+that follows a branch of the solver (design review G6) is not repaired. Each has its row in
+``signoff/pending``, so ``make release`` fails on them until they are.

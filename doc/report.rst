@@ -649,10 +649,13 @@ build simulates the grid points alone, on fewer devices.
 
 ``scaline refine`` at commit 7d897e7 (``.venv/bin/scaline --build build/refine refine --jobs 8``,
 with the layouts extracted and the three kit headers cached beforehand, nothing else on the 8
-cores) derived the grids that are committed: 620 s for the whole command, of which the pool ran
-617 s on 8 slots, busy 98 %, with 4855 s of jobs and 4774 s of ngspice processor time. Every one of
-the 104 tables passed. That is the build of every file with the refinement of every table, the
-work of the 1119 s run at 7a4ce59 less what the merge saves.
+cores) took 620 s for the whole command, of which the pool ran 617 s on 8 slots, busy 98 %, with
+4855 s of jobs and 4774 s of ngspice processor time. Every one of the 104 tables passed. That is the
+build of every file with the refinement of every table, the work of the 1119 s run at 7a4ce59 less
+what the merge saves. The grids committed now come from the same command at commit dc05d06 on 6
+cores (``taskset -c 2-7``, 915 s, while a CI run held cores 0 and 1), after ngspice's version
+joined the digest. It changed every digest and no grid line, and its measurement files, Liberty
+files and Verilog models are byte-identical to those of the run at 7d897e7.
 
 ``make libs JOBS=8`` on a fresh clone of commit 2c84037 with an empty HOME and nothing else on the
 machine took 415 s, against 1119 s at 7a4ce59, the plan's 12 minutes and its goal of 6. That
@@ -711,4 +714,9 @@ sweeps (558 s, on the kit's devices, since the DC decks are not merged) are now 
 and the 6-minute goal is missed by 55 s. Every Liberty file of the build (12 libraries and 36
 per-cell files), every measurement file and every Verilog model is byte-identical to those of the
 refining build above.
+
+A second ``make libs JOBS=8`` in the same way, on a fresh clone of commit 6451208 with the grids of
+dc05d06, took 383 s (pool 244 s, busy 99 %, 1932 s of jobs, 1902 s of ngspice processor time),
+23 s over the goal, and its 48 Liberty files, 36 measurement files and 18 Verilog models are again
+byte-identical to those of the refining build at dc05d06.
 
