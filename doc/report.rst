@@ -707,7 +707,20 @@ whole ``.ci/run``                               1864 s
 
 All four CI configurations ended ``SIGNOFF PASS``, with every ``rebuilt`` item passing against the
 samples in ``lib/``. The first run of the same kind, at commit 2c84037, failed in ``make test``:
-with ``TERM=dumb`` ABC hung inside three Yosys tests until their time-out (design review Q7).
+with ``TERM=dumb`` ABC hung inside three Yosys tests until their time-out (design review Q7). A
+third, at commit ac7bbaa with the merge check judging each figure on its own noise, was green in
+1580 s (773 tests and the listed miss in 369 s, the pool 530 s with 1059 s of jobs, the merge check
+92 s), while the sign-off and the grid check of the full build at commit 6451208 held cores 2 to 7.
+
+The merge check of that run (``build/report/merge_check.txt``) found no miss. The noise of the
+figures, the largest difference that the reltol change made to each figure of each cell over its
+decks, ran from 3.1e-14 s (inputiso1p_1 plain) to 1.43e-13 s (isowell_4 extracted) in delay, from
+2e-14 s to 1.65e-13 s in slew, and from 3.81e-19 C (inputiso1p_1's VNB) to 7.87e-17 C
+(isobufsrc_8's VPWR) in supply charge. The merged figures closest to their noise were isobufsrc_8
+plain's VGND charge (4.41e-17 C against 4.55e-17 C) and tap_1 plain's VGND charge (2.9e-18 C
+against 3.5e-18 C). Cells with nothing to merge gave differences of 0. The merged leakage, which is
+reported and not judged, differed by up to 1.82 fA (isobufsrc_8's VPB), where the reltol change
+moved no leakage figure by more than 0.1 fA.
 
 The delay tables fell from 6150 s of jobs to 538 s. The latch's searches (613 s) and the binding
 sweeps (558 s, on the kit's devices, since the DC decks are not merged) are now the largest steps,
