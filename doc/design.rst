@@ -469,6 +469,8 @@ adds its count, and devices that differ in any parameter stay apart, so the end 
 extracted netlist, with their larger diffusion areas, are not merged. The netlist in the run
 folder says in its second line how many devices were written as how many. The model files are
 loaded with the Monte Carlo switches off, so ``m=`` and separate copies see the same parameters.
+The counts below are those of ``bench/device_cost.py`` at commit 6f0f89e (its run in
+``bench/README.rst``).
 
 ========================================  ===========  ===========  ===========  ===========
 cell                                      plain        plain        extracted    extracted
@@ -493,7 +495,8 @@ run again with one group merged at a time). And the DC sweep that binds tap_1's 
 ``tt_025C_1v80_in1v40`` follows its cross-coupled pair onto another branch when the four nfets on
 each side are one device: the switching point moves from 0.675 V to 0.721 V and the rail that
 moves it most from VPWRIN to VPWR, which then moves A's thresholds, its power-down cases and every
-delay of the corner (design review G6). So the binding sweeps, the truth table and the leakage
+delay of the corner (design review G6; the measurement files of ``scaline refine --check`` at
+commit 410db91, with merged DC decks, against those of ``scaline refine`` at commit 7d897e7). So the binding sweeps, the truth table and the leakage
 decks read a second copy of the netlist, as the kit lists it, in ``netlist_unmerged/`` of the run
 folder, and so does the leakage deck of ``scaline check``. The binding sweeps are the dearest of
 them, and they cost what they did before the merge (558 s of jobs in the ``make libs`` run of

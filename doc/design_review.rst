@@ -690,7 +690,8 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - ngspice's ``m=`` on the kit's BSIM4 devices is not exact for leakage at the femtoampere
        level: merging isobufsrc_8's eight SLEEP pfets moves the VPB current by 1.33 fA in one
        state (3.02307 against 3.02174 pA), where reordering the same devices moves it by 0.05 fA
-       and a reltol change does not move it.
+       and a reltol change does not move it (the leakage decks that the merge check wrote at commit
+       74f3243, run again with one group merged at a time).
      - low
      - Every DC deck (bindings, truth table, leakage and closed-latch leakage) and the leakage deck
        of ``scaline check`` read the devices as the kit lists them. The merge check reports the
@@ -701,7 +702,8 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - The DC sweep that binds tap_1's A at the LH corner ``tt_025C_1v80_in1v40`` depends on how the
        solver follows the cross-coupled pair: with the merged netlist it gives a switching point of
        0.721 V moved most by VPWR (-0.047 V), with the kit's devices 0.675 V moved most by VPWRIN
-       (+0.046 V). The other rail moved A's thresholds and power-down cases, and tap_1's two grids of
+       (+0.046 V), in the measurement files of ``scaline refine --check`` at commit 410db91 and of
+       ``scaline refine`` at commit 7d897e7. The other rail moved A's thresholds and power-down cases, and tap_1's two grids of
        ``tt_025C_1v80_in1v40`` plain, derived at commit 74f3243 with merged DC decks, were derived
        on it. Their digests caught them as stale once the DC decks changed. The extracted netlist
        and the other LH corners kept the kit's binding either way.
