@@ -15,7 +15,8 @@ from point_cost import say, warm_header  # noqa: E402
 
 from scaline import kit, netlist, plan, pool, spice  # noqa: E402
 from scaline.cards import load as load_card  # noqa: E402
-from scaline.characterise import CellRun  # noqa: E402
+from scaline.procedures import delay, rails, truth  # noqa: E402
+from scaline.procedures.cell import CellRun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_025C_1v80"
@@ -28,12 +29,12 @@ class Deck:
 
     def __init__(self, cell, corner, header, build):
         self.run = CellRun(load_card(ROOT / "cells", cell), corner, "plain", header, kit.kit_root(), build)
-        self.run.apply_binding(spice.run(self.run.binding_job()))
-        self.run.apply_truth(spice.run(self.run.truth_job()))
+        rails.apply_binding(self.run, spice.run(rails.binding_job(self.run)))
+        truth.apply_truth(self.run, spice.run(truth.truth_job(self.run)))
         self.arc = next(arc for arc in self.run.arcs if arc["related_pin"] == "SLEEP")
-        rising, inputs = self.run.edges(self.arc)[0]
-        (self.state, self.input_rising, *_), = self.run.combinations(self.arc, inputs)[:1]
-        xs, ys = self.run.kit_grid(self.arc, rising)
+        rising, inputs = delay.edges(self.run, self.arc)[0]
+        (self.state, self.input_rising, *_), = delay.combinations(self.run, self.arc, inputs)[:1]
+        xs, ys = delay.kit_grid(self.run, self.arc, rising)
         grid = [(x, y) for x in xs for y in ys]
         self.points = grid[::(len(grid) - 1) // (POINTS - 1)][:POINTS]
         self.rising = rising

@@ -13,7 +13,8 @@ from pathlib import Path
 
 from scaline import kit, plan, spice
 from scaline.cards import load as load_card
-from scaline.characterise import CellRun
+from scaline.procedures import delay, rails, truth
+from scaline.procedures.cell import CellRun
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_025C_1v80"
@@ -65,12 +66,12 @@ class Arc:
 
     def __init__(self, corner, header, build):
         self.run = CellRun(load_card(ROOT / "cells", CELL), corner, "plain", header, kit.kit_root(), build)
-        self.run.apply_binding(spice.run(self.run.binding_job()))
-        self.run.apply_truth(spice.run(self.run.truth_job()))
+        rails.apply_binding(self.run, spice.run(rails.binding_job(self.run)))
+        truth.apply_truth(self.run, spice.run(truth.truth_job(self.run)))
         self.arc = next(arc for arc in self.run.arcs if arc["related_pin"] == "A" and arc["output"] == "X")
-        (_, inputs), = [edge for edge in self.run.edges(self.arc) if edge[0]]
-        (self.state, self.input_rising, _, _), = self.run.combinations(self.arc, inputs)
-        xs, ys = self.run.kit_grid(self.arc, True)
+        (_, inputs), = [edge for edge in delay.edges(self.run, self.arc) if edge[0]]
+        (self.state, self.input_rising, _, _), = delay.combinations(self.run, self.arc, inputs)
+        xs, ys = delay.kit_grid(self.run, self.arc, True)
         self.grid = [(x, y) for x in xs for y in ys]
         self.shape = (len(xs), len(ys))
         self.keys = ["delay", "t_first", "t_second", "window"] + [f"q_{name}" for name in self.run.rails]

@@ -7,7 +7,8 @@ from pathlib import Path
 
 from scaline import kit, plan, spice, units
 from scaline.cards import load as load_card
-from scaline.characterise import CellRun, short
+from scaline.procedures import rails
+from scaline.procedures.cell import CellRun, short
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -31,7 +32,7 @@ def main(argv=None):
     card = load_card(ROOT / "cells", f"sky130_fd_sc_hd__{arguments.cell}")
     run = CellRun(card, corner, "plain", header, root, build)
     # the rail bindings are measured first, as in a characterisation
-    run.apply_binding(spice.run(run.binding_job()))
+    rails.apply_binding(run, spice.run(rails.binding_job(run)))
     output = card.outputs[0]
     arc = {"related_pin": arguments.pin, "output": output}
     grids = run.kit_cell["pins"][output]["timing_grids"][arguments.pin]["cell_rise"]

@@ -1,15 +1,15 @@
-* scaline truth table (DC): $cell at $corner
-$models
-.temp $temp
-.option seed=1
-$rails
-.include "$netlist"
-$dut
-$drivers
-$loads
+* scaline truth table (DC): ${cell} at ${corner}
+*< header.sp: models, rails, netlist, cell, input drivers and output loads
 .option gmin=1e-12 abstol=1e-13 vntol=1e-7 itl1=1000 itl2=50 itl4=10
 .control
-$body
+*{ point
+*{ input
+alter v_${node}_n dc = ${bit}
+*} input
+op
+echo "scaline point=${index} ${levels}"
+destroy all
+*} point
 quit
 .endc
 .end

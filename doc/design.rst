@@ -46,6 +46,40 @@ a set of independent ngspice jobs that a pool of workers executes:
 ``scaline write`` repeats only the last step, so a writer change (or a writer fault) costs a
 second, not a characterisation.
 
+Layout
+------
+
+The package follows the method. Each step of the method is one module under
+``scaline/procedures/``: it turns a cell at one corner and flavour into ngspice jobs for the pool
+and reads their results back into the cell's measurement. ``scaline/characterise.py`` holds only
+the order of the steps and the build of every file in one pool, which is the list in Flow above.
+
+=========================  =================================================================
+folder                     modules
+=========================  =================================================================
+``scaline/``               kit reading (``kit.py``), cell cards (``cards.py``), netlists
+                           (``netlist.py``), grids (``grid.py``, ``grid_files.py``), logic,
+                           units, the plan, the ngspice runner and its pipe-mode session
+                           (``spice.py``), the worker pool, the deck builder (``decks.py``),
+                           the rules that judge rail bindings and power-down (``pg.py``) and the
+                           output-limit search (``limits.py``)
+``scaline/procedures/``    ``cell.py`` (one cell under characterisation, its run folders and
+                           the runs that settle), ``truth.py``, ``rails.py``, ``leakage.py``,
+                           ``capacitance.py``, ``energy.py``, ``delay.py`` (the tables on their
+                           grids and the output limits), ``constraints.py``
+``scaline/views/``         ``liberty.py`` and ``verilog.py``, the writers
+``scaline/checks/``        our second simulations and tool runs: ``power.py`` (``scaline
+                           check``), ``constraints.py`` (``scaline check-constraints``),
+                           ``models.py`` and ``behaviour.py`` (the Icarus check and the
+                           playback), ``yosys.py``, ``merge.py`` (``scaline merge-check``)
+``scaline/`` (commands)    ``characterise.py``, ``release.py``, ``replay.py``, ``cli.py``
+=========================  =================================================================
+
+Imports run one way. The top-level modules import none of the folders, a procedure imports no
+view or check, and a view imports no procedure or check. A check may read a view (the models
+check reads the written library with the Verilog writer's reader). ``tests/test_layout.py``
+holds the package to these rules, and the tests are laid out as the code they test is.
+
 Corners
 -------
 
@@ -150,7 +184,7 @@ Leakage
     leakage item.
 
 Constraints
-    ``scaline/constraints.py`` finds ``setup_falling`` and ``hold_falling`` of D against SLEEP_B
+    ``scaline/procedures/constraints.py`` finds ``setup_falling`` and ``hold_falling`` of D against SLEEP_B
     on the kit's 3 by 3 grid (SLEEP_B slew by D slew, both edges of D), and ``min_pulse_width`` of a
     high pulse on SLEEP_B for the kit's three slews. Every search is a bisection in one ngspice
     process in pipe mode: the deck is loaded once and each trial is sent to it with ``alter`` lines.
@@ -305,8 +339,16 @@ signoff's logic and liberty checks judge it.
 Decks
 -----
 
-The deck templates are in ``decks/``, one per kind of measurement. Each has a SPICE title line,
-and ``scaline/decks.py`` fills in the rails, the cell, the drivers and the measurement lines.
+The deck templates are in ``decks/``, one per kind of measurement, and each holds the whole SPICE
+text of its run: the header, the analyses, every ``meas`` and the line that prints a point.
+``scaline/decks.py`` fills in values and repeats blocks, and nothing else. A value is written
+``${name}`` (ngspice's own ``$&name`` and ``$name`` pass through), and the lines between
+``*{ point`` and ``*} point`` are written once for each point, with the point's values over the
+deck's. Blocks nest, so ``delay.sp`` repeats a charge ``meas`` per rail inside each point. A line
+``*< header.sp`` reads in the shared header (models, rails, netlist, cell, input drivers and output
+loads), and ``*< thresholds.sp`` the delay and slew thresholds. None of these markers reaches the
+deck that ngspice reads. A missing value, a block given no list and a list for a block that the
+template does not have are errors that name the template.
 
 ===================  ========================================  ===============================
 template             analysis                                  result per point
@@ -323,7 +365,17 @@ template             analysis                                  result per point
                      earlier output level                      rail reached 0 V
 ``rail_scan.sp``     ``op`` per input vector and ``tran`` per  output voltages, output at the
                      input edge, per rail step                 delay bound
+``hold_leakage.sp``  ``op`` per data and stored level of a     current of every rail and input
+                     closed latch
+``sequence.sp``      ``tran`` per input sequence of a latch    output levels at each step's end
+``constraint.sp``    one ``tran`` a trial, sent through the    Q's level at the end and its
+                     pipe once the deck is loaded              crossing, or its farthest swing
 ===================  ========================================  ===============================
+
+The second simulations have templates of their own, ``check_leakage.sp``, ``check_energy.sp`` and
+``playback.sp``, which read ``library_header.sp`` instead of ``header.sp``. Every voltage, the
+temperature and the thresholds in them come from the written library, never from the
+characterisation's decks, so that a fault in those shows as a miss in the check.
 
 The decks include the same model set that signoff's decks use: ``libs.tech/combined/continuous``
 with the corner's ``parameters_fet_PROCESS.spice``, ``combined/corners/PROCESS.spice`` with its
@@ -587,7 +639,7 @@ Settled pin decks
     level (the card's function of the inputs after the edge, a closed latch keeping its stored
     level) means the window closed too early. The whole deck then runs again with the settling
     part of every window doubled, at most twice, and after that the run stops with the deck's
-    path. In ``tests/test_pin_window_sim.py`` a capacitance deck of inputiso0p_1 at tt whose
+    path. In ``tests/procedures/test_pin_window_sim.py`` a capacitance deck of inputiso0p_1 at tt whose
     settling part is cut to 160 ps ends with X outside the band, runs again on the doubled window
     and gives the same charge within 1 %, and one cut to 20 ps stops after its third run.
 
@@ -608,7 +660,7 @@ Leakage
 Liberty
 -------
 
-``scaline/liberty.py`` builds the library as liberty-parser groups and writes them in the kit's
+``scaline/views/liberty.py`` builds the library as liberty-parser groups and writes them in the kit's
 layout. It writes ``build/lib/FLAVOUR/scaline_lpflow__CORNER__FLAVOUR.lib`` with every cell that
 passed, and one file per cell under ``build/lib/FLAVOUR/cells/CORNER/``. The first line names the
 generator.
@@ -811,7 +863,7 @@ Icarus and ngspice delays.
 
 Six planted model errors are patches under ``tests/faults/``, run as ``[[fault]]`` entries of
 ``ci_lpflow`` and ``lpflow`` with ``scaline icarus`` as their command, and by
-``tests/test_verilog.py``. Each must make the check miss on a level or a delay:
+``tests/checks/test_models.py``. Each must make the check miss on a level or a delay:
 
 ==============================  ===============================================  ===============
 patch                           the writer                                       missed by

@@ -48,7 +48,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - Fixed: ``nom_voltage``, the operating conditions and every ``voltage_map`` come from the
        corner table in ``plan.toml``, and a corner names the kit corner whose header it takes.
        The writer also checks that the kit's voltage ranges hold both rails.
-     - ``tests/test_two_rail.py`` (every ``voltage_map`` entry against the ``.param`` that the
+     - ``tests/views/test_two_rail.py`` (every ``voltage_map`` entry against the ``.param`` that the
        deck applied, LH and HL); signoff's liberty check on ``ci_lpflow_lh`` and ``ci_lpflow_hl``
    * - R4
      - CI configurations name files that CI does not build, and the full build does not fit CI.
@@ -62,7 +62,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - Fixed: every equal-rail library maps the isolation design, and every two-rail library reads
        a netlist of explicit shifter instances with the top of its direction. A mapping passes
        only with every instance from that library and every kind asked for present.
-     - ``tests/test_yosys.py`` (a foreign cell, an internal cell and a missing kind fail);
+     - ``tests/checks/test_yosys.py`` (a foreign cell, an internal cell and a missing kind fail);
        ``scaline yosys`` in ``.ci/run``
    * - R6
      - The latch's constraint searches meet "a threshold never crossed is an error" on every
@@ -72,9 +72,10 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        it moved, and is classed captured in time, captured late or not captured. Only a failed
        solve or a missing level is an error. Hold passes while Q stays within 10 % of its swing.
        Both bracket ends are simulated first and must differ.
-     - ``tests/test_constraints.py`` (a trial just past each limit, both bracket orders, a deck
-       that does not converge); ``scaline check-constraints`` in ``make libs``;
-       ``tests/test_latch.py`` (a setup written 30 % too large is caught)
+     - ``tests/procedures/test_constraints.py`` (a trial just past each limit, both bracket
+       orders); ``tests/test_runner.py`` (a session whose deck does not converge); ``scaline
+       check-constraints`` in ``make libs``; ``tests/procedures/test_latch.py`` (a setup written 30 %
+       too large is caught)
    * - R7
      - The latch's SLEEP_B arc taken from a DC truth table flips with the sweep order.
      - high
@@ -164,7 +165,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - Fixed, with the rule of V2: at the middle entry of every constraint table a new session
        simulates the written value and one bisection step past it, and the first must pass and the
        second fail.
-     - ``scaline check-constraints`` in ``make libs``; ``tests/test_latch.py``
+     - ``scaline check-constraints`` in ``make libs``; ``tests/procedures/test_latch.py``
    * - S3
      - ``make release`` runs only the signoff configurations, so the max path and the leakage of
        libraries outside the CI sample are never judged by our own checks.
@@ -180,7 +181,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - Fixed: ``scaline icarus`` reads the expected delays again from the written Liberty at the
        documented entry and allows only the rounding of the timescale (0.5 ps). A writer that
        swaps rise and fall and one that reads the next load column both fail on the delays.
-     - ``tests/test_verilog.py`` (both planted writers, and the limit just inside and just past);
+     - ``tests/checks/test_models.py`` (both planted writers, and the limit just inside and just past);
        ``[[fault]]`` entries of ``signoff/ci_lpflow.toml``; ``scaline playback`` in ``.ci/run``
    * - S5
      - Refinement simulates the cell centres, which are the points signoff samples between the
@@ -205,7 +206,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - high
      - Fixed: the check simulates the written value and one bisection step past it, so a setup
        written 30 % large still captures one step past it and fails the check.
-     - ``tests/test_latch.py`` (a planted fall setup 30 % large is caught, the other four tables
+     - ``tests/procedures/test_latch.py`` (a planted fall setup 30 % large is caught, the other four tables
        pass); ``scaline check-constraints`` in ``make libs``
    * - V3
      - Corners that miss the kit median leave the plan with no row that names them.
@@ -228,8 +229,8 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - Fixed: every binding and every ``power_down_function`` is measured at each corner, the
        decks and the writer take the measured values, and a card's values are kept only for
        ``scaline rails``.
-     - ``tests/test_rails.py`` (a made-up run where VPWR moves A most binds A to VPWR);
-       ``tests/test_rails_sim.py``; ``scaline rails`` in CI
+     - ``tests/procedures/test_rails.py`` (a made-up run where VPWR moves A most binds A to VPWR);
+       ``tests/procedures/test_rails_sim.py``; ``scaline rails`` in CI
    * - B2
      - The truth table needs the bindings to drive its inputs, and a binding sweep needs a side
        state in which the input moves the output.
@@ -237,7 +238,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - The sweeps take their side states from the card's function and drive side inputs at 0 V or
        the highest rail, which needs no binding. An input that no state lets move an output stops
        the run, and the truth table checks the function afterwards.
-     - ``tests/test_rails.py`` (sweeps of a shifter and of the latch)
+     - ``tests/procedures/test_rails.py`` (sweeps of a shifter and of the latch)
    * - B3
      - A closed latch is bistable at DC, so a sweep of its enable can start on the level it opens
        to and never cross.
@@ -245,20 +246,20 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - The enable is swept while opening onto the other level, with the nodesets of the
        closed-latch leakage deck setting the stored level, and a sweep that never crosses is an
        error.
-     - ``tests/test_rails.py`` (latch sweeps); the latch's binding run in ``make libs``
+     - ``tests/procedures/test_rails.py`` (latch sweeps); the latch's binding run in ``make libs``
    * - B4
      - A power-down case that starts only from a low output passes ``lpflow_lsbuf_lh_isowell_4``
        with LOWLVPWR at 0 V, because X stays low, while X that was high stays at 1.80 V.
      - high
      - Every case runs from both earlier output levels.
-     - ``tests/test_rails_sim.py`` (held at 0 V and left open, both earlier levels)
+     - ``tests/procedures/test_rails_sim.py`` (held at 0 V and left open, both earlier levels)
    * - B5
      - A rail step whose output never switches fails its delay measurement, which stops the scan as
        an error instead of ending it.
      - medium
      - Each step reads the output at a fixed time (the input's crossing plus three times the
        equal-rail delay), which always exists, and the first step, at equal rails, must pass.
-     - ``tests/test_rails.py`` (step limits, scan shapes)
+     - ``tests/procedures/test_rails.py`` (step limits, scan shapes)
    * - B6
      - Each rail is raised by 10 % of its own voltage, so at the LH corner the input rail moves by
        0.14 V and VPWR by 0.18 V, and a pick by absolute shift favours VPWR.
@@ -267,7 +268,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        limit (in the build listed under Rails in ``doc/report.rst``, A of isowell_4 at the LH
        corner moves by 64 mV for LOWLVPWR and by 0 mV for VPWR).
        A rail at 0 V is raised by 10 % of the highest rail, since 10 % of 0 V moves nothing.
-     - ``tests/test_rails.py`` (raised rails); ``build/report/rails.txt``
+     - ``tests/test_pg.py`` (raised rails); ``build/report/rails.txt``
    * - B7
      - At ``ff_n40C_1v95`` a DC sweep of the latch needs dynamic gmin stepping at most points, and
        the nodesets that hold a stored level fight the new level once the latch opens: one sweep
@@ -278,7 +279,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - The latch is swept by slow ramps (10 us, one sweep step per largest time step) after a
        prelude that stores its level, with no nodesets. Its binding deck took 6.9 s at ff and 5.7 s
        at tt when run alone on two cores with the working tree that became commit 1001dc6.
-     - ``tests/test_rails_sim.py`` (the ramp's point of D against a DC sweep of the open latch,
+     - ``tests/procedures/test_rails_sim.py`` (the ramp's point of D against a DC sweep of the open latch,
        within one sweep step)
    * - B8
      - The delay window (1 ns plus 30 ps per fF after the ramp) was sized at tt, and at
@@ -288,7 +289,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - A delay deck whose output has not crossed a threshold runs again with the settling part
        of every window doubled, at most twice. Corners whose windows suffice give the same
        results as before.
-     - ``tests/test_worst.py`` (one retry, two at most, none for other errors); the
+     - ``tests/procedures/test_worst.py`` (one retry, two at most, none for other errors); the
        ``ss_n40C_1v35_in1v76`` extracted build
    * - P1
      - ``.ci/run`` ran ``scaline report`` with its failure ignored, so a report that cannot run
@@ -321,36 +322,38 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - A second simulation built from the characterisation decks repeats their faults, so a deck
        that halves every energy would pass its own check.
      - high
-     - ``scaline/check.py`` builds its decks from the written Liberty and the netlist alone: its
-       own input edges from the library's driver waveform, its own rail sources from
-       ``voltage_map`` and its own energy arithmetic.
-     - ``tests/test_check.py``; ``scaline check`` in ``.ci/run``
+     - ``scaline/checks/power.py`` builds its decks from the written Liberty and the netlist alone:
+       its own input edges from the library's driver waveform, its own rail sources from
+       ``voltage_map`` and its own energy arithmetic, in templates of its own
+       (``decks/check_leakage.sp`` and ``decks/check_energy.sp`` over ``library_header.sp``). Only
+       the template filler is shared with the characterisation.
+     - ``tests/checks/test_power.py``; ``scaline check`` in ``.ci/run``
    * - E3
      - A leakage or energy bound chosen after the judged run can be fitted to it.
      - medium
      - The rule (three times the largest spread of the class over the noise-floor settings) and
        the bounds are in ``doc/spec.rst`` with the noise-floor run that fixed them, and CI judges
        later builds against them.
-     - ``doc/spec.rst``; ``tests/test_check.py`` (bound rule)
+     - ``doc/spec.rst``; ``tests/checks/test_power.py`` (bound rule)
    * - E4
      - ``scaline check`` passed a library whose arcs had no ``internal_power`` tables, judging its
        leakage alone.
      - high
      - Every arc with a ``timing_sense`` must have both ``rise_power`` and ``fall_power``, and an
        output's ``internal_power`` group without ``related_pin`` is an error.
-     - ``tests/test_check.py`` (missing energy tables)
+     - ``tests/checks/test_power.py`` (missing energy tables)
    * - E5
      - A table with a row missing, or with its variables swapped, kept its middle entry and passed.
      - medium
      - The shape of every table and the variable order of its template are checked.
-     - ``tests/test_check.py`` (swapped variables)
+     - ``tests/checks/test_power.py`` (swapped variables)
    * - E6
      - The energy check read the output's level at the end of its window but never judged it, so
        a case whose output did not move could hide behind another side state.
      - medium
      - The output must end within 10 % of the level its edge goes to, and an energy that is not a
        number stops the check. The latch's prelude now follows the enable's opening edge.
-     - ``tests/test_check.py`` (the sample passes its own check)
+     - ``tests/checks/test_power.py`` (the sample passes its own check)
    * - E7
      - The isolation gates are powered down by VPWR only because X, high before, is left above
        10 % of the swing by a floating residual (0.39 V at tt, 0.19 V against 0.18 V when the same
@@ -358,7 +361,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - medium
      - An input left open keeps the level it had, so the function is taken at that level: a gate
        whose inputs float at A=1, SLEEP=0 must hold X high, and it cannot without VPWR.
-     - ``tests/test_rails_sim.py`` (open input taken at its earlier level)
+     - ``tests/procedures/test_rails_sim.py`` (open input taken at its earlier level)
    * - M1
      - The library holds no inverter. ABC's default script crashes on it, and plain ``map``
        returns netlists in which buffers stand in for the missing inverters (``one_in | sleep``
@@ -367,7 +370,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - high
      - The flow maps with ``+strash;map,-a,-p``, and the mapped netlist must be proven equivalent
        to the RTL with each cell's Liberty function, or the library fails.
-     - ``tests/test_yosys.py`` (plain ``map`` fails the proof)
+     - ``tests/checks/test_yosys.py`` (plain ``map`` fails the proof)
    * - M2
      - The CI sample had no clamp to 1, so no library that CI builds could map the isolation
        design.
@@ -383,7 +386,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - Paths are written without the polarity operator, which is informational only. Yosys reads
        every model without ``-specify``, with ``USE_POWER_PINS`` and as a blackbox, and any
        warning fails.
-     - ``tests/test_verilog.py`` (a ``+=>`` model fails the read)
+     - ``tests/checks/test_models.py`` (a ``+=>`` model fails the read)
    * - M4
      - signoff's liberty check asks every specify delay to lie within the range of the cell's
        tables in the configuration, but a model carries the plain typical equal-rail delays for
@@ -409,7 +412,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - low
      - That one warning text is accepted, and every other line fails. The latch's checks are to be
        compared through OpenSTA's ``read_sdf`` with the crossing design.
-     - ``tests/test_verilog.py`` (a garbled or unfinished testbench fails); pending
+     - ``tests/checks/test_models.py`` (a garbled or unfinished testbench fails); pending
        ``plan:view:crossing``
    * - M7
      - Every configuration named the models of the equal-rail plain library, so an extracted or
@@ -422,8 +425,9 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        the cells of that library only. Each configuration's ``verilog`` key names its own set, and
        the fourteen rows are gone. The Icarus check and the playback run on every set, an
        extracted set on the extracted netlist and a two-rail set at its own rails.
-     - ``tests/test_verilog.py`` (each configuration names its family's set, a two-rail set plays
-       back at its own rails, committed models name their library); signoff's liberty check of
+     - ``tests/views/test_verilog.py`` and ``tests/checks/test_models.py`` (each configuration names
+       its family's set, a two-rail set plays back at its own rails, committed models name their
+       library); signoff's liberty check of
        every configuration
    * - M8
      - The models ignored their rails: with ``USE_POWER_PINS`` and VPWR off, X still followed its
@@ -433,7 +437,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        or z, and the latch loses its level while powered down. Without ``USE_POWER_PINS`` nothing
        changes.
      - the power check of ``scaline icarus``; ``tests/faults/model_power_down_dropped.patch``
-       (``[[fault]]`` of ``ci_lpflow`` and ``lpflow``, and ``tests/test_verilog.py``)
+       (``[[fault]]`` of ``ci_lpflow`` and ``lpflow``, and ``tests/checks/test_models.py``)
    * - M9
      - Against the kit's models in Icarus with every rail good, each level shifter passed A = z
        through as z, the latch passed D = z through while open, and with SLEEP_B at x or z and D
@@ -442,7 +446,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - Every input goes through a ``buf``, so z reads as x, and a latch with an unknown enable
        goes to x where D differs from the stored level.
      - the x check of ``scaline icarus``; ``tests/faults/model_floating_input.patch`` and
-       ``model_latch_unknown_enable.patch`` (``[[fault]]`` entries and ``tests/test_verilog.py``)
+       ``model_latch_unknown_enable.patch`` (``[[fault]]`` entries and ``tests/checks/test_models.py``)
    * - M10
      - Yosys read the latch model's ``always @(notifier) stored <= 1'bx;`` as a driver of x, so a
        Yosys read of the model saw Q as the constant x.
@@ -452,7 +456,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        function and have no constant output.
      - the Yosys ``FUNCTIONAL`` read of ``scaline icarus``;
        ``tests/faults/model_notifier_functional.patch`` (``[[fault]]`` entries and
-       ``tests/test_verilog.py``); ``tests/test_behaviour.py`` (a wrong function and a constant
+       ``tests/checks/test_models.py``); ``tests/checks/test_behaviour.py`` (a wrong function and a constant
        output fail)
    * - M11
      - The documented load follows the median input capacitance of the set's library, and the
@@ -477,9 +481,9 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        it writes. ``build/report/limits.txt`` lists every change with both figures.
      - ``tests/test_limits.py`` (a table just past the limit and one just inside, the worst first
        in either order, garbled tables and simulations, off-grid reads in the last interval);
-       ``tests/test_worst.py`` (which tables are searched, the least load in either order);
-       ``tests/test_liberty_writer.py`` (a written limit just inside and just past, a garbled
-       table); ``tests/test_limits_sim.py`` (second simulation of tap_1's written limit)
+       ``tests/procedures/test_worst.py`` (which tables are searched, the least load in either order);
+       ``tests/views/test_liberty.py`` (a written limit just inside and just past, a garbled
+       table); ``tests/procedures/test_limits_sim.py`` (second simulation of tap_1's written limit)
    * - Q2
      - The input-pin capacitance and energy decks keep the window sized at tt and had no test that
        the output settled, so an integral over a window that closes early at ``ss_n40C_1v76`` would
@@ -488,9 +492,9 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - Each point of these decks reads every output one largest step before the window's end; an
        output more than 2 % of its swing from its final level runs the whole deck again with the
        settling part doubled, at most twice, and then stops the run with the deck's path.
-     - ``tests/test_worst.py`` (one step outside the band runs again, one step inside runs once,
+     - ``tests/procedures/test_worst.py`` (one step outside the band runs again, one step inside runs once,
        three runs then the deck's path, a quiet output judged at its held level, a garbled end
-       level); ``tests/test_pin_window_sim.py`` (ngspice: a window one doubling short runs again
+       level); ``tests/procedures/test_pin_window_sim.py`` (ngspice: a window one doubling short runs again
        and agrees within 1 %; one still short after two doublings stops)
    * - Q3
      - ``scaline --build DIR release`` ran our checks on DIR and signoff on ``build/``, since the
@@ -517,7 +521,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - The delay decks take the same settling test as the pin decks: the output read one largest
        step before each window's end must stand within 2 % of its swing of its final level, or the
        deck runs again with the settling part doubled, at most twice.
-     - ``tests/test_worst.py`` (a crossed output one step short of the band runs again, in either
+     - ``tests/procedures/test_worst.py`` (a crossed output one step short of the band runs again, in either
        direction; one that never settles stops with its deck); ``bench/settling.py`` and its run
        in ``bench/README.rst``; the full build in ``doc/report.rst``, where tap_1's rise_power at
        the largest load of three HL files was negative before
@@ -526,13 +530,13 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        table.
      - medium
      - A value that is not finite is an error that names the deck and the key.
-     - ``tests/test_worst.py`` (an end level of ``nan``, ``inf``, empty or text fails)
+     - ``tests/procedures/test_worst.py`` (an end level of ``nan``, ``inf``, empty or text fails)
    * - Q7
      - With ``TERM=dumb``, as in a clean-clone run of ``.ci/run`` at commit 2c84037 under ``env -i``,
        ABC hangs inside every Yosys mapping until the 120 s time-out, so three Yosys tests failed.
      - medium
      - The mapping runs Yosys with ``TERM=xterm`` where TERM is unset or dumb.
-     - ``tests/test_yosys.py`` (the isolation design maps with TERM unset and with TERM dumb)
+     - ``tests/checks/test_yosys.py`` (the isolation design maps with TERM unset and with TERM dumb)
    * - W1
      - dmp_ceff_two_pole reports zero wire delay when it runs after dmp_ceff_elmore in one OpenSTA
        session, because it reuses the cached reduction.
@@ -589,7 +593,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - medium
      - Where one slice has not settled or has not crossed a threshold, every slice of the pass runs
        again with the longer window, and each point goes back to its place in the pass.
-     - ``tests/test_worst.py`` (one late slice reruns all four; five points over three decks come
+     - ``tests/procedures/test_worst.py`` (one late slice reruns all four; five points over three decks come
        back in order)
    * - T3
      - With every file in one pool, a failure in one file left the others running for the rest of
@@ -623,7 +627,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - Every energy case of a cell in a library runs in one ngspice process that alters the
        waveforms and the load between cases. The figures of five libraries of the full build
        match the old runs within 6.2e-25 J, about 2e-9 of the bound.
-     - ``tests/test_check.py`` (every case once and in order with its own step and load, a missing
+     - ``tests/checks/test_power.py`` (every case once and in order with its own step and load, a missing
        case's result fails with the deck)
    * - T7
      - isobufsrc_8's points cost 180 ms against 40 ms for the small gates, about half of every
@@ -684,7 +688,7 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        difference that a reltol change from 1e-4 to 1e-5 made to that figure of that cell. A planted fault that swaps the
        drain and source areas of one finger of isobufsrc_8's extracted netlist is a ``[[fault]]``
        entry that it catches on delay and charge.
-     - ``.ci/run``; ``tests/test_mergecheck.py``; ``tests/test_merge.py``; the fault
+     - ``.ci/run``; ``tests/checks/test_merge.py``; ``tests/test_merge.py``; the fault
        ``merge_swapped_areas`` in ``signoff/ci_lpflow_extracted.toml``
    * - G5
      - ngspice's ``m=`` on the kit's BSIM4 devices is not exact for leakage at the femtoampere

@@ -225,7 +225,7 @@ The kit set its values for its own equal-rail corners. Our equal-rail rises at t
 0.6 % to 40 % past ``max_transition``. At the HL corners, where tap_1's VPWR is its lower rail,
 its rise runs 1.9 to 3 times past it, so its written limit falls to between a third and a half
 of the kit's. The second
-simulation of ``tests/test_limits_sim.py`` (the energy check's own deck) gives tap_1's rise at
+simulation of ``tests/procedures/test_limits_sim.py`` (the energy check's own deck) gives tap_1's rise at
 ``tt_025C_1v40_in1v80`` plain as 1.50684 ns at the written 0.062939 pF, against 1.50688 ns in
 the search and 1.508223 ns allowed, and 3.05551 ns at the kit's 0.128184 pF (its ``rise_slew`` run
 once on the committed sample at commit a98b565).
@@ -357,9 +357,9 @@ Both cells work at each end of the kit's ``input_voltage_range`` and ``output_vo
 Second opinions
 ---------------
 
-The isolation gate figures come from ``tests/test_second_opinion.py`` on inputiso0p_1 at
-``tt_025C_1v80``, and the level shifter figures from ``tests/test_second_opinion_shifters.py`` at
-``tt_025C_1v80_in1v40``, and the switching points from ``tests/test_rails_sim.py`` at the same
+The isolation gate figures come from ``tests/procedures/test_second_opinion.py`` on inputiso0p_1 at
+``tt_025C_1v80``, and the level shifter figures from ``tests/procedures/test_second_opinion_shifters.py`` at
+``tt_025C_1v80_in1v40``, and the switching points from ``tests/procedures/test_rails_sim.py`` at the same
 corner. Each second simulation is a hand-written deck that reads one rail's current, ramps A in a
 straight line, or sweeps A at a quarter of the binding run's step, with no part of the
 characteriser's decks.

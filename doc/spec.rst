@@ -8,7 +8,7 @@ Rails
 -----
 
 The pg data of every cell is measured at each corner that is characterised
-(``scaline/rails.py`` holds the same figures).
+(``scaline/pg.py`` holds the same figures).
 
 =====================================  ===================================================
 figure                                 limit
@@ -54,7 +54,7 @@ closed latch the function gives the level it held.
 Windows and output limits
 -------------------------
 
-``scaline/characterise.py`` and ``scaline/limits.py`` hold the same figures.
+``scaline/procedures/cell.py`` and ``scaline/limits.py`` hold the same figures.
 
 =====================================  ===================================================
 figure                                 limit
@@ -152,7 +152,8 @@ A on VPWR), and the time step for every energy. No class has a rule of its own.
 Verilog models and Yosys
 ------------------------
 
-``scaline/verilog.py``, ``scaline/behaviour.py`` and ``scaline/yosys.py`` hold the same figures.
+``scaline/views/verilog.py``, ``scaline/checks/models.py``, ``scaline/checks/behaviour.py`` and
+``scaline/checks/yosys.py`` hold the same figures.
 Each rule holds for every model set, and the entry is taken in the set's own library.
 
 =====================================  ===================================================

@@ -9,28 +9,28 @@ from . import plan
 
 
 def _errors():
-    from .behaviour import BehaviourError
     from .cards import CardError
-    from .characterise import CharacteriseError
-    from .check import CheckError
-    from .constraints import ConstraintError
+    from .checks.behaviour import BehaviourError
+    from .checks.merge import MergeCheckError
+    from .checks.power import CheckError
+    from .checks.yosys import YosysError
     from .grid import GridError
     from .grid_files import GridFileError
     from .kit import KitError
-    from .liberty import LibertyError
     from .limits import LimitError
     from .logic import LogicError
-    from .mergecheck import MergeCheckError
     from .netlist import NetlistError
     from .plan import PlanError
+    from .pg import RailsError
     from .pool import PoolError
-    from .rails import RailsError
+    from .procedures.cell import CharacteriseError
+    from .procedures.constraints import ConstraintError
     from .release import ReleaseError
     from .report import ReportError
     from .spice import SpiceError
     from .units import UnitError
-    from .verilog import VerilogError
-    from .yosys import YosysError
+    from .views.liberty import LibertyError
+    from .views.verilog import VerilogError
     return (BehaviourError, CardError, CharacteriseError, CheckError, ConstraintError, GridError, GridFileError,
             KitError, LibertyError, LimitError, LogicError, MergeCheckError, NetlistError, PlanError, PoolError,
             RailsError, ReleaseError, ReportError, SpiceError, UnitError, VerilogError, YosysError)
@@ -177,9 +177,9 @@ def full_name(cell):
 
 def write_views(arguments, flavour):
     """Every Liberty file of a flavour, and the Verilog model sets of that flavour whose library is built."""
-    from . import verilog
     from .kit import kit_root
-    from .liberty import write
+    from .views import verilog
+    from .views.liberty import write
     for path in write(arguments.build, arguments.cells_dir, flavour, stream=sys.stderr):
         print(path)
     for path in verilog.write_sets(arguments.build, kit_root(), flavour):
@@ -215,7 +215,7 @@ def dispatch(arguments):
         return refine_command(arguments)
     if arguments.command == "merge-check":
         from .kit import kit_root
-        from .mergecheck import run as merge_check
+        from .checks.merge import run as merge_check
         build = Path(arguments.build)
         text, misses = merge_check(build, arguments.cells_dir, kit_root(), merge_files(arguments), arguments.jobs,
                                    sys.stderr)
@@ -233,7 +233,7 @@ def dispatch(arguments):
         return 0
     if arguments.command in ("icarus", "playback"):
         from .kit import kit_root
-        from .verilog import check_models
+        from .checks.models import check_models
         build = Path(arguments.build)
         played = arguments.command == "playback"
         text, misses = check_models(build, kit_root(), arguments.cells_dir, getattr(arguments, "jobs", 1), played,
@@ -253,7 +253,7 @@ def dispatch(arguments):
         save(build, f"{arguments.config}.txt", text)
         return 0
     if arguments.command == "yosys":
-        from .yosys import run_all
+        from .checks.yosys import run_all
         build = Path(arguments.build)
         text, misses = run_all(build)
         save(build, "yosys.txt", text)
@@ -270,7 +270,7 @@ def dispatch(arguments):
         save(build, "rails.txt", text)
         return 0
     if arguments.command == "check":
-        from .check import check_all
+        from .checks.power import check_all
         from .kit import kit_root
         build = Path(arguments.build)
         text, misses = check_all(build, arguments.cells_dir, kit_root(), arguments.jobs, stream=sys.stderr)
@@ -281,14 +281,14 @@ def dispatch(arguments):
         from .release import run
         return 1 if run(Path(arguments.build), arguments.cells_dir, kit_root(), arguments.jobs) else 0
     if arguments.command == "noise-floor":
-        from .check import floor_report
+        from .checks.power import floor_report
         from .kit import kit_root
         build = Path(arguments.build)
         text = floor_report(build, arguments.corner, arguments.cells_dir, kit_root(), arguments.jobs)
         save(build, "noise_floor.txt", text)
         return 0
     if arguments.command == "check-constraints":
-        from .characterise import check_constraints
+        from .checks.constraints import check_constraints
         failed = check_constraints(Path(arguments.build), arguments.corner, arguments.flavour, arguments.cells_dir)
         return 1 if failed else 0
     if arguments.command == "pending":

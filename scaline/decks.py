@@ -1,13 +1,14 @@
-"""Deck fragments for one cell at one corner, filled into the templates in decks/."""
+"""The deck templates in decks/, and the values and repeated blocks that fill them for one cell at one corner."""
 
+import re
+from collections import ChainMap
 from pathlib import Path
-from string import Template
 
 import numpy as np
 
 from . import logic, units
 from .netlist import model_lines, net
-from .rails import SWEEP_STEP
+from .pg import SWEEP_STEP
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -35,13 +36,122 @@ OFF_SETTLE = 200e-9
 # operating points and DC sweeps, on the netlist whose devices are not merged
 DC_DECKS = ("binding", "truth", "leakage", "hold_leakage")
 
+# template markup
+FIELD = re.compile(r"\$\{(\w+)\}")
+BLOCK = re.compile(r"\*([{}]) (\w+)$")
+INCLUDE = re.compile(r"\*< (\w+)\.sp\b")
+
+
+class TemplateError(ValueError):
+    pass
+
+
+class Deck:
+    """A deck template. ${name} takes a value, the lines between "*{ name" and "*} name" are written once for
+    each entry of the list given as name, with the entry's values over the outer ones, and a line
+    "*< other.sp" reads in that template without its title line. ngspice's own $name and $&name pass through.
+    """
+
+    def __init__(self, name, text):
+        self.name = name
+        self.template = text
+
+    def lines(self):
+        lines = []
+        for line in self.template.splitlines(keepends=True):
+            include = INCLUDE.match(line)
+            lines += template(include[1]).lines()[1:] if include else [line]
+        return lines
+
+    def names(self):
+        """Every value and block that the template names, those of the templates it reads included."""
+        lines = self.lines()
+        found = {marker[2] for marker in map(BLOCK.match, lines) if marker}
+        return found | {name for line in lines for name in FIELD.findall(line)}
+
+    def tree(self):
+        stack = [("", [])]
+        for line in self.lines():
+            marker = BLOCK.match(line)
+            if marker and marker[1] == "{":
+                stack.append((marker[2], []))
+            elif marker:
+                name, items = stack.pop()
+                if name != marker[2]:
+                    raise TemplateError(f"{self.name}: block {marker[2]} ends inside {name or 'no block'}")
+                stack[-1][1].append((name, items))
+            else:
+                stack[-1][1].append(line)
+        if len(stack) > 1:
+            raise TemplateError(f"{self.name}: block {stack[-1][0]} has no end")
+        return stack[0][1]
+
+    def block(self, name):
+        """The lines of one block as a template of their own."""
+        lines = self.lines()
+        try:
+            start = lines.index(f"*{{ {name}\n")
+            stop = lines.index(f"*}} {name}\n", start)
+        except ValueError:
+            raise TemplateError(f"{self.name} has no block {name}") from None
+        return Deck(f"{self.name} block {name}", "".join(lines[start + 1:stop]))
+
+    def substitute(self, fields):
+        return "".join(self.fill(self.tree(), ChainMap(fields)))
+
+    def fill(self, items, scope):
+        unknown = [key for key, value in scope.maps[0].items() if isinstance(value, list) and key not in blocks(items)]
+        if unknown:
+            raise TemplateError(f"{self.name} has no block {unknown[0]} to repeat")
+        lines = []
+        for item in items:
+            if isinstance(item, str):
+                lines.append(FIELD.sub(lambda match: self.value(scope, match[1]), item))
+                continue
+            name, body = item
+            entries = scope.get(name)
+            if not isinstance(entries, list):
+                raise TemplateError(f"{self.name}: no entries for block {name}")
+            for entry in entries:
+                lines += self.fill(body, scope.new_child(entry))
+        return lines
+
+    def value(self, scope, name):
+        value = scope.get(name)
+        if value is None or isinstance(value, list):
+            raise TemplateError(f"{self.name}: no value for ${{{name}}}")
+        return str(value)
+
+
+def blocks(items):
+    names = set()
+    for item in items:
+        if isinstance(item, tuple):
+            names |= {item[0]} | blocks(item[1])
+    return names
+
 
 def template(name):
     path = DECKS / f"{name}.sp"
     text = path.read_text()
     if not text.startswith("* "):
         raise ValueError(f"{path} has no title line")
-    return Template(text)
+    return Deck(f"{name}.sp", text)
+
+
+def fill(name, fields):
+    """A template filled from values and block entries alone, as the second simulations' decks are."""
+    return template(name).substitute(fields)
+
+
+def library_header(title, root, corner, library, cell, netlist_path, ports, settings):
+    """The values of library_header.sp for a second simulation: every voltage and the temperature come from
+    the written library, and the cell from its netlist."""
+    return {"models": model_lines(root, corner["process"]), "temp": f"{library['temp']:g}",
+            "supply": [{"node": pin.lower(), "volts": f"{library['voltage_map'][voltage_name]:g}"}
+                       for pin, voltage_name in cell["pg"].items()],
+            "netlist": str(Path(netlist_path).resolve()), "ports": " ".join(port.lower() for port in ports),
+            "cell": title.split()[0], "gmin": f"{settings['gmin']:g}", "reltol": f"{settings['reltol']:g}"}
 
 
 def node(name):
@@ -65,7 +175,11 @@ def driver_times(header, slew):
 
 
 class Bench:
-    """One cell at one corner: its rails, drivers and loads, and the decks built from them."""
+    """One cell at one corner: its rails, drivers and loads, and the decks built from them.
+
+    Most methods give the values of a template and the entries of its blocks (one dict a line or group of
+    lines), and render() fills them in.
+    """
 
     def __init__(self, card, ports, netlist, corner, rails, header, root, dc_netlist=None):
         self.card = card
@@ -80,139 +194,116 @@ class Bench:
         self.root = root
         self.thresholds = header["attributes"]
 
-    # fixed parts
+    # header
 
     def models(self):
         return model_lines(self.root, self.corner["process"])
 
+    def rail_entry(self):
+        return {"values": " ".join(f"{name}={volts:g}" for name, volts in self.rails.items()),
+                "rail": [{"name": name, "node": node(name)} for name in self.rails]}
+
     def rail_lines(self):
-        lines = [".param " + " ".join(f"{name}={volts:g}" for name, volts in self.rails.items())]
-        for name in self.rails:
-            lines.append(f"{source(name)} {node(name)} 0 {{{name}}}")
-        return "\n".join(lines)
+        """The rails' .param line and sources, as every deck but the power-down one writes them."""
+        return template("header").block("rails").substitute(self.rail_entry()).removesuffix("\n")
 
     def level_lines(self):
-        lines = []
-        for pin in self.card.pins:
-            lines.append(f".param lo_{pin}={{{self.card.ground_of(pin)}}} hi_{pin}={{{self.card.rail_of(pin)}}}")
-            lines.append(f".csparam lo_{pin}={{lo_{pin}}}")
-            lines.append(f".csparam hi_{pin}={{hi_{pin}}}")
-        return lines
+        return [{"pin": pin, "ground": self.card.ground_of(pin), "power": self.card.rail_of(pin)}
+                for pin in self.card.pins]
 
     def dut(self):
-        return "xdut " + " ".join(node(port) for port in self.ports) + " " + self.card.name
+        return " ".join(node(port) for port in self.ports)
 
     def drivers(self, dc=False):
-        lines = self.level_lines()
-        for pin in self.card.inputs:
-            wave = "dc 0" if dc else "pwl(0 0 1 0)"
-            lines.append(f"{source(pin)}_n {node(pin)}_n 0 {wave}")
-            lines.append(f"b_{pin.lower()} {node(pin)}_drive 0 v=lo_{pin}+v({node(pin)}_n)*(hi_{pin}-lo_{pin})")
-            lines.append(f"{source(pin)}_in {node(pin)}_drive {node(pin)} 0")
-        return "\n".join(lines)
+        wave = "dc 0" if dc else "pwl(0 0 1 0)"
+        return [{"pin": pin, "node": node(pin), "wave": wave} for pin in self.card.inputs]
 
     def loads(self):
-        return "\n".join(f"c_{pin.lower()} {node(pin)} 0 1f" for pin in self.card.outputs)
+        return [{"node": node(pin)} for pin in self.card.outputs]
 
     def threshold_lines(self):
         attributes = self.thresholds
-        lines = []
+        entries = []
         for pin in self.card.pins:
-            swing = f"(hi_{pin}-lo_{pin})"
-            values = {
-                "mid_rise": attributes["input_threshold_pct_rise" if pin in self.card.inputs
-                                       else "output_threshold_pct_rise"],
-                "mid_fall": attributes["input_threshold_pct_fall" if pin in self.card.inputs
-                                       else "output_threshold_pct_fall"],
+            kind = "input" if pin in self.card.inputs else "output"
+            percents = {
+                "mid_rise": attributes[f"{kind}_threshold_pct_rise"],
+                "mid_fall": attributes[f"{kind}_threshold_pct_fall"],
                 "low_rise": attributes["slew_lower_threshold_pct_rise"],
                 "high_rise": attributes["slew_upper_threshold_pct_rise"],
                 "low_fall": attributes["slew_lower_threshold_pct_fall"],
                 "high_fall": attributes["slew_upper_threshold_pct_fall"],
             }
-            for key, percent in values.items():
-                lines.append(f".param {key}_{pin}={{lo_{pin}+{float(percent) / 100:g}*{swing}}}")
-                lines.append(f".csparam {key}_{pin}={{{key}_{pin}}}")
-        return "\n".join(lines)
+            entries.append({"pin": pin} | {key: f"{float(percent) / 100:g}" for key, percent in percents.items()})
+        return entries
 
     def render(self, name, body, arc="", **given):
-        """Fill a template; a field that the template does not name is never built."""
-        text = template(name)
+        """Fill a template with the deck's own values and blocks (the dict `body`, then `given`) over the
+        header's. A header value that the template does not name, or that the deck brings, is never built."""
+        deck = template(name)
+        own = dict(body or {}, **given)
         parts = {
             "cell": lambda: self.card.name, "corner": lambda: self.corner["name"], "arc": lambda: arc,
-            "models": self.models, "temp": lambda: f"{self.corner['temp']:g}", "rails": self.rail_lines,
+            "models": self.models, "temp": lambda: f"{self.corner['temp']:g}", "rails": lambda: [self.rail_entry()],
             "netlist": lambda: str((self.dc_netlist if name in DC_DECKS else self.netlist).resolve()),
-            "dut": self.dut, "loads": self.loads,
-            "drivers": lambda: self.drivers(dc=name in ("truth", "leakage", "hold_leakage")),
-            "nodesets": self.nodesets, "thresholds": self.threshold_lines, "body": lambda: body,
+            "ports": self.dut, "level": self.level_lines, "driver": lambda: self.drivers(dc=name in DC_DECKS),
+            "load": self.loads, "threshold": self.threshold_lines, "hold": self.nodesets,
         }
-        fields = {}
-        for key, make in parts.items():
-            if key in given:
-                fields[key] = given[key]
-            elif f"${key}" in text.template:
-                fields[key] = make()
-        return text.substitute(fields)
+        wanted = deck.names()
+        fields = {key: make() for key, make in parts.items() if key in wanted and key not in own}
+        return deck.substitute(fields | own)
 
     # static decks
 
+    @staticmethod
+    def bits(vector):
+        return [{"node": node(pin), "bit": int(bit)} for pin, bit in vector.items()]
+
     def truth(self, vectors):
-        lines = []
-        for index, vector in enumerate(vectors):
-            for pin, bit in vector.items():
-                lines.append(f"alter {source(pin)}_n dc = {int(bit)}")
-            lines.append("op")
-            # levels are judged against the rails that this deck applied
-            values = " ".join(f"{pin}=$&v({node(pin)}) lo_{pin}=$&lo_{pin} hi_{pin}=$&hi_{pin}"
-                              for pin in self.card.outputs)
-            lines.append(f'echo "scaline point={index} {values}"')
-            lines.append("destroy all")
-        return self.render("truth", "\n".join(lines))
+        # levels are judged against the rails that this deck applied
+        levels = " ".join(f"{pin}=$&v({node(pin)}) lo_{pin}=$&lo_{pin} hi_{pin}=$&hi_{pin}"
+                          for pin in self.card.outputs)
+        points = [{"index": index, "input": self.bits(vector)} for index, vector in enumerate(vectors)]
+        return self.render("truth", {"levels": levels, "point": points})
 
     def leakage(self, vectors):
-        lines = []
-        for index, vector in enumerate(vectors):
-            for pin, bit in vector.items():
-                lines.append(f"alter {source(pin)}_n dc = {int(bit)}")
-            lines += self.currents_at_operating_point(index)
-        return self.render("leakage", "\n".join(lines))
+        points = [self.currents_at_operating_point(index) | {"input": self.bits(vector)}
+                  for index, vector in enumerate(vectors)]
+        return self.render("leakage", {"point": points})
 
     def currents_at_operating_point(self, index):
-        currents = " ".join(f"i_{name}=$&i({source(name)})" for name in self.rails)
-        inputs = " ".join(f"i_{pin}=$&i({source(pin)}_in)" for pin in self.card.inputs)
-        outputs = " ".join(f"{pin}=$&v({node(pin)})" for pin in self.card.outputs)
-        return ["op", f'echo "scaline point={index} {currents} {inputs} {outputs}"', "destroy all"]
+        return {"index": index,
+                "rail_currents": " ".join(f"i_{name}=$&i({source(name)})" for name in self.rails),
+                "input_currents": " ".join(f"i_{pin}=$&i({source(pin)}_in)" for pin in self.card.inputs),
+                "output_levels": " ".join(f"{pin}=$&v({node(pin)})" for pin in self.card.outputs)}
 
     def nodesets(self, rail=None):
-        """Nodesets that steer a closed latch to the level given by the hold_IQ parameter."""
+        """Nodesets that steer a closed latch to the level given by the hold_IQ parameter; none otherwise."""
         if not self.card.latch:
-            return ""
-        storage = self.card.latch["storage"]
-        rail = rail or self.card.rail_of(self.card.outputs[0])
-        lines = [".param hold_IQ=0"]
+            return []
         text = self.netlist.read_text()
-        for name, variable in storage.items():
-            level = "hold_IQ" if variable == self.card.latch["state"] else "(1-hold_IQ)"
-            lines.append(f".nodeset v(xdut.{net(text, name, self.netlist)})={{{level}*{rail}}}")
-        return "\n".join(lines)
+        nodesets = [{"net": net(text, name, self.netlist),
+                     "level": "hold_IQ" if variable == self.card.latch["state"] else "(1-hold_IQ)"}
+                    for name, variable in self.card.latch["storage"].items()]
+        return [{"rail": rail or self.card.rail_of(self.card.outputs[0]), "nodeset": nodesets}]
 
     def hold_leakage(self, states):
         """One closed-latch state a point: (data level, stored level), each an operating point.
 
         A closed latch is bistable, so nodesets on its storage nodes steer the solver to the stored level.
         They only guide the first iterations, and the caller checks the level that the output settled at.
+        The reset after alterparam brings the parameter in and undoes every alter, so the inputs follow it.
         """
         enable, data = self.card.latch["enable"], self.card.latch["data_in"]
-        lines = []
+        points = []
         for index, (target, stored) in enumerate(states):
-            # reset brings the parameters in and undoes every alter, so the inputs follow it
-            lines += [f"alterparam hold_IQ={int(stored)}", "reset"]
+            levels = {}
             for pin in self.card.inputs:
-                level = target if pin == data else 0 if pin == enable else None
-                if level is None:
+                levels[pin] = target if pin == data else 0 if pin == enable else None
+                if levels[pin] is None:
                     raise ValueError(f"{self.card.name}: only a latch with one enable and one data input is built")
-                lines.append(f"alter {source(pin)}_n dc = {int(level)}")
-            lines += self.currents_at_operating_point(index)
-        return self.render("hold_leakage", "\n".join(lines))
+            points.append(self.currents_at_operating_point(index) | {"stored": int(stored), "input": self.bits(levels)})
+        return self.render("hold_leakage", {"point": points})
 
     # transients
 
@@ -261,34 +352,29 @@ class Bench:
         return points
 
     def stimulus(self, pin, slew, rising, state, loads, stored=None):
-        """Alter lines for one transient: pin switches, the other inputs hold state, outputs see loads.
+        """The alters of one transient: pin switches (wave), the other inputs hold state (side), outputs see
+        loads (output_load).
 
-        With `stored`, a latch is first left holding that level and the edge comes PRELUDE later.
+        With `stored`, a latch is first left holding that level and the edge comes PRELUDE later, so each
+        side input follows its prelude instead (side_prelude).
         """
-        lines = []
+        loads = [{"node": node(output), "farads": f"{farads:.6g}"} for output, farads in loads.items()]
+        fields = {"side": [], "side_prelude": [], "output_load": loads}
         if stored is None:
-            edge = self.edge(slew, rising)
-            lines.append(f"alter @{source(pin)}_n[pwl] = {self.pwl(edge)}")
-            for other, bit in state.items():
-                lines.append(f"alter @{source(other)}_n[pwl] = [ 0 {int(bit)} 1 {int(bit)} ]")
+            fields["wave"] = self.pwl(self.edge(slew, rising))
+            fields["side"] = self.bits(state)
         else:
             start = dict(state, **{pin: int(not rising)})
             prelude = self.prelude(start, stored)
-            edge = self.edge(slew, rising, start=PRELUDE + LEAD)
-            lines.append(f"alter @{source(pin)}_n[pwl] = {self.pwl(prelude[pin] + edge)}")
-            for other in state:
-                lines.append(f"alter @{source(other)}_n[pwl] = {self.pwl(prelude[other])}")
-        for output, farads in loads.items():
-            lines.append(f"alter c_{output.lower()} = {farads:.6g}")
-        return lines
+            fields["wave"] = self.pwl(prelude[pin] + self.edge(slew, rising, start=PRELUDE + LEAD))
+            fields["side_prelude"] = [{"node": node(other), "wave": self.pwl(prelude[other])} for other in state]
+        return fields
 
     def charge_lines(self, stop, start=0.0):
-        names = []
-        lines = []
-        for name in self.rails:
-            lines.append(f"meas tran q_{name} integ i({source(name)}) from={start:.6g} to={stop:.6g}")
-            names.append(f"q_{name}=$&q_{name}")
-        return lines, names
+        """The charge block, one integral a rail, and the names that the point's echo prints."""
+        entries = [{"name": name, "node": node(name), "start": f"{start:.6g}", "stop": f"{stop:.6g}"}
+                   for name in self.rails]
+        return entries, " ".join(f"q_{name}=$&q_{name}" for name in self.rails)
 
     @staticmethod
     def after(offset):
@@ -299,116 +385,97 @@ class Bench:
         """One arc, edge and side state over (slew, load) points, all in one ngspice process; each point
         also reads the output one largest time step before its window's end."""
         pin, output = arc["related_pin"], arc["output"]
-        edge_in = "rise" if input_rising else "fall"
         edge_out = "rise" if output_rising else "fall"
+        first, second = ("low", "high") if output_rising else ("high", "low")
         cap = units.capacitance_scale(self.header)
-        lines = []
+        entries = []
         for index, (slew, load) in enumerate(points):
             load_farads = load * cap
             stop, step, offset = self.window(slew, load_farads, stored, scale)
-            skip = self.after(offset)
-            lines += self.stimulus(pin, slew, input_rising, state, {output: load_farads}, stored)
-            lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
-            lines.append(f"meas tran delay trig v({node(pin)}) val=$&mid_{edge_in}_{pin} {edge_in}=1{skip} "
-                         f"targ v({node(output)}) val=$&mid_{edge_out}_{output} {edge_out}=1{skip}")
-            first, second = ("low", "high") if output_rising else ("high", "low")
-            lines.append(f"meas tran t_first when v({node(output)})=$&{first}_{edge_out}_{output} "
-                         f"{edge_out}=1{skip}")
-            lines.append(f"meas tran t_second when v({node(output)})=$&{second}_{edge_out}_{output} "
-                         f"{edge_out}=1{skip}")
-            charges, names = self.charge_lines(stop, offset)
+            charges, charge_names = self.charge_lines(stop, offset)
             ends, end_names = self.end_levels(stop, step, [output])
-            lines += charges + ends
-            lines.append(f'echo "scaline point={index} delay=$&delay t_first=$&t_first '
-                         f't_second=$&t_second window={stop - offset:.6g} {" ".join(names + end_names)}"')
-            lines.append("destroy all")
-        name = f"{pin}->{output} {edge_out} {self._state_text(state)}"
-        return self.render("delay", "\n".join(lines), arc=name)
+            entries.append(self.stimulus(pin, slew, input_rising, state, {output: load_farads}, stored) | {
+                "index": index, "step": f"{step:.6g}", "stop": f"{stop:.6g}", "td": self.after(offset),
+                "charge": charges, "end": ends, "window": f"{stop - offset:.6g}", "charges": charge_names,
+                "ends": end_names})
+        fields = {"pin": pin, "pin_node": node(pin), "output": output, "output_node": node(output),
+                  "edge_in": "rise" if input_rising else "fall", "edge_out": edge_out, "first": first,
+                  "second": second, "point": entries}
+        return self.render("delay", fields, arc=f"{pin}->{output} {edge_out} {self._state_text(state)}")
 
     def end_levels(self, stop, step, outputs=None):
-        """A FIND of each output's level one largest step before the window's end (a FIND at the end itself
-        can fall just outside the run), and the names that the point's echo prints: that level and the
-        output's rail levels as the deck applied them."""
-        lines, names = [], []
+        """The end block: a FIND of each output's level one largest step before the window's end (a FIND at
+        the end itself can fall just outside the run), and the names that the point's echo prints: that level
+        and the output's rail levels as the deck applied them."""
+        entries, names = [], []
         for output in outputs or self.card.outputs:
-            lines.append(f"meas tran end_{output} find v({node(output)}) at={stop - step:.6g}")
+            entries.append({"output": output, "node": node(output), "at": f"{stop - step:.6g}"})
             names += [f"end_{output}=$&end_{output}", f"lo_{output}=$&lo_{output}", f"hi_{output}=$&hi_{output}"]
-        return lines, names
+        return entries, " ".join(names)
 
     def capacitance(self, pin, state, slew, loads, edges=(True, False), stored=None, scale=1):
         """Input charge of both edges, with every output's level at the window's end for the settling test."""
         cap = units.capacitance_scale(self.header)
-        lines = []
+        farads = {output: load * cap for output, load in loads.items()}
+        entries = []
         for index, rising in enumerate(edges):
-            farads = {output: load * cap for output, load in loads.items()}
             stop, step, offset = self.window(slew, max(farads.values(), default=0.0), stored, scale)
-            lines += self.stimulus(pin, slew, rising, state, farads, stored)
-            lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
-            lines.append(f"meas tran q_in integ i({source(pin)}_in) from={offset:.6g} to={stop:.6g}")
-            ends, names = self.end_levels(stop, step)
-            lines += ends
-            lines.append(f'echo "scaline point={index} q_in=$&q_in {" ".join(names)}"')
-            lines.append("destroy all")
-        return self.render("capacitance", "\n".join(lines), arc=f"{pin} {self._state_text(state)}")
+            ends, end_names = self.end_levels(stop, step)
+            entries.append(self.stimulus(pin, slew, rising, state, farads, stored) | {
+                "index": index, "step": f"{step:.6g}", "stop": f"{stop:.6g}", "start": f"{offset:.6g}",
+                "end": ends, "ends": end_names})
+        return self.render("capacitance", {"pin_node": node(pin), "point": entries},
+                           arc=f"{pin} {self._state_text(state)}")
 
     def energy(self, pin, state, slews, loads, stored=None, scale=1):
         """Every rail's charge for both edges at each slew, with every output's level at the window's end."""
         cap = units.capacitance_scale(self.header)
         farads = {output: load * cap for output, load in loads.items()}
-        lines = []
-        index = 0
+        entries = []
         for slew in slews:
             for rising in (True, False):
                 stop, step, offset = self.window(slew, max(farads.values(), default=0.0), stored, scale)
-                lines += self.stimulus(pin, slew, rising, state, farads, stored)
-                lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
-                charges, names = self.charge_lines(stop, offset)
+                charges, charge_names = self.charge_lines(stop, offset)
                 ends, end_names = self.end_levels(stop, step)
-                lines += charges + ends
-                lines.append(f'echo "scaline point={index} window={stop - offset:.6g} '
-                             f'{" ".join(names + end_names)}"')
-                lines.append("destroy all")
-                index += 1
-        return self.render("energy", "\n".join(lines), arc=f"{pin} {self._state_text(state)}")
+                entries.append(self.stimulus(pin, slew, rising, state, farads, stored) | {
+                    "index": len(entries), "step": f"{step:.6g}", "stop": f"{stop:.6g}", "charge": charges,
+                    "end": ends, "window": f"{stop - offset:.6g}", "charges": charge_names, "ends": end_names})
+        return self.render("energy", {"pin_node": node(pin), "point": entries}, arc=f"{pin} {self._state_text(state)}")
 
     def sequence(self, runs, step_time):
         """Input vectors held for step_time each, one run per point; every output is read at each step's end."""
-        lines = []
+        entries = []
         for index, steps in enumerate(runs):
+            inputs = []
             for pin in self.card.inputs:
                 points = [(0.0, float(steps[0][pin]))]
                 for number, (before, after) in enumerate(zip(steps, steps[1:]), start=1):
                     if after[pin] != before[pin]:
                         at = number * step_time
                         points += [(at, float(before[pin])), (at + PRELUDE_EDGE, float(after[pin]))]
-                lines.append(f"alter @{source(pin)}_n[pwl] = {self.pwl(points)}")
-            stop = len(steps) * step_time
-            lines.append(f"tran {step_time / STEPS:.6g} {stop:.6g} 0 {step_time / STEPS:.6g}")
-            names = []
+                inputs.append({"node": node(pin), "wave": self.pwl(points)})
+            readings, names = [], []
             for number in range(len(steps)):
+                # read just before the next step's edges, with the extremes over the step for glitches
                 end = (number + 1) * step_time - 2 * PRELUDE_EDGE
-                for pin in self.card.outputs:
-                    # read just before the next step's edges, with the extremes over the step for glitches
-                    lines.append(f"meas tran {pin.lower()}_{number} find v({node(pin)}) at={end:.6g}")
-                    names.append(f"{pin}_{number}=$&{pin.lower()}_{number}")
-                    for extreme in ("min", "max"):
-                        lines.append(f"meas tran {pin.lower()}_{extreme}_{number} {extreme} v({node(pin)}) "
-                                     f"from={number * step_time:.6g} to={end:.6g}")
-                        names.append(f"{pin}_{extreme}_{number}=$&{pin.lower()}_{extreme}_{number}")
-            levels = " ".join(f"lo_{pin}=$&lo_{pin} hi_{pin}=$&hi_{pin}" for pin in self.card.outputs)
-            lines.append(f'echo "scaline point={index} {" ".join(names)} {levels}"')
-            lines.append("destroy all")
-        return self.render("sequence", "\n".join(lines))
+                readings.append({"number": number, "start": f"{number * step_time:.6g}", "end": f"{end:.6g}"})
+                names += [f"{pin}{kind}_{number}=$&{pin.lower()}{kind}_{number}"
+                          for pin in self.card.outputs for kind in ("", "_min", "_max")]
+            entries.append({"index": index, "input": inputs, "stop": f"{len(steps) * step_time:.6g}",
+                            "reading": readings, "names": " ".join(names)})
+        levels = " ".join(f"lo_{pin}=$&lo_{pin} hi_{pin}=$&hi_{pin}" for pin in self.card.outputs)
+        return self.render("sequence", {"step": f"{step_time / STEPS:.6g}", "output": self.loads(), "levels": levels,
+                                        "point": entries})
 
     # rails
 
     def direct_drivers(self):
-        return "\n".join(f"{source(pin)}_in {node(pin)} 0 dc 0" for pin in self.card.inputs)
+        return [{"node": node(pin), "wave": "dc 0"} for pin in self.card.inputs]
 
     @staticmethod
     def setting_lines(volts):
-        """Every rail parameter set anew; reset brings them in and undoes earlier alters."""
-        return [f"alterparam {name}={value:.6g}" for name, value in volts.items()] + ["reset"]
+        """Every rail parameter set anew; the reset after them brings them in and undoes earlier alters."""
+        return [{"name": name, "volts": f"{value:.6g}"} for name, value in volts.items()]
 
     def binding(self, settings, sweeps, top, high):
         """A sweep of each input at each rail setting, one point each, in one process.
@@ -418,21 +485,15 @@ class Bench:
         """
         if self.card.latch:
             return self.binding_ramps(settings, sweeps, top, high)
-        lines = []
-        index = 0
+        entries = []
         for volts in settings:
             for pin, output, state, rising, stored in sweeps:
-                lines += self.setting_lines(volts)
-                for other, bit in state.items():
-                    lines.append(f"alter {source(other)}_in dc = {bit * high:.6g}")
                 start, stop, step = (0.0, top, SWEEP_STEP) if rising else (top, 0.0, -SWEEP_STEP)
-                out = f"v({node(output)})"
-                lines += [f"dc {source(pin)}_in {start:.6g} {stop:.6g} {step:g}",
-                          f"let count = length({out})", f"let first = {out}[0]", f"let last = {out}[count-1]",
-                          "let mid = (first+last)/2", f"meas dc cross when {out}=$&mid cross=1",
-                          f'echo "scaline point={index} cross=$&cross first=$&first last=$&last"', "destroy all"]
-                index += 1
-        return self.render("binding", "\n".join(lines), drivers=self.direct_drivers(), nodesets="")
+                side = [{"node": node(other), "volts": f"{bit * high:.6g}"} for other, bit in state.items()]
+                entries.append({"index": len(entries), "setting": self.setting_lines(volts), "side": side,
+                                "swept": node(pin), "output": node(output), "start": f"{start:.6g}",
+                                "stop": f"{stop:.6g}", "step": f"{step:g}"})
+        return self.render("binding", {"driver": self.direct_drivers(), "sweep": entries, "ramp": []})
 
     def binding_ramps(self, settings, sweeps, top, high):
         """The binding sweeps of a latch as slow ramps after a prelude that stores its level.
@@ -443,13 +504,14 @@ class Bench:
         enable, data = self.card.latch["enable"], self.card.latch["data_in"]
         ramp_start = RAMP_PRELUDE
         stop = ramp_start + RAMP_TIME
-        lines = []
-        index = 0
+        step = RAMP_TIME * SWEEP_STEP / top
+        entries = []
         for volts in settings:
             for pin, output, state, rising, stored in sweeps:
-                lines += self.setting_lines(volts)
                 low, high_level = (0.0, top) if rising else (top, 0.0)
                 ramp = [(0.0, low), (ramp_start, low), (stop, high_level)]
+                held = []
+                side = [{"node": node(other), "volts": f"{bit * high:.6g}"} for other, bit in state.items()]
                 if stored is not None and pin == enable:
                     # open with the data at the stored level, close, then move the data
                     opened = top if rising else 0.0
@@ -457,36 +519,23 @@ class Bench:
                             (ramp_start, low), (stop, high_level)]
                     level = state[data] * high
                     begin = stored * high
-                    lines.append(f"alter @{source(data)}_in[pwl] = {self.pwl([(0.0, begin), (RAMP_PRELUDE / 2, begin), (RAMP_PRELUDE / 2 + PRELUDE_EDGE, level)], 1.0)}")
-                else:
-                    for other, bit in state.items():
-                        lines.append(f"alter @{source(other)}_in[pwl] = [ 0 {bit * high:.6g} 1 {bit * high:.6g} ]")
-                lines.append(f"alter @{source(pin)}_in[pwl] = {self.pwl(ramp, 1.0)}")
-                out = f"v({node(output)})"
-                step = RAMP_TIME * SWEEP_STEP / top
-                lines += [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-                          f"meas tran first find {out} at={ramp_start:.6g}",
-                          f"meas tran last find {out} at={stop - step:.6g}",
-                          "let mid = (first+last)/2",
-                          f"meas tran moved when {out}=$&mid cross=1 from={ramp_start:.6g}",
-                          f"meas tran cross find v({node(pin)}) at=$&moved",
-                          f'echo "scaline point={index} cross=$&cross first=$&first last=$&last"', "destroy all"]
-                index += 1
-        drivers = "\n".join(f"{source(pin)}_in {node(pin)} 0 pwl(0 0 1 0)" for pin in self.card.inputs)
-        return self.render("binding", "\n".join(lines), drivers=drivers, nodesets="")
+                    wave = [(0.0, begin), (RAMP_PRELUDE / 2, begin), (RAMP_PRELUDE / 2 + PRELUDE_EDGE, level)]
+                    held = [{"node": node(data), "wave": self.pwl(wave, 1.0)}]
+                    side = []
+                entries.append({"index": len(entries), "setting": self.setting_lines(volts), "stored": held,
+                                "side": side, "swept": node(pin), "output": node(output),
+                                "wave": self.pwl(ramp, 1.0)})
+        drivers = [dict(entry, wave="pwl(0 0 1 0)") for entry in self.direct_drivers()]
+        return self.render("binding", {"driver": drivers, "step": f"{step:.6g}", "stop": f"{stop:.6g}",
+                                       "ramp_start": f"{ramp_start:.6g}", "ramp_end": f"{stop - step:.6g}",
+                                       "sweep": [], "ramp": entries})
 
     def switched_drivers(self):
         """Each input from a source through a switch, so that it can be held or left open."""
-        lines = []
-        for pin in self.card.inputs:
-            lines += [f"{source(pin)}_src {node(pin)}_src 0 pwl(0 0 1 0)",
-                      f"{source(pin)}_ctl {node(pin)}_ctl 0 pwl(0 1 1 1)",
-                      f"s_{pin.lower()} {node(pin)}_src {node(pin)} {node(pin)}_ctl 0 scaline_open"]
-        return "\n".join(lines)
+        return [{"node": node(pin)} for pin in self.card.inputs]
 
     def pwl_rails(self):
-        return "\n".join(f"{source(name)} {node(name)} 0 pwl(0 {volts:g} 1 {volts:g})"
-                         for name, volts in self.rails.items())
+        return [{"node": node(name), "volts": f"{volts:g}"} for name, volts in self.rails.items()]
 
     def power_down(self, cases):
         """One transient a case, read OFF_SETTLE after its rail reached 0 V.
@@ -495,13 +544,15 @@ class Bench:
         whose related rail is the one taken down.
         """
         stop = OFF_AT + OFF_RAMP + OFF_SETTLE
-        lines = []
+        entries = []
         for index, case in enumerate(cases):
+            supplies = []
             for name, volts in self.rails.items():
                 points = [(0.0, volts)]
                 if name == case["rail"]:
                     points += [(OFF_AT, volts), (OFF_AT + OFF_RAMP, 0.0)]
-                lines.append(f"alter @{source(name)}[pwl] = {self.pwl(points)}")
+                supplies.append({"node": node(name), "wave": self.pwl(points)})
+            inputs = []
             for pin in self.card.inputs:
                 high = self.rails[self.card.rail_of(pin)]
                 before, after = case["earlier"][pin] * high, case["final"][pin] * high
@@ -513,15 +564,13 @@ class Bench:
                     points += [(OFF_AT, before), (OFF_AT + OFF_RAMP, 0.0)]
                 elif after != before:
                     points += [(OFF_AT, before), (OFF_AT + PRELUDE_EDGE, after)]
-                lines.append(f"alter @{source(pin)}_src[pwl] = {self.pwl(points)}")
-                lines.append(f"alter @{source(pin)}_ctl[pwl] = {self.pwl(control)}")
-            lines.append(f"tran {OFF_RAMP / 10:.6g} {stop + OFF_RAMP:.6g} 0 {OFF_RAMP:.6g}")
-            names = []
-            for output in self.card.outputs:
-                lines.append(f"meas tran {output.lower()}_end find v({node(output)}) at={stop:.6g}")
-                names.append(f"{output}=$&{output.lower()}_end")
-            lines += [f'echo "scaline point={index} {" ".join(names)}"', "destroy all"]
-        return self.render("power_down", "\n".join(lines), rails=self.pwl_rails(), drivers=self.switched_drivers())
+                inputs.append({"node": node(pin), "wave": self.pwl(points), "control": self.pwl(control)})
+            entries.append({"index": index, "supply": supplies, "input": inputs})
+        levels = " ".join(f"{output}=$&{output.lower()}_end" for output in self.card.outputs)
+        return self.render("power_down", {
+            "rail": self.pwl_rails(), "driver": self.switched_drivers(), "step": f"{OFF_RAMP / 10:.6g}",
+            "stop": f"{stop + OFF_RAMP:.6g}", "max_step": f"{OFF_RAMP:.6g}", "read": f"{stop:.6g}",
+            "output": self.loads(), "levels": levels, "point": entries})
 
     def rail_scan(self, arc, state, steps, slew, load, bounds):
         """One point a rail setting: every output at every input vector (DC), then after each edge of the arc's
@@ -533,29 +582,21 @@ class Bench:
         stop = max(stop, LEAD + times[-1] - times[0] + max(bounds.values()) + SETTLE)
         step = stop / STEPS
         vectors = logic.vectors(self.card.inputs)
-        lines = []
-        for index, volts in enumerate(steps):
-            lines += self.setting_lines(volts)
-            names = []
-            for number, vector in enumerate(vectors):
-                for other, bit in vector.items():
-                    lines.append(f"alter @{source(other)}_n[pwl] = [ 0 {int(bit)} 1 {int(bit)} ]")
-                lines.append("op")
-                for each in self.card.outputs:
-                    lines.append(f'set {each.lower()}_{number} = "$&v({node(each)})"')
-                    names.append(f"{each}_{number}=${each.lower()}_{number}")
-            for rising in (True, False):
-                edge = "rise" if rising else "fall"
-                lines += self.stimulus(pin, slew, rising, state, {output: load_farads})
-                lines += [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-                          f"meas tran t_in when v({node(pin)})=$&mid_{edge}_{pin} {edge}=1",
-                          f"let bound = t_in + {bounds[edge]:.6g}",
-                          f"meas tran late find v({node(output)}) at=$&bound",
-                          f'set late_{edge} = "$&late"']
-                names.append(f"late_{edge}=$late_{edge}")
-            levels = " ".join(f"lo_{each}=$&lo_{each} hi_{each}=$&hi_{each}" for each in self.card.outputs)
-            lines += [f'echo "scaline point={index} {" ".join(names)} {levels}"', "destroy all"]
-        return self.render("rail_scan", "\n".join(lines), arc=f"{pin}->{output}")
+        readings = " ".join(f"{each}_{number}=${each.lower()}_{number}"
+                            for number in range(len(vectors)) for each in self.card.outputs)
+        transients = []
+        for rising in (True, False):
+            edge = "rise" if rising else "fall"
+            transients.append(self.stimulus(pin, slew, rising, state, {output: load_farads})
+                              | {"edge": edge, "bound": f"{bounds[edge]:.6g}"})
+        levels = " ".join(f"lo_{each}=$&lo_{each} hi_{each}=$&hi_{each}" for each in self.card.outputs)
+        return self.render("rail_scan", {
+            "pin": pin, "pin_node": node(pin), "output_node": node(output), "step": f"{step:.6g}",
+            "stop": f"{stop:.6g}", "readings": readings, "levels": levels, "output": self.loads(),
+            "vector": [{"number": number, "input": self.bits(vector)} for number, vector in enumerate(vectors)],
+            "transient": transients,
+            "point": [{"index": index, "setting": self.setting_lines(volts)} for index, volts in enumerate(steps)],
+        }, arc=f"{pin}->{output}")
 
     @staticmethod
     def _state_text(state):

@@ -6,8 +6,13 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import check, kit, logic, netlist, pending, plan, spice, verilog, yosys
+from . import kit, logic, netlist, pending, plan, spice
 from .cards import CardError
+from .checks import models, power, yosys
+from .checks.constraints import check_constraints
+from .procedures.cell import CharacteriseError
+from .procedures.constraints import ConstraintError
+from .views.verilog import VerilogError
 
 CONFIGS = ["lpflow", "lpflow_extracted", "lpflow_lh", "lpflow_lh_extracted", "lpflow_hl", "lpflow_hl_extracted"]
 
@@ -42,7 +47,7 @@ def latch_libraries(build):
     import json
 
     found = []
-    for path, corner, flavour in check.libraries(build):
+    for path, corner, flavour in power.libraries(build):
         measure = Path(build) / "measure" / corner / flavour
         if any(json.loads(item.read_text()).get("constraints") for item in sorted(measure.glob("*.json"))):
             found.append((corner, flavour))
@@ -51,9 +56,6 @@ def latch_libraries(build):
 
 def run(build, cells_dir, root, workers, configs=CONFIGS, pending_path=None, stream=sys.stdout):
     """Run every step whatever the others gave; returns the failures, one line each."""
-    from .characterise import CharacteriseError, check_constraints
-    from .constraints import ConstraintError
-
     build = Path(build)
     failures = []
 
@@ -70,10 +72,10 @@ def run(build, cells_dir, root, workers, configs=CONFIGS, pending_path=None, str
 
     say("own check of leakage and energy")
     try:
-        text, misses = check.check_all(build, cells_dir, root, workers)
+        text, misses = power.check_all(build, cells_dir, root, workers)
         say(text)
         failures += [f"scaline check: {row['what']} misses its bound" for row in misses]
-    except check.CheckError as error:
+    except power.CheckError as error:
         failures.append(f"scaline check: {error}")
 
     say("own check of the latch constraints")
@@ -82,15 +84,15 @@ def run(build, cells_dir, root, workers, configs=CONFIGS, pending_path=None, str
             failed = check_constraints(build, corner, flavour, cells_dir, root, stream)
             failures += [f"check-constraints {corner} {flavour}: {row['cell']} {row['timing_type']} {row['table']} "
                          f"{row['verdict']}" for row in failed]
-    except (check.CheckError, CharacteriseError, ConstraintError) as error:
+    except (power.CheckError, CharacteriseError, ConstraintError) as error:
         failures.append(f"check-constraints: {error}")
 
     say("own check of the Verilog models")
     try:
-        text, misses = verilog.check_models(build, root, cells_dir, workers, True, stream)
+        text, misses = models.check_models(build, root, cells_dir, workers, True, stream)
         say(text)
         failures += [f"scaline playback: {miss}" for miss in misses]
-    except (verilog.VerilogError, spice.SpiceError, check.CheckError, kit.KitError, logic.LogicError,
+    except (VerilogError, spice.SpiceError, power.CheckError, kit.KitError, logic.LogicError,
             netlist.NetlistError, CardError) as error:
         failures.append(f"scaline playback: {error}")
 

@@ -7,7 +7,7 @@ import re
 from pathlib import Path
 
 from . import grid, plan, spice, units
-from .characterise import CellRun, end_keys, short, state_key, unsettled
+from .procedures.cell import CellRun, end_keys, short, state_key, unsettled
 
 CANDIDATES = grid.CELL_POINTS
 NAMES = ("delay", "slew")
@@ -39,7 +39,7 @@ def candidate_name(share):
 # decks of one table
 
 def input_edges(entry):
-    """The input edges that move the output of a table, as CellRun.edges gives them."""
+    """The input edges that move the output of a table, as delay.edges gives them."""
     output_rising = entry["edge"] == "rise"
     if entry["timing_type"] in ("rising_edge", "falling_edge"):
         return [entry["timing_type"] == "rising_edge"]
@@ -65,7 +65,7 @@ def truth_table(result):
 def deck_names(result, entry):
     """Run folder stem and input edge of every deck that simulate_points runs for a table.
 
-    This follows CellRun.combinations and the stored-level skip of simulate_points.
+    This follows delay.combinations and the stored-level skip of simulate_points.
     """
     pin, output = entry["related_pin"], entry["output"]
     output_rising = entry["edge"] == "rise"

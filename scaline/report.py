@@ -167,7 +167,7 @@ def summary(report_path, measure_dir):
 
 def rails_rows(result, card):
     """(pin, attribute, kit value, measured value, agree) for every signal pin of one cell at one corner."""
-    from .rails import terms
+    from .pg import terms
 
     pg = result.get("pg")
     if not pg or "bindings" not in pg or "power_down" not in pg:

@@ -151,3 +151,78 @@ def run_all(jobs, workers, label="", stream=sys.stderr):
 def _as_completed(futures):
     from concurrent.futures import as_completed
     return as_completed(futures)
+
+
+# pipe mode
+
+class Session:
+    """An ngspice process in pipe mode: the deck is loaded once and each trial is sent to it."""
+
+    def __init__(self, name, run_dir, deck, ngspice="ngspice"):
+        self.name = name
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.deck_path = self.run_dir / "deck.sp"
+        self.deck_path.write_text(deck)
+        (self.run_dir / ".spiceinit").write_text(SPICEINIT)
+        self.log = open(self.run_dir / "deck.log", "w")
+        self.count = 0
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        started(self.deck_path)
+        try:
+            self.process = subprocess.Popen([ngspice, "-p", self.deck_path.name], cwd=self.run_dir, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError as error:
+            raise SpiceError(f"{self.deck_path}: ngspice cannot be started: {error}") from error
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+    def ask(self, lines, keys, optional=()):
+        """Send one trial; return its values, with None for an optional key that was not measured."""
+        self.count += 1
+        marker = f"scaline end {self.count}"
+        try:
+            self.process.stdin.write("\n".join(lines) + f'\necho "{marker}"\n')
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise SpiceError(f"{self.deck_path}: ngspice has stopped") from error
+        text = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SpiceError(f"{self.deck_path}: ngspice stopped in trial {self.count}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            text.append(line)
+        output = "".join(text)
+        failure = FAILURES.search(output)
+        if failure:
+            raise SpiceError(f"{self.deck_path}: trial {self.count}: ngspice reports '{failure.group(0)}'")
+        values = parse(output, self.deck_path, 1, keys)[0]
+        for key in optional:
+            values[key] = None
+            for line in output.splitlines():
+                if line.startswith("scaline optional "):
+                    name, _, value = line.split()[2].partition("=")
+                    if name == key:
+                        try:
+                            values[key] = float(value)
+                        except ValueError:
+                            values[key] = None
+        return values

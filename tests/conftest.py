@@ -29,3 +29,14 @@ def ngspice():
     path = shutil.which("ngspice")
     assert path, "ngspice is not on PATH, so the simulation tests cannot run"
     return path
+
+
+@pytest.fixture(scope="session")
+def written(tmp_path_factory):
+    """A copy of the project with every view written from the committed sample build."""
+    from test_faults import copy_project, scaline_in
+
+    copy = copy_project(tmp_path_factory.mktemp("models") / "project")
+    result = scaline_in(copy, "write")
+    assert result.returncode == 0, result.stderr
+    return copy

@@ -5,7 +5,8 @@ import pytest
 
 from scaline import kit, netlist, spice
 from scaline.cards import load as load_card
-from scaline.characterise import CellRun, CharacteriseError
+from scaline.procedures import truth
+from scaline.procedures.cell import CellRun, CharacteriseError
 from scaline.netlist import NetlistError, cdl_to_spice, subcircuit
 
 from measured import bindings
@@ -72,9 +73,9 @@ def test_kit_spice_of_isowell_stops_the_truth_table(ngspice, root, corner, heade
     run = CellRun(load_card(cells, ISOWELL).bind(bindings(ISOWELL)), corner, "plain", header, root, tmp_path / "build")
     assert "a_424_82#" in run.bench.netlist.read_text()
 
-    values = spice.run(run.truth_job())
+    values = spice.run(truth.truth_job(run))
     with pytest.raises(CharacteriseError) as caught:
-        run.apply_truth(values)
+        truth.apply_truth(run, values)
     message = str(caught.value)
     assert "A=0" in message and "A=1" not in message
     volts = float(re.search(r"X settles at ([\d.]+) V", message).group(1))

@@ -53,12 +53,17 @@ def apply(patch, copy):
     assert result.returncode == 0, f"{patch.name} does not apply:\n{result.stdout}{result.stderr}"
 
 
-def write(copy):
-    """Run the copy's own scaline write and read back its library."""
+def scaline_in(copy, *arguments):
+    """Run the copy's own scaline on its own build folder."""
     # The venv holds an editable install of the original tree, so the copy goes first on the path.
     environment = dict(os.environ, PYTHONPATH=str(copy))
-    result = subprocess.run([sys.executable, "-m", "scaline", "--build", str(copy / "build"), "write"],
-                            cwd=copy, env=environment, capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "scaline", "--build", str(copy / "build"), *arguments], cwd=copy,
+                          env=environment, capture_output=True, text=True)
+
+
+def write(copy):
+    """Run the copy's own scaline write and read back its library."""
+    result = scaline_in(copy, "write")
     assert result.returncode == 0, f"scaline write failed in {copy}:\n{result.stderr}"
     path = copy / LIBRARY
     assert path.is_file(), f"scaline write left no {LIBRARY}"

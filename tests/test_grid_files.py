@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from scaline import characterise, grid, grid_files, kit, plan
+from scaline import characterise, decks, grid, grid_files, kit, netlist, plan, spice
+from scaline.procedures import delay
+from scaline.procedures.cell import CellRun, CharacteriseError
 from scaline.grid_files import GridBook, GridFileError
 
 from measured import bound_card
@@ -181,7 +183,7 @@ def test_check_of_a_table_with_no_committed_grid_fails():
 @pytest.fixture
 def run(tmp_path):
     header = json.loads(HEADER.read_text())
-    cell = characterise.CellRun(bound_card(CELL), plan.corner("tt_025C_1v80"), "plain", header, kit.kit_root(),
+    cell = CellRun(bound_card(CELL), plan.corner("tt_025C_1v80"), "plain", header, kit.kit_root(),
                                 tmp_path / "one")
     cell.table = {(0, 0): {"X": 0}, (0, 1): {"X": 0}, (1, 0): {"X": 1}, (1, 1): {"X": 0}}
     cell.leakage = {"00": 0.0, "01": 0.0, "10": 0.0, "11": 0.0}
@@ -190,10 +192,10 @@ def run(tmp_path):
 
 
 def test_the_digest_does_not_depend_on_the_build_folder(run, tmp_path):
-    other = characterise.CellRun(run.card, run.corner, "plain", run.header, run.root, tmp_path / "two")
+    other = CellRun(run.card, run.corner, "plain", run.header, run.root, tmp_path / "two")
     other.table, other.leakage, other.arcs = run.table, run.leakage, run.arcs
     assert run.bench.netlist != other.bench.netlist
-    assert run.grid_digest(ARC, True, [True]) == other.grid_digest(ARC, True, [True])
+    assert delay.grid_digest(run, ARC, True, [True]) == delay.grid_digest(other, ARC, True, [True])
 
 
 def edit_netlist(run):
@@ -202,14 +204,14 @@ def edit_netlist(run):
 
 
 def edit_template(monkeypatch):
-    original = characterise.bench_decks.template
+    original = decks.template
 
     def template(name):
         found = original(name)
         found.template = found.template.replace("reltol=1e-4", "reltol=1e-5")
         return found
 
-    monkeypatch.setattr(characterise.bench_decks, "template", template)
+    monkeypatch.setattr(decks, "template", template)
 
 
 @pytest.mark.parametrize("change", [
@@ -221,28 +223,28 @@ def edit_template(monkeypatch):
     lambda run, monkeypatch: run.corner.__setitem__("temp", 26),
     lambda run, monkeypatch: monkeypatch.setattr(grid, "TOLERANCE_SHARE", 0.5),
     lambda run, monkeypatch: monkeypatch.setattr(grid, "MAX_PASSES", 5),
-    lambda run, monkeypatch: monkeypatch.setattr(characterise.CellRun, "SETTLE_BAND", 0.03),
-    lambda run, monkeypatch: monkeypatch.setattr(characterise.netlist, "model_digest",
+    lambda run, monkeypatch: monkeypatch.setattr(CellRun, "SETTLE_BAND", 0.03),
+    lambda run, monkeypatch: monkeypatch.setattr(netlist, "model_digest",
                                                  lambda root, process: [("models", "0" * 64)]),
-    lambda run, monkeypatch: monkeypatch.setattr(characterise.spice, "version", lambda: "ngspice-46"),
+    lambda run, monkeypatch: monkeypatch.setattr(spice, "version", lambda: "ngspice-46"),
     lambda run, monkeypatch: run.kit_cell["pins"]["X"]["timing_grids"]["A"]["cell_rise"]["index_1"].__setitem__(
         3, 0.12),
 ])
 def test_the_digest_follows_everything_the_refinement_reads(run, monkeypatch, change):
-    before = run.grid_digest(ARC, True, [True])
+    before = delay.grid_digest(run, ARC, True, [True])
     change(run, monkeypatch)
-    assert run.grid_digest(ARC, True, [True]) != before
+    assert delay.grid_digest(run, ARC, True, [True]) != before
 
 
 def test_the_digest_follows_the_side_states(run):
-    before = run.grid_digest(ARC, True, [True])
+    before = delay.grid_digest(run, ARC, True, [True])
     run.table[(1, 1)] = {"X": 1}
-    assert run.grid_digest(ARC, True, [True]) == before
-    assert run.grid_digest(dict(ARC, side_states=[{"SLEEP": 0}, {"SLEEP": 1}]), True, [True]) != before
+    assert delay.grid_digest(run, ARC, True, [True]) == before
+    assert delay.grid_digest(run, dict(ARC, side_states=[{"SLEEP": 0}, {"SLEEP": 1}]), True, [True]) != before
 
 
 def fake_points(calls):
-    def simulate(arc, output_rising, inputs, points, tag, phase="delay", windows=None, record=None):
+    def simulate(run, arc, output_rising, inputs, points, tag, phase="delay", windows=None, record=None):
         calls.append((list(points), tag, windows))
         return [{"delay": x + y, "slew": x * y, "energy": x - y} for x, y in points]
     return simulate
@@ -255,10 +257,10 @@ def test_a_committed_grid_is_simulated_on_its_points_alone_with_its_status(run, 
     written(tmp_path, {KEY: committed})
     book = GridBook(tmp_path, "tt_025C_1v80", "plain")
     calls = []
-    monkeypatch.setattr(run, "simulate_points", fake_points(calls))
-    monkeypatch.setattr(run, "grid_digest", lambda *arguments: "a" * 64)
-    run.choose_grids(book)
-    found = run.timing(ARC, True, [True], lambda text: None, book)
+    monkeypatch.setattr(delay, "simulate_points", fake_points(calls))
+    monkeypatch.setattr(delay, "grid_digest", lambda *arguments: "a" * 64)
+    delay.choose_grids(run, book)
+    found = delay.timing(run, ARC, True, [True], lambda text: None, book)
     points = [(x, y) for x in committed["index_1"] for y in committed["index_2"]]
     assert calls == [(points, "grid", {0: {(1.5, 0.169383): 2}})]
     assert found["status"] == committed["status"] and found["worst_miss"] == worst
@@ -272,7 +274,7 @@ def test_a_build_stops_on_a_missing_or_stale_entry_naming_the_file_and_keys(run,
     written(tmp_path, {KEY: entry()})
     book = GridBook(tmp_path, "tt_025C_1v80", "plain")
     run.arcs = [ARC, dict(ARC, related_pin="SLEEP", when="A", side_states=[{"A": 1}], timing_sense="negative_unate")]
-    with pytest.raises(characterise.CharacteriseError) as error:
+    with pytest.raises(CharacteriseError) as error:
         characterise.choose_grids([run], book, "tt_025C_1v80 plain")
     text = str(error.value)
     assert str(book.path) in text
@@ -285,19 +287,19 @@ def test_a_build_stops_on_a_missing_or_stale_entry_naming_the_file_and_keys(run,
 def test_refine_missing_refines_the_missing_tables_and_keeps_their_grids(run, monkeypatch, tmp_path):
     book = GridBook(tmp_path, "tt_025C_1v80", "plain", "missing")
     calls = []
-    monkeypatch.setattr(run, "simulate_points", fake_points(calls))
+    monkeypatch.setattr(delay, "simulate_points", fake_points(calls))
     characterise.choose_grids([run], book, "tt_025C_1v80 plain")
-    found = run.timing(ARC, True, [True], lambda text: None, book)
+    found = delay.timing(run, ARC, True, [True], lambda text: None, book)
     assert calls[0][1] == "run1" and len(calls[0][0]) == 49 + 312
     assert found["status"] == "pass"
     assert book.refined == {KEY: "no committed grid", f"{CELL}/A-X/fall": "no committed grid"}
     kept = book.derived[KEY]
-    assert kept["index_1"] == found["index_1"] and kept["digest"] == run.grid_digest(ARC, True, [True])
+    assert kept["index_1"] == found["index_1"] and kept["digest"] == delay.grid_digest(run, ARC, True, [True])
 
 
 def test_a_table_asked_for_that_the_cell_does_not_have_stops(run, tmp_path):
     book = GridBook(tmp_path, "tt_025C_1v80", "plain", "refine", only={f"{CELL}/B-X/rise"})
-    with pytest.raises(characterise.CharacteriseError, match=f"no table {CELL}/B-X/rise"):
+    with pytest.raises(CharacteriseError, match=f"no table {CELL}/B-X/rise"):
         characterise.choose_grids([run], book, "tt_025C_1v80 plain")
 
 

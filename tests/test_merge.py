@@ -136,17 +136,18 @@ def test_leakage_decks_read_the_unmerged_netlist_and_transients_the_merged_one(t
 def test_the_binding_of_tap_1_at_the_lh_corner_does_not_depend_on_the_merge(ngspice, root, tmp_path):
     import json
 
-    from scaline import characterise, plan, spice
+    from scaline import plan, spice
     from scaline.cards import load
+    from scaline.procedures import rails
+    from scaline.procedures.cell import CellRun
 
     header = json.loads((ROOT / "tests" / "cases" / "build" / "kit_header.tt_025C_1v80.json").read_text())
     found = {}
     for merge in (False, True):
         card = load(ROOT / "cells", "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1")
-        run = characterise.CellRun(card, plan.corner("tt_025C_1v80_in1v40"), "plain", header, root,
-                                   tmp_path / str(merge))
+        run = CellRun(card, plan.corner("tt_025C_1v80_in1v40"), "plain", header, root, tmp_path / str(merge))
         run.bench.dc_netlist = run.bench.netlist if merge else run.bench.dc_netlist
-        run.apply_binding(spice.run(run.binding_job()))
+        rails.apply_binding(run, spice.run(rails.binding_job(run)))
         found[merge] = run.result["pg"]["bindings"]["A"]["related_power_pin"]
     assert found[False] == "VPWRIN"
     assert found[True] == found[False]

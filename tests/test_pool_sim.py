@@ -8,6 +8,8 @@ import pytest
 
 from scaline import characterise, plan, spice
 from scaline import pool as pools
+from scaline.procedures import constraints, delay
+from scaline.procedures.cell import CellRun
 
 from measured import bound_card
 
@@ -22,14 +24,14 @@ pytestmark = pytest.mark.spice
 
 def cell_run(root, folder, pool):
     header = json.loads((CASES / "kit_header.tt_025C_1v80.json").read_text())
-    run = characterise.CellRun(bound_card(CELL), plan.corner("tt_025C_1v80"), "plain", header, root, folder, pool)
+    run = CellRun(bound_card(CELL), plan.corner("tt_025C_1v80"), "plain", header, root, folder, pool)
     run.table = {(0, 0): {"X": 0}, (0, 1): {"X": 0}, (1, 0): {"X": 1}, (1, 1): {"X": 0}}
     run.leakage = {"00": 0.0, "01": 0.0, "10": 0.0, "11": 0.0}
     return run
 
 
 def small_table(run):
-    slews, loads = run.kit_grid(ARC, True)
+    slews, loads = delay.kit_grid(run, ARC, True)
     return [(slew, load) for slew in (slews[0], slews[3], slews[-1]) for load in (loads[0], loads[3], loads[-1])]
 
 
@@ -48,8 +50,8 @@ def test_a_table_built_on_a_two_worker_cluster_equals_the_local_pool(ngspice, ro
     try:
         here = cell_run(root, tmp_path / "local", local)
         there = cell_run(root, tmp_path / "cluster", remote)
-        expected = here.simulate_points(ARC, True, [True], small_table(here), "local")
-        found = there.simulate_points(ARC, True, [True], small_table(there), "cluster")
+        expected = delay.simulate_points(here, ARC, True, [True], small_table(here), "local")
+        found = delay.simulate_points(there, ARC, True, [True], small_table(there), "cluster")
     finally:
         local.close()
         remote.close()
@@ -62,15 +64,15 @@ def test_a_latch_search_on_the_cluster_equals_the_local_one(ngspice, root, tmp_p
     latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
     remote = pools.Pool(0, scheduler=cluster)
     try:
-        run = characterise.CellRun(bound_card(latch), plan.corner("tt_025C_1v80"), "plain", header, root,
+        run = CellRun(bound_card(latch), plan.corner("tt_025C_1v80"), "plain", header, root,
                                    tmp_path / "cluster", remote)
-        task = next(task for task in run.constraint_tasks() if task[1] == "hold_falling")
-        found = remote.submit(run.constraint_point, task).result()
+        task = next(task for task in constraints.constraint_tasks(run) if task[1] == "hold_falling")
+        found = remote.submit(constraints.constraint_point, run, task).result()
     finally:
         remote.close()
-    here = characterise.CellRun(bound_card(latch), plan.corner("tt_025C_1v80"), "plain", header, root,
+    here = CellRun(bound_card(latch), plan.corner("tt_025C_1v80"), "plain", header, root,
                                 tmp_path / "local")
-    assert found == here.constraint_point(task)
+    assert found == constraints.constraint_point(here, task)
 
 
 def test_a_job_that_fails_on_a_worker_fails_with_its_deck(ngspice, tmp_path, cluster):
@@ -88,7 +90,7 @@ def test_a_file_built_on_its_committed_grid_in_sliced_decks_equals_the_refining_
                                                                                       monkeypatch):
     # the case and the committed sample library come from the refining build of scaline refine at commit
     # 7d897e7, one whole deck a table pass; this build simulates the committed grid points alone
-    from scaline import liberty
+    from scaline.views import liberty
 
     # a merged tap_1's 49 grid points are too short a deck to cut, so its points are costed ten times over
     monkeypatch.setattr(pools, "POINT_SECONDS_PER_DEVICE", 10 * pools.POINT_SECONDS_PER_DEVICE)

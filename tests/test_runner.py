@@ -1,11 +1,11 @@
-"""How a run stops: ngspice failures, models the include set does not define, and truth tables that do not hold."""
+"""How a run stops: ngspice failures, models the include set does not define, and pipe-mode sessions."""
 
 from pathlib import Path
 
 import pytest
 
-from scaline import kit, logic, netlist, plan, spice
-from scaline.characterise import CellRun, CharacteriseError
+from scaline import kit, netlist, spice
+from scaline.procedures.cell import CellRun
 
 from measured import bound_card
 
@@ -93,44 +93,27 @@ def test_latch_simulates_with_tt_include_set(ngspice, root, tmp_path):
     assert low["q"] == pytest.approx(0.0, abs=0.01)
 
 
-# truth-table stops
+# pipe-mode sessions
 
-@pytest.fixture
-def iso0p(root, corner, header, tmp_path):
-    run = CellRun(bound_card(ISO0), corner, "plain", header, root, tmp_path)
-    run.vectors = logic.vectors(run.card.inputs)
-    return run
-
-
-def outputs(*volts, high=1.8):
-    return [{"X": value, "lo_X": 0.0, "hi_X": high} for value in volts]
-
-
-def test_good_levels_pass(iso0p):
-    # vectors in counting order: A=0 SLEEP=0, A=0 SLEEP=1, A=1 SLEEP=0, A=1 SLEEP=1
-    iso0p.apply_truth(outputs(0.0, 0.0, 1.8, 0.0))
-    assert [arc["related_pin"] for arc in iso0p.arcs] == ["A", "SLEEP"]
+@pytest.mark.spice
+def test_session_answers_trial_after_trial(ngspice, tmp_path):
+    with spice.Session("divider", tmp_path / "divider", (CASES / "session_divider.sp").read_text()) as session:
+        for ohms, volts in ((1000, 0.5), (3000, 0.75)):
+            values = session.ask([f"alter r2 = {ohms}", "op", 'echo "scaline point=0 out=$&v(out)"',
+                                  'echo "scaline optional missing=$&nothing"'], ["out"], optional=["missing"])
+            assert values["out"] == pytest.approx(volts)
+            assert values["missing"] is None
 
 
-def test_levels_follow_the_rail_that_the_deck_applied(iso0p):
-    # 1.40 V is a one on a 1.40 V rail, and 1.44 V is no level on a 1.80 V rail
-    iso0p.apply_truth(outputs(0.0, 0.0, 1.4, 0.0, high=1.4))
-    with pytest.raises(CharacteriseError, match="1.440 V"):
-        iso0p.apply_truth(outputs(0.0, 0.0, 1.44, 0.0))
+@pytest.mark.spice
+def test_session_trial_that_does_not_converge_is_an_error(ngspice, tmp_path):
+    with spice.Session("runaway", tmp_path / "runaway", (CASES / "session_runaway.sp").read_text()) as session:
+        with pytest.raises(spice.SpiceError, match="ngspice reports"):
+            session.ask(["tran 1p 100p", 'echo "scaline point=0 out=$&v(out)"'], ["out"])
 
 
-def test_mid_rail_output_stops_with_vector(iso0p):
-    with pytest.raises(CharacteriseError) as error:
-        iso0p.apply_truth(outputs(0.0, 0.0, 0.45, 0.0))
-    message = str(error.value)
-    assert "A=1 SLEEP=0" in message
-    assert "0.450 V" in message
-
-
-def test_transistors_against_card_function_name_vector(iso0p):
-    with pytest.raises(CharacteriseError) as error:
-        iso0p.apply_truth(outputs(0.0, 0.0, 1.8, 1.8))
-    message = str(error.value)
-    assert "X = A & !SLEEP" in message
-    assert "A=1 SLEEP=1" in message
-    assert "A=0" not in message and "SLEEP=0" not in message
+@pytest.mark.spice
+def test_session_value_that_is_missing_is_an_error(ngspice, tmp_path):
+    with spice.Session("divider", tmp_path / "divider", (CASES / "session_divider.sp").read_text()) as session:
+        with pytest.raises(spice.SpiceError, match="was not measured"):
+            session.ask(["op", 'echo "scaline point=0 out=$&nothing"'], ["out"])

@@ -1,0 +1,1 @@
+"""Our own second simulations and tool runs on what was written."""

@@ -1,0 +1,1 @@
+"""The steps of the method, each turning a cell, corner and flavour into ngspice jobs and reading their results."""

@@ -1,0 +1,1 @@
+"""Liberty and Verilog written from the measurements."""
