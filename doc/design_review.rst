@@ -11,7 +11,8 @@ verdicts and the kit's models (M1 to M11), the repairs found when what had lande
 on a clean clone (Q1 to Q7), the findings of the review of the STA, CCS and build revision (W1 to
 W5), the cases found while the build pool was built (T1 to T7), and the findings of the review of
 the grids as data and the device merge (G1 to G4) with the cases found while the grids and the
-merge were built and checked (G5 to G7). Each row
+merge were built and checked (G5 to G7), and the cases found while the package was laid out by
+the method (L1 to L6). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
 
@@ -727,3 +728,56 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        and number of points.
      - ``tests/test_grid_files.py`` (window points as read and as derived are equal; a changed
        scale is named)
+   * - L1
+     - A step moved out of the one class that held every step reads or formats one value
+       differently, and a table changes while every test still passes, because the tests hold
+       limits and not every value.
+     - high
+     - The move is checked on the runs themselves. Every deck of a whole ``scaline refine`` after
+       the move is byte for byte the deck of one before it, and so is every measurement file,
+       library and model. A clean ``make libs`` with the own checks is compared with one before
+       the move in the same way, ``scaline write`` from the measurements cached before the move
+       gives the same files, and the grids derived again differ in their digests and run labels
+       alone. ``doc/report.rst`` names the runs.
+     - the comparisons in ``doc/report.rst`` (Layout by the method); ``tests/test_decks.py`` (the
+       latch's SLEEP_B to Q delay deck against its text)
+   * - L2
+     - A module at the top imports a step, a writer or a check, so that data runs back and forth
+       between the rooms and a change in a check reaches the characterisation.
+     - medium
+     - Imports run one way: the top-level modules import none of the folders, a step imports no
+       writer or check, and a writer imports no step or check. The deck-header of the second
+       simulations lives with the decks, where the checks took it from a check before.
+     - ``tests/test_layout.py`` (every module, and an import against the rule is found both as a
+       relative and as a whole name)
+   * - L3
+     - The move left names that hide one another: a list named ``decks`` in the grid digest hid
+       the deck module, a loop variable named ``run`` in the latch's sequences hid the cell, and a
+       constraint search passed a ``self`` that no longer existed.
+     - high
+     - Fixed. Each was found by running the moved code: the grid tests, the first whole
+       refinement after the move, and a comparison of the rendered decks.
+     - ``tests/test_grid_files.py`` (the digest); the latch's sequences and searches in every
+       build, and ``tests/test_pool_sim.py`` (a latch search on a cluster)
+   * - L4
+     - A template with a value left out, or with a block that it does not have, writes a deck
+       that ngspice runs with a line missing, since the block markers are comments to it.
+     - medium
+     - The filler refuses a missing value, a block given no list, a list for a block that the
+       template does not have and a block that is not closed, and names the template.
+     - ``tests/test_decks.py``
+   * - L5
+     - A constraint trial kept in ``decks/constraint.sp`` would run once when the session loads
+       the deck, before any trial is sent.
+     - low
+     - The session loads the deck with both trial blocks repeated zero times, and each trial is
+       the block filled and sent through the pipe.
+     - ``tests/procedures/test_constraints.py`` (the loaded deck holds no trial; a hold and a
+       capture trial line by line)
+   * - L6
+     - Every written library and model names its writer's path in its first line
+       (``scaline/liberty.py``), which the move made wrong.
+     - low
+     - After the comparison, in a commit of its own, the first line names the writer's new path
+       and the committed samples were written again. No other line of them changed.
+     - ``tests/views/test_verilog.py`` (the committed models say their generator)

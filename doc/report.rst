@@ -733,3 +733,50 @@ dc05d06, took 383 s (pool 244 s, busy 99 %, 1932 s of jobs, 1902 s of ngspice pr
 23 s over the goal, and its 48 Liberty files, 36 measurement files and 18 Verilog models are again
 byte-identical to those of the refining build at dc05d06.
 
+
+Layout by the method
+--------------------
+
+The package was laid out by the method at commit 748f93c (see Layout in ``doc/design.rst``), and
+every deck template now holds the whole SPICE text of its run. The move was meant to change no
+figure, and these runs compared it with the code of commit 77f8611, every file byte for byte with
+the path of its build folder taken out.
+
+``make JOBS=6 libs`` on a fresh clone of 77f8611, then ``make write``, ``scaline check``, ``scaline
+playback`` and ``scaline yosys`` (536 s), against the same commands on a fresh clone of 68428bb
+(the move and its grids, ``make JOBS=7 libs``, 469 s):
+
+==============================================  =======================================
+files of the build                              compared
+==============================================  =======================================
+ngspice decks (``deck.sp``), every step and     806 identical
+check, the pipe-mode constraint decks included
+measurement and other JSON files                66 identical
+Liberty files (12 libraries, 36 per-cell)       48 identical
+Verilog models and testbenches                  84 identical
+netlists, ours and the extracted ones           191 identical
+reports (checks, playback, Yosys, rails,        21 identical
+limits, constraint checks)
+==============================================  =======================================
+
+What differed was the pool's timing profile, the 54 Icarus ``.vvp`` files (which hold memory
+addresses) and the 18 intermediate files of signoff's extraction (a time stamp, and the order of
+the capacitor lines in ``flat.spice``). The netlists that our decks read from that extraction are
+identical.
+
+``scaline write`` at 68428bb from the measurements cached by the build of 77f8611 gave 66 files
+(48 Liberty files and 18 models) that ``cmp`` finds identical to those that 77f8611 wrote.
+
+A whole ``scaline refine`` on a fresh clone of 748f93c (``make JOBS=7 grids``, 1103 s) simulated
+every cell at every corner afresh from the kit grid. Its 723 decks, 36 measurement files, 48
+Liberty files, 18 models and 78 netlists are identical to those of the refinement at dc05d06, whose
+simulation code 77f8611 still had. The grids it wrote differ from the committed ones only in their
+104 digests, which hash the delay template, and in the commit named in their run labels.
+
+Before the build, the rendered decks were compared without simulating. Every kind of deck, for
+every cell at the nine corners and both flavours, rendered by the code of 77f8611 and by the new
+templates with the same arguments, gave 10386 identical decks. The 716 decks that the clean build
+of 77f8611 ran were rendered again from the new templates with the points that each deck recorded,
+and all were identical. The 208 constraint decks of that build and 1296 trials sent through the
+pipe (setup, hold and pulse width at every corner of the latch) were identical too, and so were the
+72 decks of ``scaline check`` and the 18 of the playback.

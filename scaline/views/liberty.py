@@ -8,7 +8,7 @@ from liberty.types import Attribute, EscapedString, Group
 from .. import limits as output_limits, plan, units
 from ..cards import load as load_card
 
-GENERATOR = "scaline write (scaline/liberty.py)"
+GENERATOR = "scaline write (scaline/views/liberty.py)"
 
 
 def quoted(text):

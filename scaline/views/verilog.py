@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import kit, logic, plan
 
-GENERATOR = "scaline write (scaline/verilog.py)"
+GENERATOR = "scaline write (scaline/views/verilog.py)"
 TIMESCALE = "`timescale 1ns / 1ps"
 FANOUT = 4
 PRECISION = 0.001          # ns, the precision of TIMESCALE

@@ -10,12 +10,10 @@ from scaline.views.verilog import VerilogError
 from test_faults import FAULTS, apply, copy_project, scaline_in
 
 ISO0 = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
-ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 TAP = "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"
 CASES = verilog.plan.ROOT / "tests" / "cases" / "verilog"
 TYPICAL = ("tt_025C_1v80", "plain")
-LH = ("tt_025C_1v80_in1v40", "plain")
 HL = ("tt_025C_1v40_in1v80", "plain")
 
 
