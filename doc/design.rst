@@ -184,10 +184,11 @@ Leakage
     leakage item.
 
 Constraints
-    ``scaline/procedures/constraints.py`` finds ``setup_falling`` and ``hold_falling`` of D against SLEEP_B
-    on the kit's 3 by 3 grid (SLEEP_B slew by D slew, both edges of D), and ``min_pulse_width`` of a
-    high pulse on SLEEP_B for the kit's three slews. Every search is a bisection in one ngspice
-    process in pipe mode: the deck is loaded once and each trial is sent to it with ``alter`` lines.
+    ``scaline/procedures/constraints.py`` finds ``setup_falling`` and ``hold_falling`` of D against
+    SLEEP_B on the kit's 3 by 3 grid (SLEEP_B slew by D slew, both edges of D), and
+    ``min_pulse_width`` of a high pulse on SLEEP_B for the kit's three slews. Every search is a
+    bisection in one ngspice process in pipe mode: the deck is loaded once and each trial, a block
+    of ``decks/constraint.sp`` with its ``alter`` lines, is sent to it.
     Both ends of the bracket (2 ns on either side of the closing edge, or a pulse of 3 ns and the
     narrowest full-swing pulse) are simulated first and must differ, and 12 halvings follow, so a
     written value is within 1 ps of the boundary (0.98 ps for setup and hold, and at most 0.73 ps
@@ -639,9 +640,9 @@ Settled pin decks
     level (the card's function of the inputs after the edge, a closed latch keeping its stored
     level) means the window closed too early. The whole deck then runs again with the settling
     part of every window doubled, at most twice, and after that the run stops with the deck's
-    path. In ``tests/procedures/test_pin_window_sim.py`` a capacitance deck of inputiso0p_1 at tt whose
-    settling part is cut to 160 ps ends with X outside the band, runs again on the doubled window
-    and gives the same charge within 1 %, and one cut to 20 ps stops after its third run.
+    path. In ``tests/procedures/test_pin_window_sim.py`` a capacitance deck of inputiso0p_1 at tt
+    whose settling part is cut to 160 ps ends with X outside the band, runs again on the doubled
+    window and gives the same charge within 1 %, and one cut to 20 ps stops after its third run.
 
 Internal energy
     For each delay point the charge drawn from every rail is integrated over the window and
@@ -1035,7 +1036,7 @@ folder before it runs anything, with an error that names both.
 Not built yet
 -------------
 
-The crossing design with its paths and SDF, the CCS driver waveforms, the datasheets, the
-shipped-corner study and the package layout by method step are not built, and the binding sweep
-that follows a branch of the solver (design review G6) is not repaired. Each has its row in
+The crossing design with its paths, SDF and its own folder ``scaline/sta/``, the CCS driver
+waveforms, the datasheets and the shipped-corner study are not built, and the binding sweep that
+follows a branch of the solver (design review G6) is not repaired. Each has its row in
 ``signoff/pending``, so ``make release`` fails on them until they are.

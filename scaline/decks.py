@@ -207,7 +207,7 @@ class Bench:
         """The rails' .param line and sources, as every deck but the power-down one writes them."""
         return template("header").block("rails").substitute(self.rail_entry()).removesuffix("\n")
 
-    def level_lines(self):
+    def level_block(self):
         return [{"pin": pin, "ground": self.card.ground_of(pin), "power": self.card.rail_of(pin)}
                 for pin in self.card.pins]
 
@@ -221,7 +221,7 @@ class Bench:
     def loads(self):
         return [{"node": node(pin)} for pin in self.card.outputs]
 
-    def threshold_lines(self):
+    def threshold_block(self):
         attributes = self.thresholds
         entries = []
         for pin in self.card.pins:
@@ -246,8 +246,8 @@ class Bench:
             "cell": lambda: self.card.name, "corner": lambda: self.corner["name"], "arc": lambda: arc,
             "models": self.models, "temp": lambda: f"{self.corner['temp']:g}", "rails": lambda: [self.rail_entry()],
             "netlist": lambda: str((self.dc_netlist if name in DC_DECKS else self.netlist).resolve()),
-            "ports": self.dut, "level": self.level_lines, "driver": lambda: self.drivers(dc=name in DC_DECKS),
-            "load": self.loads, "threshold": self.threshold_lines, "hold": self.nodesets,
+            "ports": self.dut, "level": self.level_block, "driver": lambda: self.drivers(dc=name in DC_DECKS),
+            "load": self.loads, "threshold": self.threshold_block, "hold": self.nodesets,
         }
         wanted = deck.names()
         fields = {key: make() for key, make in parts.items() if key in wanted and key not in own}
@@ -370,7 +370,7 @@ class Bench:
             fields["side_prelude"] = [{"node": node(other), "wave": self.pwl(prelude[other])} for other in state]
         return fields
 
-    def charge_lines(self, stop, start=0.0):
+    def charge_block(self, stop, start=0.0):
         """The charge block, one integral a rail, and the names that the point's echo prints."""
         entries = [{"name": name, "node": node(name), "start": f"{start:.6g}", "stop": f"{stop:.6g}"}
                    for name in self.rails]
@@ -392,7 +392,7 @@ class Bench:
         for index, (slew, load) in enumerate(points):
             load_farads = load * cap
             stop, step, offset = self.window(slew, load_farads, stored, scale)
-            charges, charge_names = self.charge_lines(stop, offset)
+            charges, charge_names = self.charge_block(stop, offset)
             ends, end_names = self.end_levels(stop, step, [output])
             entries.append(self.stimulus(pin, slew, input_rising, state, {output: load_farads}, stored) | {
                 "index": index, "step": f"{step:.6g}", "stop": f"{stop:.6g}", "td": self.after(offset),
@@ -435,7 +435,7 @@ class Bench:
         for slew in slews:
             for rising in (True, False):
                 stop, step, offset = self.window(slew, max(farads.values(), default=0.0), stored, scale)
-                charges, charge_names = self.charge_lines(stop, offset)
+                charges, charge_names = self.charge_block(stop, offset)
                 ends, end_names = self.end_levels(stop, step)
                 entries.append(self.stimulus(pin, slew, rising, state, farads, stored) | {
                     "index": len(entries), "step": f"{step:.6g}", "stop": f"{stop:.6g}", "charge": charges,
@@ -473,7 +473,7 @@ class Bench:
         return [{"node": node(pin), "wave": "dc 0"} for pin in self.card.inputs]
 
     @staticmethod
-    def setting_lines(volts):
+    def setting_block(volts):
         """Every rail parameter set anew; the reset after them brings them in and undoes earlier alters."""
         return [{"name": name, "volts": f"{value:.6g}"} for name, value in volts.items()]
 
@@ -490,7 +490,7 @@ class Bench:
             for pin, output, state, rising, stored in sweeps:
                 start, stop, step = (0.0, top, SWEEP_STEP) if rising else (top, 0.0, -SWEEP_STEP)
                 side = [{"node": node(other), "volts": f"{bit * high:.6g}"} for other, bit in state.items()]
-                entries.append({"index": len(entries), "setting": self.setting_lines(volts), "side": side,
+                entries.append({"index": len(entries), "setting": self.setting_block(volts), "side": side,
                                 "swept": node(pin), "output": node(output), "start": f"{start:.6g}",
                                 "stop": f"{stop:.6g}", "step": f"{step:g}"})
         return self.render("binding", {"driver": self.direct_drivers(), "sweep": entries, "ramp": []})
@@ -522,7 +522,7 @@ class Bench:
                     wave = [(0.0, begin), (RAMP_PRELUDE / 2, begin), (RAMP_PRELUDE / 2 + PRELUDE_EDGE, level)]
                     held = [{"node": node(data), "wave": self.pwl(wave, 1.0)}]
                     side = []
-                entries.append({"index": len(entries), "setting": self.setting_lines(volts), "stored": held,
+                entries.append({"index": len(entries), "setting": self.setting_block(volts), "stored": held,
                                 "side": side, "swept": node(pin), "output": node(output),
                                 "wave": self.pwl(ramp, 1.0)})
         drivers = [dict(entry, wave="pwl(0 0 1 0)") for entry in self.direct_drivers()]
@@ -595,7 +595,7 @@ class Bench:
             "stop": f"{stop:.6g}", "readings": readings, "levels": levels, "output": self.loads(),
             "vector": [{"number": number, "input": self.bits(vector)} for number, vector in enumerate(vectors)],
             "transient": transients,
-            "point": [{"index": index, "setting": self.setting_lines(volts)} for index, volts in enumerate(steps)],
+            "point": [{"index": index, "setting": self.setting_block(volts)} for index, volts in enumerate(steps)],
         }, arc=f"{pin}->{output}")
 
     @staticmethod

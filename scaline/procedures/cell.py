@@ -21,6 +21,8 @@ def state_key(vector, names):
 
 
 class CellRun:
+    """One cell at one corner and flavour: its bench, its run folders, and the result that the steps fill in."""
+
     def __init__(self, card, corner, flavour, header, root, build, pool=None, merge=True, run_dir=None):
         self.pool = pool or pools.Inline()
         self.card = card

@@ -55,6 +55,8 @@ def edge_runs(run, arc, output_rising, inputs):
             if stored is None or after[run.card.latch["data_in"]] == int(output_rising)]
 
 
+# runs
+
 def simulate_points(run, arc, output_rising, inputs, points, tag, phase="delay", windows=None, record=None):
     """Worst over side states and input edges of delay, slew and internal energy at each point.
 
@@ -131,6 +133,8 @@ def delay_run(run, name, arc, input_rising, output_rising, state, points, stored
         used=used)
     return values, used[0]
 
+
+# grids
 
 def kit_grid(run, arc, output_rising):
     grids = run.kit_cell["pins"][arc["output"]].get("timing_grids", {}).get(arc["related_pin"])
@@ -276,6 +280,15 @@ def refine_table(run, arc, output_rising, inputs, key, found, book):
     return refined, values
 
 
+def store_grid_points(values, points, simulated):
+    """Grid points go into the table store; tested points only answer the test."""
+    for point, entry in zip(points, simulated):
+        values.setdefault(point, entry)
+    return simulated
+
+
+# output limits
+
 def limit_tasks(run):
     """(output, timing entry) of every table whose slew at the largest input slew passes the kit's
     max_transition at the kit's max_capacitance; each output's judgement goes into result["limits"]."""
@@ -333,12 +346,7 @@ def apply_limits(run, tasks, found):
                                     f"still passes max_transition in {over[0]['related_pin']} {over[0]['edge']}")
 
 
-def store_grid_points(values, points, simulated):
-    """Grid points go into the table store; tested points only answer the test."""
-    for point, entry in zip(points, simulated):
-        values.setdefault(point, entry)
-    return simulated
-
+# the kit grid's middle entry, where the pin steps and the rail scans run
 
 def nominal(run):
     arc = run.arcs[0]

@@ -48,6 +48,8 @@ def leak(run, vector, stored=None):
     return run.leakage[leak_key(run, vector, stored)]
 
 
+# closed latch
+
 def hold_states(run):
     return [(data, stored) for data in (0, 1) for stored in (0, 1)]
 

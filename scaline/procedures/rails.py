@@ -89,6 +89,8 @@ def apply_binding(run, values):
                          "bindings": bindings}
 
 
+# power-down
+
 def power_down_cases(run):
     """Each primary power rail at 0 V, inputs on it held low and then left open, from both earlier levels."""
     cases = []
@@ -142,6 +144,8 @@ def apply_power_down(run, values):
                               "rails": by_rail}
     run.result["pg"]["power_down"] = power_down
 
+
+# working rails of a level shifter
 
 def scans(run):
     """The scans and range ends of a level shifter at an equal-rail corner, as (name, settings)."""

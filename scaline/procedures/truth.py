@@ -59,6 +59,8 @@ def apply_truth(run, values):
                                         for output in run.card.outputs}
 
 
+# latch
+
 def apply_open_rows(run, rows):
     data = run.card.latch["data_in"]
     run.table = {}
