@@ -55,13 +55,18 @@ class Deck:
     def __init__(self, name, text):
         self.name = name
         self.template = text
+        self._read = (None, [])
 
     def lines(self):
-        lines = []
-        for line in self.template.splitlines(keepends=True):
-            include = INCLUDE.match(line)
-            lines += template(include[1]).lines()[1:] if include else [line]
-        return lines
+        """The template's lines with every template it reads put in; the files it reads are read once for
+        each text of this template."""
+        if self._read[0] != self.template:
+            lines = []
+            for line in self.template.splitlines(keepends=True):
+                include = INCLUDE.match(line)
+                lines += template(include[1]).lines()[1:] if include else [line]
+            self._read = (self.template, lines)
+        return list(self._read[1])
 
     def names(self):
         """Every value and block that the template names, those of the templates it reads included."""

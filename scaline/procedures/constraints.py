@@ -89,6 +89,8 @@ class Trials:
         self.low = run.rails[self.card.ground_of(self.output)]
         self.high = run.rails[self.card.rail_of(self.output)]
         self.scale = run.time_scale
+        # every trial of a session fills one of these blocks, so the template is read once
+        self.trials = {name: template("constraint").block(name) for name in ("capture_trial", "hold_trial")}
 
     def middle(self, slew):
         return half_time(self.bench.header, slew)
@@ -126,7 +128,7 @@ class Trials:
         values |= {"data": node(self.data), "enable": node(self.enable), "output": node(self.output),
                    "data_wave": data_wave, "enable_wave": enable_wave, "step": f"{step:.6g}",
                    "run_to": f"{stop + PAST:.6g}", "stop": f"{stop:.6g}"}
-        return template("constraint").block(block).substitute(values).splitlines()
+        return self.trials[block].substitute(values).splitlines()
 
     def capture(self, data_wave, enable_wave, stop, rising):
         return self.trial("capture_trial", data_wave, enable_wave, stop, edge="rise" if rising else "fall",
