@@ -775,8 +775,8 @@ simulation code 77f8611 still had. The grids it wrote differ from the committed 
 
 Before the build, the rendered decks were compared without simulating. Every kind of deck, for
 every cell at the nine corners and both flavours, rendered by the code of 77f8611 and by the new
-templates with the same arguments, gave 10386 identical decks. The 716 decks that the clean build
-of 77f8611 ran were rendered again from the new templates with the points that each deck recorded,
-and all were identical. The 208 constraint decks of that build and 1296 trials sent through the
-pipe (setup, hold and pulse width at every corner of the latch) were identical too, and so were the
-72 decks of ``scaline check`` and the 18 of the playback.
+templates with the same arguments, gave 10386 identical decks. The 716 characterisation decks that
+the clean build of 77f8611 ran (its 208 constraint decks among them) were rendered again from the
+new templates with the points that each deck recorded, and all were identical. So were 1296 trials
+sent through the pipe (setup, hold and pulse width at every corner of the latch), the 72 decks of
+``scaline check`` and the 18 of the playback, which make up the build's 806 decks.
