@@ -72,12 +72,18 @@ folder                     modules
                            check``), ``constraints.py`` (``scaline check-constraints``),
                            ``models.py`` and ``behaviour.py`` (the Icarus check and the
                            playback), ``yosys.py``, ``merge.py`` (``scaline merge-check``)
+``scaline/sta/``           the crossing design's flow (``scaline crossing``): ``design.py`` (the
+                           netlist, the wire table and the RC networks), ``spef.py``,
+                           ``crossing.tcl`` (one OpenSTA session), ``reports.py`` (its readers),
+                           ``stages.py`` (the ngspice references), ``flow.py`` and ``report.py``
 ``scaline/`` (commands)    ``characterise.py``, ``release.py``, ``replay.py``, ``cli.py``
 =========================  =================================================================
 
 Imports run one way. The top-level modules import none of the folders, a procedure imports no
 view or check, and a view imports no procedure or check. A check may read a view (the models
-check reads the written library with the Verilog writer's reader). ``tests/test_layout.py``
+check reads the written library with the Verilog writer's reader). The crossing flow may read the
+views and the checks (the stage references build their stimuli as the power check does), and no
+check imports it. ``tests/test_layout.py``
 holds the package to these rules, and the tests are laid out as the code they test is.
 
 Corners
@@ -917,6 +923,136 @@ accepted because the equivalence proof must pass as well. ``build/report/yosys.t
 counts of every library. ABC picks inputiso0p_1 over isobufsrc_8 for the clamp to 0, because it has
 the smaller area.
 
+Crossing design
+---------------
+
+``designs/crossing/crossing.v`` is a switched block's crossing into the always-on domain and back,
+made of our six cells alone. OpenSTA times it with our tables, and every stage is simulated again
+in ngspice, so the design gives a second opinion on the tables and on OpenSTA's delay calculators.
+
+==================  ==========================  ==========================================
+instance            cell                        connection
+==================  ==========================  ==========================================
+``u_shift_data``    lsbuf_lh_isowell_4          ``data_in`` (1.40 V) up to ``data_shifted``
+``u_shift_enable``  lsbuf_lh_isowell_4          ``enable_in`` (1.40 V) up to ``enable_shifted``
+``u_clamp_hold``    inputiso1p_1                ``hold``, clamped to 1 while ``sleep`` is high
+``u_clamp_data``    inputiso0p_1                ``data_isolated``, clamped to 0 while ``hold``
+``u_latch``         inputisolatch_1             ``data_held``, transparent while ``sleep_b``
+``u_drive``         isobufsrc_8                 ``data_driven``, forced to 0 while ``hold``
+``u_shift_out``     lsbuf_lh_hl_isowell_tap_1   ``data_out`` (1.40 V), down from 1.80 V
+==================  ==========================  ==========================================
+
+isowell_4 carries every LH crossing and tap_1 only the HL one, because one cell name is timed from
+one file on each side (design review R2). ``designs/crossing/crossing.sdc`` puts a clock on
+``sleep_b``, the latch's enable, propagates it, and sets input and output delays. Every input port,
+``sleep_b`` included, gets a ``set_input_transition`` of 0.0531329 ns, the kit's third slew index.
+Without it ``sleep_b`` would reach the latch at the wire's 0.4 ps, below every table's first index
+(design review W3). ``data_out`` drives 5 fF in the switched domain.
+
+Wires and SPEF
+~~~~~~~~~~~~~~
+
+``designs/crossing/wires.toml`` gives each net as a tree of segments from its driver, and
+``scaline/sta/spef.py`` writes the SPEF from it into ``build/crossing/crossing.spef``. Every wire is
+met1 at its minimum width, with the figures of ``LAYER met1`` in the kit's technology LEF
+(``sky130_fd_sc_hd__nom.tlef``), read when the SPEF is written:
+
+================================  ===================  ==============
+figure                            LEF value            per um of wire
+================================  ===================  ==============
+``WIDTH``                         0.14 um
+``RESISTANCE RPERSQ``             0.125 ohm            0.893 ohm
+``CAPACITANCE CPERSQDIST``        25.7784e-6 pF/um2    0.0036 fF
+``EDGECAPACITANCE`` (two edges)   40.567e-6 pF/um      0.0811 fF
+================================  ===================  ==============
+
+That is 0.0847 fF per um in all. Each segment is cut into pi sections of at most 20 um. The SPEF
+holds no cell-internal parasitics. ``data_shifted`` runs 1000 um from isowell_4 across the domain
+boundary, ``data_driven`` 600 um from isobufsrc_8 to tap_1, and ``hold`` branches 40 um from
+inputiso1p_1 into 30 um to inputiso0p_1 and 200 um to isobufsrc_8's SLEEP, so the three reductions
+differ. The other nets are 5 to 100 um. The lengths keep every input slew and load of every arc
+inside its table's axes at both corners, and the flow checks this before it reports (see below).
+``tests/sta/test_design.py`` reads the SPEF back in OpenSTA and compares each net's wire
+capacitance with its length times the figure above.
+
+Binding
+~~~~~~~
+
+For each of ``-min`` and ``-max`` the flow reads exactly one per-cell file per cell name: the
+isolation cells from the equal-rail corner, isowell_4 from the LH corner and tap_1 from the HL
+corner of the same process and temperature. ``plan.toml`` names the two sides (``[crossing]``):
+ff_n40C_1v95 plain for min and ss_n40C_1v76 extracted for max, and in CI the typical plain files
+for max. Each per-cell file names a library of its own (``scaline_lpflow__CORNER__FLAVOUR__CELL``),
+because OpenSTA warns when a second library of one name is read.
+
+OpenSTA 3.1.0 names the first file read for a cell in every report and takes its tables from the
+last file read for that side, with no warning (design review R1). The binding is therefore checked
+by value. In a session of its own with no parasitics, each instance's unate arc gets an input slew
+(``set_assigned_transition``) and a load (``set_load -subtract_pin_load`` on its output net) at the
+middle entry that its ``cell_rise`` and ``cell_fall`` tables share, and report_dcalc's table value
+must equal our file's entry within the last printed digit (1 fs), on both sides and both edges.
+``set_load`` takes no edge on a net, which is why one entry serves both tables. The reports of
+the max side name the min file's library, as the probe found, and the check by value still holds.
+
+Calculators
+~~~~~~~~~~~
+
+Each of ``dmp_ceff_elmore``, ``dmp_ceff_two_pole``, ``arnoldi`` and ``prima`` runs in a fresh
+OpenSTA session that reads the libraries, the netlist, the SDC and the SPEF anew
+(``scaline/sta/crossing.tcl``). Set after ``dmp_ceff_elmore`` in one session,
+``dmp_ceff_two_pole`` reuses the cached reduction and gives 0 ps on every wire (design review W1);
+``tests/sta/test_flow.py`` shows this on the 1000 um net, and the flow repeats that session and
+states the finding. Each session prints report_dcalc for every arc of every instance on both
+sides (gate arcs, the latch's D to Q and SLEEP_B to Q, its setup, hold and width checks),
+report_edges from every pin, and the slews and arrivals at every pin. ``scaline/sta/reports.py``
+reads them, and any line it does not know fails the run.
+
+The gate delay in the table is the one that the timing used, from report_edges. Under arnoldi and
+prima, report_dcalc prints the table at the net's total capacitance, which is not the delay that
+these calculators time with, so its figure is kept beside the gate delay and never stands for it.
+Before anything is reported, every arc's input slew and load (the Ceff under the dmp calculators,
+the total capacitance under the others) and every check's pin slews must lie inside the axes of
+the file that the cell was read from.
+
+Our libraries carry no driver waveforms yet, and prima then falls back to ``dmp_ceff_elmore``
+without a message. The flow finds the fall-back in the run itself, from the files that lack
+``output_current_rise`` and ``output_current_fall`` and from prima's arrivals, which equal
+``dmp_ceff_elmore``'s to the last printed digit at every pin while arnoldi's differ. A fall-back is
+written as a finding, and prima's figures stay out of the gaps (``plan:view:prima``).
+
+Stage references
+~~~~~~~~~~~~~~~~
+
+For every gate arc and edge of every calculator that ran as itself, ngspice simulates the driving
+cell's transistor netlist (the kit's netlist of the file's flavour, isowell_4 from the CDL) at the
+corner and rails of the file it was bound to (``decks/stage.sp``). The input is the library's
+driver waveform at the slew that the calculator printed for that pin, so an upstream net's slew
+error is charged to the net that caused it (design review W4). The same deck holds a second copy
+of the driver on the same inputs:
+
+- one copy drives the net's RC network, exactly as the SPEF holds it, with each receiver's rise
+  or fall capacitance from its own file and 5 fF at ``data_out``, and
+- the other drives the lumped load that the table was asked for (the Ceff that report_dcalc
+  printed, or the total capacitance).
+
+Side inputs stand as the arc's ``when`` allows, and an arc of several side states takes its
+slowest, as its table does. The stage deck uses the delay decks' gear integration and tolerances,
+because with trapezoidal steps isobufsrc_8 with both inputs high stalls at its first time step.
+Calculators that print the same input slew and load share one simulation.
+
+The table's own error is the table's value at the lumped load (report_dcalc's printed figure)
+less the lumped simulation. Each calculator's gate delay and the slew at every load pin are
+compared with the reference raw and less that error (design review R12). A wire delay reads no
+table, so it is compared raw. OpenSTA keeps the worst driving arc's wire delay and slew at a pin
+(the latest on max, the earliest on min), so those figures are set against the worst of the arcs'
+references. A reduction breaks down where its gap, less the table's error, exceeds 5 % of ngspice
+or 2 ps. That is a finding about the calculator. The table's own error is our table at a point that
+no build simulated, so it is held to the same 5 % or 2 ps and fails the run where it misses.
+
+``scaline crossing`` runs all of this into ``build/crossing`` and writes
+``build/report/crossing.txt``. CI runs it on the CI sample, and ``make release`` on the plan's
+corners.
+
 Sign-off
 --------
 
@@ -1036,7 +1172,7 @@ folder before it runs anything, with an error that names both.
 Not built yet
 -------------
 
-The crossing design with its paths, SDF and its own folder ``scaline/sta/``, the CCS driver
+The crossing design's SDF and its min and max path decks replayed in ngspice, the CCS driver
 waveforms, the datasheets and the shipped-corner study are not built, and the binding sweep that
 follows a branch of the solver (design review G6) is not repaired. Each has its row in
 ``signoff/pending``, so ``make release`` fails on them until they are.

@@ -12,7 +12,7 @@ on a clean clone (Q1 to Q7), the findings of the review of the STA, CCS and buil
 W5), the cases found while the build pool was built (T1 to T7), and the findings of the review of
 the grids as data and the device merge (G1 to G4) with the cases found while the grids and the
 merge were built and checked (G5 to G7), and the cases found while the package was laid out by
-the method (L1 to L6). Each row
+the method (L1 to L6), and the cases found while the crossing design was built (X1 to X6). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
 
@@ -29,19 +29,19 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - A kit Liberty read after ours replaces our lpflow timing cells in OpenSTA, while a check by
        library name still passes.
      - high
-     - The crossing design reads our six cells alone, one file per cell name for each of min and
-       max, and checks the binding by value. Not built yet.
-     - pending ``plan:view:crossing``
+     - The crossing design reads our six cells alone, one per-cell file per cell name for each of
+       min and max, and checks every instance's binding by value: report_dcalc's table value at an
+       entry set by ``set_assigned_transition`` and ``set_load`` equals the file's entry.
+     - ``tests/sta/test_flow.py`` (every instance bound; a second file of the same cells read later
+       on the max side fails every max row); the binding table of every ``scaline crossing`` run
    * - R2
      - One level shifter cell on two rail pairs in one design is timed at the wrong rails for one
        of its instances.
      - high
-     - Built in part. Each cell and corner has a file of its own
-       (``build/lib/plain/cells/CORNER/``), and the HL corner holds tap_1 alone, so a session can
-       read isowell_4 from the LH file and tap_1 from the HL file. One direction per shifter is
-       the crossing design's rule, and the crossing design is not built yet.
-     - ``signoff/ci_lpflow_lh.toml``, ``signoff/ci_lpflow_hl.toml``; pending
-       ``plan:view:crossing``
+     - isowell_4 carries every LH crossing of the crossing design and tap_1 only the HL one, and
+       the flow reads isowell_4 from the LH file and tap_1 from the HL file of each side.
+     - ``tests/sta/test_design.py`` (each shifter crosses one way); ``tests/sta/test_flow.py``
+       (each cell from the corner of its crossing)
    * - R3
      - A two-rail corner that falls back to the equal-rail kit header writes 1.80 V over tables
        measured at 1.40 V.
@@ -119,8 +119,11 @@ covers it. A finding whose part is not built yet says so and names its row in ``
    * - R12
      - A reduction verdict counts the table's own error a second time.
      - medium
-     - Each driver is also simulated into its lumped load. Not built yet.
-     - pending ``plan:view:crossing``
+     - Each driver is also simulated into the lumped load that the table was asked for, and each
+       gap is reported raw and less the table's error. The table's error itself is held to 5 % or
+       2 ps.
+     - ``tests/sta/test_stages.py`` (the lumped simulation at a grid entry equals the written
+       table); the gap table of every ``scaline crossing`` run
    * - C1
      - The min path deck takes its rails from the max library and runs at 27 C.
      - high
@@ -542,8 +545,9 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - dmp_ceff_two_pole reports zero wire delay when it runs after dmp_ceff_elmore in one OpenSTA
        session, because it reuses the cached reduction.
      - high
-     - One fresh session per calculator with the SPEF read anew. Not built yet.
-     - pending ``plan:view:crossing``
+     - One fresh session per calculator with the SPEF read anew. The flow also runs the two in one
+       session and reports the order effect as a finding about the tool.
+     - ``tests/sta/test_flow.py`` (two_pole fresh and after elmore on the 1000 um net)
    * - W2
      - The crossing design reads isobufsrc_8 at the CI corners, which the CI sample left out for
        time, and cutting every table into slices of a few dozen points would add a model load of
@@ -561,14 +565,16 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - prima and ccs_ceff fall back to dmp_ceff_elmore with no message where a slew or load lies off
        the waveform axes (SLEEP_B at the wire's 0.4 ps).
      - medium
-     - An input transition on the grid for every input port, and the axes checked before the
-       report. Not built yet.
-     - pending ``plan:view:crossing`` and ``plan:view:prima``
+     - Every input port has an input transition on the kit's grid, every arc's slew and load are
+       checked against its table's axes before the report, and prima's fall-back is found from the
+       files and the arrivals and written as a finding, never as prima's figure.
+     - ``tests/sta/test_flow.py`` (an arc just past each end of its axes; the fall-back found from
+       the files and from the arrivals); pending ``plan:view:prima`` for prima with waveforms
    * - W4
      - One ngspice reference per net charges an upstream slew error to the downstream stage.
      - medium
-     - References at the input slew that each calculator printed. Not built yet.
-     - pending ``plan:view:crossing``
+     - Each stage is simulated at the input slew that each calculator printed for its pin.
+     - ``scaline/sta/flow.py`` (``stage_list``); the gap table of every ``scaline crossing`` run
    * - W5
      - An SDF written and read back by one tool annotates every arc by construction, so a dropped
        arc still counts as annotated.
@@ -781,3 +787,43 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - After the comparison, in a commit of its own, the first line names the writer's new path
        and the committed samples were written again. No other line of them changed.
      - ``tests/views/test_verilog.py`` (the committed models say their generator)
+   * - X1
+     - The per-cell files of one corner all named the same library, so an OpenSTA session that
+       reads several of them warns ``library ... already exists`` for each one after the first.
+     - medium
+     - Each per-cell file names a library of its own, ``scaline_lpflow__CORNER__FLAVOUR__CELL``.
+       The full libraries keep their names.
+     - ``tests/views/test_liberty.py``; every crossing session fails on a warning
+   * - X2
+     - Under arnoldi and prima, report_dcalc prints the table at the net's total capacitance, not
+       the delay that the timing used, so a gap read from it judges the wrong figure.
+     - medium
+     - The gate delay is taken from report_edges for every calculator, and report_dcalc's figure is
+       kept beside it and stands only as the table's value at the lumped load.
+     - the finding line and the arc tables of ``build/report/crossing.txt``
+   * - X3
+     - With the second-simulation header's options (trapezoidal steps, abstol 1e-16), the stage
+       deck of isobufsrc_8 with A and SLEEP high stops with ``Timestep too small`` at its first step.
+     - medium
+     - The stage deck sets the delay decks' gear integration and tolerances over the header's.
+     - the crossing run in CI (isobufsrc_8's stage deck on both sides)
+   * - X4
+     - ``set_load`` refuses an edge on a net, and the refined ``cell_rise`` and ``cell_fall`` tables
+       of one arc have different grids, so one load cannot land on both middle entries.
+     - low
+     - The binding entry is the middle one that both tables share, which is a point of the kit's
+       grid.
+     - ``tests/sta/test_flow.py`` (every lookup lands on its entry)
+   * - X5
+     - OpenSTA keeps one wire delay and slew per load pin, the worst over the arcs that drive it,
+       so a reference of one arc does not match it.
+     - medium
+     - Those figures are set against the worst of the arcs' references (the latest on max, the
+       earliest on min); gate delays stay per arc.
+     - ``tests/sta/test_flow.py`` (the worst kept in either order, on each side)
+   * - X6
+     - The nets came from a set, so the SPEF and the report listed them in another order on each
+       run.
+     - low
+     - The nets follow the netlist's ports and then its wire declaration.
+     - ``tests/sta/test_design.py`` (the order of the nets)

@@ -28,12 +28,16 @@ def _errors():
     from .release import ReleaseError
     from .report import ReportError
     from .spice import SpiceError
+    from .sta.design import DesignError
+    from .sta.flow import CrossingError
+    from .sta.stages import StageError
     from .units import UnitError
     from .views.liberty import LibertyError
     from .views.verilog import VerilogError
-    return (BehaviourError, CardError, CharacteriseError, CheckError, ConstraintError, GridError, GridFileError,
-            KitError, LibertyError, LimitError, LogicError, MergeCheckError, NetlistError, PlanError, PoolError,
-            RailsError, ReleaseError, ReportError, SpiceError, UnitError, VerilogError, YosysError)
+    return (BehaviourError, CardError, CharacteriseError, CheckError, ConstraintError, CrossingError, DesignError,
+            GridError, GridFileError, KitError, LibertyError, LimitError, LogicError, MergeCheckError, NetlistError,
+            PlanError, PoolError, RailsError, ReleaseError, ReportError, SpiceError, StageError, UnitError,
+            VerilogError, YosysError)
 
 
 def main(argv=None):
@@ -124,6 +128,13 @@ def main(argv=None):
 
     commands.add_parser("yosys", help="map designs/isolation with every equal-rail library and check "
                                       "designs/shifters against every two-rail library, into build/report/yosys.txt")
+
+    crossing = commands.add_parser("crossing", help="time designs/crossing in OpenSTA under every delay calculator "
+                                                    "against the ngspice stage references, into "
+                                                    "build/report/crossing.txt")
+    crossing.add_argument("--sample", default=None, help="a sample named in the plan's crossing table, such as ci "
+                                                         "(default: the plan's min and max corners)")
+    crossing.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
 
     commands.add_parser("rails", help="compare the measured rail bindings and power_down_function with the kit's, "
                                       "into build/report/rails.txt")
@@ -252,6 +263,15 @@ def dispatch(arguments):
         text = summary(build / "signoff" / arguments.config / "report.json", build / "measure")
         save(build, f"{arguments.config}.txt", text)
         return 0
+    if arguments.command == "crossing":
+        from .kit import kit_root
+        from .sta.flow import run
+        build = Path(arguments.build)
+        text, failures = run(build, kit_root(), arguments.cells_dir, arguments.sample, arguments.jobs, sys.stderr)
+        save(build, "crossing.txt", text)
+        for failure in failures:
+            print(f"scaline crossing: {failure}", file=sys.stderr)
+        return 1 if failures else 0
     if arguments.command == "yosys":
         from .checks.yosys import run_all
         build = Path(arguments.build)

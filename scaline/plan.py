@@ -104,3 +104,39 @@ def rails(card, corner):
         else:
             volts[name] = float(corner["vpwr"])
     return volts
+
+
+def crossing_sides(sample=None, plan=None):
+    """{side: {"corner", "flavour", "corners": {family: corner name}}} of the crossing design's min and max
+    files: an equal-rail corner and its LH and HL twins at the same process and temperature, all delivered
+    in the flavour. A sample names its own sides."""
+    plan = plan or load()
+    table = plan.get("crossing")
+    if not isinstance(table, dict):
+        raise PlanError("the plan has no crossing table")
+    if sample is not None:
+        table = table.get("sample", {}).get(sample)
+        if not isinstance(table, dict):
+            raise PlanError(f"the crossing table has no sample {sample}")
+    sides = {}
+    for side in ("min", "max"):
+        try:
+            name, flavour = table[side]["corner"], table[side]["flavour"]
+        except (KeyError, TypeError):
+            raise PlanError(f"the crossing table gives no corner and flavour for {side}") from None
+        equal = corner(name, plan)
+        if family(equal) != "equal-rail":
+            raise PlanError(f"crossing {side}: {name} is not an equal-rail corner")
+        corners = {}
+        for entry in plan["corner"]:
+            if (entry["process"], entry["temp"], entry["kit"]) == (equal["process"], equal["temp"], equal["kit"]) \
+                    and flavour in entry.get("flavours", []):
+                kind = family(entry)
+                if kind in corners:
+                    raise PlanError(f"crossing {side}: {corners[kind]} and {entry['name']} are both {kind} twins")
+                corners[kind] = entry["name"]
+        missing = sorted({"equal-rail", "LH", "HL"} - set(corners))
+        if missing:
+            raise PlanError(f"crossing {side}: {name} {flavour} has no {' or '.join(missing)} corner in the plan")
+        sides[side] = {"corner": name, "flavour": flavour, "corners": corners}
+    return sides

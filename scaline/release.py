@@ -12,6 +12,9 @@ from .checks import models, power, yosys
 from .checks.constraints import check_constraints
 from .procedures.cell import CharacteriseError
 from .procedures.constraints import ConstraintError
+from .sta import flow as crossing
+from .sta.design import DesignError
+from .sta.stages import StageError
 from .views.verilog import VerilogError
 
 CONFIGS = ["lpflow", "lpflow_extracted", "lpflow_lh", "lpflow_lh_extracted", "lpflow_hl", "lpflow_hl_extracted"]
@@ -103,6 +106,18 @@ def run(build, cells_dir, root, workers, configs=CONFIGS, pending_path=None, str
         failures += [f"scaline yosys: {miss}" for miss in misses]
     except yosys.YosysError as error:
         failures.append(f"scaline yosys: {error}")
+
+    say("the crossing design in OpenSTA against the ngspice stage references")
+    try:
+        text, misses = crossing.run(build, root, cells_dir, None, workers, stream)
+        out = build / "report" / "crossing.txt"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        say(text)
+        failures += [f"scaline crossing: {miss}" for miss in misses]
+    except (crossing.CrossingError, DesignError, StageError, VerilogError, spice.SpiceError, power.CheckError,
+            kit.KitError, logic.LogicError, netlist.NetlistError, CardError, plan.PlanError) as error:
+        failures.append(f"scaline crossing: {error}")
 
     pending_path = Path(pending_path or plan.ROOT / "signoff" / "pending")
     try:

@@ -1,5 +1,6 @@
 """The package's rooms import one way: the top-level modules import none of the folders, the
-procedures no view or check, and the views no procedure or check."""
+procedures no view or check, the views no procedure or check, and the checks nothing of the crossing
+flow (scaline/sta), which may read them."""
 
 import ast
 from pathlib import Path
@@ -7,14 +8,15 @@ from pathlib import Path
 import pytest
 
 PACKAGE = Path(__file__).resolve().parents[1] / "scaline"
-FOLDERS = ("procedures", "views", "checks")
+FOLDERS = ("procedures", "views", "checks", "sta")
 # what runs the steps in order, and the commands
 UPSTAIRS = {"characterise", "cli", "release", "replay", "__main__"}
 FORBIDDEN = {
     "top": {f"scaline.{folder}" for folder in FOLDERS} | {f"scaline.{name}" for name in UPSTAIRS},
     "procedures": {"scaline.views", "scaline.checks"} | {f"scaline.{name}" for name in UPSTAIRS},
     "views": {"scaline.procedures", "scaline.checks"} | {f"scaline.{name}" for name in UPSTAIRS},
-    "checks": {f"scaline.{name}" for name in UPSTAIRS},
+    "checks": {"scaline.sta"} | {f"scaline.{name}" for name in UPSTAIRS},
+    "sta": {f"scaline.{name}" for name in UPSTAIRS},
 }
 
 

@@ -399,7 +399,9 @@ def write(build, cells_dir, flavour="plain", corners=None, stream=None):
         path.write_text(render(library, flavour))
         written.append(path)
         for cell, result in zip(cells, passed):
-            single = library_group(library_name(corner["name"], flavour), header, corner, result["rails"])
+            # a name of its own, because OpenSTA warns when a second library of one name is read
+            own_name = f"{library_name(corner['name'], flavour)}__{result['cell'].removeprefix('sky130_fd_sc_hd__')}"
+            single = library_group(own_name, header, corner, result["rails"])
             single.groups.append(cell)
             add_templates(single, [cell])
             path = out / "cells" / corner["name"] / f"{result['cell']}.lib"

@@ -110,8 +110,9 @@ def read_timing(path, library=None):
                 facts["function"] = kit._text(pin.get("function"))
             if pin.get("power_down_function") is not None:
                 facts["power_down_function"] = kit._text(pin.get("power_down_function"))
-            if pin.get("capacitance") is not None:
-                facts["capacitance"] = float(pin.get("capacitance"))
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if pin.get(key) is not None:
+                    facts[key] = float(pin.get(key))
             entry["pins"][pin_name] = facts
             for timing in pin.get_groups("timing"):
                 kind = kit._text(timing.get("timing_type") or "combinational")

@@ -102,6 +102,13 @@ def test_library_and_single_cell_file_written(written):
     assert names == ["scaline_lpflow__tt_025C_1v80__plain.lib", f"{CELL}.lib"]
 
 
+def test_each_cell_file_names_a_library_of_its_own(written):
+    # OpenSTA warns when it reads a second library of the same name
+    names = [str(parse_liberty(path.read_text()).args[0]).strip('"') for path in written]
+    assert names == ["scaline_lpflow__tt_025C_1v80__plain",
+                     f"scaline_lpflow__tt_025C_1v80__plain__{CELL.removeprefix('sky130_fd_sc_hd__')}"]
+
+
 def test_isolation_cell_and_its_pins(cell):
     assert str(cell["is_isolation_cell"]).strip('"') == "true"
     pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}

@@ -1,0 +1,1 @@
+"""OpenSTA\x27s second opinion on the tables: the crossing design and its flow."""

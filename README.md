@@ -28,7 +28,10 @@ typical library. With `USE_POWER_PINS` an output goes to x while its measured
 written Liberty and checks its power-down and x behaviour, Yosys proves each model read with
 `FUNCTIONAL` equal to its Liberty function, and ngspice plays every path back on the transistors. Yosys maps a small isolation design (designs/isolation) with each
 equal-rail library and checks a netlist of level shifters (designs/shifters) against each two-rail
-library. signoff/pending lists every cell, corner, view and check of the plan that is not built yet.
+library. OpenSTA times a small crossing design (designs/crossing) with the per-cell files of the
+min and max corners under four delay calculators, with each instance's binding checked by value,
+and ngspice simulates every stage again into the same wires. signoff/pending lists every cell,
+corner, view and check of the plan that is not built yet.
 
 ## Set-up on a fresh machine
 
@@ -77,6 +80,7 @@ in the project folder as they are written.
 | `.venv/bin/scaline write` | rewrites every Liberty file of a flavour from build/measure, and the Verilog model sets of that flavour in build/verilog/FLAVOUR/CORNER, simulating nothing |
 | `.venv/bin/scaline icarus` | checks every model set that the build wrote: each path's delay in Icarus against the written Liberty, the power-down and x behaviour in Icarus, and a Yosys proof of each model read with `FUNCTIONAL`, in build/report/icarus.txt |
 | `.venv/bin/scaline playback` | the Icarus check, and every path of every set played back in ngspice at the same entry, in build/report/verilog.txt |
+| `.venv/bin/scaline crossing` | times designs/crossing in OpenSTA with the per-cell files of the plan's min and max corners (`--sample ci` for CI's), checks each instance's binding by value, runs report_dcalc under dmp_ceff_elmore, dmp_ceff_two_pole, arnoldi and prima in a fresh session each, and sets every stage against ngspice, in build/report/crossing.txt |
 | `.venv/bin/scaline yosys` | maps designs/isolation with every equal-rail library and checks designs/shifters against every two-rail library, in build/report/yosys.txt |
 | `.venv/bin/scaline check` | simulates every leakage and internal energy value of every built library a second time and judges it against the bounds in doc/spec.rst |
 | `.venv/bin/scaline noise-floor` | measures how far leakage and energy move over simulator settings that should not move them, in build/report/noise_floor.txt |
