@@ -111,6 +111,16 @@ def gap_lines(context):
                      f"{gap['arc']:28} {ps(gap['sta']):>8} {ps(gap['ngspice']):>8} {ps(gap['raw']):>7} "
                      f"{ps(gap['table']):>7} {ps(gap['less']):>7} {ps(gap['limit']):>6}"
                      + ("  breaks down" if gap["breaks"] else ""))
+    tabled = [gap for gap in gaps if gap["lumped"] is not None]
+    if tabled:
+        top = max(tabled, key=lambda gap: abs(gap["table"]) / max(0.05 * abs(gap["lumped"]), 0.002))
+        share = abs(top["table"]) / max(0.05 * abs(top["lumped"]), 0.002)
+        largest = max(tabled, key=lambda gap: abs(gap["table"]))
+        lines += ["", f"The table's own error at the lumped load: worst share {ps(top['table'])} ps on the "
+                      f"{top['figure']} of {top['instance']} {top['arc']}, -{top['side']} ({top['calculator']}), "
+                      f"{share:.0%} of its limit (the larger of 5 % of {ps(top['lumped'])} ps and 2 ps); largest "
+                      f"{ps(largest['table'])} ps on the {largest['figure']} of {largest['instance']} "
+                      f"{largest['arc']}, -{largest['side']} ({largest['calculator']}, of {ps(largest['lumped'])} ps)"]
     lines += ["", "Worst gap per calculator (relative to 5 % of ngspice or 2 ps):"]
     for calculator in sorted({gap["calculator"] for gap in gaps}):
         chosen = [gap for gap in gaps if gap["calculator"] == calculator]
