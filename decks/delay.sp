@@ -3,6 +3,9 @@
 *< thresholds.sp: delay and slew thresholds
 .option klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 itl1=100 itl2=50 itl4=10
 .control
+*{ record_setup
+save all @c_${node}[i]
+*} record_setup
 *{ point
 alter @v_${pin_node}_n[pwl] = ${wave}
 *{ side
@@ -16,6 +19,7 @@ alter c_${node} = ${farads}
 *} output_load
 tran ${step} ${stop} 0 ${step}
 meas tran delay trig v(${pin_node}) val=$&mid_${edge_in}_${pin} ${edge_in}=1${td} targ v(${output_node}) val=$&mid_${edge_out}_${output} ${edge_out}=1${td}
+meas tran t_reference when v(${pin_node})=$&mid_${edge_in}_${pin} ${edge_in}=1${td}
 meas tran t_first when v(${output_node})=$&${first}_${edge_out}_${output} ${edge_out}=1${td}
 meas tran t_second when v(${output_node})=$&${second}_${edge_out}_${output} ${edge_out}=1${td}
 *{ charge
@@ -24,7 +28,10 @@ meas tran q_${name} integ i(v_${node}) from=${start} to=${stop}
 *{ end
 meas tran end_${output} find v(${node}) at=${at}
 *} end
-echo "scaline point=${index} delay=$&delay t_first=$&t_first t_second=$&t_second window=${window} ${charges} ${ends}"
+*{ record
+wrdata ${file} @c_${node}[i] v(${node})
+*} record
+echo "scaline point=${index} delay=$&delay t_reference=$&t_reference t_first=$&t_first t_second=$&t_second window=${window} ${charges} ${ends}"
 destroy all
 *} point
 quit

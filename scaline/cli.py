@@ -13,6 +13,7 @@ def _errors():
     from .checks.behaviour import BehaviourError
     from .checks.merge import MergeCheckError
     from .checks.power import CheckError
+    from .checks.waveforms import WaveformError
     from .checks.yosys import YosysError
     from .grid import GridError
     from .grid_files import GridFileError
@@ -37,7 +38,7 @@ def _errors():
     return (BehaviourError, CardError, CharacteriseError, CheckError, ConstraintError, CrossingError, DesignError,
             GridError, GridFileError, KitError, LibertyError, LimitError, LogicError, MergeCheckError, NetlistError,
             PlanError, PoolError, RailsError, ReleaseError, ReportError, SpiceError, StageError, UnitError,
-            VerilogError, YosysError)
+            VerilogError, WaveformError, YosysError)
 
 
 def main(argv=None):
@@ -104,6 +105,11 @@ def main(argv=None):
     own = commands.add_parser("check", help="judge the leakage and internal energy of every built library "
                                             "against a second simulation, into build/report/check.txt")
     own.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
+
+    currents = commands.add_parser("waveforms", help="judge the output current waveforms of every built library: "
+                                                     "their charge against the load's, and ngspice driven by them "
+                                                     "against the written delay, into build/report/waveforms.txt")
+    currents.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
 
     release = commands.add_parser("release", help="every own check on every built library, signoff/pending "
                                                   "empty, and every full configuration with --release")
@@ -263,6 +269,12 @@ def dispatch(arguments):
         text = summary(build / "signoff" / arguments.config / "report.json", build / "measure")
         save(build, f"{arguments.config}.txt", text)
         return 0
+    if arguments.command == "waveforms":
+        from .checks.waveforms import check_all
+        build = Path(arguments.build)
+        text, misses = check_all(build, arguments.jobs, sys.stderr)
+        save(build, "waveforms.txt", text)
+        return 1 if misses else 0
     if arguments.command == "crossing":
         from .kit import kit_root
         from .sta.flow import run

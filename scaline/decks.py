@@ -9,6 +9,7 @@ import numpy as np
 from . import logic, units
 from .netlist import model_lines, net
 from .pg import SWEEP_STEP
+from .spice import wave_file
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -386,9 +387,10 @@ class Bench:
         """A meas option that skips the prelude."""
         return f" td={offset:.6g}" if offset else ""
 
-    def delay(self, arc, input_rising, output_rising, state, points, stored=None, scale=1):
+    def delay(self, arc, input_rising, output_rising, state, points, stored=None, scale=1, waves=False):
         """One arc, edge and side state over (slew, load) points, all in one ngspice process; each point
-        also reads the output one largest time step before its window's end."""
+        also reads the output one largest time step before its window's end, and with `waves` writes
+        the load's current and the output's voltage into a file of its own."""
         pin, output = arc["related_pin"], arc["output"]
         edge_out = "rise" if output_rising else "fall"
         first, second = ("low", "high") if output_rising else ("high", "low")
@@ -402,10 +404,12 @@ class Bench:
             entries.append(self.stimulus(pin, slew, input_rising, state, {output: load_farads}, stored) | {
                 "index": index, "step": f"{step:.6g}", "stop": f"{stop:.6g}", "td": self.after(offset),
                 "charge": charges, "end": ends, "window": f"{stop - offset:.6g}", "charges": charge_names,
-                "ends": end_names})
+                "ends": end_names,
+                "record": [{"file": wave_file(index), "node": node(output)}] if waves else []})
         fields = {"pin": pin, "pin_node": node(pin), "output": output, "output_node": node(output),
                   "edge_in": "rise" if input_rising else "fall", "edge_out": edge_out, "first": first,
-                  "second": second, "point": entries}
+                  "second": second, "point": entries,
+                  "record_setup": [{"node": node(output)}] if waves else []}
         return self.render("delay", fields, arc=f"{pin}->{output} {edge_out} {self._state_text(state)}")
 
     def end_levels(self, stop, step, outputs=None):

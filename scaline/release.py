@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import kit, logic, netlist, pending, plan, spice
 from .cards import CardError
-from .checks import models, power, yosys
+from .checks import models, power, waveforms, yosys
 from .checks.constraints import check_constraints
 from .procedures.cell import CharacteriseError
 from .procedures.constraints import ConstraintError
@@ -98,6 +98,14 @@ def run(build, cells_dir, root, workers, configs=CONFIGS, pending_path=None, str
     except (VerilogError, spice.SpiceError, power.CheckError, kit.KitError, logic.LogicError,
             netlist.NetlistError, CardError) as error:
         failures.append(f"scaline playback: {error}")
+
+    say("own check of the output current waveforms")
+    try:
+        text, misses = waveforms.check_all(build, workers, stream)
+        say(text)
+        failures += [f"scaline waveforms: {miss}" for miss in misses]
+    except (waveforms.WaveformError, power.CheckError, spice.SpiceError, kit.KitError) as error:
+        failures.append(f"scaline waveforms: {error}")
 
     say("own check of the Yosys mapping")
     try:

@@ -25,13 +25,17 @@ class SpiceError(Exception):
 
 
 class Job:
-    def __init__(self, name, run_dir, deck, points, keys, context=None):
+    """One deck. With `waves`, every point writes its output's load current and voltage into wave_N (wrdata),
+    and each point's values gain them as "wave"."""
+
+    def __init__(self, name, run_dir, deck, points, keys, context=None, waves=False):
         self.name = name
         self.run_dir = Path(run_dir)
         self.deck = deck
         self.points = points
         self.keys = keys
         self.context = context
+        self.waves = waves
 
     @property
     def deck_path(self):
@@ -119,7 +123,31 @@ def run(job, ngspice="ngspice"):
     failure = FAILURES.search(result.stdout + result.stderr)
     if failure:
         raise SpiceError(f"{job.deck_path}: ngspice reports '{failure.group(0)}' (see {log})")
-    return parse(result.stdout, job.deck_path, job.points, job.keys)
+    values = parse(result.stdout, job.deck_path, job.points, job.keys)
+    if job.waves:
+        for index, point in enumerate(values):
+            point["wave"] = read_wave(job.run_dir / wave_file(index))
+    return values
+
+
+def wave_file(index):
+    return f"wave_{index}"
+
+
+def read_wave(path):
+    """(time, current, volts) lists from a wrdata file of a load current and its node's voltage, which is
+    removed once read: the waveform goes on in the measurements."""
+    try:
+        rows = [[float(value) for value in line.split()] for line in Path(path).read_text().splitlines()
+                if line.strip()]
+    except (OSError, ValueError) as error:
+        raise SpiceError(f"{path}: no readable waveform ({error})") from None
+    if len(rows) < 2 or any(len(row) != 4 or row[0] != row[2] for row in rows):
+        raise SpiceError(f"{path}: not the time, current, time and voltage columns of wrdata")
+    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise SpiceError(f"{path}: time does not rise")
+    Path(path).unlink()
+    return {"time": [row[0] for row in rows], "current": [row[1] for row in rows], "volts": [row[3] for row in rows]}
 
 
 def run_all(jobs, workers, label="", stream=sys.stderr):

@@ -41,6 +41,12 @@ def power_scale(header):
     return scale(header["attributes"]["leakage_power_unit"], "W")
 
 
+def current_scale(header):
+    if "current_unit" not in header["attributes"]:
+        raise UnitError("the library header gives no current_unit")
+    return scale(header["attributes"]["current_unit"], "A")
+
+
 def capacitance(farads, header):
     """Farads in the library's capacitive_load_unit. Every capacitance written goes through here."""
     return farads / capacitance_scale(header)

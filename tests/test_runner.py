@@ -117,3 +117,31 @@ def test_session_value_that_is_missing_is_an_error(ngspice, tmp_path):
     with spice.Session("divider", tmp_path / "divider", (CASES / "session_divider.sp").read_text()) as session:
         with pytest.raises(spice.SpiceError, match="was not measured"):
             session.ask(["op", 'echo "scaline point=0 out=$&nothing"'], ["out"])
+
+
+# recorded waveforms
+
+def test_a_recorded_waveform_is_read_and_removed(tmp_path):
+    path = tmp_path / spice.wave_file(0)
+    path.write_text(" 0.0 0.0 0.0 0.0\n 1e-12 2e-5 1e-12 0.1\n 2e-12 1e-5 2e-12 0.2\n")
+    assert spice.read_wave(path) == {"time": [0.0, 1e-12, 2e-12], "current": [0.0, 2e-5, 1e-5],
+                                     "volts": [0.0, 0.1, 0.2]}
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    (" 0.0 0.0 0.0\n 1e-12 2e-5 1e-12\n", "not the time, current"),
+    (" 0.0 0.0 0.0 0.0\n 0.0 2e-5 0.0 0.1\n", "time does not rise"),
+    (" 0.0 0.0 0.0 0.0\n 1e-12 x 1e-12 0.1\n", "no readable waveform"),
+    (" 0.0 0.0 0.0 0.0\n", "not the time, current"),
+])
+def test_a_garbled_waveform_fails(tmp_path, text, message):
+    path = tmp_path / "wave_0"
+    path.write_text(text)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.read_wave(path)
+
+
+def test_a_missing_waveform_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no readable waveform"):
+        spice.read_wave(tmp_path / "wave_7")

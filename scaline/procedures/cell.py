@@ -53,9 +53,9 @@ class CellRun:
         self.__dict__.update(state)
         self.pool = pools.Inline()
 
-    def job(self, name, deck, points, keys):
+    def job(self, name, deck, points, keys, waves=False):
         return spice.Job(f"{short(self.card.name)} {name}", self.run_dir / name.replace(" ", "_"),
-                         deck, points, keys)
+                         deck, points, keys, waves=waves)
 
     # runs that settle
 
@@ -63,14 +63,15 @@ class CellRun:
     SETTLE_BAND = 0.02
 
     def settled_run(self, name, deck_of, keys, finals, crossing=False, parts=1, phase="pins", first_scale=1,
-                    used=None):
+                    used=None, waves=False):
         """Values of a deck whose outputs all stand within SETTLE_BAND of their swing of their final levels
         one step before the end of each window. Otherwise, and with `crossing` where an output has not
         crossed a threshold, the whole deck runs again with the settling part of every window doubled,
         at most twice; then the run stops with the deck's path. `deck_of(scale, chosen)` writes the deck
         of the points numbered in `chosen`, `finals` holds the final level of each output at each point,
         and `parts` is the number of decks that share the points. A run can start at a longer window
-        (`first_scale`, one of WINDOW_SCALES), and the list `used` receives the scale that settled."""
+        (`first_scale`, one of WINDOW_SCALES), and the list `used` receives the scale that settled. With
+        `waves`, every point's values carry its recorded waveform (spice.Job)."""
         count = len(finals)
         groups = [list(range(count))[part::parts] for part in range(parts)] if parts > 1 else [list(range(count))]
         cost = pools.URGENT if phase == "pins" else count * self.point_seconds / len(groups)
@@ -79,7 +80,7 @@ class CellRun:
         for scale in self.WINDOW_SCALES[self.WINDOW_SCALES.index(first_scale):]:
             label = name if scale == 1 else f"{name} window x{scale}"
             jobs = [self.job(label if len(groups) == 1 else f"{label} part{number + 1}", deck_of(scale, chosen),
-                             len(chosen), keys) for number, chosen in enumerate(groups)]
+                             len(chosen), keys, waves) for number, chosen in enumerate(groups)]
             futures = [self.pool.submit(spice.run, job, cost=cost, phase=phase, name=job.name) for job in jobs]
             outcomes = []
             for future in futures:

@@ -2,7 +2,7 @@
 
 from .. import decks, grid, grid_files, limits, netlist, spice, units
 from .. import pool as pools
-from . import leakage
+from . import ccs, leakage
 from .cell import CharacteriseError, end_keys, short, state_key
 
 
@@ -57,8 +57,10 @@ def edge_runs(run, arc, output_rising, inputs):
 
 # runs
 
-def simulate_points(run, arc, output_rising, inputs, points, tag, phase="delay", windows=None, record=None):
-    """Worst over side states and input edges of delay, slew and internal energy at each point.
+def simulate_points(run, arc, output_rising, inputs, points, tag, phase="delay", windows=None, record=None,
+                    waves=False):
+    """Worst over side states and input edges of delay, slew and internal energy at each point, and with
+    `waves` the output current of the side state and input edge of the largest delay (ccs.sample).
 
     windows: {deck number: {point: scale}} of points whose deck starts with a longer settling part,
     the decks numbered as edge_runs() lists their side states and input edges; record: a dict that
@@ -71,7 +73,7 @@ def simulate_points(run, arc, output_rising, inputs, points, tag, phase="delay",
     swing = run.rails[rail] - run.rails[run.card.ground_of(output)]
     derate = float(run.header["attributes"]["slew_derate_from_library"])
     cap = units.capacitance_scale(run.header)
-    keys = ["delay", "t_first", "t_second", "window"] + [f"q_{name}" for name in run.rails]
+    keys = ["delay", "t_reference", "t_first", "t_second", "window"] + [f"q_{name}" for name in run.rails]
     combined = [None] * len(points)
     chosen = edge_runs(run, arc, output_rising, inputs)
     calls = []
@@ -89,7 +91,7 @@ def simulate_points(run, arc, output_rising, inputs, points, tag, phase="delay",
             calls.append((number, indexes, lambda label=label, state=state, input_rising=input_rising,
                           stored=stored, indexes=indexes, scale=scale: delay_run(run, 
                               label, arc, input_rising, output_rising, state, [points[i] for i in indexes],
-                              stored, keys, phase, scale)))
+                              stored, keys, phase, scale, waves)))
     runs = pools.parallel([call for *_, call in calls]) if len(calls) > 1 else [call() for *_, call in calls]
     found = {}
     for (number, indexes, _), (values, scale) in zip(calls, runs):
@@ -108,18 +110,30 @@ def simulate_points(run, arc, output_rising, inputs, points, tag, phase="delay",
             entry = {"delay": measured["delay"] / run.time_scale,
                      "slew": abs(measured["t_second"] - measured["t_first"]) / derate / run.time_scale,
                      "energy": internal}
-            if combined[index] is None:
-                combined[index] = entry
-            else:
-                combined[index] = {key: max(combined[index][key], entry[key]) for key in entry}
+            current = None
+            if waves:
+                where = f"{run.card.name} {arc['related_pin']}->{output} at {slew:g}, {load:g}"
+                current = ccs.sample(measured.pop("wave"), measured["t_reference"],
+                                     decks.PRELUDE if stored is not None else 0.0, measured[f"lo_{output}"],
+                                     measured[f"hi_{output}"], output_rising, where)
+            combined[index] = worse(combined[index], dict(entry, current=current))
     if any(entry is None for entry in combined):
         raise CharacteriseError(f"{run.card.name}: arc {arc['related_pin']}->{output} has no state that "
                                 f"moves {output} {'up' if output_rising else 'down'}")
     return combined
 
 
+def worse(held, entry):
+    """Each figure at its largest over two side states or input edges, and the output current of the one
+    with the larger delay (the first of equal ones)."""
+    if held is None:
+        return entry
+    merged = {key: max(held[key], entry[key]) for key in entry if key != "current"}
+    return dict(merged, current=entry["current"] if entry["delay"] > held["delay"] else held["current"])
+
+
 def delay_run(run, name, arc, input_rising, output_rising, state, points, stored, keys, phase="delay",
-              first_scale=1):
+              first_scale=1, waves=False):
     """One delay deck, run until its output has crossed its thresholds and settled (settled_run); where
     pool slots would sit idle, its points are shared among several decks. Returns the values and
     the window scale that they were measured at."""
@@ -127,10 +141,10 @@ def delay_run(run, name, arc, input_rising, output_rising, state, points, stored
     used = []
     values = run.settled_run(
         name, lambda scale, chosen: run.bench.delay(arc, input_rising, output_rising, state,
-                                                     [points[index] for index in chosen], stored, scale),
+                                                     [points[index] for index in chosen], stored, scale, waves),
         keys + end_keys([output]), [{output: int(output_rising)} for _ in points], crossing=True,
         parts=run.pool.slices(len(points), run.point_seconds), phase=phase, first_scale=first_scale,
-        used=used)
+        used=used, waves=waves)
     return values, used[0]
 
 
@@ -160,7 +174,7 @@ def grid_digest(run, arc, output_rising, inputs):
     runs = edge_runs(run, arc, output_rising, inputs)
     models = run.bench.models()
     path = str(run.bench.netlist.resolve())
-    rendered = [run.bench.delay(arc, input_rising, output_rising, state, points, stored)
+    rendered = [run.bench.delay(arc, input_rising, output_rising, state, points, stored, waves=True)
              .replace(models, "MODELS").replace(path, "NETLIST")
              for state, input_rising, _, _, stored in runs]
     text = run.bench.netlist.read_text()
@@ -212,7 +226,7 @@ def timing(run, arc, output_rising, inputs, progress, book=None):
             windows.setdefault(window["deck"], {}).update({tuple(point): window["scale"]
                                                             for point in window["points"]})
         values = dict(zip(points, simulate_points(run, arc, output_rising, inputs, points, "grid",
-                                                       windows=windows)))
+                                                       windows=windows, waves=True)))
         refined = {"index_1": xs, "index_2": ys, "passes": committed["passes"], "tested": committed["tested"],
                    "status": committed["status"], "worst_miss": committed.get("worst_miss"),
                    "tables": {name: [[values[(x, y)][name] for y in ys] for x in xs]
@@ -222,12 +236,14 @@ def timing(run, arc, output_rising, inputs, progress, book=None):
         refined, values = refine_table(run, arc, output_rising, inputs, key, found, book)
         how = f"after {refined['passes']} passes"
     energy = [[values[(x, y)]["energy"] for y in refined["index_2"]] for x in refined["index_1"]]
+    current = [[values[(x, y)]["current"] for y in refined["index_2"]] for x in refined["index_1"]]
     entry = {
         "related_pin": arc["related_pin"], "output": arc["output"],
         "edge": "rise" if output_rising else "fall", "timing_sense": arc["timing_sense"],
         "timing_type": arc["timing_type"], "when": arc["when"], "side_states": arc["side_states"],
         "index_1": refined["index_1"], "index_2": refined["index_2"],
         "delay": refined["tables"]["delay"], "slew": refined["tables"]["slew"], "energy": energy,
+        "current": current,
         "passes": refined["passes"], "tested": refined["tested"], "status": refined["status"],
         "worst_miss": refined["worst_miss"],
     }
@@ -247,7 +263,8 @@ def refine_table(run, arc, output_rising, inputs, key, found, book):
     def simulate(points):
         counter[0] += 1
         record = {}
-        simulated = simulate_points(run, arc, output_rising, inputs, points, f"run{counter[0]}", record=record)
+        simulated = simulate_points(run, arc, output_rising, inputs, points, f"run{counter[0]}", record=record,
+                                    waves=True)
         for number, by_point in record.items():
             for point, scale in by_point.items():
                 scales.setdefault((number, point), scale)

@@ -1,5 +1,6 @@
 """The crossing design in OpenSTA: the binding by value, report_dcalc under every calculator in a fresh
-session, the axes, prima's fall-back, and the gaps against the ngspice stage references."""
+session, the axes, the fall-back of the waveform calculators, and the gaps against the ngspice stage
+references."""
 
 import os
 import re
@@ -16,7 +17,9 @@ from .report import crossing_report
 from .reports import ReportError, read_session
 
 SCRIPT = Path(__file__).with_name("crossing.tcl")
-CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima")
+CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima", "ccs_ceff")
+# the calculators that need the driver's output current waveforms, and fall back to dmp_ceff_elmore without them
+WAVEFORM_CALCULATORS = ("prima", "ccs_ceff")
 TIMEOUT = 300              # s for one OpenSTA session
 
 ISOWELL = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
@@ -269,7 +272,7 @@ def axes_misses(rows, timings):
     return misses
 
 
-# prima and the order of calculators
+# the waveform calculators and the order of calculators
 
 def waveforms_present(paths):
     """The files that carry no driver waveform (output_current_rise or output_current_fall)."""
@@ -289,14 +292,25 @@ def arrivals_equal(first, second):
     return equal, [pin for pin in first["arrival"] if pin not in equal]
 
 
-def prima_finding(parsed, paths):
-    """Whether prima fell back to dmp_ceff_elmore, and why."""
+def arc_key(row):
+    return tuple(row[name] for name in ("side", "instance", "from", "to", "from_edge", "to_edge"))
+
+
+def fallback_finding(parsed, rows, paths, calculator):
+    """Where a waveform calculator fell back to dmp_ceff_elmore, and why: on an arc where its gate delay
+    equals dmp_ceff_elmore's to the last printed digit, and on every arc where a file read has no
+    waveforms. Its arrivals against dmp_ceff_elmore's are kept beside, with arnoldi's for scale."""
     lacking = waveforms_present(paths)
-    same, differ = arrivals_equal(parsed["prima"], parsed["dmp_ceff_elmore"])
+    elmore = {arc_key(row): row["gate"] for row in rows if row["calculator"] == "dmp_ceff_elmore" and "gate" in row}
+    arcs = [row for row in rows if row["calculator"] == calculator and "gate" in row]
+    if {arc_key(row) for row in arcs} != set(elmore):
+        raise CrossingError(f"{calculator} and dmp_ceff_elmore time different arcs")
+    equal = [arc_key(row) for row in arcs if row["gate"] == elmore[arc_key(row)]]
+    fallen = sorted({arc_key(row) for row in arcs}) if lacking else sorted(equal)
+    same, differ = arrivals_equal(parsed[calculator], parsed["dmp_ceff_elmore"])
     _, arnoldi_differ = arrivals_equal(parsed["arnoldi"], parsed["dmp_ceff_elmore"])
-    fell_back = bool(lacking) or (not differ and bool(arnoldi_differ))
-    return {"fell_back": fell_back, "lacking": lacking, "same": len(same), "differ": len(differ),
-            "arnoldi_differ": len(arnoldi_differ)}
+    return {"calculator": calculator, "lacking": lacking, "arcs": len(arcs), "fallen": fallen,
+            "equal": len(equal), "same": len(same), "differ": len(differ), "arnoldi_differ": len(arnoldi_differ)}
 
 
 def order_finding(fresh, after):
@@ -319,10 +333,11 @@ def order_finding(fresh, after):
 # the gaps
 
 def stage_list(rows, fallen_back):
-    """The stages that the references simulate: every gate arc edge of every calculator that ran as itself."""
+    """The stages that the references simulate: every gate arc edge of every calculator that ran as itself
+    on it; `fallen_back` holds (calculator, arc key) of the others."""
     found = []
     for row in rows:
-        if "gate" not in row or row["calculator"] in fallen_back:
+        if "gate" not in row or (row["calculator"], arc_key(row)) in fallen_back:
             continue
         found.append({"side": row["side"], "instance": row["instance"], "from": row["from"], "to": row["to"],
                       "from_edge": row["from_edge"], "to_edge": row["to_edge"], "slew": row["slew_in"],
@@ -449,8 +464,9 @@ def run(build, root, cells_dir, sample=None, workers=1, stream=None):
         raise CrossingError("an arc lies outside its table's axes, so the calculators would not all run on it: "
                             + "; ".join(axes))
 
-    prima = prima_finding(parsed, sorted({path for paths in files.values() for path in paths}))
-    fallen_back = {"prima"} if prima["fell_back"] else set()
+    paths = sorted({path for paths in files.values() for path in paths})
+    fallbacks = {calculator: fallback_finding(parsed, rows, paths, calculator) for calculator in WAVEFORM_CALCULATORS}
+    fallen_back = {(calculator, key) for calculator, finding in fallbacks.items() for key in finding["fallen"]}
     chosen = stage_list(rows, fallen_back)
     stages.simulate(chosen, design, wires, metal, side_data, build, root, cells_dir, workers, stream)
     gaps = merged_gaps(gap_rows(chosen))
@@ -464,7 +480,8 @@ def run(build, root, cells_dir, sample=None, workers=1, stream=None):
                 f"{row['reported']:.6f} ns where {row['file'].name} holds {row['expected']:.6f} ns"
                 + ("" if row["landed"] else " (the lookup did not land on the entry)")
                 for row in binding if not row["pass"]]
-    context = {"sides": sides, "files": found, "metal": metal, "totals": totals, "wires": wires, "design": design,
-               "binding": binding, "rows": rows, "order": order, "prima": prima, "gaps": gaps,
+    context = {"calculators": CALCULATORS, "sides": sides, "files": found, "metal": metal, "totals": totals, "wires": wires, "design": design,
+               "binding": binding, "rows": rows, "order": order, "fallbacks": fallbacks,
+               "fallen_back": fallen_back, "gaps": gaps,
                "stages": chosen, "sample": sample}
     return crossing_report(context), failures

@@ -67,19 +67,24 @@ def arc_lines(rows, calculator, side):
 
 
 def finding_lines(context):
-    prima, order, rows = context["prima"], context["order"], context["rows"]
+    order, rows = context["order"], context["rows"]
     lines = ["Findings about the tool", ""]
-    if prima["fell_back"]:
-        reasons = []
-        if prima["lacking"]:
-            reasons.append(f"{len(prima['lacking'])} of the files read carry no output_current_rise or "
-                           "output_current_fall")
-        reasons.append(f"its arrivals equal dmp_ceff_elmore's to the last printed digit at {prima['same']} pins "
-                       f"and differ at {prima['differ']}, where arnoldi's differ at {prima['arnoldi_differ']}")
-        lines.append("prima fell back to dmp_ceff_elmore on every arc: " + ", and ".join(reasons) + ". Its figures "
-                     "are listed above as OpenSTA printed them and are kept out of the gaps.")
-    else:
-        lines.append(f"prima ran as itself: its arrivals differ from dmp_ceff_elmore's at {prima['differ']} pins.")
+    for calculator, finding in context["fallbacks"].items():
+        arrivals = (f"its arrivals equal dmp_ceff_elmore's to the last printed digit at {finding['same']} pins and "
+                    f"differ at {finding['differ']}, where arnoldi's differ at {finding['arnoldi_differ']}")
+        if finding["lacking"]:
+            lines.append(f"{calculator} fell back to dmp_ceff_elmore on every arc: {len(finding['lacking'])} of the "
+                         f"files read carry no output_current_rise or output_current_fall, and {arrivals}. Its "
+                         "figures are listed as OpenSTA printed them and are kept out of the gaps.")
+        elif finding["fallen"]:
+            arcs = "; ".join(f"-{side} {instance} {pin} {edge_in} -> {output} {edge_out}"
+                             for side, instance, pin, output, edge_in, edge_out in finding["fallen"])
+            lines.append(f"{calculator} gave dmp_ceff_elmore's gate delay to the last printed digit, so fell back, on "
+                         f"{len(finding['fallen'])} of {finding['arcs']} arc edges ({arcs}); {arrivals}. Those "
+                         "figures are kept out of the gaps.")
+        else:
+            lines.append(f"{calculator} ran as itself on all {finding['arcs']} arc edges: no gate delay equals "
+                         f"dmp_ceff_elmore's, and {arrivals}.")
     lumped = sorted({row["calculator"] for row in rows if "gate" in row
                      and abs(row["dcalc_delay"] - row["gate"]) > 1e-6})
     if lumped:
@@ -150,7 +155,7 @@ def end_net_lines(context):
     references = {}
     for gap in context["gaps"]:
         references[(gap["calculator"], gap["side"], gap["figure"], gap["pin"], gap["arc"])] = gap
-    fallen = {"prima"} if context["prima"]["fell_back"] else set()
+    fallen = context["fallen_back"]
     for net in end_nets(context):
         lines.append(f"{net} ({total_length(context['wires'][net]):g} um):")
         for row in context["rows"]:
@@ -159,7 +164,9 @@ def end_net_lines(context):
             arc = f"{row['from']} {row['from_edge']} -> {row['to']} {row['to_edge']}"
             text = (f"  {row['calculator']:18} -{row['side']} {row['instance']} {arc:24} gate {ps(row['gate']):>7}")
             gate = references.get((row["calculator"], row["side"], "gate delay", f"{row['instance']}/{row['to']}", arc))
-            if row["calculator"] in fallen:
+            key = (row["calculator"], tuple(row[name] for name in ("side", "instance", "from", "to", "from_edge",
+                                                                     "to_edge")))
+            if key in fallen:
                 text += "  (fell back to dmp_ceff_elmore; no reference)"
             elif gate:
                 text += f" ngspice {ps(gate['ngspice']):>7} table {ps(gate['table']):>6}"
@@ -167,7 +174,7 @@ def end_net_lines(context):
                 text += f"  wire to {pin} {ps(delay)}"
                 wire = references.get((row["calculator"], row["side"], "wire delay", pin,
                                        f"worst arc, {row['to_edge']}"))
-                if wire and row["calculator"] not in fallen:
+                if wire and key not in fallen:
                     text += f" (ngspice {ps(wire['ngspice'])})"
             lines.append(text)
     return lines
@@ -183,7 +190,7 @@ def crossing_report(context):
         lines.append(f"  -{side}: {facts['flavour']}, {files}")
     lines += [""] + net_lines(context) + [""] + binding_lines(context) + [""] + finding_lines(context)
     for side in sides:
-        for calculator in ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima"):
+        for calculator in context["calculators"]:
             lines += [""] + arc_lines(context["rows"], calculator, side)
     lines += [""] + end_net_lines(context)
     lines += [""] + gap_lines(context)

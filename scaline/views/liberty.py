@@ -19,8 +19,8 @@ def number(value):
     return float(f"{value:.10g}")
 
 
-def row(values):
-    return quoted(", ".join(f"{value:.10g}" for value in values))
+def row(values, digits=10):
+    return quoted(", ".join(f"{value:.{digits}g}" for value in values))
 
 
 def table(kind, template, index_1, index_2=None, values=None):
@@ -31,6 +31,25 @@ def table(kind, template, index_1, index_2=None, values=None):
         group.attributes.append(Attribute("values", [row(line) for line in values]))
     else:
         group.attributes.append(Attribute("values", [row(values)]))
+    return group
+
+
+def vectors(kind, template, entry, header):
+    """output_current_rise or output_current_fall: one vector a written slew and load, in the library's units;
+    six digits resolve 1 fs at 1 ns."""
+    seconds, amperes = units.time_scale(header), units.current_scale(header)
+    group = Group(kind, args=[])
+    for slew, line in zip(entry["index_1"], entry["current"]):
+        for load, vector in zip(entry["index_2"], line):
+            if vector is None:
+                raise LibertyError(f"{entry['related_pin']}->{entry['output']} {entry['edge']}: no output current "
+                                   f"was recorded at {slew:g}, {load:g}; characterise again")
+            item = Group("vector", args=[quoted(template)])
+            item.attributes += [Attribute("reference_time", number(vector["reference_time"] / seconds)),
+                                Attribute("index_1", [row([slew])]), Attribute("index_2", [row([load])]),
+                                Attribute("index_3", [row([time / seconds for time in vector["time"]], 6)]),
+                                Attribute("values", [row([current / amperes for current in vector["current"]], 6)])]
+            group.groups.append(item)
     return group
 
 
@@ -90,6 +109,8 @@ def library_group(name, header, corner, rails):
     attributes.append(Attribute("default_operating_conditions", quoted(corner["name"])))
     for rail, volts in sorted(rails.items()):
         attributes.append(Attribute("voltage_map", [quoted(rail), number(volts)]))
+    # OpenSTA's prima takes the supply of the output current's waveforms from VDD
+    attributes.append(Attribute("voltage_map", [quoted("VDD"), number(corner["vpwr"])]))
 
     conditions = Group("operating_conditions", args=[quoted(corner["name"])])
     conditions.attributes += [Attribute("voltage", number(corner["vpwr"])),
@@ -129,6 +150,18 @@ TEMPLATE_VARIABLES = {
 }
 
 
+CURRENT_TEMPLATE = "ccs_template"
+
+
+def current_template():
+    """The one template of every output current vector; each vector gives its own indexes."""
+    template = Group("output_current_template", args=[quoted(CURRENT_TEMPLATE)])
+    template.attributes += [Attribute("variable_1", quoted("input_net_transition")),
+                            Attribute("variable_2", quoted("total_output_net_capacitance")),
+                            Attribute("variable_3", quoted("time"))]
+    return template
+
+
 def add_templates(library, cells):
     """Templates for every table shape the cells use, named by kind and size."""
     have = {group.args[0].value for group in library.groups if group.group_name.endswith("template")}
@@ -136,6 +169,13 @@ def add_templates(library, cells):
         for pin in cell.get_groups("pin"):
             for group in pin.groups:
                 for tab in group.groups:
+                    if tab.group_name.startswith("output_current_"):
+                        if CURRENT_TEMPLATE not in have:
+                            first_cell = next((index for index, group in enumerate(library.groups)
+                                               if group.group_name == "cell"), len(library.groups))
+                            library.groups.insert(first_cell, current_template())
+                            have.add(CURRENT_TEMPLATE)
+                        continue
                     name = tab.args[0].value
                     if name in have:
                         continue
@@ -339,6 +379,7 @@ def cell_group(result, card, header):
                 timing.groups += [
                     table(f"cell_{edge}", f"delay_{shape}", entry["index_1"], entry["index_2"], entry["delay"]),
                     table(f"{edge}_transition", f"delay_{shape}", entry["index_1"], entry["index_2"], entry["slew"]),
+                    vectors(f"output_current_{edge}", CURRENT_TEMPLATE, entry, header),
                 ]
                 energy.groups.append(table(f"{edge}_power", f"energy_{shape}", entry["index_1"], entry["index_2"],
                                            [[units.energy(value, header) for value in line]

@@ -75,6 +75,28 @@ def _table(group, where):
     return {"index_1": index_1, "index_2": index_2, "values": values}
 
 
+def _vectors(group, where):
+    """Every vector of an output_current group: {(slew, load): {"reference_time", "time", "current"}}."""
+    found = {}
+    for vector in group.get_groups("vector"):
+        try:
+            reference = float(vector.get("reference_time"))
+            slew, load = (kit._floats(vector.get_attributes(key)[0]) for key in ("index_1", "index_2"))
+            time = kit._floats(vector.get_attributes("index_3")[0])
+            current = kit._floats(vector.get_attributes("values")[0])
+        except (TypeError, ValueError, IndexError) as error:
+            raise VerilogError(f"{where}: a vector of {group.group_name} cannot be read ({error!r})") from None
+        if len(slew) != 1 or len(load) != 1 or len(time) != len(current) or len(time) < 2:
+            raise VerilogError(f"{where}: a vector of {group.group_name} is not one slew, one load and a time "
+                               "for each current")
+        if (slew[0], load[0]) in found:
+            raise VerilogError(f"{where}: {group.group_name} has two vectors at {slew[0]:g}, {load[0]:g}")
+        found[(slew[0], load[0])] = {"reference_time": reference, "time": time, "current": current}
+    if not found:
+        raise VerilogError(f"{where}: {group.group_name} has no vector")
+    return found
+
+
 def read_timing(path, library=None):
     """Pins, arcs and constraints of every cell of a written library, in its own units (ns, pF).
 
@@ -117,12 +139,16 @@ def read_timing(path, library=None):
             for timing in pin.get_groups("timing"):
                 kind = kit._text(timing.get("timing_type") or "combinational")
                 related = kit._text(timing.get("related_pin"))
-                tables = {group.group_name: _table(group, f"{where} from {related}") for group in timing.groups}
+                tables = {group.group_name: _table(group, f"{where} from {related}") for group in timing.groups
+                          if not group.group_name.startswith("output_current_")}
+                currents = {group.group_name: _vectors(group, f"{where} from {related}") for group in timing.groups
+                            if group.group_name.startswith("output_current_")}
                 if facts["direction"] == "output":
                     when = timing.get("when")
                     entry["arcs"].append({"output": pin_name, "related_pin": related, "timing_type": kind,
                                           "timing_sense": kit._text(timing.get("timing_sense")),
-                                          "when": None if when is None else kit._text(when), "tables": tables})
+                                          "when": None if when is None else kit._text(when), "tables": tables,
+                                          "currents": currents})
                 else:
                     entry["constraints"].append({"pin": pin_name, "related_pin": related, "timing_type": kind,
                                                  "tables": tables})

@@ -55,6 +55,14 @@ def test_slowest_side_state_wins_in_either_order(run, monkeypatch, delays):
         assert entry["slew"] == pytest.approx(0.05)
 
 
+@pytest.mark.parametrize("first, second", [(0.20, 0.30), (0.30, 0.20)])
+def test_the_output_current_is_the_slower_side_states_in_either_order(first, second):
+    held = {"delay": first, "slew": 0.05, "energy": 1.0, "current": f"current at {first}"}
+    entry = {"delay": second, "slew": 0.04, "energy": 2.0, "current": f"current at {second}"}
+    found = delay.worse(delay.worse(None, held), entry)
+    assert found == {"delay": 0.30, "slew": 0.05, "energy": 2.0, "current": "current at 0.3"}
+
+
 def test_arc_without_a_moving_state_fails(run, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_runs({"0": (0.2, 0.05), "1": (0.3, 0.04)}))
     run.table = {key: {"X": 0} for key in run.table}

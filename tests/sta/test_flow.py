@@ -143,26 +143,50 @@ def test_the_limit_is_five_percent_or_two_ps():
     assert flow.limit(-0.100) == pytest.approx(0.005)
 
 
-# prima's fall-back
+# the fall-back of the waveform calculators
 
 def session_with(arrivals):
     return {"arrival": {pin: [("clk", "rise", {"rise": (value, value), "fall": (value, value)})]
                         for pin, value in arrivals.items()}}
 
 
-def test_prima_equal_to_elmore_where_arnoldi_differs_is_a_fall_back(tmp_path):
+def gate_row(calculator, gate, instance="u1"):
+    return {"calculator": calculator, "side": "max", "instance": instance, "from": "A", "to": "X",
+            "from_edge": "rise", "to_edge": "rise", "gate": gate}
+
+
+def test_an_arc_where_prima_gives_elmores_delay_has_fallen_back(tmp_path):
     waveforms = tmp_path / "ccs.lib"
     waveforms.write_text("output_current_rise output_current_fall")
-    elmore = session_with({"a": 1.0, "b": 2.0})
-    parsed = {"dmp_ceff_elmore": elmore, "prima": session_with({"a": 1.0, "b": 2.0}),
-              "arnoldi": session_with({"a": 1.0, "b": 2.1})}
-    assert flow.prima_finding(parsed, [waveforms])["fell_back"]
-    parsed["prima"] = session_with({"a": 1.0, "b": 2.05})
-    assert not flow.prima_finding(parsed, [waveforms])["fell_back"]
+    parsed = {"dmp_ceff_elmore": session_with({"a": 1.0}), "prima": session_with({"a": 1.0}),
+              "arnoldi": session_with({"a": 1.1})}
+    rows = [gate_row("dmp_ceff_elmore", 0.2), gate_row("dmp_ceff_elmore", 0.3, "u2"),
+            gate_row("prima", 0.2), gate_row("prima", 0.31, "u2")]
+    found = flow.fallback_finding(parsed, rows, [waveforms], "prima")
+    assert found["fallen"] == [("max", "u1", "A", "X", "rise", "rise")]
+    # a difference in the last printed digit is the calculator's own figure
+    rows[2] = gate_row("prima", 0.200001)
+    assert flow.fallback_finding(parsed, rows, [waveforms], "prima")["fallen"] == []
+
+
+def test_a_file_without_waveforms_makes_every_arc_a_fall_back(tmp_path):
+    waveforms = tmp_path / "ccs.lib"
+    waveforms.write_text("output_current_rise output_current_fall")
     plain = tmp_path / "nldm.lib"
     plain.write_text("cell_rise")
-    found = flow.prima_finding(parsed, [waveforms, plain])
-    assert found["fell_back"] and found["lacking"] == [plain]
+    parsed = {"dmp_ceff_elmore": session_with({"a": 1.0}), "ccs_ceff": session_with({"a": 1.2}),
+              "arnoldi": session_with({"a": 1.1})}
+    rows = [gate_row("dmp_ceff_elmore", 0.2), gate_row("ccs_ceff", 0.25)]
+    found = flow.fallback_finding(parsed, rows, [waveforms, plain], "ccs_ceff")
+    assert found["lacking"] == [plain] and len(found["fallen"]) == 1
+
+
+def test_a_calculator_that_times_other_arcs_than_elmore_fails():
+    parsed = {"dmp_ceff_elmore": session_with({"a": 1.0}), "prima": session_with({"a": 1.0}),
+              "arnoldi": session_with({"a": 1.1})}
+    with pytest.raises(CrossingError, match="time different arcs"):
+        flow.fallback_finding(parsed, [gate_row("dmp_ceff_elmore", 0.2), gate_row("prima", 0.2, "u9")], [],
+                              "prima")
 
 
 def test_arrivals_at_different_pins_cannot_be_compared():
