@@ -695,12 +695,55 @@ attribute                                      source
 ``max_capacitance``                            the kit's, or the largest load whose slew stays
                                                within ``max_transition`` (Output limits)
 ``max_transition``                             the kit's
+``output_current_rise`` and ``_fall``          recorded with each delay point (Driver waveforms)
+``voltage_map`` of ``VDD``                     the corner's VPWR, for prima (Driver waveforms)
 =============================================  ===================================================
 
 Capacitance is converted from farads in exactly one function, ``scaline.units.capacitance``,
 with the header's ``capacitive_load_unit``. Energy is written in capacitance unit times voltage
 unit squared (pJ), and leakage in ``leakage_power_unit``. Each table carries its own index, and
 templates named by shape (``delay_8x7``, ``energy_7``) are declared for every shape used.
+
+Driver waveforms
+~~~~~~~~~~~~~~~~
+
+Every delay table's arc also carries ``output_current_rise`` and ``output_current_fall``, with one
+``vector`` a written slew and load: the current into the load against time, and the
+``reference_time`` at which the input crossed its delay threshold. OpenSTA's prima and ccs_ceff
+calculators read them. Each point of a delay deck records its load's current and output voltage
+with ``wrdata`` in the same run that measures the delay (``decks/delay.sp``), and the runner reads
+the file and removes it. For an arc of several side states the vector is the one of the slowest,
+as the delay is. ``scaline/procedures/ccs.py`` samples the record:
+
+==============================  =====================================================
+part of the vector              samples
+==============================  =====================================================
+0.5 % to 10 % of the swing      4, evenly spaced
+10 % to 90 % of the swing       12, evenly spaced, both ends included
+90 % to settled                 8, closer together near 90 %, ending where the
+                                output stands within 0.5 % of its final level
+==============================  =====================================================
+
+The vector starts where the output has moved 0.5 % of its swing rather than at the input's
+crossing. OpenSTA 3.1.0's prima drives a net with the vector's current at the voltage that the
+vector's own charge has reached, starting from the first sample, so a vector that starts before the
+output moves gives it no current to start from, and one that starts with the input's coupling
+pulse makes it start early. The charge left out at both ends is about 1 % of C times the swing.
+Times are in the library's ``time_unit`` and currents in its ``current_unit`` (ns and mA), with six
+digits. One ``output_current_template`` (``ccs_template``, input slew, load and time) serves every
+vector, and each vector gives its own indexes.
+
+Each library's ``voltage_map`` also carries ``VDD`` at the output rail's voltage (VPWR), because
+prima takes the supply of every waveform from the name ``VDD`` and falls back to
+``dmp_ceff_elmore`` without it. The pg pins keep the kit's names, and ``VDD`` is no pin's
+``voltage_name``.
+
+``scaline waveforms`` gives a second opinion on every built library, at the middle slew and load of
+each arc and edge. The charge under the vector must equal the load times the output swing within
+2 %, and ngspice, driving the vector into the same load from the rail that the edge leaves
+(``decks/driven.sp``), must cross the output threshold at the written delay after the reference
+time, within 5 % or 2 ps. ``tests/checks/test_waveforms.py`` checks both against hand
+calculations, and a library with rise and fall swapped fails the charge.
 
 Samples of the seven libraries that CI builds are committed in ``lib/``, and signoff's ``rebuilt``
 check compares each with the one CI builds. The samples were written by ``scaline write`` from

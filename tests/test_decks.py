@@ -69,11 +69,12 @@ def test_every_template_has_a_title_and_closed_blocks(name):
 # a whole deck
 
 def test_a_latch_delay_deck_keeps_its_text(root, corner, header, tmp_path):
-    # the enable opens onto the other level, so the deck carries the prelude and td= on every meas
+    # the enable opens onto the other level, so the deck carries the prelude and td= on every meas, and
+    # each point writes its load current as every delay deck of a build does
     card = bound_card(LATCH)
     ports, path = netlist.prepare(card, root, corner["process"], tmp_path, "plain")
     bench = Bench(card, ports, path, corner, plan.rails(card, corner), header, root)
     arc = {"related_pin": "SLEEP_B", "output": "Q"}
-    deck = bench.delay(arc, True, True, {"D": 1}, [(0.01, 0.0005), (0.122474, 0.01)], stored=0)
+    deck = bench.delay(arc, True, True, {"D": 1}, [(0.01, 0.0005), (0.122474, 0.01)], stored=0, waves=True)
     deck = deck.replace(bench.models(), "MODELS").replace(str(path.resolve()), "NETLIST")
     assert deck == (CASES / "delay_inputisolatch_1.sp").read_text()

@@ -28,9 +28,9 @@ def net_lines(context):
 
 
 def binding_lines(context):
-    lines = ["Binding by value: each instance's arc at the middle entry of its cell_rise table (input slew set "
-             "with set_assigned_transition, load with set_load -subtract_pin_load), report_dcalc's table value "
-             "against the entry of the file read for that cell on that side.", "",
+    lines = ["Binding by value: each instance's arc at the middle entry that its cell_rise and cell_fall tables "
+             "share (input slew set with set_assigned_transition, load with set_load -subtract_pin_load), "
+             "report_dcalc's table value against the entry of the file read for that cell on that side.", "",
              f"{'side':4} {'instance':15} {'arc':10} {'edge':4} {'slew ns':>9} {'load pF':>10} {'ours ps':>9} "
              f"{'OpenSTA ps':>10}  {'verdict':7} file (the library that OpenSTA's report names)"]
     for row in context["binding"]:

@@ -36,7 +36,10 @@ def table(kind, template, index_1, index_2=None, values=None):
 
 def vectors(kind, template, entry, header):
     """output_current_rise or output_current_fall: one vector a written slew and load, in the library's units;
-    six digits resolve 1 fs at 1 ns."""
+    six digits resolve 1 fs at 1 ns. A measurement cached before the currents were recorded gives None, and
+    scaline waveforms fails on a library without them."""
+    if entry.get("current") is None:
+        return None
     seconds, amperes = units.time_scale(header), units.current_scale(header)
     group = Group(kind, args=[])
     for slew, line in zip(entry["index_1"], entry["current"]):
@@ -379,8 +382,10 @@ def cell_group(result, card, header):
                 timing.groups += [
                     table(f"cell_{edge}", f"delay_{shape}", entry["index_1"], entry["index_2"], entry["delay"]),
                     table(f"{edge}_transition", f"delay_{shape}", entry["index_1"], entry["index_2"], entry["slew"]),
-                    vectors(f"output_current_{edge}", CURRENT_TEMPLATE, entry, header),
                 ]
+                currents = vectors(f"output_current_{edge}", CURRENT_TEMPLATE, entry, header)
+                if currents is not None:
+                    timing.groups.append(currents)
                 energy.groups.append(table(f"{edge}_power", f"energy_{shape}", entry["index_1"], entry["index_2"],
                                            [[units.energy(value, header) for value in line]
                                             for line in entry["energy"]]))

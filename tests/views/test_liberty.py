@@ -42,6 +42,12 @@ LEAKAGE = [
 CELL_LEAKAGE_NW = 0.005
 
 
+def current(slew, load):
+    """A made-up vector in SI units, unlike at every point."""
+    return {"reference_time": 2.0e-11 + slew * 1e-10, "time": [3.0e-11, 5.0e-11, 1.2e-10],
+            "current": [1.0e-4 * (1 + load), 3.0e-4, 1.0e-6]}
+
+
 def arc(pin, edge, sense, when, offset):
     return {"related_pin": pin, "output": "X", "edge": edge, "timing_sense": sense,
             "timing_type": "combinational", "when": when,
@@ -49,6 +55,7 @@ def arc(pin, edge, sense, when, offset):
             "delay": [[0.05 + offset, 0.30 + offset], [0.09 + offset, 0.36 + offset]],
             "slew": [[0.02, 0.40], [0.10, 0.45]],
             "energy": [[1.0e-15, 1.1e-15], [1.3e-15, 1.6e-15]],
+            "current": [[current(slew, load) for load in (0.0005, 0.05)] for slew in (0.01, 0.5)],
             "status": "pass"}
 
 
@@ -237,3 +244,30 @@ def test_writer_refuses_a_garbled_table_under_its_limit(tmp_path):
         measured["timing"][0]["slew"][1][1] = "slow"
     with pytest.raises(liberty.LibertyError, match="not a number"):
         write_changed(tmp_path, change)
+
+
+# driver waveforms
+
+def test_output_currents_in_the_librarys_units(cell, text):
+    pin = next(pin for pin in cell.get_groups("pin") if str(pin.args[0]).strip('"') == "X")
+    timing = next(group for group in pin.get_groups("timing") if str(group.get("related_pin")).strip('"') == "A")
+    vectors = timing.get_groups("output_current_rise")[0].get_groups("vector")
+    assert len(vectors) == 4 and len(timing.get_groups("output_current_fall")[0].get_groups("vector")) == 4
+    last = vectors[-1]
+    assert str(last.args[0]).strip('"') == liberty.CURRENT_TEMPLATE
+    # at 0.5 ns and 0.05 pF: 20 ps and a tenth of 0.5 ns is 0.07 ns, and 1e-4 A times 1.05 is 0.105 mA
+    assert float(last.get("reference_time")) == pytest.approx(0.07)
+    assert str(last.get_attributes("index_1")[0][0]).strip('"') == "0.5"
+    assert str(last.get_attributes("index_2")[0][0]).strip('"') == "0.05"
+    assert str(last.get_attributes("index_3")[0][0]).strip('"') == "0.03, 0.05, 0.12"
+    assert str(last.get_attributes("values")[0][0]).strip('"') == "0.105, 0.3, 0.001"
+    assert text.count('output_current_template ("ccs_template")') == 1
+    assert 'voltage_map ("VDD", 1.8);' in text
+
+
+def test_a_measurement_without_currents_writes_no_vectors():
+    entry = dict(arc("A", "rise", "positive_unate", "!SLEEP", 0.0), current=None)
+    assert liberty.vectors("output_current_rise", liberty.CURRENT_TEMPLATE, entry, HEADER) is None
+    entry["current"] = [[current(0.01, 0.0005), None], [current(0.5, 0.0005), current(0.5, 0.05)]]
+    with pytest.raises(liberty.LibertyError, match="no output current was recorded at 0.01, 0.05"):
+        liberty.vectors("output_current_rise", liberty.CURRENT_TEMPLATE, entry, HEADER)

@@ -67,6 +67,8 @@ def test_every_voltage_is_the_one_the_deck_applied(written, corner_name, cells, 
         run = CellRun(card, corner, "plain", header, root, tmp_path)
         applied = deck_rails(run)
 
+        # VDD is no pin's rail: it is the output rail again, under the name that OpenSTA's prima reads
+        assert mapped.pop("VDD") == pytest.approx(applied["VPWR"], abs=1e-9)
         assert set(mapped) == set(card.pg_pins) == set(applied)
         for rail, value in mapped.items():
             assert value == pytest.approx(applied[rail], abs=1e-9), (cell, rail)

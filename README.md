@@ -80,6 +80,7 @@ in the project folder as they are written.
 | `.venv/bin/scaline write` | rewrites every Liberty file of a flavour from build/measure, and the Verilog model sets of that flavour in build/verilog/FLAVOUR/CORNER, simulating nothing |
 | `.venv/bin/scaline icarus` | checks every model set that the build wrote: each path's delay in Icarus against the written Liberty, the power-down and x behaviour in Icarus, and a Yosys proof of each model read with `FUNCTIONAL`, in build/report/icarus.txt |
 | `.venv/bin/scaline playback` | the Icarus check, and every path of every set played back in ngspice at the same entry, in build/report/verilog.txt |
+| `.venv/bin/scaline waveforms` | judges the output current waveforms of every built library at the middle slew and load of each arc: the charge under each against its load times the swing, and ngspice driven by each against the written delay, in build/report/waveforms.txt |
 | `.venv/bin/scaline crossing` | times designs/crossing in OpenSTA with the per-cell files of the plan's min and max corners (`--sample ci` for CI's), checks each instance's binding by value, runs report_dcalc under dmp_ceff_elmore, dmp_ceff_two_pole, arnoldi and prima in a fresh session each, and sets every stage against ngspice, in build/report/crossing.txt |
 | `.venv/bin/scaline yosys` | maps designs/isolation with every equal-rail library and checks designs/shifters against every two-rail library, in build/report/yosys.txt |
 | `.venv/bin/scaline check` | simulates every leakage and internal energy value of every built library a second time and judges it against the bounds in doc/spec.rst |
