@@ -1040,8 +1040,8 @@ the max side name the min file's library, as the probe found, and the check by v
 Calculators
 ~~~~~~~~~~~
 
-Each of ``dmp_ceff_elmore``, ``dmp_ceff_two_pole``, ``arnoldi`` and ``prima`` runs in a fresh
-OpenSTA session that reads the libraries, the netlist, the SDC and the SPEF anew
+Each of ``dmp_ceff_elmore``, ``dmp_ceff_two_pole``, ``arnoldi``, ``prima`` and ``ccs_ceff`` runs in
+a fresh OpenSTA session that reads the libraries, the netlist, the SDC and the SPEF anew
 (``scaline/sta/crossing.tcl``). Set after ``dmp_ceff_elmore`` in one session,
 ``dmp_ceff_two_pole`` reuses the cached reduction and gives 0 ps on every wire (design review W1);
 ``tests/sta/test_flow.py`` shows this on the 1000 um net, and the flow repeats that session and
@@ -1057,11 +1057,15 @@ Before anything is reported, every arc's input slew and load (the Ceff under the
 the total capacitance under the others) and every check's pin slews must lie inside the axes of
 the file that the cell was read from.
 
-Our libraries carry no driver waveforms yet, and prima then falls back to ``dmp_ceff_elmore``
-without a message. The flow finds the fall-back in the run itself, from the files that lack
-``output_current_rise`` and ``output_current_fall`` and from prima's arrivals, which equal
-``dmp_ceff_elmore``'s to the last printed digit at every pin while arnoldi's differ. A fall-back is
-written as a finding, and prima's figures stay out of the gaps (``plan:view:prima``).
+``prima`` and ``ccs_ceff`` time with the driver waveforms of the libraries (see Driver waveforms
+under Liberty). Either falls back to ``dmp_ceff_elmore``
+without a message where a file has no waveforms or no ``VDD``, or where an arc's input slew or load
+lies outside the waveforms' axes, which are the delay table's. The flow finds a fall-back in the run
+itself. Every arc of a calculator has fallen back where a file read lacks ``output_current_rise`` or
+``output_current_fall``, and one arc has where the calculator's gate delay equals
+``dmp_ceff_elmore``'s to the last printed digit. A fall-back is written as a finding with its arcs,
+and those figures stay out of the gaps. The arrivals of each calculator against
+``dmp_ceff_elmore``'s are reported beside, with arnoldi's for scale.
 
 Stage references
 ~~~~~~~~~~~~~~~~

@@ -565,11 +565,13 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - prima and ccs_ceff fall back to dmp_ceff_elmore with no message where a slew or load lies off
        the waveform axes (SLEEP_B at the wire's 0.4 ps).
      - medium
-     - Every input port has an input transition on the kit's grid, every arc's slew and load are
-       checked against its table's axes before the report, and prima's fall-back is found from the
-       files and the arrivals and written as a finding, never as prima's figure.
-     - ``tests/sta/test_flow.py`` (an arc just past each end of its axes; the fall-back found from
-       the files and from the arrivals); pending ``plan:view:prima`` for prima with waveforms
+     - Every input port has an input transition on the kit's grid, and every arc's slew and load are
+       checked against its table's axes, which are the waveforms' axes, before the report. A
+       fall-back of prima or ccs_ceff is found per arc, from the files without waveforms and from a
+       gate delay equal to dmp_ceff_elmore's, and written as a finding, never as the calculator's
+       figure.
+     - ``tests/sta/test_flow.py`` (an arc just past each end of its axes; a fall-back found from a
+       file and from an arc's delay); the findings of every ``scaline crossing`` run
    * - W4
      - One ngspice reference per net charges an upstream slew error to the downstream stage.
      - medium
