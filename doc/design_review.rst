@@ -559,8 +559,8 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        on two cores against 2700 s before the crossing flow is in, with both cores busy through the
        characterisation, so the room must come from less ngspice work.
      - ``tests/test_pool.py`` (a busy pool keeps a table whole, slices just under and past ten loads,
-       no more slices than free slots); the CI runs in ``doc/report.rst`` (Cost); pending
-       ``plan:budget:ci``, and ``plan:view:crossing`` for the crossing flow's share
+       no more slices than free slots); the CI runs in ``doc/report.rst`` (Cost, and Crossing
+       design for the crossing flow's 51 s of a 2073 s run)
    * - W3
      - prima and ccs_ceff fall back to dmp_ceff_elmore with no message where a slew or load lies off
        the waveform axes (SLEEP_B at the wire's 0.4 ps).

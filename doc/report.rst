@@ -498,6 +498,81 @@ the four LH files                           shifters_lh    lsbuf_lh_isowell_4 1,
 the four HL files                           shifters_hl    lsbuf_lh_hl_isowell_tap_1 1
 ==========================================  =============  ==========================================
 
+Crossing design
+---------------
+
+These figures come from ``scaline crossing`` at commit 86ee682 on a ``make libs JOBS=6`` build
+whose characterisation and writers are those of commit dc3497c, with ff_n40C_1v95 plain as the min
+side and ss_n40C_1v76 extracted as the max side. The CI run of commit dc3497c, with the typical
+plain files as the max side, is named where it is quoted. ``build/report/crossing.txt`` holds the whole table of every run.
+
+Every one of the seven instances was bound to the file of its side on both edges (28 of 28 rows,
+in the plan's run and in the CI run): report_dcalc's table value at the middle shared entry
+equalled the file's entry to the printed femtosecond. On the max side OpenSTA's report names the
+min file's library for every instance, as the probe found, while its values are the max file's.
+
+The longest net (``data_shifted``, 1000 um from isowell_4 to inputiso0p_1) and the shortest
+(``enable_shifted``, 5 um from isowell_4 to inputiso1p_1), rising edges, in ps. The table column is
+the table's own error at the lumped load, and prima is left out because it fell back (below).
+
+=====================  ====  ===============  ========  ======  ===============  ========
+calculator             side  gate, OpenSTA    ngspice   table   wire, OpenSTA    ngspice
+=====================  ====  ===============  ========  ======  ===============  ========
+``data_shifted``
+dmp_ceff_elmore        max   520.85           519.66    -0.01   38.64            39.93
+dmp_ceff_two_pole      max   520.85           519.66    -0.01   39.40            39.93
+arnoldi                max   515.72           519.66    +0.03   41.65            39.93
+dmp_ceff_elmore        min   236.52           235.66    +0.01   37.11            40.02
+dmp_ceff_two_pole      min   236.52           235.66    +0.01   38.75            40.02
+arnoldi                min   231.54           235.66    -0.06   42.61            40.02
+``enable_shifted``
+dmp_ceff_elmore        max   315.99           316.02    -0.03   0.01             0.01
+dmp_ceff_two_pole      max   315.99           316.02    -0.03   0.01             0.01
+arnoldi                max   316.00           316.02    -0.03   0.00             0.01
+dmp_ceff_elmore        min   130.32           130.30    +0.03   0.01             0.01
+dmp_ceff_two_pole      min   130.32           130.30    +0.03   0.01             0.01
+arnoldi                min   130.33           130.30    +0.03   0.00             0.01
+=====================  ====  ===============  ========  ======  ===============  ========
+
+On the falling edge of ``data_shifted`` the wire delay is 36.88, 39.14 and 43.00 ps against
+38.53 ps at max, and 35.13, 37.58 and 45.57 ps against 37.71 ps at min. The table's own error
+reached -3.27 ps on isowell_4's falling edge at max (of 728 ps). Its largest share of the limit
+was 45 %, -1.70 ps on inputiso0p_1's SLEEP to X at min (of 75 ps), so no table missed.
+
+Each calculator's worst gap against ngspice, less the table's error, of 108 figures a calculator
+(gate delays, wire delays and slews at the load pins, on both sides):
+
+=====================  ==========================================  ===================
+calculator             worst                                       beyond 5 % or 2 ps
+=====================  ==========================================  ===================
+dmp_ceff_elmore        +10.03 ps, slew at inputiso0p_1's A, min    5
+dmp_ceff_two_pole      -6.49 ps, slew at tap_1's A, min            4
+arnoldi                +23.01 ps, slew at inputiso0p_1's A, min    9
+=====================  ==========================================  ===================
+
+Every reduction that breaks down does so on the two long nets, ``data_shifted`` and
+``data_driven``. arnoldi overstates the far-end slew (by up to 28 ps) and the wire delay (by up to
+7.9 ps), dmp_ceff_two_pole understates the far-end slew (by up to 17 ps), and dmp_ceff_elmore
+overstates the far-end slew (by up to 12 ps) and understates the wire delay by 2.6 to 2.9 ps at
+min. Gate delays hold within the
+limit under every calculator. No gap on the 270 um branch of ``hold`` or on a short net breaks
+down.
+
+Two findings concern the tool rather than the tables:
+
+- Set after ``dmp_ceff_elmore`` in one session, ``dmp_ceff_two_pole`` gave 0 ps on all 24 wire
+  edges. Alone it gave 39.40 ps on ``data_shifted`` (rise, max), and 38.74 ps in the CI run.
+- prima fell back to ``dmp_ceff_elmore`` on every arc. No file carries driver waveforms, and
+  prima's arrivals equalled ``dmp_ceff_elmore``'s at all 25 pins to the last printed digit, where
+  arnoldi's differed at 16. Under arnoldi and prima, report_dcalc prints the table at the total
+  capacitance, which is not the delay that the timing used.
+
+The crossing flow took 51 s of the CI run's time on two cores (``taskset -c 0,1 scaline crossing
+--sample ci`` on the CI run's build), 50 s of it in the stage references. The whole ``.ci/run`` of
+commit dc3497c, on a fresh clone with an empty HOME and ``taskset -c 0,1``, was green in 2073 s (913
+tests and the listed miss in 363 s, the pool of ``make ci-libs`` 661 s), with all four CI
+configurations ``SIGNOFF PASS``.
+
 Cost
 ----
 
