@@ -8,8 +8,9 @@ signed-off Liberty file for the six cells (the isolation gates ``lpflow_inputiso
 ``lpflow_inputiso1p_1`` and ``lpflow_isobufsrc_8``, the isolation latch
 ``lpflow_inputisolatch_1``, and the level shifters ``lpflow_lsbuf_lh_isowell_4`` and
 ``lpflow_lsbuf_lh_hl_isowell_tap_1``) at the corners below, from the kit's netlists (plain) and
-from its extracted layouts (extracted), the Verilog models and their checks, and the Yosys mapping
-of two small designs. Everything else of the plan stands in ``signoff/pending``.
+from its extracted layouts (extracted), the Verilog models and their checks, the Yosys mapping
+of two small designs, and the crossing design timed in OpenSTA against ngspice. Everything else of
+the plan stands in ``signoff/pending``.
 
 Flow
 ----
@@ -451,8 +452,9 @@ and finds its own operating point, so a sliced build writes the same numbers. Wh
 pass has not settled, every slice of it runs again with the longer window, as the whole deck would.
 ``tests/test_pool_sim.py`` builds tap_1 at ``tt_025C_1v40_in1v80`` on its committed grid with three
 workers, with its points costed ten times over so that they cut its decks into slices, and compares
-it entry for entry with the committed case that the refining build of ``scaline refine`` at commit
-7d897e7 measured, and its Liberty file with the committed sample. A build from committed grids runs the grid points in other decks than the
+it entry for entry with the committed case, and its Liberty file with the committed sample. The case
+came from the CI sample's build at commit 3db67ed, and its figures other than the output currents
+equal those that the refining build of ``scaline refine`` at commit 7d897e7 measured. A build from committed grids runs the grid points in other decks than the
 refinement did, and a grid point whose refinement deck needed a longer window starts at that window
 (``windows`` in the grid file), so it writes the same numbers.
 
@@ -746,10 +748,12 @@ time, within 5 % or 2 ps. ``tests/checks/test_waveforms.py`` checks both against
 calculations, and a library with rise and fall swapped fails the charge.
 
 Samples of the seven libraries that CI builds are committed in ``lib/``, and signoff's ``rebuilt``
-check compares each with the one CI builds. The samples were written by ``scaline write`` from
-the measurements of the CI sample's cells in the one-pool full build of ``doc/report.rst`` (Cost),
-whose measurements equal those of the earlier full build at commit 23aac2b. Every ``rebuilt`` item
-of the CI runs at commits c4725a8 and 192daed passed against them.
+check compares each with the one CI builds. The samples were written by the CI sample's build
+(``make ci-libs``) at commit 3db67ed. Apart from the output current groups and the ``VDD`` entry they
+equal, line for line, the samples that ``scaline write`` had written from the measurements of the
+CI sample's cells in the one-pool full build of ``doc/report.rst`` (Cost). With the waveforms the
+``tt_025C_1v80`` samples are 1.02 MB (plain) and 0.72 MB (extracted, five cells), under the plan's
+2 MB.
 
 Own checks of leakage and energy
 --------------------------------
@@ -1219,7 +1223,7 @@ folder before it runs anything, with an error that names both.
 Not built yet
 -------------
 
-The crossing design's SDF and its min and max path decks replayed in ngspice, the CCS driver
-waveforms, the datasheets and the shipped-corner study are not built, and the binding sweep that
+The crossing design's SDF and its min and max path decks replayed in ngspice, the datasheets and the
+shipped-corner study are not built, and the binding sweep that
 follows a branch of the solver (design review G6) is not repaired. Each has its row in
 ``signoff/pending``, so ``make release`` fails on them until they are.

@@ -12,7 +12,8 @@ on a clean clone (Q1 to Q7), the findings of the review of the STA, CCS and buil
 W5), the cases found while the build pool was built (T1 to T7), and the findings of the review of
 the grids as data and the device merge (G1 to G4) with the cases found while the grids and the
 merge were built and checked (G5 to G7), and the cases found while the package was laid out by
-the method (L1 to L6), and the cases found while the crossing design was built (X1 to X6). Each row
+the method (L1 to L6), the cases found while the crossing design was built (X1 to X6), and those
+found while the driver waveforms were built (Y1 to Y4). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
 
@@ -829,3 +830,34 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - low
      - The nets follow the netlist's ports and then its wire declaration.
      - ``tests/sta/test_design.py`` (the order of the nets)
+   * - Y1
+     - A driver waveform that starts at the input's crossing makes OpenSTA 3.1.0's prima early. In
+       the probe that found it (inputiso0p_1 alone at ``tt_025C_1v80``, into a lumped 9.2 fF net)
+       prima gave 84.8 ps where dmp_ceff_elmore gave 142.5 ps, and a vector that started with no
+       current gave every delay as the negative reference time.
+     - high
+     - Each vector starts where the output has moved 0.5 % of its swing. The same probe then gave
+       145.7 ps.
+     - ``tests/procedures/test_ccs.py`` (the first sample at 0.5 %, a coupling dip left out); the
+       prima figures of every ``scaline crossing`` run
+   * - Y2
+     - A PWL current source holds its first value from time 0, so ngspice driven by a vector charged
+       the load from the start and crossed 70 ps too early.
+     - medium
+     - The driven deck holds 0 A until the vector's first sample.
+     - ``tests/checks/test_waveforms.py`` (a square pulse crosses at the hand-calculated time)
+   * - Y3
+     - A measurement cached before the currents were recorded writes a library without waveforms,
+       on which prima and ccs_ceff fall back without a message.
+     - medium
+     - The writer leaves out the vectors that a measurement does not hold, and ``scaline
+       waveforms`` fails on every library without them, in CI and in ``make release``.
+     - ``tests/views/test_liberty.py``; ``tests/checks/test_waveforms.py`` (a library without
+       waveforms fails)
+   * - Y4
+     - The delay deck's text changed, so the digest of every committed grid changed and every build
+       would have stopped.
+     - low
+     - The grids were derived again at 7ee9209 on a clean checkout. Only the digests and run labels
+       changed; every index, status and worst miss is as before.
+     - ``scaline refine --check`` in ``.ci/run``; ``git diff`` of ``grids/`` at 3db67ed

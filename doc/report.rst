@@ -573,6 +573,72 @@ commit dc3497c, on a fresh clone with an empty HOME and ``taskset -c 0,1``, was 
 tests and the listed miss in 363 s, the pool of ``make ci-libs`` 661 s), with all four CI
 configurations ``SIGNOFF PASS``.
 
+Driver waveforms
+----------------
+
+Two builds made these figures at the code of commit c31df8e: the CI sample's build
+(``make ci-libs JOBS=6`` at commit 3db67ed, the same code) with ``scaline crossing --sample ci`` and
+``scaline waveforms`` on it, and a ``make libs JOBS=3`` build of the plan's twelve files at c31df8e
+with ``scaline crossing`` on the plan's corners (ff_n40C_1v95 plain against ss_n40C_1v76 extracted).
+
+The two second opinions on the waveforms, at the middle slew and load of every arc and edge of the
+seven CI libraries (68 vectors), missed nowhere. The charge under a vector came within -0.90 % to
++0.75 % of the load times the swing (the 0.5 % left out at each end accounts for most of it), and
+ngspice driven by a vector crossed the output threshold within +1.78 ps of the written delay
+(isobufsrc_8 SLEEP to X rise at ``tt_025C_1v80``, of 157.5 ps). Over every vector of isowell_4 at
+``ss_n40C_1v76_in1v35`` extracted and ``tt_025C_1v80_in1v40`` plain, the charge stayed within 0.8 %.
+
+prima and ccs_ceff ran on every one of the 44 arc edges of the crossing design in both runs, with
+no fall-back found. Their gate and wire delays on the longest and the shortest net, rising edges, in
+ps, beside ngspice:
+
+=====================  ====  ==============  ========  ==============  ========
+calculator             side  gate, OpenSTA   ngspice   wire, OpenSTA   ngspice
+=====================  ====  ==============  ========  ==============  ========
+``data_shifted``
+dmp_ceff_elmore        max   520.85          519.66    38.64           39.93
+arnoldi                max   515.72          519.66    41.65           39.93
+prima                  max   552.96          519.66    39.93           39.93
+ccs_ceff               max   549.74          519.57    42.45           39.93
+dmp_ceff_elmore        min   236.52          235.66    37.11           40.02
+arnoldi                min   231.54          235.66    42.61           40.02
+prima                  min   236.29          235.66    39.87           40.02
+ccs_ceff               min   235.57          235.60    41.86           40.02
+``enable_shifted``
+dmp_ceff_elmore        max   315.99          316.02    0.01            0.01
+arnoldi                max   316.00          316.02    0.00            0.01
+prima                  max   320.59          316.02    0.01            0.01
+ccs_ceff               max   315.89          315.92    0.01            0.01
+dmp_ceff_elmore        min   130.32          130.30    0.01            0.01
+arnoldi                min   130.33          130.30    0.00            0.01
+prima                  min   131.09          130.30    0.01            0.01
+ccs_ceff               min   130.27          130.23    0.01            0.01
+=====================  ====  ==============  ========  ==============  ========
+
+prima gives the wire delay of the long net best of all (39.93 ps against 39.93 ps at max), but its
+gate delays and far-end slews miss more often than the other calculators': 32 of its 108 figures
+break down in the plan's run (24 for ccs_ceff, 9 for arnoldi, 5 for dmp_ceff_elmore). Its largest
+misses are the latch's D to Q fall at the typical max side (172.4 ps against 272.9 ps in the CI
+run), tap_1's fall (165.0 ps against 240.2 ps, CI run), and the falling slew at inputiso1p_1's A
+behind isowell_4 at ss (305.0 ps against 37.4 ps). The vectors that these arcs read pass both
+second opinions, so we read these misses as prima's own in this OpenSTA. ccs_ceff's worst gap is
++46.2 ps on the far-end slew of ``data_shifted`` at max.
+
+Cost. The full build with the recording took 1997 s of jobs (592 s of them in the delay tables) on
+three slots, against 2078 s (572 s) on six at dc3497c without it, so the recording costs about 20 s of
+jobs, within what the slot count moves. Each library grew by a factor of about ten:
+
+=================================  ============  ============
+file                               before (KB)   after (KB)
+=================================  ============  ============
+``tt_025C_1v80`` plain             106           1023
+``tt_025C_1v80`` extracted         105           1009
+``ss_n40C_1v76`` extracted         102           953
+``ff_n40C_1v95`` plain             118           1202
+``tt_025C_1v80_in1v40`` plain      22            174
+``tt_025C_1v40_in1v80`` plain      13            90
+=================================  ============  ============
+
 Cost
 ----
 

@@ -244,9 +244,10 @@ def test_the_digest_follows_the_side_states(run):
 
 
 def fake_points(calls):
-    def simulate(run, arc, output_rising, inputs, points, tag, phase="delay", windows=None, record=None):
+    def simulate(run, arc, output_rising, inputs, points, tag, phase="delay", windows=None, record=None,
+                 waves=False):
         calls.append((list(points), tag, windows))
-        return [{"delay": x + y, "slew": x * y, "energy": x - y} for x, y in points]
+        return [{"delay": x + y, "slew": x * y, "energy": x - y, "current": None} for x, y in points]
     return simulate
 
 

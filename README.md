@@ -3,7 +3,8 @@
 Scaline characterises the low-power cells of sky130_fd_sc_hd (the lpflow level shifters and
 isolation cells) with ngspice, starting from the kit's own netlists, and writes Liberty with the
 low-power attributes that flows read: pg pins, isolation and level shifter attributes, enable arcs
-with their `when` conditions, internal power and leakage per state and rail. Every number in the
+with their `when` conditions, internal power and leakage per state and rail, and the driver's
+output current waveforms (CCS) that OpenSTA's prima and ccs_ceff read. Every number in the
 written tables comes from our own ngspice runs. The kit's Liberty supplies only the header, the
 index grids, `max_transition` and `max_capacitance`. Where the kit's `max_capacitance` would let our
 measured output slew pass `max_transition` at the largest input slew, the largest load that keeps it
