@@ -61,8 +61,3 @@ def sample(wave, reference, offset, low, high, rising, where):
     return {"reference_time": float(reference - offset), "time": [float(value - offset) for value in times],
             "current": [float(value) for value in np.interp(times, time, current)]}
 
-
-def charge(vector):
-    """The charge under a vector (trapezoids), in the units of its time and current."""
-    time, current = np.asarray(vector["time"]), np.asarray(vector["current"])
-    return float(np.sum((current[1:] + current[:-1]) * np.diff(time)) / 2)

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from scaline.checks import waveforms
 from scaline.procedures import ccs
 from scaline.procedures.cell import CharacteriseError
 
@@ -32,7 +33,7 @@ def test_the_vector_holds_the_charge_and_ten_samples_of_the_swing(rising):
     assert np.sum((time >= ten * (1 - 1e-9)) & (time <= ninety * (1 + 1e-9))) >= 10
     # hand calculation: C V, less the 0.5 % before the start and the 0.5 % left at the end
     expected = (1 if rising else -1) * C * VDD * (1 - ccs.START_SHARE - ccs.END_SHARE)
-    assert ccs.charge(vector) == pytest.approx(expected, rel=0.01)
+    assert waveforms.charge(vector["time"], vector["current"]) == pytest.approx(expected, rel=0.01)
 
 
 def test_a_dip_before_the_edge_is_left_out():
