@@ -104,7 +104,9 @@ def read_library(path, library=None):
                         "output": name, "related_pin": related, "when": None if when is None else _text(when),
                         "edge": "rise" if table.group_name == "rise_power" else "fall",
                         "sense": senses.get(related), "slew": slews[row] * seconds, "load": loads[column] * farads,
-                        "joules": values[row][column] * farads})
+                        "joules": values[row][column] * farads,
+                        "table": {"slews": [slew * seconds for slew in slews], "loads": [load * farads for load in loads],
+                                  "joules": [[value * farads for value in line] for line in values]}})
             for related in senses:
                 if tables.get(related) != {"rise_power", "fall_power"}:
                     raise CheckError(f"{where}: the arc from {related} has no rise_power and fall_power")
@@ -112,6 +114,12 @@ def read_library(path, library=None):
     if not found["cells"]:
         raise CheckError(f"{path}: no cell")
     return found
+
+
+def entry_at(entry, row, column):
+    """An energy entry of read_library() moved from its table's middle to another entry of the same table."""
+    table = entry["table"]
+    return dict(entry, slew=table["slews"][row], load=table["loads"][column], joules=table["joules"][row][column])
 
 
 def table_of(table, templates, where):
@@ -199,12 +207,14 @@ def pwl(points, stop):
     return f"pwl({pwl_values(points, stop)})"
 
 
-def waveforms(card, library, cell, case):
-    """Every input's (time, volts) points for one case: ({pin: points}, the edge's start, the end of the window)."""
+def waveforms(card, library, cell, case, scale=1):
+    """Every input's (time, volts) points for one case: ({pin: points}, the edge's start, the end of the window).
+
+    `scale` multiplies the settling part of the window, after the edge."""
     pin = case["related_pin"]
     start = PRELUDE + QUIET if case["stored"] is not None else QUIET + LEAD
     edge = edge_points(library, case["slew"], case["rising"], start)
-    stop = edge[-1][0] + SETTLE + SETTLE_PER_FARAD * case["load"]
+    stop = edge[-1][0] + scale * (SETTLE + SETTLE_PER_FARAD * case["load"])
     found = {}
     for name in card.inputs:
         volts = volts_of(library, cell, name)
@@ -246,8 +256,10 @@ def energy_deck(card, library, cell, root, corner, netlist_path, ports, cases, s
     fields["output"] = outputs[0].lower()
     entries = []
     for index, case in enumerate(cases):
-        found, start, stop = waveforms(card, library, cell, case)
+        found, start, stop = waveforms(card, library, cell, case, settings["window_scale"])
         step = (stop - start) * settings["step_share"]
+        if settings["max_step"] is not None:
+            step = min(step, settings["max_step"])
         entries.append({
             "index": index, "load": f"{case['load']:.6g}", "step": f"{step:.6g}", "stop": f"{stop:.6g}",
             "start": f"{start:.6g}", "quiet": f"{start - QUIET:.6g}", "end": f"{stop - 2 * step:.6g}",
@@ -348,7 +360,8 @@ def leakage_settings(changes=None):
 
 
 def energy_settings(changes=None):
-    return dict({"gmin": 1e-12, "reltol": 1e-4, "step_share": 1 / 400}, **(changes or {}))
+    return dict({"gmin": 1e-12, "reltol": 1e-4, "step_share": 1 / 400, "max_step": None, "window_scale": 1},
+                **(changes or {}))
 
 
 def library_jobs(path, build, flavour, root, cells_dir, folder, leakage=None, energy=None):
