@@ -22,6 +22,7 @@ meas tran delay trig v(${pin_node}) val=$&mid_${edge_in}_${pin} ${edge_in}=1${td
 meas tran t_reference when v(${pin_node})=$&mid_${edge_in}_${pin} ${edge_in}=1${td}
 meas tran t_first when v(${output_node})=$&${first}_${edge_out}_${output} ${edge_out}=1${td}
 meas tran t_second when v(${output_node})=$&${second}_${edge_out}_${output} ${edge_out}=1${td}
+meas tran begin_level find v(${output_node}) at=${begin}
 *{ charge
 meas tran q_${name} integ i(v_${node}) from=${start} to=${stop}
 *} charge
@@ -31,7 +32,7 @@ meas tran end_${output} find v(${node}) at=${at}
 *{ record
 wrdata ${file} @c_${node}[i] v(${node})
 *} record
-echo "scaline point=${index} delay=$&delay t_reference=$&t_reference t_first=$&t_first t_second=$&t_second window=${window} ${charges} ${ends}"
+echo "scaline point=${index} delay=$&delay t_reference=$&t_reference t_first=$&t_first t_second=$&t_second begin_level=$&begin_level window=${window} ${charges} ${ends}"
 destroy all
 *} point
 quit

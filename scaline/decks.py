@@ -16,7 +16,8 @@ DECKS = Path(__file__).resolve().parent.parent / "decks"
 LEAD = 20e-12          # input edge starts here, after the operating point
 SETTLE = 1.0e-9        # tail after the input edge, plus SETTLE_PER_FARAD times the load
 SETTLE_PER_FARAD = 3.0e4
-STEPS = 400            # tmax is the window over this
+STEPS = 400            # tmax is the window over this,
+MAX_STEP = 3e-12       # and never more than this: gear loses charge over the edges at longer steps
 
 # a latch is left holding its level by a prelude before the measured edge
 PRELUDE = 1.0e-9
@@ -329,11 +330,12 @@ class Bench:
         return "[ " + " ".join(values) + " ]"
 
     def window(self, slew, load_farads, stored=None, scale=1):
-        """(stop, largest step, start of the measured part); a latch's prelude comes before it."""
+        """(stop, largest step, start of the measured part); a latch's prelude comes before it. The largest
+        step does not grow with the load beyond MAX_STEP."""
         times, _ = driver_times(self.header, slew)
         stop = LEAD + (times[-1] - times[0]) + scale * (SETTLE + SETTLE_PER_FARAD * load_farads)
         offset = 0.0 if stored is None else PRELUDE
-        return stop + offset, stop / STEPS, offset
+        return stop + offset, min(stop / STEPS, MAX_STEP), offset
 
     def prelude(self, start, stored):
         """Input points that leave a latch holding `stored`, with its inputs at `start` by PRELUDE.
@@ -389,8 +391,9 @@ class Bench:
 
     def delay(self, arc, input_rising, output_rising, state, points, stored=None, scale=1, waves=False):
         """One arc, edge and side state over (slew, load) points, all in one ngspice process; each point
-        also reads the output one largest time step before its window's end, and with `waves` writes
-        the load's current and the output's voltage into a file of its own."""
+        integrates every rail's charge up to where it reads the output, one largest time step before the
+        run's end, reads the output where its input edge starts as well, and with `waves` writes the
+        load's current and the output's voltage into a file of its own."""
         pin, output = arc["related_pin"], arc["output"]
         edge_out = "rise" if output_rising else "fall"
         first, second = ("low", "high") if output_rising else ("high", "low")
@@ -399,12 +402,12 @@ class Bench:
         for index, (slew, load) in enumerate(points):
             load_farads = load * cap
             stop, step, offset = self.window(slew, load_farads, stored, scale)
-            charges, charge_names = self.charge_block(stop, offset)
+            charges, charge_names = self.charge_block(stop - step, offset)
             ends, end_names = self.end_levels(stop, step, [output])
             entries.append(self.stimulus(pin, slew, input_rising, state, {output: load_farads}, stored) | {
                 "index": index, "step": f"{step:.6g}", "stop": f"{stop:.6g}", "td": self.after(offset),
-                "charge": charges, "end": ends, "window": f"{stop - offset:.6g}", "charges": charge_names,
-                "ends": end_names,
+                "charge": charges, "end": ends, "window": f"{stop - step - offset:.6g}", "charges": charge_names,
+                "ends": end_names, "begin": f"{offset + LEAD:.6g}",
                 "record": [{"file": wave_file(index), "node": node(output)}] if waves else []})
         fields = {"pin": pin, "pin_node": node(pin), "output": output, "output_node": node(output),
                   "edge_in": "rise" if input_rising else "fall", "edge_out": edge_out, "first": first,
@@ -437,18 +440,20 @@ class Bench:
                            arc=f"{pin} {self._state_text(state)}")
 
     def energy(self, pin, state, slews, loads, stored=None, scale=1):
-        """Every rail's charge for both edges at each slew, with every output's level at the window's end."""
+        """Every rail's charge for both edges at each slew, up to where every output's level is read, one
+        largest time step before the run's end."""
         cap = units.capacitance_scale(self.header)
         farads = {output: load * cap for output, load in loads.items()}
         entries = []
         for slew in slews:
             for rising in (True, False):
                 stop, step, offset = self.window(slew, max(farads.values(), default=0.0), stored, scale)
-                charges, charge_names = self.charge_block(stop, offset)
+                charges, charge_names = self.charge_block(stop - step, offset)
                 ends, end_names = self.end_levels(stop, step)
                 entries.append(self.stimulus(pin, slew, rising, state, farads, stored) | {
                     "index": len(entries), "step": f"{step:.6g}", "stop": f"{stop:.6g}", "charge": charges,
-                    "end": ends, "window": f"{stop - offset:.6g}", "charges": charge_names, "ends": end_names})
+                    "end": ends, "window": f"{stop - step - offset:.6g}", "charges": charge_names,
+                    "ends": end_names})
         return self.render("energy", {"pin_node": node(pin), "point": entries}, arc=f"{pin} {self._state_text(state)}")
 
     def sequence(self, runs, step_time):

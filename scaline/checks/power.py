@@ -23,6 +23,7 @@ QUIET = 0.5e-9         # before the edge, to read the leakage of the starting st
 SETTLE = 2.0e-9        # after the ramp, plus SETTLE_PER_FARAD times the load
 SETTLE_PER_FARAD = 4.0e4
 PRELUDE = 1.0e-9       # a latch is opened, closed and its data moved before its measured edge
+MAX_STEP = 3e-12       # the largest time step, however long the window: gear loses charge over longer ones
 
 
 class CheckError(Exception):
@@ -245,7 +246,8 @@ def energy_deck(card, library, cell, root, corner, netlist_path, ports, cases, s
     """Every energy case of a cell in one ngspice process, one transient each, so the models load once.
 
     Each case alters the input waveforms and the load, and its point prints every rail's charge over
-    its window and the quiet power before its edge.
+    its window, which ends where the output is read, two steps before the run's end, the output's
+    level where its input edge starts, and the quiet power before that edge.
     """
     outputs = list(dict.fromkeys(case["output"] for case in cases))
     if len(outputs) > 1:
@@ -257,13 +259,12 @@ def energy_deck(card, library, cell, root, corner, netlist_path, ports, cases, s
     entries = []
     for index, case in enumerate(cases):
         found, start, stop = waveforms(card, library, cell, case, settings["window_scale"])
-        step = (stop - start) * settings["step_share"]
-        if settings["max_step"] is not None:
-            step = min(step, settings["max_step"])
+        step = min((stop - start) * settings["step_share"], settings["max_step"])
+        end = stop - 2 * step
         entries.append({
             "index": index, "load": f"{case['load']:.6g}", "step": f"{step:.6g}", "stop": f"{stop:.6g}",
-            "start": f"{start:.6g}", "quiet": f"{start - QUIET:.6g}", "end": f"{stop - 2 * step:.6g}",
-            "window": f"{stop - start:.6g}",
+            "start": f"{start:.6g}", "quiet": f"{start - QUIET:.6g}", "end": f"{end:.6g}",
+            "window": f"{end - start:.6g}",
             "wave": [{"node": name.lower(), "values": pwl_values(points, stop + 1e-9)}
                      for name, points in found.items()],
             "charge": [{"rail": rail, "node": rail.lower()} for rail in cell["pg"]],
@@ -315,7 +316,9 @@ def energy_cases(card, entry, function):
 
 
 def energy_of(measured, library, cell, card, case):
-    """Internal energy: supply energy over the window, less the quiet power over it and the load's share."""
+    """Internal energy: supply energy over the window, less the quiet power over it and, for a rising output,
+    the energy that the load received within the window (its capacitance times the rail times the
+    output's change)."""
     supplied = 0.0
     quiet = 0.0
     for rail in cell["pg"]:
@@ -325,9 +328,7 @@ def energy_of(measured, library, cell, card, case):
     energy = supplied - quiet * measured["window"]
     output = case["output"]
     if case["output_rising"]:
-        rail = volts_of(library, cell, output)
-        ground = library["voltage_map"][cell["pg"][cell["pins"][output]["ground"]]]
-        energy -= case["load"] * (rail - ground) * rail
+        energy -= case["load"] * (measured["out_end"] - measured["out_begin"]) * volts_of(library, cell, output)
     return energy
 
 
@@ -360,7 +361,7 @@ def leakage_settings(changes=None):
 
 
 def energy_settings(changes=None):
-    return dict({"gmin": 1e-12, "reltol": 1e-4, "step_share": 1 / 400, "max_step": None, "window_scale": 1},
+    return dict({"gmin": 1e-12, "reltol": 1e-4, "step_share": 1 / 400, "max_step": MAX_STEP, "window_scale": 1},
                 **(changes or {}))
 
 
@@ -404,7 +405,8 @@ def library_jobs(path, build, flavour, root, cells_dir, folder, leakage=None, en
         if not cases:
             continue
         deck = energy_deck(card, library, cell, root, corner, netlist_path, ports, cases, energy)
-        keys = ["window", "out_end"] + [f"{prefix}_{rail}" for rail in cell["pg"] for prefix in ("q", "quiet")]
+        keys = ["window", "out_begin", "out_end"] + [f"{prefix}_{rail}" for rail in cell["pg"]
+                                                     for prefix in ("q", "quiet")]
         job = spice.Job(f"{short} energy check", Path(folder) / short / "energy", deck, len(cases), keys)
         jobs.append(job)
         readers.append(("energy", card, cell, kind, job.deck_path, cases, groups))
@@ -462,7 +464,7 @@ def rows_from(library, readers, values, bounds):
 LEAKAGE_VARIANTS = [("gmin 1e-14", {"gmin": 1e-14}, None), ("reltol halved", {"reltol": 5e-4}, None),
                     ("other netlist", {}, "other")]
 ENERGY_VARIANTS = [("gmin 1e-15", {"gmin": 1e-15}), ("gmin 1e-14", {"gmin": 1e-14}),
-                   ("reltol halved", {"reltol": 5e-5}), ("step halved", {"step_share": 1 / 800})]
+                   ("reltol halved", {"reltol": 5e-5}), ("step halved", {"step_share": 1 / 800, "max_step": MAX_STEP / 2})]
 BOUND_FACTOR = 3.0
 
 

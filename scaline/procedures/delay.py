@@ -70,10 +70,10 @@ def simulate_points(run, arc, output_rising, inputs, points, tag, phase="delay",
         return []
     output = arc["output"]
     rail = run.card.rail_of(output)
-    swing = run.rails[rail] - run.rails[run.card.ground_of(output)]
     derate = float(run.header["attributes"]["slew_derate_from_library"])
     cap = units.capacitance_scale(run.header)
-    keys = ["delay", "t_reference", "t_first", "t_second", "window"] + [f"q_{name}" for name in run.rails]
+    keys = (["delay", "t_reference", "t_first", "t_second", "begin_level", "window"]
+            + [f"q_{name}" for name in run.rails])
     combined = [None] * len(points)
     chosen = edge_runs(run, arc, output_rising, inputs)
     calls = []
@@ -106,7 +106,8 @@ def simulate_points(run, arc, output_rising, inputs, points, tag, phase="delay",
             supplied = sum(-volts * measured[f"q_{rail_name}"] for rail_name, volts in run.rails.items())
             internal = supplied - leak * measured["window"]
             if output_rising:
-                internal -= load * cap * swing * run.rails[rail]
+                # the energy that the load received within the window, which may end short of its last charge
+                internal -= load * cap * (measured[f"end_{output}"] - measured["begin_level"]) * run.rails[rail]
             entry = {"delay": measured["delay"] / run.time_scale,
                      "slew": abs(measured["t_second"] - measured["t_first"]) / derate / run.time_scale,
                      "energy": internal}

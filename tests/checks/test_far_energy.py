@@ -39,7 +39,8 @@ def settled(card, library, cell, case, corner, folder):
                                           folder)
     edge = power.edge_points(library, case["slew"], True, 0.0)
     settings = power.energy_settings({"max_step": (edge[-1][0] - edge[0][0]) / REFERENCE_STEPS})
-    keys = ["window", "out_end"] + [f"{prefix}_{rail}" for rail in cell["pg"] for prefix in ("q", "quiet")]
+    keys = (["window", "out_begin", "out_end"]
+            + [f"{prefix}_{rail}" for rail in cell["pg"] for prefix in ("q", "quiet")])
     figures = []
     for doubling in range(DOUBLINGS):
         settings["window_scale"] = 2 ** doubling

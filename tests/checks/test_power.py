@@ -130,14 +130,31 @@ def test_energy_cases_of_the_latch_enable():
 def test_energy_of_a_rising_and_a_falling_output():
     library = {"voltage_map": {"VPWR": 1.8, "VGND": 0.0}}
     cell = {"pg": {"VPWR": "VPWR", "VGND": "VGND"}, "pins": {"X": {"power": "VPWR", "ground": "VGND"}}}
-    # 20 fC out of VPWR over the window, 1 pW quiet power over 2 ns, 5 fF of load
+    # 20 fC out of VPWR over the window, 1 pW quiet power over 2 ns, 5 fF of load that X takes from
+    # 1 mV to 1.8 V
     measured = {"window": 2e-9, "q_VPWR": -2e-14, "quiet_VPWR": -1e-12 * power.QUIET / 1.8, "q_VGND": 1e-14,
-                "quiet_VGND": 0.0}
+                "quiet_VGND": 0.0, "out_begin": 0.001, "out_end": 1.8}
     case = {"output": "X", "load": 5e-15, "output_rising": True}
     rising = power.energy_of(measured, library, cell, None, case)
-    assert rising == pytest.approx(1.8 * 2e-14 - 1e-12 * 2e-9 - 5e-15 * 1.8 * 1.8)
+    assert rising == pytest.approx(1.8 * 2e-14 - 1e-12 * 2e-9 - 5e-15 * 1.799 * 1.8)
     falling = power.energy_of(measured, library, cell, None, dict(case, output_rising=False))
     assert falling == pytest.approx(1.8 * 2e-14 - 1e-12 * 2e-9)
+
+
+def test_a_window_that_ends_before_the_load_has_its_charge_subtracts_only_what_the_load_received():
+    # the issue's tap_1 entry at tt_025C_1v80: X 2.07 mV short of 1.8 V on 0.128184 pF when the window
+    # ends; the charge that the load still needs is neither supplied nor subtracted
+    library = {"voltage_map": {"VPWR": 1.8, "VGND": 0.0}}
+    cell = {"pg": {"VPWR": "VPWR", "VGND": "VGND"}, "pins": {"X": {"power": "VPWR", "ground": "VGND"}}}
+    load = 0.128184e-12
+    settled = {"window": 2e-9, "q_VPWR": -3e-13, "quiet_VPWR": 0.0, "q_VGND": 0.0, "quiet_VGND": 0.0,
+               "out_begin": 0.0, "out_end": 1.8}
+    short = dict(settled, q_VPWR=settled["q_VPWR"] + load * 2.07e-3, out_end=1.8 - 2.07e-3)
+    case = {"output": "X", "load": load, "output_rising": True}
+    assert power.energy_of(short, library, cell, None, case) == pytest.approx(
+        power.energy_of(settled, library, cell, None, case), abs=1e-20)
+    # subtracting the whole C VPWR squared would have made it 0.128184 pF * 2.07 mV * 1.8 V low
+    assert -settled["q_VPWR"] * 1.8 - load * 1.8 * 1.8 - power.energy_of(settled, library, cell, None, case) == 0
 
 
 # a library whose energy tables are missing or garbled
@@ -204,20 +221,23 @@ def test_one_energy_deck_holds_every_case_once_in_order(root, tmp_path, cell_nam
     assert blocks[-1] == "quit\n.endc\n.end\n"
     assert len(blocks) - 1 == len(cases)
 
-    steps = set()
+    starts = set()
     for index, (block, case) in enumerate(zip(blocks, cases)):
         found, start, stop = power.waveforms(card, library, cell, case)
         alters = [line for line in block.splitlines() if line.startswith("alter")]
         assert alters == [f"alter @v_{pin.lower()}_in[pwl] = [ {power.pwl_values(points, stop + 1e-9)} ]"
                           for pin, points in found.items()] + [f"alter c_load = {case['load']:.6g}"]
-        step = (stop - start) * power.energy_settings()["step_share"]
+        step = min((stop - start) * power.energy_settings()["step_share"], power.MAX_STEP)
         assert f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\n" in block
-        assert f"integ i(v_vpwr) from={start:.6g} to={stop:.6g}" in block
+        # the charge ends where the output is read, and the output is read where the edge starts too
+        assert f"integ i(v_vpwr) from={start:.6g} to={stop - 2 * step:.6g}" in block
+        assert f"find v({card.outputs[0].lower()}) at={stop - 2 * step:.6g}" in block
+        assert f"find v({card.outputs[0].lower()}) at={start:.6g}" in block
         assert re.findall(r"scaline point=(\d+)", block) == [str(index)]
-        steps.add(f"{step:.6g}")
+        starts.add(f"{start:.6g}")
     if card.latch:
         # the prelude of a closed latch's edge gives those cases a window of their own
-        assert len(steps) > 1
+        assert len(starts) > 1
 
 
 FAKE_NGSPICE = """#!{python}
@@ -256,7 +276,8 @@ def test_each_case_is_read_from_its_own_point(root, tmp_path):
     points = []
     for index, case in enumerate(cases):
         point = {f"{prefix}_{pg}": 0.0 for pg in cell["pg"] for prefix in ("q", "quiet")}
-        point.update({"window": 2e-9, "out_end": case["output_rising"] * rail, "q_VPWR": -(index + 1) * 1e-14})
+        point.update({"window": 2e-9, "out_begin": (not case["output_rising"]) * rail,
+                      "out_end": case["output_rising"] * rail, "q_VPWR": -(index + 1) * 1e-14})
         points.append(point)
     rows = power.rows_from(library, [reader], [points], power.BOUNDS)
     assert len(rows) == len(cases) == len(cell["energy"])

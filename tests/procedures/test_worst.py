@@ -35,6 +35,7 @@ def fake_runs(delays):
         for index in range(job.points):
             delay, slew = delays[state]
             values.append({"delay": delay * 1e-9, "t_first": 0.0, "t_second": slew * 1e-9, "window": 1e-9,
+                           "begin_level": 0.0 if " rise " in job.name else 1.8,
                            "q_VPWR": 0.0, "q_VGND": 0.0, "q_VPB": 0.0, "q_VNB": 0.0,
                            "end_X": 1.8 if " rise " in job.name else 0.0, "lo_X": 0.0, "hi_X": 1.8})
         return values
@@ -351,7 +352,8 @@ def test_points_with_a_recorded_window_start_there_and_every_point_records_its_w
     def fake(job):
         starts.append((job.name, job.points))
         stop = float(job.deck.split("\ntran ")[1].split()[1])
-        return [{"delay": stop, "t_first": 0.0, "t_second": 1e-10, "window": 1e-9, "q_VPWR": 0.0, "q_VGND": 0.0,
+        return [{"delay": stop, "t_first": 0.0, "t_second": 1e-10, "begin_level": 0.0, "window": 1e-9,
+                 "q_VPWR": 0.0, "q_VGND": 0.0,
                  "q_VPB": 0.0, "q_VNB": 0.0, "end_X": 1.8, "lo_X": 0.0, "hi_X": 1.8} for _ in range(job.points)]
 
     monkeypatch.setattr(spice, "run", fake)

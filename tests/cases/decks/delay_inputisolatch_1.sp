@@ -72,29 +72,31 @@ meas tran delay trig v(sleep_b) val=$&mid_rise_SLEEP_B rise=1 td=1e-09 targ v(q)
 meas tran t_reference when v(sleep_b)=$&mid_rise_SLEEP_B rise=1 td=1e-09
 meas tran t_first when v(q)=$&low_rise_Q rise=1 td=1e-09
 meas tran t_second when v(q)=$&high_rise_Q rise=1 td=1e-09
-meas tran q_VGND integ i(v_vgnd) from=1e-09 to=2.05167e-09
-meas tran q_VNB integ i(v_vnb) from=1e-09 to=2.05167e-09
-meas tran q_VPB integ i(v_vpb) from=1e-09 to=2.05167e-09
-meas tran q_VPWR integ i(v_vpwr) from=1e-09 to=2.05167e-09
+meas tran begin_level find v(q) at=1.02e-09
+meas tran q_VGND integ i(v_vgnd) from=1e-09 to=2.04904e-09
+meas tran q_VNB integ i(v_vnb) from=1e-09 to=2.04904e-09
+meas tran q_VPB integ i(v_vpb) from=1e-09 to=2.04904e-09
+meas tran q_VPWR integ i(v_vpwr) from=1e-09 to=2.04904e-09
 meas tran end_Q find v(q) at=2.04904e-09
 wrdata wave_0 @c_q[i] v(q)
-echo "scaline point=0 delay=$&delay t_reference=$&t_reference t_first=$&t_first t_second=$&t_second window=1.05167e-09 q_VGND=$&q_VGND q_VNB=$&q_VNB q_VPB=$&q_VPB q_VPWR=$&q_VPWR end_Q=$&end_Q lo_Q=$&lo_Q hi_Q=$&hi_Q"
+echo "scaline point=0 delay=$&delay t_reference=$&t_reference t_first=$&t_first t_second=$&t_second begin_level=$&begin_level window=1.04904e-09 q_VGND=$&q_VGND q_VNB=$&q_VNB q_VPB=$&q_VPB q_VPWR=$&q_VPWR end_Q=$&end_Q lo_Q=$&lo_Q hi_Q=$&hi_Q"
 destroy all
 alter @v_sleep_b_n[pwl] = [ 0 1 2e-10 1 2.1e-10 0 1.02e-09 0 1.12206e-09 0.5 1.22412e-09 1 1 1 ]
 alter @v_d_n[pwl] = [ 0 0 6e-10 0 6.1e-10 1 1 1 ]
 alter c_q = 1e-14
-tran 3.81031e-12 2.52412e-09 0 3.81031e-12
+tran 3e-12 2.52412e-09 0 3e-12
 meas tran delay trig v(sleep_b) val=$&mid_rise_SLEEP_B rise=1 td=1e-09 targ v(q) val=$&mid_rise_Q rise=1 td=1e-09
 meas tran t_reference when v(sleep_b)=$&mid_rise_SLEEP_B rise=1 td=1e-09
 meas tran t_first when v(q)=$&low_rise_Q rise=1 td=1e-09
 meas tran t_second when v(q)=$&high_rise_Q rise=1 td=1e-09
-meas tran q_VGND integ i(v_vgnd) from=1e-09 to=2.52412e-09
-meas tran q_VNB integ i(v_vnb) from=1e-09 to=2.52412e-09
-meas tran q_VPB integ i(v_vpb) from=1e-09 to=2.52412e-09
-meas tran q_VPWR integ i(v_vpwr) from=1e-09 to=2.52412e-09
-meas tran end_Q find v(q) at=2.52031e-09
+meas tran begin_level find v(q) at=1.02e-09
+meas tran q_VGND integ i(v_vgnd) from=1e-09 to=2.52112e-09
+meas tran q_VNB integ i(v_vnb) from=1e-09 to=2.52112e-09
+meas tran q_VPB integ i(v_vpb) from=1e-09 to=2.52112e-09
+meas tran q_VPWR integ i(v_vpwr) from=1e-09 to=2.52112e-09
+meas tran end_Q find v(q) at=2.52112e-09
 wrdata wave_1 @c_q[i] v(q)
-echo "scaline point=1 delay=$&delay t_reference=$&t_reference t_first=$&t_first t_second=$&t_second window=1.52412e-09 q_VGND=$&q_VGND q_VNB=$&q_VNB q_VPB=$&q_VPB q_VPWR=$&q_VPWR end_Q=$&end_Q lo_Q=$&lo_Q hi_Q=$&hi_Q"
+echo "scaline point=1 delay=$&delay t_reference=$&t_reference t_first=$&t_first t_second=$&t_second begin_level=$&begin_level window=1.52112e-09 q_VGND=$&q_VGND q_VNB=$&q_VNB q_VPB=$&q_VPB q_VPWR=$&q_VPWR end_Q=$&end_Q lo_Q=$&lo_Q hi_Q=$&hi_Q"
 destroy all
 quit
 .endc
