@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import sys
 import threading
 import time
@@ -17,19 +18,34 @@ KINDS = ("delay", "slew", "charge", "leakage")
 JUDGED = ("delay", "slew", "charge")
 UNITS = {"delay": "s", "slew": "s", "charge": "C", "leakage": "A"}
 
-# The delay decks set reltol=1e-4. The leakage decks leave it at ngspice's default of 1e-3, so their
-# noise deck gains reltol=1e-5 on the .option line that sets gmin.
-RELTOL = {"delay": ("reltol=1e-4 ", "reltol=1e-5 "),
-          "leakage": (".option gmin=1e-15 ", ".option gmin=1e-15 reltol=1e-5 ")}
+# The build's delay decks run at reltol=1e-4 with a largest step of at most 3 ps. There the merged and the
+# unmerged netlist, whose time steps each follow their own devices, differ by as much as ngspice's own error
+# at those settings, which a reltol change alone does not show. So every delay deck of the check runs where
+# both netlists converge, at reltol 1e-6 and a largest step of 1 ps, and its noise run at 1e-7 and 0.5 ps:
+# a mis-merge moves a figure there as it does in the build, and the solver's error no longer does.
+DELAY_SETTINGS = {"merged": ("1e-6", 1e-12), "unmerged": ("1e-6", 1e-12), "unmerged_reltol": ("1e-7", 0.5e-12)}
+BUILD_RELTOL = "reltol=1e-4 "
+# The leakage decks leave reltol at ngspice's default of 1e-3, and only their noise run gains reltol=1e-5 on
+# the .option line that sets gmin.
+LEAKAGE_RELTOL = (".option gmin=1e-15 ", ".option gmin=1e-15 reltol=1e-5 ")
+TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.MULTILINE)
 
 
 class MergeCheckError(Exception):
     pass
 
 
-def tightened(deck, kind, where):
-    """The deck with reltol=1e-5 on the one .option line that sets its reltol."""
-    old, new = RELTOL[kind]
+def tightened(deck, kind, where, variant):
+    """The deck as the merge check runs it in one variant: a delay deck at that variant's reltol and largest
+    step (DELAY_SETTINGS), a leakage deck with reltol=1e-5 in the noise run and as the build wrote it
+    otherwise."""
+    if kind == "delay":
+        reltol, largest = DELAY_SETTINGS[variant]
+        old, new = BUILD_RELTOL, f"reltol={reltol} "
+    elif variant == "unmerged_reltol":
+        (old, new), largest = LEAKAGE_RELTOL, None
+    else:
+        return deck
     lines = deck.splitlines(keepends=True)
     found = [index for index, line in enumerate(lines) if old in line]
     if len(found) != 1 or not lines[found[0]].lower().startswith(".option"):
@@ -39,7 +55,17 @@ def tightened(deck, kind, where):
     text = "".join(lines)
     if text.count("reltol=") != 1:
         raise MergeCheckError(f"{where}: the deck sets reltol {text.count('reltol=')} times after the change")
-    return text
+    if largest is None:
+        return text
+    runs = TRAN.findall(text)
+    if not runs or any(step != tmax for step, _, tmax in runs):
+        raise MergeCheckError(f"{where}: expected tran lines whose step and largest step are equal, "
+                              f"found {len(runs)} tran lines")
+
+    def smaller(found):
+        step = f"{min(float(found.group(1)), largest):.6g}"
+        return f"tran {step} {found.group(2)} 0 {step}"
+    return TRAN.sub(smaller, text)
 
 
 def number(measured, key, where):
@@ -177,11 +203,10 @@ class CellCheck:
             run.table, run.arcs, run.vectors = self.merged.table, self.merged.arcs, self.merged.vectors
 
     def execute(self, jobs):
-        """Values of one Job a variant, run one after another; the reltol run's deck is tightened first."""
+        """Values of one Job a variant, run one after another, each deck at its variant's settings (tightened)."""
         values = {}
         for variant, (job, kind) in jobs.items():
-            if variant == "unmerged_reltol":
-                job.deck = tightened(job.deck, kind, job.deck_path)
+            job.deck = tightened(job.deck, kind, job.deck_path, variant)
             with self.lock:
                 self.decks += 1
             values[variant] = spice.run(job)
@@ -310,10 +335,11 @@ def run(build, cells_dir, root, files, workers, stream=sys.stderr):
 def report(checks, by_cell, noise, misses, decks, seconds):
     lines = ["Merge check: every cell on its merged netlist against its unmerged one, each delay deck at the "
              "middle of the kit grid and every leakage state.",
-             "The noise of a figure (the delay, the slew, or the charge or leakage current of one rail) is the "
-             "largest difference that changing reltol made to it over the cell's decks on the unmerged netlist "
-             "(1e-4 to 1e-5 in the delay decks, ngspice's default of 1e-3 to 1e-5 in the leakage decks). Leakage "
-             "is not judged: the build reads it from the unmerged netlist.",
+             "The delay decks run at reltol 1e-6 and a largest step of 1 ps, where both netlists converge. The "
+             "noise of a figure (the delay, the slew, or the charge or leakage current of one rail) is the "
+             "largest difference that a tighter run made to it over the cell's decks on the unmerged netlist "
+             "(reltol 1e-7 and 0.5 ps in the delay decks, reltol 1e-5 against ngspice's default of 1e-3 in the "
+             "leakage decks). Leakage is not judged: the build reads it from the unmerged netlist.",
              "", "Cells (of each kind, the figure whose merged difference is the largest share of its noise):"]
     for check in checks:
         rows = by_cell[check.label]

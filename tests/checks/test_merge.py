@@ -148,21 +148,30 @@ def test_leakage_without_a_state_fails():
         merge.leakage_figures([], {"VPWR": 1.8}, DECK)
 
 
-# the reltol change in the deck text
+# the settings of each run in the deck text
 
-DELAY_DECK = "* title\n.option seed=1\n.option klu method=gear reltol=1e-4 abstol=1e-13\n.control\n.endc\n"
+DELAY_DECK = ("* title\n.option seed=1\n.option klu method=gear reltol=1e-4 abstol=1e-13\n.control\n"
+              "tran 3e-12 2.5e-09 0 3e-12\ntran 7.5e-13 3e-10 0 7.5e-13\n.endc\n")
 LEAKAGE_DECK = "* title\n.option seed=1\n.option gmin=1e-15 abstol=1e-16 vntol=1e-9\n.control\n.endc\n"
 
 
-def test_the_reltol_of_a_delay_deck_is_tightened():
-    text = merge.tightened(DELAY_DECK, "delay", DECK)
-    assert ".option klu method=gear reltol=1e-5 abstol=1e-13\n" in text
+@pytest.mark.parametrize("variant, reltol, steps", [
+    ("merged", "1e-6", ("1e-12", "7.5e-13")), ("unmerged", "1e-6", ("1e-12", "7.5e-13")),
+    ("unmerged_reltol", "1e-7", ("5e-13", "5e-13")),
+])
+def test_a_delay_deck_runs_at_its_variants_reltol_and_largest_step(variant, reltol, steps):
+    text = merge.tightened(DELAY_DECK, "delay", DECK, variant)
+    assert f".option klu method=gear reltol={reltol} abstol=1e-13\n" in text
     assert "1e-4" not in text
+    # a step already below the variant's largest step stays
+    assert f"tran {steps[0]} 2.5e-09 0 {steps[0]}\ntran {steps[1]} 3e-10 0 {steps[1]}\n" in text
 
 
-def test_a_leakage_deck_gains_a_reltol():
-    text = merge.tightened(LEAKAGE_DECK, "leakage", DECK)
+def test_a_leakage_deck_gains_a_reltol_in_the_noise_run_alone():
+    text = merge.tightened(LEAKAGE_DECK, "leakage", DECK, "unmerged_reltol")
     assert ".option gmin=1e-15 reltol=1e-5 abstol=1e-16 vntol=1e-9\n" in text
+    for variant in ("merged", "unmerged"):
+        assert merge.tightened(LEAKAGE_DECK, "leakage", DECK, variant) == LEAKAGE_DECK
 
 
 @pytest.mark.parametrize("deck, kind", [
@@ -173,12 +182,21 @@ def test_a_leakage_deck_gains_a_reltol():
 ])
 def test_a_deck_whose_reltol_cannot_be_found_once_fails(deck, kind):
     with pytest.raises(MergeCheckError, match=str(DECK)):
-        merge.tightened(deck, kind, DECK)
+        merge.tightened(deck, kind, DECK, "unmerged_reltol")
+
+
+@pytest.mark.parametrize("deck", [
+    DELAY_DECK.replace("tran 3e-12 2.5e-09 0 3e-12\ntran 7.5e-13 3e-10 0 7.5e-13\n", ""),
+    DELAY_DECK.replace("tran 3e-12 2.5e-09 0 3e-12", "tran 3e-12 2.5e-09 0 4e-12"),
+])
+def test_a_delay_deck_without_a_tran_line_to_tighten_fails(deck):
+    with pytest.raises(MergeCheckError, match="tran lines"):
+        merge.tightened(deck, "delay", DECK, "merged")
 
 
 def test_a_leakage_deck_that_already_sets_reltol_fails():
     with pytest.raises(MergeCheckError, match="sets reltol 2 times"):
-        merge.tightened(LEAKAGE_DECK + ".option reltol=1e-3\n", "leakage", DECK)
+        merge.tightened(LEAKAGE_DECK + ".option reltol=1e-3\n", "leakage", DECK, "unmerged_reltol")
 
 
 # one cell in ngspice
@@ -194,9 +212,13 @@ def test_tap_1_merges_without_a_miss(ngspice, root, tmp_path):
     folder = tmp_path / "merge_check" / "tt_025C_1v80" / "plain" / "lpflow_lsbuf_lh_hl_isowell_tap_1"
     for variant in merge.VARIANTS:
         assert (folder / variant / "leakage" / "deck.log").is_file()
-    # the merged decks read a netlist with fewer devices, and only the third run is tightened
+    # the merged decks read a netlist with fewer devices, and each run's decks have its own settings
     assert "16 devices written as 10" in next((folder / "merged" / "netlist").glob("*.spice")).read_text()
-    assert all("reltol=1e-5" in path.read_text() for path in (folder / "unmerged_reltol").glob("*/deck.sp"))
-    assert not any("reltol=1e-5" in path.read_text() for path in (folder / "unmerged").glob("*/deck.sp"))
+    for variant, reltol in (("merged", "1e-6"), ("unmerged", "1e-6"), ("unmerged_reltol", "1e-7")):
+        decks = list((folder / variant).glob("delay*/deck.sp"))
+        assert decks and all(f"reltol={reltol} " in path.read_text() for path in decks)
+    assert all("reltol=1e-5" in path.read_text() for path in (folder / "unmerged_reltol").glob("leakage/deck.sp"))
+    assert not any("reltol=" in path.read_text() for path in (folder / "unmerged").glob("leakage/deck.sp"))
     figures = json.loads((tmp_path / "merge_check" / "figures.json").read_text())
-    assert any(row["kind"] == "delay" and row["merged"] != row["unmerged"] for row in figures)
+    # the two netlists ran apart: some judged figure differs, if only in the last printed digit
+    assert any(row["kind"] in merge.JUDGED and row["merged"] != row["unmerged"] for row in figures)
