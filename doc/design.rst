@@ -399,19 +399,20 @@ parameter and the stimulus can still be changed with ``alter``. Note that a deck
 one rail's parameter to another therefore moves the supply, the logic levels and the thresholds
 together, and the run completes (design review R8).
 
-All points of one arc, edge and side state in one refinement pass share one ngspice process, so
-the model load (0.27 s to 0.50 s in the runs of ``bench/point_cost.py`` listed in
-``doc/report.rst``) is paid once per deck and pass. The input edge is the library's normalized driver waveform interpolated at
-the slew. The transient window is the edge plus 1 ns plus 30 ns per pF of load, with the maximum
-step one four-hundredth of the window. Each point also reads its output one largest time step
-before the window's end. Where an output has not crossed its thresholds by the end of the window
-(the HL shifter at ``ss_n40C_1v35_in1v76``, where VPWR is 1.35 V at -40 C, is the case met so
-far), or stands more than 2 % of its swing away from its final level there, the whole deck runs
-again with the settling part of every window doubled, at most twice, and after that the run stops
-with the deck's path. A point is never dropped, and no charge is integrated over a window that
-ends with the output more than 2 % away from its level: in that HL case the doubled window let X cross both slew
-thresholds and still end 6.6 % short of VPWR, where the supplied charge was 5.7 % short of the
-settled run's and the internal energy 44 % short (``bench/settling.py``, its run in
+All points of one arc, edge and side state in one refinement pass share one ngspice process, so the
+model load (0.27 s to 0.50 s in the runs of ``bench/point_cost.py`` listed in ``doc/report.rst``) is
+paid once per deck and pass. The input edge is the library's normalized driver waveform interpolated
+at the slew. The transient runs for the edge plus 1 ns plus 30 ns per pF of load, with the largest
+step one four-hundredth of that and at most 3 ps, so that the step does not grow with the load. Each
+point's window ends one largest time step before the run's end: every rail's charge is integrated up
+to there and the output is read there. Where an output has not crossed its thresholds by the end of
+the window (the HL shifter at ``ss_n40C_1v35_in1v76``, where VPWR is 1.35 V at -40 C, is the case
+met so far), or stands more than 2 % of its swing away from its final level there, the whole deck
+runs again with the settling part of every window doubled, at most twice, and after that the run
+stops with the deck's path. A point is never dropped, and no charge is integrated over a window that
+ends with the output more than 2 % away from its level: in that HL case the doubled window let X
+cross both slew thresholds and still end 6.6 % short of VPWR, where the supplied charge was 5.7 %
+short of the settled run's and the internal energy 44 % short (``bench/settling.py``, its run in
 ``bench/README.rst``; design review Q5).
 
 Runner
@@ -563,20 +564,25 @@ folder, and so does the leakage deck of ``scaline check``. The binding sweeps ar
 them, and they cost what they did before the merge (558 s of jobs in the ``make libs`` run of
 ``doc/report.rst``).
 
-``scaline merge-check`` is the second simulation of the merge, because our other checks prepare
-the same merged netlist and could not see a mis-merge (design review G4). For each cell it runs
-the bindings and truth table once, then every delay deck that ``simulate_points`` would run for
-each arc, output edge, side state and input edge, at the middle point of the kit grid, three
-times: on the merged netlist, on the unmerged one, and on the unmerged one with ``reltol`` changed
-from 1e-4 to 1e-5. A figure is the delay, the slew or the supply charge of one rail, and its noise
-is the largest difference that the reltol change made to it over the cell's decks. A merged value
-that differs from the unmerged one by more than the noise of its figure is a miss, so a small rail
-or a small cell is judged on its own noise and not on that of isobufsrc_8's VPWR. Leakage in every
-state is simulated the same way and reported, and it is not judged, because the build reads
-leakage from the unmerged netlist. The bindings and the truth table that choose the decks run once
-on the unmerged netlist, as in the build. CI runs it on every cell and flavour of the CI sample at
-the first corner where the sample holds it (``tt_025C_1v80``, plain and extracted), since a netlist
-does not change with the corner, and ``make release`` on every cell of the plan in both flavours.
+``scaline merge-check`` is the second simulation of the merge, because our other checks prepare the
+same merged netlist and could not see a mis-merge (design review G4). For each cell it runs the
+bindings and truth table once, then every delay deck that ``simulate_points`` would run for each
+arc, output edge, side state and input edge, at the middle point of the kit grid, three times: on
+the merged netlist and on the unmerged one at ``reltol`` 1e-6 and a largest step of 1 ps, and on the
+unmerged one at 1e-7 and 0.5 ps. At the build's own settings (1e-4 and up to 3 ps) the two netlists,
+whose time steps each follow their own devices, differ by as much as ngspice's error there, which a
+reltol change alone does not show: tap_1's VGND charge differed by 1.3 times the spread of a change
+to 1e-5, where at 1e-6 and 1 ps the two differ by 2e-19 C (``scaline merge-check --sample ci`` on
+the code of commits ca2b2b9 and c57119e). A figure is the delay, the slew or the supply charge of
+one rail, and its noise is the largest difference that the tighter run made to it over the cell's
+decks. A merged value that differs from the unmerged one by more than the noise of its figure is a
+miss, so a small rail or a small cell is judged on its own noise and not on that of isobufsrc_8's
+VPWR. Leakage in every state is simulated the same way and reported, and it is not judged, because
+the build reads leakage from the unmerged netlist. The bindings and the truth table that choose the
+decks run once on the unmerged netlist, as in the build. CI runs it on every cell and flavour of the
+CI sample at the first corner where the sample holds it (``tt_025C_1v80``, plain and extracted),
+since a netlist does not change with the corner, and ``make release`` on every cell of the plan in
+both flavours.
 
 Method
 ------
@@ -642,22 +648,26 @@ Capacitance
     the two.
 
 Settled pin decks
-    The capacitance and input-energy decks integrate over a window sized like the delay window,
-    and take the delay decks' settling test. Each of their points reads every output one largest
-    time step before the window's end. An output more than 2 % of its swing away from its final
-    level (the card's function of the inputs after the edge, a closed latch keeping its stored
-    level) means the window closed too early. The whole deck then runs again with the settling
-    part of every window doubled, at most twice, and after that the run stops with the deck's
-    path. In ``tests/procedures/test_pin_window_sim.py`` a capacitance deck of inputiso0p_1 at tt
-    whose settling part is cut to 160 ps ends with X outside the band, runs again on the doubled
-    window and gives the same charge within 1 %, and one cut to 20 ps stops after its third run.
+    The capacitance and input-energy decks integrate over a window sized like the delay window, and
+    take the delay decks' settling test. Each of their points reads every output one largest time
+    step before the run's end, where the input-energy decks' integrals end too. An output more than
+    2 % of its swing away from its final level (the card's function of the inputs after the edge, a
+    closed latch keeping its stored level) means the window closed too early. The whole deck then
+    runs again with the settling part of every window doubled, at most twice, and after that the run
+    stops with the deck's path. In ``tests/procedures/test_pin_window_sim.py`` a capacitance deck of
+    inputiso0p_1 at tt whose settling part is cut to 160 ps ends with X outside the band, runs again
+    on the doubled window and gives the same charge within 1 %, and one cut to 20 ps stops after its
+    third run.
 
 Internal energy
     For each delay point the charge drawn from every rail is integrated over the window and
     multiplied by the rail voltage. The leakage of the start and end states over the window is
-    subtracted, and on an output rise so is the load's C V\ :sup:`2` from the rail that charges
-    it. Input pins get ``internal_power`` for each state of the other inputs in which the pin
-    toggles with every output held, on the kit's input power grid.
+    subtracted. On an output rise so is the energy that the load received within the window: its
+    capacitance times the voltage of the rail that charges it times the output's change, from the
+    start of the input edge to the window's end. A window may end with the output a few millivolts
+    short of its rail, and the charge that the load still needs then counts on neither side.
+    Input pins get ``internal_power`` for each state of the other inputs in which the pin toggles
+    with every output held, on the kit's input power grid.
 
 Leakage
     For every input state an operating point at gmin 1e-15 gives each rail's current. The power
@@ -768,9 +778,11 @@ Leakage is one operating point per ``when`` of the cell's ``leakage_power`` grou
 source current printed on its own, and a closed latch held at its stored level by nodesets. Energy
 is one single-edge transient per arc and edge at the middle entry of the table, in every side state
 that the group's ``when`` allows and that moves the output that way, and the largest is kept, as
-the characteriser keeps it. The check works the internal energy out itself: the energy drawn from
-every rail over the window, less the quiet power read in the 0.5 ns before the edge times the
-window, less C V^2 of the load on the output's rail when the output rises.
+the characteriser keeps it. Its window is the edge plus 2 ns plus 40 ns per pF of load, and its
+largest step one four-hundredth of that and at most 3 ps. The check works the internal energy out
+itself: the energy drawn from every rail over the window, less the quiet power read in the 0.5 ns
+before the edge times the window, less, when the output rises, the energy that the load received
+within the window (its capacitance times the output's rail times the output's change).
 
 Each difference must stay within the absolute bound of the cell's class in ``doc/spec.rst``, where
 the noise floor behind the bounds is given. ``.ci/run`` runs the check on every library it builds

@@ -13,7 +13,8 @@ W5), the cases found while the build pool was built (T1 to T7), and the findings
 the grids as data and the device merge (G1 to G4) with the cases found while the grids and the
 merge were built and checked (G5 to G7), and the cases found while the package was laid out by
 the method (L1 to L6), the cases found while the crossing design was built (X1 to X6), and those
-found while the driver waveforms were built (Y1 to Y4). Each row
+found while the driver waveforms were built (Y1 to Y4), and the energy at the tables' far corner
+(Z1). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A finding whose part is not built yet says so and names its row in ``signoff/pending``.
 
@@ -693,11 +694,13 @@ covers it. A finding whose part is not built yet says so and names its row in ``
        signoff compares would be seen only by signoff's bounds.
      - medium
      - ``scaline merge-check`` simulates the merged and the unmerged netlist of every cell of the
-       CI sample, both flavours, at one grid point of every arc and edge and leakage in every
-       state, and fails where a delay, slew or supply charge differs by more than the largest
-       difference that a reltol change from 1e-4 to 1e-5 made to that figure of that cell. A planted fault that swaps the
+       CI sample, both flavours, at one grid point of every arc and edge at reltol 1e-6 and a
+       largest step of 1 ps, and leakage in every state, and fails where a delay, slew or supply
+       charge differs by more than the largest difference that a run at 1e-7 and 0.5 ps made to
+       that figure of that cell. A planted fault that swaps the
        drain and source areas of one finger of isobufsrc_8's extracted netlist is a ``[[fault]]``
-       entry that it catches on delay and charge.
+       entry that it catches on delay and charge. isobufsrc_8 plain's VGND charge of the A fall
+       stands at its noise exactly (2.1e-18 C, commit c57119e), so that figure passes on the limit.
      - ``.ci/run``; ``tests/checks/test_merge.py``; ``tests/test_merge.py``; the fault
        ``merge_swapped_areas`` in ``signoff/ci_lpflow_extracted.toml``
    * - G5
@@ -861,3 +864,9 @@ covers it. A finding whose part is not built yet says so and names its row in ``
      - The grids were derived again at 7ee9209 on a clean checkout. Only the digests and run labels
        changed; every index, status and worst miss is as before.
      - ``scaline refine --check`` in ``.ci/run``; ``git diff`` of ``grids/`` at 3db67ed
+   * - Z1
+     - The shifters' rising X energy at the largest slew and load missed the 3.0e-16 J bound:
+       windows ended short, steps grew with load.
+     - high
+     - Subtract the load's charge within the window; cap the step at 3 ps.
+     - ``tests/checks/test_far_energy.py``

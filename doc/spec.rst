@@ -61,7 +61,7 @@ figure                                 limit
 =====================================  ===================================================
 settled output (delay, capacitance     within 2 % of the output's swing of its final
 and input-energy decks)                level, read one largest time step before the
-                                       window's end; otherwise the settling part of
+                                       run's end; otherwise the settling part of
                                        every window of the deck doubles, at most twice,
                                        and then the run stops
 output slew at ``max_capacitance``     at most the kit's ``max_transition``, at the
@@ -98,9 +98,10 @@ Merged devices
 --------------
 
 ``scaline merge-check`` runs each delay deck of a cell at the middle entry of the kit's grid on
-the merged netlist, on the unmerged netlist, and on the unmerged netlist with reltol changed from
-1e-4 to 1e-5. A figure is the delay, the slew or the supply charge of one rail of one cell, and its
-noise is the largest absolute difference that the reltol change made to it over the cell's decks.
+the merged netlist and on the unmerged netlist at reltol 1e-6 and a largest step of 1 ps, and on
+the unmerged netlist at 1e-7 and 0.5 ps. A figure is the delay, the slew or the supply charge of
+one rail of one cell, and its noise is the largest absolute difference that the tighter run made
+to it over the cell's decks.
 Every merged value must lie within the noise of its figure of the unmerged value. Leakage is simulated in
 every state the same way and reported. It has no limit, because the build reads it from the
 unmerged netlist.
@@ -113,11 +114,19 @@ internal energy table of every arc at its middle entry, a second time with decks
 the difference from the library must stay within the bound of the cell's class. The bounds are
 absolute, one per class and figure, and they come from a measured noise floor by one rule: three
 times the largest spread of that figure over the class, rounded up to two significant figures.
+The bound holds for every written entry. ``tests/checks/test_far_energy.py`` judges the level
+shifters' rising X entry from A at the largest input slew and load (tap_1 at ``tt_025C_1v80`` and
+``tt_025C_1v80_in1v40``, isowell_4 at ``tt_025C_1v80_in1v40`` and ``ff_n40C_1v95``, plain, in the
+committed samples) against the energy check's deck with its settling part doubled until a further
+doubling moves the figure by under a tenth of the bound, and with a largest step of a
+2500th of the input's ramp.
 
 The noise floor is how far the second simulation moves when a setting that should not change the
 figure is changed. Leakage is an operating point at gmin 1e-15 and reltol 1e-3, and energy a
 transient at ngspice's default gmin (1e-12), reltol 1e-4 and a largest step of a four-hundredth of
-the window, as in the characterisation decks.
+the window, as the characterisation decks had it when the floor was measured. The check's largest
+step now also stops at 3 ps (1.5 ps in its halved-step run), as the characterisation decks' does.
+The floor was not measured again, and the bounds stand as they were fixed.
 
 =====================  =======================  ============================  =============
 figure                 setting                  what changes                  compared with
