@@ -195,7 +195,8 @@ Constraints
     SLEEP_B on the kit's 3 by 3 grid (SLEEP_B slew by D slew, both edges of D), and
     ``min_pulse_width`` of a high pulse on SLEEP_B for the kit's three slews. Every search is a
     bisection in one ngspice process in pipe mode: the deck is loaded once and each trial, a block
-    of ``decks/constraint.sp`` with its ``alter`` lines, is sent to it.
+    of ``decks/constraint.sp`` with its ``alter`` lines, is sent to it. Q drives 1 fF in every
+    trial.
     Both ends of the bracket (2 ns on either side of the closing edge, or a pulse of 3 ns and the
     narrowest full-swing pulse) are simulated first and must differ, and 12 halvings follow, so a
     written value is within 1 ps of the boundary (0.98 ps for setup and hold, and at most 0.73 ps
@@ -645,7 +646,9 @@ Capacitance
     load, once rising and once falling, for every state of the other inputs. The charge drawn from
     the input's source over the swing gives the capacitance, and the largest over the states is
     written as ``rise_capacitance`` and ``fall_capacitance``, with ``capacitance`` the larger of
-    the two.
+    the two. The charge is integrated until the outputs settle, not over the input's ramp alone,
+    so fall_capacitance equals rise_capacitance and lies above the charge that a falling input
+    draws during its ramp.
 
 Settled pin decks
     The capacitance and input-energy decks integrate over a window sized like the delay window, and
@@ -666,6 +669,9 @@ Internal energy
     capacitance times the voltage of the rail that charges it times the output's change, from the
     start of the input edge to the window's end. A window may end with the output a few millivolts
     short of its rail, and the charge that the load still needs then counts on neither side.
+    isobufsrc_8's node between its pull-up pfets floats while A is low, and after A falls, or SLEEP
+    falls with A low, it discharges for microseconds. The energy of those edges covers the window
+    alone, and the cell keeps drawing charge from VPB after it.
     Input pins get ``internal_power`` for each state of the other inputs in which the pin toggles
     with every output held, on the kit's input power grid.
 
