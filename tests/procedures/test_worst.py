@@ -64,6 +64,24 @@ def test_the_output_current_is_the_slower_side_states_in_either_order(first, sec
     assert found == {"delay": 0.30, "slew": 0.05, "energy": 2.0, "current": "current at 0.3"}
 
 
+def test_a_rise_subtracts_the_charge_that_the_load_received_within_the_window(run, monkeypatch):
+    # 0.1 pF that X takes from 0.1 mV to 2.07 mV short of 1.8 V when the window ends, and 10 fC drawn
+    # inside the cell; the load's missing charge is neither drawn nor subtracted
+    begin, end, load = 1e-4, 1.8 - 2.07e-3, 0.1e-12
+
+    def fake(job):
+        return [{"delay": 1e-10, "t_reference": 0.0, "t_first": 0.0, "t_second": 1e-10, "begin_level": begin,
+                 "window": 1e-9, "q_VPWR": -(load * (end - begin) + 1e-14), "q_VGND": 0.0, "q_VPB": 0.0,
+                 "q_VNB": 0.0, "end_X": end, "lo_X": 0.0, "hi_X": 1.8} for _ in range(job.points)]
+
+    monkeypatch.setattr(spice, "run", fake)
+    arc = dict(ARC, side_states=[{"SLEEP": 0}])
+    entry, = delay.simulate_points(run, arc, True, [True], [(0.01, 0.1)], "test")
+    assert entry["energy"] == pytest.approx(1.8e-14, abs=1e-20)
+    # the whole C VPWR squared would have taken the load's missing charge off as well
+    assert entry["energy"] - load * 1.8 * (1.8 - end + begin) == pytest.approx(1.8e-14 - 3.906e-16, abs=1e-19)
+
+
 def test_arc_without_a_moving_state_fails(run, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_runs({"0": (0.2, 0.05), "1": (0.3, 0.04)}))
     run.table = {key: {"X": 0} for key in run.table}
