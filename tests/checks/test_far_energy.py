@@ -53,8 +53,6 @@ def settled(card, library, cell, case, corner, folder):
 
 
 @pytest.mark.spice
-@pytest.mark.xfail(strict=True, reason="listed miss: the delay deck's window ends before the load has its charge, "
-                   "and its largest step grows with the load")
 @pytest.mark.parametrize("corner_name, cell_name", ENTRIES)
 def test_far_entry_holds_the_bound_against_a_settled_reference(ngspice, tmp_path, corner_name, cell_name):
     library = power.read_library(ROOT / "lib" / f"scaline_lpflow__{corner_name}__plain.lib")
