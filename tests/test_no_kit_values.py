@@ -20,8 +20,27 @@ def cell_block(text, cell):
     raise AssertionError(f"unterminated cell {cell}")
 
 
+def without_groups(block, name):
+    """The block with every group whose name starts with `name` left out, braces and all."""
+    while (start := block.find(name)) >= 0:
+        depth = 0
+        for position in range(block.index("{", start), len(block)):
+            depth += {"{": 1, "}": -1}.get(block[position], 0)
+            if depth == 0:
+                block = block[:start] + block[position + 1:]
+                break
+        else:
+            raise AssertionError(f"unterminated group {name}")
+    return block
+
+
 def table_numbers(block):
-    """Numbers of values(...) and of simple attributes, leaving out the index grids and the limits."""
+    """Numbers of values(...) and of simple attributes, leaving out the index grids and the limits.
+
+    The output current vectors are left out too: the kit ships none to copy, and with thousands of six-digit
+    currents one of them may equal a kit delay by chance (0.0374318 mA against 0.0374318 ns in the sample
+    at commit ed13e79)."""
+    block = without_groups(block, "output_current_")
     numbers = set()
     for match in re.finditer(r"values\s*\((.*?)\);", block, flags=re.S):
         numbers |= {float(item) for item in NUMBER.findall(match.group(1))}
@@ -53,6 +72,12 @@ def test_no_kit_table_value_in_the_sample():
         assert len(theirs) > 200 and len(written) > 200, cell
         shared = (theirs & written) - full_swing_widths(cell)
         assert not shared, f"{cell}: kit values in our tables: {sorted(shared)[:10]}"
+
+
+def test_output_current_vectors_are_left_out_and_the_rest_kept():
+    block = ('cell ("x") { timing () { cell_rise ("t") { values ("0.5, 0.25"); }\n'
+             'output_current_rise () { vector ("c") { reference_time : 0.1; values ("0.0374318, 1.5"); } } } }')
+    assert table_numbers(block) == {0.5, 0.25}
 
 
 def test_the_check_finds_a_planted_kit_value():

@@ -88,9 +88,9 @@ def test_a_job_that_fails_on_a_worker_fails_with_its_deck(ngspice, tmp_path, clu
 
 def test_a_file_built_on_its_committed_grid_in_sliced_decks_equals_the_refining_build(ngspice, root, tmp_path,
                                                                                       monkeypatch):
-    # the case and the committed sample library come from the CI sample's build at commit 3db67ed, whose
+    # the case and the committed sample library come from the CI sample's build at commit 37e617b, whose
     # figures other than the output currents equal those of the refining build of scaline refine at commit
-    # 7d897e7 (one whole deck a table pass); this build simulates the committed grid points alone
+    # ca2b2b9 (one whole deck a table pass); this build simulates the committed grid points alone
     from scaline.views import liberty
 
     # a merged tap_1's 49 grid points are too short a deck to cut, so its points are costed ten times over
