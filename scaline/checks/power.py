@@ -106,7 +106,8 @@ def read_library(path, library=None):
                         "edge": "rise" if table.group_name == "rise_power" else "fall",
                         "sense": senses.get(related), "slew": slews[row] * seconds, "load": loads[column] * farads,
                         "joules": values[row][column] * farads,
-                        "table": {"slews": [slew * seconds for slew in slews], "loads": [load * farads for load in loads],
+                        "table": {"slews": [slew * seconds for slew in slews],
+                                  "loads": [load * farads for load in loads],
                                   "joules": [[value * farads for value in line] for line in values]}})
             for related in senses:
                 if tables.get(related) != {"rise_power", "fall_power"}:
@@ -464,7 +465,8 @@ def rows_from(library, readers, values, bounds):
 LEAKAGE_VARIANTS = [("gmin 1e-14", {"gmin": 1e-14}, None), ("reltol halved", {"reltol": 5e-4}, None),
                     ("other netlist", {}, "other")]
 ENERGY_VARIANTS = [("gmin 1e-15", {"gmin": 1e-15}), ("gmin 1e-14", {"gmin": 1e-14}),
-                   ("reltol halved", {"reltol": 5e-5}), ("step halved", {"step_share": 1 / 800, "max_step": MAX_STEP / 2})]
+                   ("reltol halved", {"reltol": 5e-5}),
+                   ("step halved", {"step_share": 1 / 800, "max_step": MAX_STEP / 2})]
 BOUND_FACTOR = 3.0
 
 

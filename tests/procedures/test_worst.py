@@ -79,7 +79,8 @@ def test_a_rise_subtracts_the_charge_that_the_load_received_within_the_window(ru
     entry, = delay.simulate_points(run, arc, True, [True], [(0.01, 0.1)], "test")
     assert entry["energy"] == pytest.approx(1.8e-14, abs=1e-20)
     # the whole C VPWR squared would have taken the load's missing charge off as well
-    assert entry["energy"] - load * 1.8 * (1.8 - end + begin) == pytest.approx(1.8e-14 - 3.906e-16, abs=1e-19)
+    old_rule = entry["energy"] - load * 1.8 * (1.8 - end + begin)
+    assert old_rule == pytest.approx(1.8e-14 - 3.906e-16, abs=1e-19)
 
 
 def test_arc_without_a_moving_state_fails(run, monkeypatch):
