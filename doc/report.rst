@@ -3,12 +3,12 @@ Run report
 
 Each section names the run that made its figures. The first sections hold the typical corners of
 the plain flavour: the six cells at ``tt_025C_1v80``, both level shifters at
-``tt_025C_1v80_in1v40`` and tap_1 at ``tt_025C_1v40_in1v80``. They come from one clean build,
-``make libs JOBS=6`` at commit 1034eea, in which the latch was characterised again at commit
-564976b after its pulse width rule changed (every other cell's measurements came out identical in
-both builds). Then ``signoff run`` ran on ``signoff/ci_lpflow.toml``,
-``ci_lpflow_lh.toml`` and ``ci_lpflow_hl.toml`` (each ``SIGNOFF PASS``), and ``scaline report``
-on each, whose full text lands in ``build/report/CONFIG.txt``.
+``tt_025C_1v80_in1v40`` and tap_1 at ``tt_025C_1v40_in1v80``. They come from the plan's full
+build, ``make libs JOBS=5`` on a clean checkout of commit 37e617b (``taskset -c 3-7``). Then
+``scaline --build build release --jobs 6`` ran ``signoff run --release`` on ``signoff/lpflow.toml``,
+``lpflow_lh.toml`` and ``lpflow_hl.toml`` (each ``SIGNOFF PASS``), and ``scaline report`` ran on
+each, whose full text lands in ``build/report/CONFIG.txt``. These configurations hold the fast
+corners too, so the worst errors below are taken over signoff's items at the typical corners only.
 
 Accuracy
 --------
@@ -16,12 +16,12 @@ Accuracy
 ==================================================  =========================================
 figure                                              value
 ==================================================  =========================================
-kit median error, tt_025C_1v80 plain, six cells     17.29 % (limit 25 %)
+kit median error, tt_025C_1v80 plain, six cells     17.46 % (limit 25 %)
 kit median error of the constraints (not judged)    21.50 %
-worst off-grid error that signoff reported          -2.13 %, inputisolatch_1 SLEEP_B->Q fall
-                                                    slew (limit 5 % or 2 ps)
-worst grid-point difference from signoff's deck     +0.94 %, inputiso0p_1 A->X rise slew
-                                                    (16.67 ps against 16.54 ps)
+worst off-grid error that signoff reported          -2.20 %, inputiso0p_1 A->X rise delay
+                                                    (limit 5 % or 2 ps)
+worst grid-point difference from signoff's deck     +1.01 %, inputiso0p_1 SLEEP->X rise slew
+                                                    (17.61 ps against 17.43 ps)
 ==================================================  =========================================
 
 The grid-point differences are the difference between our deck and signoff's. They are well
@@ -34,12 +34,12 @@ median is signoff's own figure), and the worst off-grid error of each cell at ea
 =====================  ===========  ===================  ===================  ===================
 cell                   kit median   off-grid, equal      off-grid, LH         off-grid, HL
 =====================  ===========  ===================  ===================  ===================
-inputiso0p_1           17.35 %      -2.02 %              (not planned)        (not planned)
-inputiso1p_1           14.13 %      -1.63 %              (not planned)        (not planned)
-isobufsrc_8            20.86 %      -1.04 %              (not planned)        (not planned)
-inputisolatch_1        15.34 %      -2.13 %, fall slew   (not planned)        (not planned)
-lsbuf_lh_isowell_4     19.59 %      -1.12 %, fall slew   -0.85 %, fall slew   (not planned)
-tap_1                  13.76 %      -1.57 %, fall delay  +0.81 %, rise delay  -1.02 %, rise delay
+inputiso0p_1           17.45 %      -2.20 %              (not planned)        (not planned)
+inputiso1p_1           14.28 %      -1.96 %              (not planned)        (not planned)
+isobufsrc_8            21.19 %      -1.09 %              (not planned)        (not planned)
+inputisolatch_1        15.35 %      -2.16 %, fall slew   (not planned)        (not planned)
+lsbuf_lh_isowell_4     19.60 %      -1.22 %, fall slew   -0.90 %, fall slew   (not planned)
+tap_1                  13.76 %      -1.56 %, fall delay  +0.84 %, rise delay  -1.37 %, fall delay
 =====================  ===========  ===================  ===================  ===================
 
 Latch constraints
@@ -61,9 +61,10 @@ min_pulse_width at 0.01 ns             0.16598     0.31149     10 % push-out of 
 
 The D rising values agree with the kit's within 3 ps, and the D falling ones do not: our setup
 is 134 ps shorter and our hold 54 ps longer. A probe of the fall setup entry (a scratch script,
-run once on this build and not kept) showed the stored node dipping to 0.38 V and recovering at
-our value, with Q's delay 9.2 % longer than at the far end of the bracket, so by our rule the
-level is captured in time. The kit's rule for these tables is not written in its Liberty.
+run once on the ``make libs JOBS=6`` build at commit 1034eea, whose entry holds the same value,
+and not kept) showed the stored node dipping to 0.38 V and recovering at our value, with Q's delay
+9.2 % longer than at the far end of the bracket, so by our rule the level is captured in time. The
+kit's rule for these tables is not written in its Liberty.
 ``scaline check-constraints`` passed on all nine entries it checks in the same build.
 
 Table points after refinement
@@ -79,11 +80,11 @@ inputiso0p_1           A -> X         fall      7 x 7           0
 inputiso0p_1           SLEEP -> X     rise      7 x 7           0
 inputiso0p_1           SLEEP -> X     fall      7 x 7           0
 inputiso1p_1           A -> X         rise      9 x 7           1
-inputiso1p_1           A -> X         fall      8 x 7           1
+inputiso1p_1           A -> X         fall      7 x 7           0
 inputiso1p_1           SLEEP -> X     rise      9 x 7           1
 inputiso1p_1           SLEEP -> X     fall      7 x 7           0
 isobufsrc_8            A -> X         rise      8 x 7           1
-isobufsrc_8            A -> X         fall      8 x 7           1
+isobufsrc_8            A -> X         fall      7 x 7           0
 isobufsrc_8            SLEEP -> X     rise      8 x 10          1
 isobufsrc_8            SLEEP -> X     fall      12 x 13         2
 inputisolatch_1        D -> Q         rise      8 x 7           1
@@ -96,44 +97,42 @@ both level shifters    A -> X         both      7 x 7           0
 Level shifter delays
 --------------------
 
-A to X delay at one grid point that every corner's table holds (slew 0.122474 ns, and the middle
-load of each cell's grid), in ns. The change is against the equal-rail corner.
+A to X delay at one grid point that every typical corner's table holds (slew 0.122474 ns, and the
+middle load of each cell's grid), in ns. The change is against the equal-rail corner.
 
 =====================  =====================  ======================  ================  ================
 cell                   corner                 rails (input, VPWR)     rise              fall
 =====================  =====================  ======================  ================  ================
-isowell_4, 16.573 fF   tt_025C_1v80           1.80 V, 1.80 V          0.21518           0.23400
-isowell_4, 16.573 fF   tt_025C_1v80_in1v40    1.40 V, 1.80 V          0.23487 (+9 %)    0.30025 (+28 %)
-tap_1, 8.00574 fF      tt_025C_1v80           1.80 V, 1.80 V          0.23227           0.18325
-tap_1, 8.00574 fF      tt_025C_1v80_in1v40    1.40 V, 1.80 V          0.25164 (+8 %)    0.25731 (+40 %)
-tap_1, 8.00574 fF      tt_025C_1v40_in1v80    1.80 V, 1.40 V          0.37780 (+63 %)   0.23326 (+27 %)
+isowell_4, 16.573 fF   tt_025C_1v80           1.80 V, 1.80 V          0.21510           0.23397
+isowell_4, 16.573 fF   tt_025C_1v80_in1v40    1.40 V, 1.80 V          0.23481 (+9 %)    0.30026 (+28 %)
+tap_1, 8.00574 fF      tt_025C_1v80           1.80 V, 1.80 V          0.23227           0.18324
+tap_1, 8.00574 fF      tt_025C_1v80_in1v40    1.40 V, 1.80 V          0.25164 (+8 %)    0.25732 (+40 %)
+tap_1, 8.00574 fF      tt_025C_1v40_in1v80    1.80 V, 1.40 V          0.37777 (+63 %)   0.23327 (+27 %)
 =====================  =====================  ======================  ================  ================
 
 Deliverable files
 -----------------
 
-From ``make libs JOBS=6`` on a fresh clone of commit 1001dc6 (``taskset -c 2-7``, while a CI run
-used the other two cores). The build stopped at ``ss_n40C_1v35_in1v76``, where tap_1's rise outran
-its delay window, and the last two files, the latch checks and ``scaline rails`` were run again
-after the window retry of commit 2bec9d4. No other file is touched by that change. Then ``scaline
-release`` ran every own check and ``signoff run --release`` on the six full configurations (each
-``SIGNOFF PASS``), and ``scaline report`` on each.
+From the plan's full build, ``make libs JOBS=5`` on a clean checkout of commit 37e617b
+(``taskset -c 3-7``). Then ``scaline --build build release --jobs 6`` ran every own check and
+``signoff run --release`` on the six full configurations (each ``SIGNOFF PASS``), and ``scaline
+report`` ran on each.
 
 ============================  =========  ===========  ============================================
 file                          flavour    kit median   worst off-grid error that signoff reported
 ============================  =========  ===========  ============================================
-``tt_025C_1v80``              plain      17.29 %      -2.13 %, inputisolatch_1 SLEEP_B->Q fall slew
-``tt_025C_1v80``              extracted  7.12 %       +8.60 %, isobufsrc_8 SLEEP->X fall delay
-                                                      (-2.84 ps against -2.61 ps)
-``ss_n40C_1v76``              extracted  8.35 %       +2.90 %, isobufsrc_8 SLEEP->X fall slew
-``ff_n40C_1v95``              plain      15.22 %      -2.42 %, inputiso0p_1 SLEEP->X fall delay
-``tt_025C_1v80_in1v40``       plain                   -0.85 %, isowell_4 A->X fall slew
-``tt_025C_1v80_in1v40``       extracted               -0.59 %, isowell_4 A->X fall slew
-``ss_n40C_1v76_in1v35``       extracted               +0.81 %, isowell_4 A->X fall slew
-``ff_n40C_1v95_in1v56``       plain                   -1.46 %, isowell_4 A->X fall delay
-``tt_025C_1v40_in1v80``       plain                   -1.02 %, tap_1 A->X rise delay
-``tt_025C_1v40_in1v80``       extracted               -0.81 %, tap_1 A->X rise delay
-``ss_n40C_1v35_in1v76``       extracted               -0.60 %, tap_1 A->X fall slew
+``tt_025C_1v80``              plain      17.46 %      -2.20 %, inputiso0p_1 A->X rise delay
+``tt_025C_1v80``              extracted  7.10 %       +8.09 %, isobufsrc_8 SLEEP->X fall delay
+                                                      (-2.83 ps against -2.61 ps)
+``ss_n40C_1v76``              extracted  8.46 %       +2.86 %, isobufsrc_8 SLEEP->X fall slew
+``ff_n40C_1v95``              plain      15.30 %      -2.65 %, inputiso1p_1 SLEEP->X rise delay
+``tt_025C_1v80_in1v40``       plain                   -0.90 %, isowell_4 A->X fall slew
+``tt_025C_1v80_in1v40``       extracted               -0.61 %, isowell_4 A->X fall slew
+``ss_n40C_1v76_in1v35``       extracted               +0.61 %, isowell_4 A->X fall slew
+``ff_n40C_1v95_in1v56``       plain                   -1.44 %, isowell_4 A->X fall delay
+``tt_025C_1v40_in1v80``       plain                   -1.37 %, tap_1 A->X fall delay
+``tt_025C_1v40_in1v80``       extracted               -1.26 %, tap_1 A->X fall delay
+``ss_n40C_1v35_in1v76``       extracted               -0.61 %, tap_1 A->X fall slew
 ``ff_n40C_1v56_in1v95``       plain                   -0.95 %, tap_1 A->X fall delay
 ============================  =========  ===========  ============================================
 
@@ -145,18 +144,17 @@ equal-rail files are:
 cell                   ss_n40C_1v76,       ff_n40C_1v95,
                        extracted           plain
 =====================  ==================  ==================
-inputiso0p_1           7.79 %              15.31 %
-inputiso1p_1           5.16 %              11.79 %
-isobufsrc_8            20.60 %             17.81 %
-inputisolatch_1        5.75 %              13.67 %
-lsbuf_lh_isowell_4     12.12 %             8.97 %
+inputiso0p_1           7.80 %              15.56 %
+inputiso1p_1           5.29 %              11.87 %
+isobufsrc_8            20.64 %             17.86 %
+inputisolatch_1        5.77 %              13.72 %
+lsbuf_lh_isowell_4     12.23 %             9.10 %
 tap_1                  5.56 %              14.66 %
 =====================  ==================  ==================
 
 ``scaline check`` found no miss in the twelve files. The closest figures to their bounds were the
-level shifter energy at ``ff_n40C_1v95_in1v56`` (89 %) and the isolation gate energy at
-``ss_n40C_1v76`` (86 %, isobufsrc_8 A->X fall). Every latch constraint check passed at the four
-equal-rail files.
+isolation gate energy at ``tt_025C_1v80`` extracted (92 %) and at ``ss_n40C_1v76`` (88 %), both
+isobufsrc_8 A->X fall. Every latch constraint check passed at the four equal-rail files.
 
 A to X delay of each level shifter at the two-rail typical corners beside its equal-rail delay, at
 slew 0.122474 ns and 0.5 fF (the one grid point that every corner's table of the cell holds), in ns:
@@ -165,9 +163,9 @@ slew 0.122474 ns and 0.5 fF (the one grid point that every corner's table of the
 cell                   flavour      equal rails             LH                        HL
 =====================  ===========  ======================  ========================  ========================
 isowell_4              plain        0.18208 / 0.20070       0.20177 / 0.26698
-isowell_4              extracted    0.25133 / 0.27048       0.26913 / 0.37334
-tap_1                  plain        0.15898 / 0.15186       0.17837 / 0.22590         0.24454 / 0.18724
-tap_1                  extracted    0.22754 / 0.20738       0.24524 / 0.31050         0.36983 / 0.27122
+isowell_4              extracted    0.25133 / 0.27049       0.26912 / 0.37334
+tap_1                  plain        0.15898 / 0.15186       0.17837 / 0.22593         0.24454 / 0.18723
+tap_1                  extracted    0.22752 / 0.20736       0.24524 / 0.31050         0.36983 / 0.27121
 =====================  ===========  ======================  ========================  ========================
 
 Each entry is rise / fall, at ``tt_025C_1v80``, ``tt_025C_1v80_in1v40`` and ``tt_025C_1v40_in1v80``.
@@ -181,11 +179,9 @@ VPWR at 1.2 V. Their lowest working input rails are 1.26 V at ss for both shifte
 Output limits and settled windows
 ---------------------------------
 
-From ``make libs JOBS=6`` on a fresh clone of commit 23aac2b (``taskset -c 2-7``, 2317 s, while
-tests ran on the other two cores), which wrote ``build/report/limits.txt``. Later commits change
-no deck. The one later change to the measurement code keeps a search from writing a load below
-its grid load, which matters only where no searched load is inside, and no output of this build
-met that case. A slew that passes ``max_transition`` at the kit's
+From the plan's full build, ``make libs JOBS=5`` on a clean checkout of commit 37e617b
+(``taskset -c 3-7``), which wrote ``build/report/limits.txt``. Later commits change no deck or
+measurement code. A slew that passes ``max_transition`` at the kit's
 ``max_capacitance`` and the largest input slew (1.5 ns) is the table's value there, from the
 slowest table of the output, and the written value is the largest load inside found by
 simulation. The kit's ``max_transition`` is kept, between 1.486 and 1.511 ns.
@@ -193,53 +189,58 @@ simulation. The kit's ``max_transition`` is kept, between 1.486 and 1.511 ns.
 =========================  =========  ==============  ==============  ===========  ============
 corner                     flavour    cell, output    kit value (pF)  slew there   written (pF)
 =========================  =========  ==============  ==============  ===========  ============
-``tt_025C_1v80``           plain      inputiso0p_1 X  0.169383        1.7851 ns    0.142664
+``tt_025C_1v80``           plain      inputiso0p_1 X  0.169383        1.7850 ns    0.142664
 ``tt_025C_1v80``           plain      inputiso1p_1 X  0.164805        1.7363 ns    0.14247
-``tt_025C_1v80``           plain      latch Q         0.162058        1.7083 ns    0.142287
-``tt_025C_1v80``           plain      tap_1 X         0.128184        1.6997 ns    0.113534
-``tt_025C_1v80``           extracted  inputiso0p_1 X  0.169383        1.7941 ns    0.141842
-``tt_025C_1v80``           extracted  inputiso1p_1 X  0.164805        1.7473 ns    0.141473
-``tt_025C_1v80``           extracted  latch Q         0.162058        1.7165 ns    0.141504
+``tt_025C_1v80``           plain      latch Q         0.162058        1.7082 ns    0.142287
+``tt_025C_1v80``           plain      tap_1 X         0.128184        1.6996 ns    0.113685
+``tt_025C_1v80``           extracted  inputiso0p_1 X  0.169383        1.7940 ns    0.141842
+``tt_025C_1v80``           extracted  inputiso1p_1 X  0.164805        1.7472 ns    0.141473
+``tt_025C_1v80``           extracted  latch Q         0.162058        1.7164 ns    0.141504
 ``tt_025C_1v80``           extracted  tap_1 X         0.128184        1.7107 ns    0.112779
-``ss_n40C_1v76``           extracted  inputiso0p_1 X  0.108042        1.5566 ns    0.104045
+``ss_n40C_1v76``           extracted  inputiso0p_1 X  0.108042        1.5565 ns    0.104045
 ``ss_n40C_1v76``           extracted  inputiso1p_1 X  0.105296        1.5193 ns    0.104567
-``ss_n40C_1v76``           extracted  tap_1 X         0.078745        1.4957 ns    0.078219
-``ff_n40C_1v95``           plain      inputiso0p_1 X  0.223399        2.1102 ns    0.158782
-``ff_n40C_1v95``           plain      inputiso1p_1 X  0.217905        2.0581 ns    0.159362
-``ff_n40C_1v95``           plain      latch Q         0.214243        2.0239 ns    0.158905
-``ff_n40C_1v95``           plain      tap_1 X         0.172129        1.9100 ns    0.135937
-``tt_025C_1v80_in1v40``    plain      tap_1 X         0.128184        1.6997 ns    0.113534
+``ss_n40C_1v76``           extracted  tap_1 X         0.078745        1.4956 ns    0.078219
+``ff_n40C_1v95``           plain      inputiso0p_1 X  0.223399        2.1101 ns    0.158782
+``ff_n40C_1v95``           plain      inputiso1p_1 X  0.217905        2.0580 ns    0.159362
+``ff_n40C_1v95``           plain      latch Q         0.214243        2.0238 ns    0.158905
+``ff_n40C_1v95``           plain      tap_1 X         0.172129        1.9099 ns    0.135937
+``tt_025C_1v80_in1v40``    plain      tap_1 X         0.128184        1.6996 ns    0.113685
 ``tt_025C_1v80_in1v40``    extracted  tap_1 X         0.128184        1.7107 ns    0.112779
-``ss_n40C_1v76_in1v35``    extracted  tap_1 X         0.078745        1.4957 ns    0.078219
-``ff_n40C_1v95_in1v56``    plain      tap_1 X         0.172129        1.9100 ns    0.135937
-``tt_025C_1v40_in1v80``    plain      tap_1 X         0.128184        3.0556 ns    0.062939
-``tt_025C_1v40_in1v80``    extracted  tap_1 X         0.128184        3.0761 ns    0.062033
-``ss_n40C_1v35_in1v76``    extracted  tap_1 X         0.078745        4.5117 ns    0.024949
-``ff_n40C_1v56_in1v95``    plain      tap_1 X         0.172129        2.8268 ns    0.091587
+``ss_n40C_1v76_in1v35``    extracted  tap_1 X         0.078745        1.4956 ns    0.078219
+``ff_n40C_1v95_in1v56``    plain      tap_1 X         0.172129        1.9099 ns    0.135937
+``tt_025C_1v40_in1v80``    plain      tap_1 X         0.128184        3.0555 ns    0.062939
+``tt_025C_1v40_in1v80``    extracted  tap_1 X         0.128184        3.0760 ns    0.062033
+``ss_n40C_1v35_in1v76``    extracted  tap_1 X         0.078745        4.5116 ns    0.024949
+``ff_n40C_1v56_in1v95``    plain      tap_1 X         0.172129        2.8267 ns    0.091587
 =========================  =========  ==============  ==============  ===========  ============
 
 These 23 outputs change. In every one the slowest table is a rise (from A, from SLEEP or from
 D), so the output's pull-up sets the limit. isobufsrc_8 and isowell_4 stay inside the kit's
-value at every corner (1.02 to 1.45 ns), and so does the latch at ``ss_n40C_1v76`` (1.4907 ns).
+value at every corner (0.61 to 1.45 ns), and so does the latch at ``ss_n40C_1v76`` (1.4907 ns).
 The kit set its values for its own equal-rail corners. Our equal-rail rises at the kit's load run
 0.6 % to 40 % past ``max_transition``. At the HL corners, where tap_1's VPWR is its lower rail,
 its rise runs 1.9 to 3 times past it, so its written limit falls to between a third and a half
-of the kit's. The second
-simulation of ``tests/procedures/test_limits_sim.py`` (the energy check's own deck) gives tap_1's rise at
-``tt_025C_1v40_in1v80`` plain as 1.50684 ns at the written 0.062939 pF, against 1.50688 ns in
-the search and 1.508223 ns allowed, and 3.05551 ns at the kit's 0.128184 pF (its ``rise_slew`` run
-once on the committed sample at commit a98b565).
+of the kit's. The second simulation of ``tests/procedures/test_limits_sim.py`` (the energy
+check's own deck) gives tap_1's rise at ``tt_025C_1v40_in1v80`` plain as 1.50684 ns at the
+written 0.062939 pF, against 1.50683 ns in the search and 1.508223 ns allowed, and 3.05551 ns at
+the kit's 0.128184 pF (its ``rise_slew`` run once on the committed sample at commit a98b565).
 
-The settling test ran 12 decks again with a doubled window, and one of them (tap_1's A to X
-rise at ``ss_n40C_1v35_in1v76``, first grid pass) a second time. None stopped the build. Every one
-is a tap_1 rise, except for tap_1's A capacitance deck at ``ss_n40C_1v35_in1v76``, whose
-capacitance moved by 0.01 %. Against the libraries of the full build at 9f9144d (written by the
-code of 71f3832), the delays move by 0.06 % at most and the slews by 0.6 % at most (the larger
-time step of a doubled window), while tap_1's A to X rise_power at the smallest slew and largest
-load moves a long way:
+In this build the settling test ran six decks again with a doubled window, and none stopped the
+build: tap_1's A capacitance deck at ``ss_n40C_1v35_in1v76`` and five of tap_1's A to X rise
+searches for the limits (one in each flavour at ``tt_025C_1v40_in1v80`` and three at
+``ss_n40C_1v35_in1v76``). In six files the committed grids start tap_1's grid pass of the rise
+with a longer window, doubled, or four times as long at ``ss_n40C_1v35_in1v76``.
+
+In the full build at commit 23aac2b the settling test ran 12 decks again with a doubled window,
+and one of them (tap_1's A to X rise at ``ss_n40C_1v35_in1v76``, first grid pass) a second time.
+Every one was a tap_1 rise, except for tap_1's A capacitance deck at ``ss_n40C_1v35_in1v76``,
+whose capacitance moved by 0.01 %. Against the libraries of the full build at 9f9144d (written by
+the code of 71f3832), the delays of that build moved by 0.06 % at most and the slews by 0.6 % at
+most (the larger time step of a doubled window), while tap_1's A to X rise_power at the smallest
+slew and largest load moved a long way:
 
 =======================  =========  ====================  ====================
-corner                   flavour    before (pJ)           now (pJ)
+corner                   flavour    9f9144d (pJ)          23aac2b (pJ)
 =======================  =========  ====================  ====================
 ``tt_025C_1v40_in1v80``  plain      -0.01337              0.01451
 ``tt_025C_1v40_in1v80``  extracted  -0.00552              0.02569
@@ -257,23 +258,25 @@ it did not see these corners of the tables.
 Extracted flavour
 -----------------
 
-From ``.ci/run`` on a fresh clone of commit 9dd9af6 (empty HOME, ``taskset -c 0,1``): the six cells
-at ``tt_025C_1v80`` from the kit's layouts extracted by Magic, then ``signoff run
-signoff/ci_lpflow_extracted.toml`` (``SIGNOFF PASS``) and ``scaline report``. The plain column
-repeats the figures above.
+From the plan's full build, ``make libs JOBS=5`` on a clean checkout of commit 37e617b
+(``taskset -c 3-7``): the six cells at ``tt_025C_1v80`` from the kit's layouts extracted by Magic.
+Then ``scaline --build build release --jobs 6`` ran ``signoff run
+signoff/lpflow_extracted.toml --release`` (``SIGNOFF PASS``), and ``scaline report`` ran on it.
+The configuration holds ``ss_n40C_1v76`` too, so the errors below are taken over signoff's items
+at ``tt_025C_1v80`` only. The plain column repeats the figures above.
 
 =====================  ===============  ===============  ============================
 cell                   kit median,      kit median,      worst off-grid error,
                        plain            extracted        extracted
 =====================  ===============  ===============  ============================
-inputiso0p_1           17.35 %          5.47 %           -1.89 %, A->X fall delay
-inputiso1p_1           14.13 %          8.28 %           -2.36 %, SLEEP->X rise delay
-isobufsrc_8            20.86 %          11.36 %          +8.60 %, SLEEP->X fall delay
-                                                         (-2.84 ps against -2.61 ps)
-inputisolatch_1        15.34 %          4.90 %           -1.12 %, SLEEP_B->Q fall slew
-lsbuf_lh_isowell_4     19.59 %          4.16 %           -1.19 %, A->X fall slew
+inputiso0p_1           17.45 %          5.44 %           -1.94 %, A->X rise delay
+inputiso1p_1           14.28 %          8.23 %           -2.40 %, SLEEP->X rise delay
+isobufsrc_8            21.19 %          11.36 %          +8.09 %, SLEEP->X fall delay
+                                                         (-2.83 ps against -2.61 ps)
+inputisolatch_1        15.35 %          4.87 %           -1.14 %, SLEEP_B->Q fall slew
+lsbuf_lh_isowell_4     19.60 %          4.12 %           -1.25 %, A->X fall slew
 tap_1                  13.76 %          7.72 %           -1.58 %, A->X fall delay
-all six                17.29 %          7.12 %
+all six                17.46 %          7.10 %
                        (limit 25 %)     (limit 10 %)
 =====================  ===============  ===============  ============================
 
@@ -281,29 +284,55 @@ The gate is the median over the library, as signoff computes it. isobufsrc_8 on 
 from the kit's tables in the extracted flavour. The kit median of the constraints (not judged) is
 29.88 % extracted against 21.50 % plain.
 
-The two-rail typical corners of the extracted flavour (``make extracted``) were signed off with
-``lpflow_lh_extracted.toml`` and ``lpflow_hl_extracted.toml`` on a build of the same tree, each
-``SIGNOFF OPEN`` on its pending slow corner alone. The worst off-grid errors there were -0.59 %
-(isowell_4 A->X fall slew, LH) and -0.81 % (tap_1 A->X rise delay, HL).
+The two-rail corners of the extracted flavour were signed off in the same release run with
+``lpflow_lh_extracted.toml`` and ``lpflow_hl_extracted.toml``, each ``SIGNOFF PASS`` on its
+typical and slow corner. The worst off-grid errors there were +0.61 % (isowell_4 A->X fall slew,
+LH, at ``ss_n40C_1v76_in1v35``) and -1.26 % (tap_1 A->X fall delay, HL, at
+``tt_025C_1v40_in1v80``).
 
 Own checks of leakage and energy
 --------------------------------
 
-``scaline check`` in the same CI run, against the bounds of ``doc/spec.rst``. Each entry is the
-figure closest to its bound, over every library that CI built.
+``scaline check`` in the CI run of commit d761abd (``.ci/run`` on a fresh clone, empty HOME,
+``taskset -c 0,1``), against the bounds of ``doc/spec.rst``. Each entry is the figure closest to
+its bound, over every library that CI built.
 
 =================  =====================================  =====================================
 class              worst leakage (share of the bound)     worst energy (share of the bound)
 =================  =====================================  =====================================
-level shifter      0 %                                    34 %, isowell_4 A->X fall, plain tt
-isolation gate     0 %                                    84 %, isobufsrc_8 A->X fall, extracted
-                                                          tt (7.4549e-14 J against 7.4918e-14 J)
-isolation latch    0 %                                    53 %, SLEEP_B->Q rise, plain tt
+level shifter      0 %                                    27 %, isowell_4 A->X fall,
+                                                          ``ff_n40C_1v95_in1v56`` plain
+isolation gate     0 %                                    48 %, isobufsrc_8 A->X fall, plain tt
+                                                          (5.6749e-14 J against 5.696e-14 J)
+isolation latch    0 %                                    35 %, SLEEP_B->Q fall, extracted tt
 =================  =====================================  =====================================
 
 The leakage differences round to 0 % of their bounds, because both sides solve the same operating
 point. The bounds are 2.0e-12 W and 3.0e-16 J for the level shifters, 1.7e-12 W and 4.4e-16 J for
 the isolation gates, and 4.2e-13 W and 2.1e-16 J for the latch (``doc/spec.rst``).
+
+The check simulates the middle entry of each table, and a bound holds for every written entry.
+``tests/checks/test_far_energy.py`` judges the level shifters' rising X entry from A at the largest
+input slew (1.5 ns) and the largest load against the energy check's deck with its settling part
+doubled until a further doubling moves the figure by under a tenth of the bound, and with a
+largest step of a 2500th of the input's ramp. It passes in the same CI run, on the samples in
+``lib/`` that ``make ci-libs JOBS=3`` wrote at commit 37e617b. The test prints no figures, so those
+below come from a script that ran the test's own reference on the same samples once, at commit
+ed13e79, and was not kept:
+
+=========================  =========  ==========  =============  =============  ================
+corner                     cell       load (pF)   written (J)    settled (J)    share of bound
+=========================  =========  ==========  =============  =============  ================
+``tt_025C_1v80``           tap_1      0.128184    6.9548e-14     6.9555e-14     2 %
+``tt_025C_1v80_in1v40``    tap_1      0.128184    6.5402e-14     6.5436e-14     11 %
+``tt_025C_1v80_in1v40``    isowell_4  0.549326    9.3008e-14     9.3057e-14     16 %
+``ff_n40C_1v95``           isowell_4  0.724192    1.20225e-13    1.20287e-13    21 %
+=========================  =========  ==========  =============  =============  ================
+
+The same script gave tap_1 at ``tt_025C_1v80`` extracted, at the same entry, 9.2776e-14 J written
+against 9.2784e-14 J settled (3 %), on the CI build's extracted netlist. The test holds no
+extracted row, because the tests run before anything is extracted.
+
 
 Rails
 -----
@@ -311,7 +340,8 @@ Rails
 These figures come from ``.ci/run`` on a fresh clone of commit 19ac918 (empty HOME,
 ``taskset -c 0,1``), whose ``make libs`` ends with ``scaline rails`` (the full text is
 ``build/report/rails.txt``). The 2-core time of that run was 1658 s, with other ngspice jobs on the
-machine's remaining cores.
+machine's remaining cores. The plan's full build, ``make libs JOBS=5`` on a clean checkout of
+commit 37e617b (``taskset -c 3-7``), measured the same figures.
 
 The measured ``related_power_pin``, ``related_ground_pin`` and ``power_down_function`` agree with
 the kit's on every pin of the six cells at ``tt_025C_1v80``, and on both level shifters at the
@@ -343,13 +373,13 @@ VPWR there) and at 0 V when it was low, so X does not follow X = A and the input
 Lowest working rails at ``tt_025C_1v80``, stepped by 0.05 V, with the delay at the middle entry of
 the kit's grid kept within three times its equal-rail value:
 
-=====================  ==============  ==================  ===============================================
-cell                   rail stepped    lowest working      first step that fails
-=====================  ==============  ==================  ===============================================
-isowell_4              LOWLVPWR        1.10 V              1.05 V, X not fallen within the delay bound
-tap_1                  VPWRIN          1.15 V              1.10 V, X not fallen within the delay bound
-tap_1                  VPWR (HL)       1.20 V              1.15 V, X not risen within the delay bound
-=====================  ==============  ==================  ===============================================
+=====================  ============  ==============  ===========================================
+cell                   rail stepped  lowest working  first step that fails
+=====================  ============  ==============  ===========================================
+isowell_4              LOWLVPWR      1.10 V          1.05 V, X not fallen within the delay bound
+tap_1                  VPWRIN        1.15 V          1.10 V, X not fallen within the delay bound
+tap_1                  VPWR (HL)     1.20 V          1.15 V, X not risen within the delay bound
+=====================  ============  ==============  ===========================================
 
 Both cells work at each end of the kit's ``input_voltage_range`` and ``output_voltage_range``
 (1.2 V and 2.1 V for each), by the same rule.
@@ -357,25 +387,27 @@ Both cells work at each end of the kit's ``input_voltage_range`` and ``output_vo
 Second opinions
 ---------------
 
-The isolation gate figures come from ``tests/procedures/test_second_opinion.py`` on inputiso0p_1 at
-``tt_025C_1v80``, and the level shifter figures from ``tests/procedures/test_second_opinion_shifters.py`` at
-``tt_025C_1v80_in1v40``, and the switching points from ``tests/procedures/test_rails_sim.py`` at the same
-corner. Each second simulation is a hand-written deck that reads one rail's current, ramps A in a
-straight line, or sweeps A at a quarter of the binding run's step, with no part of the
-characteriser's decks.
+The isolation gate figures come from ``tests/procedures/test_second_opinion.py`` on inputiso0p_1
+at ``tt_025C_1v80``, and the level shifter figures from
+``tests/procedures/test_second_opinion_shifters.py`` at ``tt_025C_1v80_in1v40``, and the switching
+points from ``tests/procedures/test_rails_sim.py`` at the same corner. The leakage, energy and
+delay figures are those that ``pytest -s`` printed on the first two files at commit b75722e. Each
+second simulation is a hand-written deck that reads one rail's current, ramps A in a straight
+line, or sweeps A at a quarter of the binding run's step, with no part of the characteriser's
+decks.
 
 =============================================  ================  ================  ==========
 figure                                         characteriser     second opinion    difference
 =============================================  ================  ================  ==========
-leakage, A=1 SLEEP=0, VPWR                     3.0910e-13 W      3.0910e-13 W      0.002 %
-leakage, A=1 SLEEP=0, VPB                      8.1376e-12 W      8.1374e-12 W      0.004 %
+leakage, A=1 SLEEP=0, VPWR                     3.0910e-13 W      3.0910e-13 W      0.000 %
+leakage, A=1 SLEEP=0, VPB                      8.1374e-12 W      8.1374e-12 W      0.000 %
 supply energy A->X rise, 50 fF less 10 fF      1.2990e-13 J      1.2960e-13 J      +0.23 %
                                                                  ((C2-C1) V^2)
 isowell_4 leakage, A=0, VPWR                   1.0102e-12 W      1.0102e-12 W      0.000 %
 isowell_4 leakage, A=0, LOWLVPWR               2.9148e-14 W      2.9148e-14 W      0.000 %
 tap_1 leakage, A=1, VPWR                       1.1445e-12 W      1.1445e-12 W      0.000 %
 tap_1 leakage, A=1, VPWRIN                     9.7178e-14 W      9.7170e-14 W      +0.009 %
-isowell_4 A->X rise delay, 122 ps, 5.16 fF     0.21373 ns        0.21362 ns        +0.05 %
+isowell_4 A->X rise delay, 122 ps, 5.16 fF     0.21371 ns        0.21362 ns        +0.04 %
 isowell_4 A switching point, LOWLVPWR 1.40 V   0.67700 V         0.67725 V         -0.25 mV
 isowell_4 A switching point, LOWLVPWR 1.54 V   0.74100 V         0.74175 V         -0.75 mV
 =============================================  ================  ================  ==========
@@ -383,12 +415,12 @@ isowell_4 A switching point, LOWLVPWR 1.54 V   0.74100 V         0.74175 V      
 Verilog models
 --------------
 
-The six model sets were written by ``scaline write`` (both flavours) at commit 71f3832 from the
-libraries of a clean full build, ``make libs JOBS=6`` on a fresh clone of commit 9f9144d (whose
-characterisation code 71f3832 keeps), and judged there by ``scaline playback --jobs 4`` at commit
-71f3832. No path, power level, x level or Yosys read of any set missed. Each entry is at the kit's
-smallest slew, 0.01 ns, and the load entry nearest four times the median input capacitance of the
-set's library. Delays are in ps.
+The six model sets were written by the plan's full build, ``make libs JOBS=5`` on a clean
+checkout of commit 37e617b (``taskset -c 3-7``), from its own libraries, and judged by the
+playback of ``scaline --build build release --jobs 6`` in the same folder. Every committed model
+in ``verilog/`` is identical to the one that build wrote. No path, power level, x level or Yosys
+read of any set missed. Each entry is at the kit's smallest slew, 0.01 ns, and the load entry
+nearest four times the median input capacitance of the set's library. Delays are in ps.
 
 .. list-table::
    :header-rows: 1
@@ -413,26 +445,26 @@ set's library. Delays are in ps.
      - 361
      - 312
    * - plain ``tt_025C_1v80_in1v40``
-     - 5.493 fF
-     - -0.467, tap_1 fall
+     - 5.495 fF
+     - -0.488, tap_1 fall
      - -0.560 of 11.828, tap_1 fall
      - 85
      - 8
    * - extracted ``tt_025C_1v80_in1v40``
-     - 6.679 fF
-     - -0.445, tap_1 rise
+     - 6.680 fF
+     - -0.416, tap_1 rise
      - -0.449 of 16.372, tap_1 fall
      - 85
      - 8
    * - plain ``tt_025C_1v40_in1v80``
      - 5.481 fF
-     - -0.435, tap_1 fall
+     - -0.432, tap_1 fall
      - -0.388 of 12.119, tap_1 fall
      - 38
      - 4
    * - extracted ``tt_025C_1v40_in1v80``
      - 6.586 fF
-     - -0.478, tap_1 fall
+     - -0.457, tap_1 fall
      - -0.381 of 16.719, tap_1 fall
      - 38
      - 4
@@ -443,25 +475,26 @@ was proven equal to its Liberty function with no constant output.
 tap_1 is in every family, so its specify delays show what the sets change. Each range is that of
 the cell's ``cell_rise`` and ``cell_fall`` tables over the corners of the configuration, read from
 the libraries of the same build. Before the sets, the equal-rail plain model (151 ps and 115 ps)
-stood in every configuration, and its 115 ps fall lay below the extracted and two-rail ranges.
+stood in every configuration, and its 115 ps fall lay below the range of each extracted
+configuration.
 
 =================================  ===========  ===========  =============================
 configuration                      rise (ps)    fall (ps)    table range (ns)
 =================================  ===========  ===========  =============================
 ``lpflow``                         151          115          0.07834 to 1.452
-``lpflow_extracted``               262          192          0.1574 to 1.614
-``lpflow_lh``                      313          236          0.09427 to 1.747
-``lpflow_lh_extracted``            378          327          0.192 to 1.96
-``lpflow_hl``                      551          242          0.09567 to 2.492
+``lpflow_extracted``               262          192          0.1574 to 1.613
+``lpflow_lh``                      313          236          0.09428 to 1.748
+``lpflow_lh_extracted``            378          327          0.192 to 1.959
+``lpflow_hl``                      551          242          0.09566 to 2.492
 ``lpflow_hl_extracted``            672          334          0.2226 to 4.264
 =================================  ===========  ===========  =============================
 
-Each of the six full configurations then ended ``SIGNOFF PASS`` on this build with
-``signoff run`` (without ``--release``, since ``signoff/pending`` still holds rows of the plan),
-with every specify item passing.
+Each of the six full configurations then ended ``SIGNOFF PASS`` on this build with ``signoff run
+--release`` in the same release run, with every specify item passing.
 
 The six planted model errors were applied to copies of the project at commit 71f3832 with the
-measurements of the same build, each written in both flavours and judged by ``scaline icarus``.
+measurements of the full build at commit 9f9144d, each written in both flavours and judged by
+``scaline icarus``.
 Each missed on every set that holds the cell it touches, and on nothing else:
 
 ==============================  ===========================================================
@@ -482,29 +515,30 @@ patch                           misses
 Yosys mapping
 -------------
 
-``scaline yosys`` ran at commit 0ef5e8a on the twelve deliverable files of a full local build:
-the CI corners of the build above, and the other corners by the remaining ``scaline
-characterise`` lines of ``make libs`` (``--jobs 6``) at commit 0ef5e8a. Every library passed,
-with the same cells in each of its kind, and OpenSTA linked every netlist with no warning.
+``scaline yosys`` ran within ``scaline --build build release --jobs 6`` at commit 37e617b on the
+twelve deliverable files of the plan's full build (``make libs JOBS=5``, ``taskset -c 3-7``).
+Every library passed, with the same cells in each of its kind, and OpenSTA linked every netlist
+with no warning.
 
-==========================================  =============  ==========================================
-libraries                                   design         cells
-==========================================  =============  ==========================================
-``tt_025C_1v80`` plain and extracted,       isolation      inputiso0p_1 1, inputiso1p_1 1,
-``ss_n40C_1v76`` extracted,                                inputisolatch_1 1
+========================================  =============  ========================================
+libraries                                 design         cells
+========================================  =============  ========================================
+``tt_025C_1v80`` plain and extracted,     isolation      inputiso0p_1 1, inputiso1p_1 1,
+``ss_n40C_1v76`` extracted,                              inputisolatch_1 1
 ``ff_n40C_1v95`` plain
-the four LH files                           shifters_lh    lsbuf_lh_isowell_4 1,
-                                                           lsbuf_lh_hl_isowell_tap_1 1
-the four HL files                           shifters_hl    lsbuf_lh_hl_isowell_tap_1 1
-==========================================  =============  ==========================================
+the four LH files                         shifters_lh    lsbuf_lh_isowell_4 1,
+                                                         lsbuf_lh_hl_isowell_tap_1 1
+the four HL files                         shifters_hl    lsbuf_lh_hl_isowell_tap_1 1
+========================================  =============  ========================================
 
 Crossing design
 ---------------
 
-These figures come from ``scaline crossing`` at commit 86ee682 on a ``make libs JOBS=6`` build
-whose characterisation and writers are those of commit dc3497c, with ff_n40C_1v95 plain as the min
-side and ss_n40C_1v76 extracted as the max side. The CI run of commit dc3497c, with the typical
-plain files as the max side, is named where it is quoted. ``build/report/crossing.txt`` holds the whole table of every run.
+These figures come from ``scaline crossing`` as ``scaline --build build release --jobs 6`` ran it
+at commit 37e617b on the plan's full build (``make libs JOBS=5`` at 37e617b under
+``taskset -c 3-7``), with ff_n40C_1v95 plain as the min side and ss_n40C_1v76 extracted as the max
+side. The CI run of commit d761abd, with the typical plain files as the max side, is named where it
+is quoted. ``build/report/crossing.txt`` holds the whole table of every run.
 
 Every one of the seven instances was bound to the file of its side on both edges (28 of 28 rows,
 in the plan's run and in the CI run): report_dcalc's table value at the middle shared entry
@@ -513,18 +547,19 @@ min file's library for every instance, as the probe found, while its values are 
 
 The longest net (``data_shifted``, 1000 um from isowell_4 to inputiso0p_1) and the shortest
 (``enable_shifted``, 5 um from isowell_4 to inputiso1p_1), rising edges, in ps. The table column is
-the table's own error at the lumped load, and prima is left out because it fell back (below).
+the table's own error at the lumped load. prima and ccs_ceff, which read the driver waveforms,
+follow in the next section.
 
 =====================  ====  ===============  ========  ======  ===============  ========
 calculator             side  gate, OpenSTA    ngspice   table   wire, OpenSTA    ngspice
 =====================  ====  ===============  ========  ======  ===============  ========
 ``data_shifted``
-dmp_ceff_elmore        max   520.85           519.66    -0.01   38.64            39.93
-dmp_ceff_two_pole      max   520.85           519.66    -0.01   39.40            39.93
-arnoldi                max   515.72           519.66    +0.03   41.65            39.93
-dmp_ceff_elmore        min   236.52           235.66    +0.01   37.11            40.02
-dmp_ceff_two_pole      min   236.52           235.66    +0.01   38.75            40.02
-arnoldi                min   231.54           235.66    -0.06   42.61            40.02
+dmp_ceff_elmore        max   520.63           519.67    -0.21   38.64            39.92
+dmp_ceff_two_pole      max   520.63           519.67    -0.21   39.40            39.92
+arnoldi                max   515.51           519.67    -0.19   41.65            39.92
+dmp_ceff_elmore        min   236.48           235.66    -0.02   37.11            40.02
+dmp_ceff_two_pole      min   236.48           235.66    -0.02   38.75            40.02
+arnoldi                min   231.49           235.66    -0.10   42.61            40.02
 ``enable_shifted``
 dmp_ceff_elmore        max   315.99           316.02    -0.03   0.01             0.01
 dmp_ceff_two_pole      max   315.99           316.02    -0.03   0.01             0.01
@@ -534,10 +569,11 @@ dmp_ceff_two_pole      min   130.32           130.30    +0.03   0.01            
 arnoldi                min   130.33           130.30    +0.03   0.00             0.01
 =====================  ====  ===============  ========  ======  ===============  ========
 
-On the falling edge of ``data_shifted`` the wire delay is 36.88, 39.14 and 43.00 ps against
-38.53 ps at max, and 35.13, 37.58 and 45.57 ps against 37.71 ps at min. The table's own error
-reached -3.27 ps on isowell_4's falling edge at max (of 728 ps). Its largest share of the limit
-was 45 %, -1.70 ps on inputiso0p_1's SLEEP to X at min (of 75 ps), so no table missed.
+On the falling edge of ``data_shifted`` the wire delay is 36.87, 39.14 and 43.01 ps against
+38.53 ps at max, and 35.15, 37.57 and 45.56 ps against 37.71 ps at min. Over all five
+calculators the table's own error reached -3.78 ps, on inputiso0p_1's SLEEP to X fall at max under
+prima (of 377 ps). Its largest share of the limit was 46 %, -1.72 ps on the same arc at min under
+ccs_ceff (of 75 ps), so no table missed.
 
 Each calculator's worst gap against ngspice, less the table's error, of 108 figures a calculator
 (gate delays, wire delays and slews at the load pins, on both sides):
@@ -545,48 +581,49 @@ Each calculator's worst gap against ngspice, less the table's error, of 108 figu
 =====================  ==========================================  ===================
 calculator             worst                                       beyond 5 % or 2 ps
 =====================  ==========================================  ===================
-dmp_ceff_elmore        +10.03 ps, slew at inputiso0p_1's A, min    5
+dmp_ceff_elmore        +10.18 ps, slew at inputiso0p_1's A, min    5
 dmp_ceff_two_pole      -6.49 ps, slew at tap_1's A, min            4
-arnoldi                +23.01 ps, slew at inputiso0p_1's A, min    9
+arnoldi                +23.03 ps, slew at inputiso0p_1's A, min    9
 =====================  ==========================================  ===================
 
 Every reduction that breaks down does so on the two long nets, ``data_shifted`` and
 ``data_driven``. arnoldi overstates the far-end slew (by up to 28 ps) and the wire delay (by up to
-7.9 ps), dmp_ceff_two_pole understates the far-end slew (by up to 17 ps), and dmp_ceff_elmore
+7.85 ps), dmp_ceff_two_pole understates the far-end slew (by up to 17 ps), and dmp_ceff_elmore
 overstates the far-end slew (by up to 12 ps) and understates the wire delay by 2.6 to 2.9 ps at
-min. Gate delays hold within the
-limit under every calculator. No gap on the 270 um branch of ``hold`` or on a short net breaks
-down.
+min. Gate delays hold within the limit under these three calculators. No gap on the 270 um branch
+of ``hold`` or on a short net breaks down.
 
 Two findings concern the tool rather than the tables:
 
 - Set after ``dmp_ceff_elmore`` in one session, ``dmp_ceff_two_pole`` gave 0 ps on all 24 wire
   edges. Alone it gave 39.40 ps on ``data_shifted`` (rise, max), and 38.74 ps in the CI run.
-- prima fell back to ``dmp_ceff_elmore`` on every arc. No file carries driver waveforms, and
-  prima's arrivals equalled ``dmp_ceff_elmore``'s at all 25 pins to the last printed digit, where
-  arnoldi's differed at 16. Under arnoldi and prima, report_dcalc prints the table at the total
-  capacitance, which is not the delay that the timing used.
+- Under arnoldi, prima and ccs_ceff, report_dcalc prints the table at the total capacitance, which
+  is not the delay that the timing used, so the gate delays here come from report_edges.
 
-The crossing flow took 51 s of the CI run's time on two cores (``taskset -c 0,1 scaline crossing
---sample ci`` on the CI run's build), 50 s of it in the stage references. The whole ``.ci/run`` of
-commit dc3497c, on a fresh clone with an empty HOME and ``taskset -c 0,1``, was green in 2073 s (913
-tests and the listed miss in 363 s, the pool of ``make ci-libs`` 661 s), with all four CI
-configurations ``SIGNOFF PASS``.
+The crossing flow took about 35 s of the CI run on two cores, 31.9 s of it in the stage
+references. The whole ``.ci/run`` of commit d761abd, on a fresh clone with an empty HOME and
+``taskset -c 0,1``, was green in 1418 s (955 tests and the listed miss in 318 s, the pool of
+``make ci-libs`` 424 s), with all four CI configurations ``SIGNOFF PASS``.
 
 Driver waveforms
 ----------------
 
-Two builds made these figures at the code of commit c31df8e: the CI sample's build
-(``make ci-libs JOBS=6`` at commit 3db67ed, the same code) with ``scaline crossing --sample ci`` and
-``scaline waveforms`` on it, and a ``make libs JOBS=3`` build of the plan's twelve files at c31df8e
-with ``scaline crossing`` on the plan's corners (ff_n40C_1v95 plain against ss_n40C_1v76 extracted).
+Two builds made these figures with the deck and measurement code of commit 37e617b: the CI
+sample's build in the CI run of commit d761abd (``make ci-libs JOBS=2`` under ``taskset -c 0,1``)
+with ``scaline waveforms`` and ``scaline crossing --sample ci`` on it, and the plan's full build
+(``make libs JOBS=5`` at 37e617b under ``taskset -c 3-7``) with ``scaline waveforms`` on its
+twelve files and ``scaline crossing`` on the plan's corners (ff_n40C_1v95 plain against
+ss_n40C_1v76 extracted), both run by ``scaline --build build release --jobs 6``.
 
 The two second opinions on the waveforms, at the middle slew and load of every arc and edge of the
-seven CI libraries (68 vectors), missed nowhere. The charge under a vector came within -0.90 % to
-+0.75 % of the load times the swing (the 0.5 % left out at each end accounts for most of it), and
-ngspice driven by a vector crossed the output threshold within +1.78 ps of the written delay
-(isobufsrc_8 SLEEP to X rise at ``tt_025C_1v80``, of 157.5 ps). Over every vector of isowell_4 at
-``ss_n40C_1v76_in1v35`` extracted and ``tt_025C_1v80_in1v40`` plain, the charge stayed within 0.8 %.
+seven CI libraries (68 vectors), missed nowhere. The charge under a vector came within -0.89 % to
++0.78 % of the load times the swing (the 0.5 % left out at each end accounts for most of it), and
+ngspice driven by a vector crossed the output threshold within +1.80 ps of the written delay
+(isobufsrc_8 SLEEP to X rise at ``tt_025C_1v80``, of 157.5 ps). In the plan's twelve files one
+vector misses the charge check, tap_1's A to X fall at ``ss_n40C_1v35_in1v76`` extracted
+(-3.97 %), because X overshoots VPWR before it falls, and the miss stands in ``signoff/pending``.
+Over every vector of isowell_4 at ``ss_n40C_1v76_in1v35`` extracted and ``tt_025C_1v80_in1v40``
+plain, the charge stayed within 0.68 %.
 
 prima and ccs_ceff ran on every one of the 44 arc edges of the crossing design in both runs, with
 no fall-back found. Their gate and wire delays on the longest and the shortest net, rising edges, in
@@ -596,14 +633,14 @@ ps, beside ngspice:
 calculator             side  gate, OpenSTA   ngspice   wire, OpenSTA   ngspice
 =====================  ====  ==============  ========  ==============  ========
 ``data_shifted``
-dmp_ceff_elmore        max   520.85          519.66    38.64           39.93
-arnoldi                max   515.72          519.66    41.65           39.93
-prima                  max   552.96          519.66    39.93           39.93
-ccs_ceff               max   549.74          519.57    42.45           39.93
-dmp_ceff_elmore        min   236.52          235.66    37.11           40.02
-arnoldi                min   231.54          235.66    42.61           40.02
-prima                  min   236.29          235.66    39.87           40.02
-ccs_ceff               min   235.57          235.60    41.86           40.02
+dmp_ceff_elmore        max   520.63          519.67    38.64           39.92
+arnoldi                max   515.51          519.67    41.65           39.92
+prima                  max   552.95          519.67    39.93           39.92
+ccs_ceff               max   549.65          519.57    42.45           39.92
+dmp_ceff_elmore        min   236.48          235.66    37.11           40.02
+arnoldi                min   231.49          235.66    42.61           40.02
+prima                  min   236.28          235.66    39.87           40.02
+ccs_ceff               min   235.56          235.60    41.85           40.02
 ``enable_shifted``
 dmp_ceff_elmore        max   315.99          316.02    0.01            0.01
 arnoldi                max   316.00          316.02    0.00            0.01
@@ -615,26 +652,28 @@ prima                  min   131.09          130.30    0.01            0.01
 ccs_ceff               min   130.27          130.23    0.01            0.01
 =====================  ====  ==============  ========  ==============  ========
 
-prima gives the wire delay of the long net best of all (39.93 ps against 39.93 ps at max), but its
-gate delays and far-end slews miss more often than the other calculators': 32 of its 108 figures
-break down in the plan's run (24 for ccs_ceff, 9 for arnoldi, 5 for dmp_ceff_elmore). Its largest
-misses are the latch's D to Q fall at the typical max side (172.4 ps against 272.9 ps in the CI
-run), tap_1's fall (165.0 ps against 240.2 ps, CI run), and the falling slew at inputiso1p_1's A
-behind isowell_4 at ss (305.0 ps against 37.4 ps). The vectors that these arcs read pass both
-second opinions, so we read these misses as prima's own in this OpenSTA. ccs_ceff's worst gap is
+prima gives the rising wire delay of the long net best of all (39.93 ps against 39.92 ps at max),
+but its gate delays and far-end slews miss more often than the other calculators': 33 of its 108
+figures break down in the plan's run (24 for ccs_ceff, 9 for arnoldi, 5 for dmp_ceff_elmore). Its
+largest misses are the latch's D to Q fall at the typical max side (172.7 ps against 272.9 ps in
+the CI run), tap_1's fall (166.4 ps against 241.7 ps, CI run), the rising slew at ``data_out``
+behind tap_1 at ss (1064.9 ps against 457.6 ps), and the falling slew at inputiso1p_1's A behind
+isowell_4 at ss (305.0 ps against 37.4 ps). The vectors that these arcs read pass both second
+opinions, so we read these misses as prima's own in this OpenSTA. ccs_ceff's worst gap is
 +46.2 ps on the far-end slew of ``data_shifted`` at max.
 
-Cost. The full build with the recording took 1997 s of jobs (592 s of them in the delay tables) on
-three slots, against 2078 s (572 s) on six at dc3497c without it, so the recording costs about 20 s of
-jobs, within what the slot count moves. Each library grew by a factor of about ten:
+Cost. The ``make libs JOBS=3`` build at c31df8e, with the recording, took 1997 s of jobs (592 s of
+them in the delay tables) on three slots, against 2078 s (572 s) on six at dc3497c without it, so
+the recording costs about 20 s of jobs, within what the slot count moves. Each library grew by a
+factor of about ten (the sizes after are those of the plan's build at 37e617b):
 
 =================================  ============  ============
 file                               before (KB)   after (KB)
 =================================  ============  ============
-``tt_025C_1v80`` plain             106           1023
-``tt_025C_1v80`` extracted         105           1009
-``ss_n40C_1v76`` extracted         102           953
-``ff_n40C_1v95`` plain             118           1202
+``tt_025C_1v80`` plain             106           1017
+``tt_025C_1v80`` extracted         105           1008
+``ss_n40C_1v76`` extracted         102           947
+``ff_n40C_1v95`` plain             118           1187
 ``tt_025C_1v80_in1v40`` plain      22            174
 ``tt_025C_1v40_in1v80`` plain      13            90
 =================================  ============  ============
@@ -874,6 +913,21 @@ dc05d06, took 383 s (pool 244 s, busy 99 %, 1932 s of jobs, 1902 s of ngspice pr
 23 s over the goal, and its 48 Liberty files, 36 measurement files and 18 Verilog models are again
 byte-identical to those of the refining build at dc05d06.
 
+
+The 3 ps largest step
+~~~~~~~~~~~~~~~~~~~~~
+
+The delay, capacitance and input-energy decks stop their largest time step at 3 ps since commit
+ca2b2b9. Two ``make ci-libs JOBS=3`` runs side by side on this machine, each on three cores
+(``taskset -c 2-4`` on the code of commit 3f17de0, and ``taskset -c 5-7`` on 37e617b), took 238 s
+and 306 s of pool with 709 s and 913 s of jobs. The delay tables grew from 162 s to 319 s of jobs
+and the output limits' searches from 36 s to 98 s, and every other phase stayed within 11 s.
+``make grids JOBS=6`` on a clean checkout of ca2b2b9 took 907 s with 5184 s of jobs (4379 s in the
+delay decks), and the full build of the plan at 37e617b (``make libs JOBS=5``) 309 s of pool with
+1536 s of jobs (684 s in the delay decks). ``.ci/run`` on a fresh clone of commit d761abd (empty
+HOME, ``taskset -c 0,1``) was green in 1418 s: 955 tests and the listed miss in 318 s, the pool of
+``make ci-libs`` 424 s with 846 s of jobs, and the merge check, whose delay decks run at reltol
+1e-6 and 1 ps, 66 s for its 171 ngspice runs.
 
 Layout by the method
 --------------------
