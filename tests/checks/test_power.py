@@ -99,6 +99,18 @@ def test_sample_library_is_read():
     assert energy == [("A", "rise", "!SLEEP"), ("A", "fall", "!SLEEP"), ("SLEEP", "rise", "A"), ("SLEEP", "fall", "A")]
 
 
+def test_an_entry_moves_anywhere_in_its_own_table():
+    library = power.read_library(SAMPLE)
+    entry = library["cells"][ISO0]["energy"][0]
+    table = entry["table"]
+    middle = power.entry_at(entry, len(table["slews"]) // 2, len(table["loads"]) // 2)
+    assert (middle["slew"], middle["load"], middle["joules"]) == (entry["slew"], entry["load"], entry["joules"])
+    far = power.entry_at(entry, -1, -1)
+    assert far["slew"] == pytest.approx(1.5e-9) and far["load"] == table["loads"][-1]
+    assert far["joules"] == table["joules"][-1][-1] != table["joules"][-1][-2] != table["joules"][-2][-1]
+    assert far["related_pin"] == entry["related_pin"] and far["edge"] == entry["edge"]
+
+
 def test_state_of_a_when():
     assert power.state_of("!D&SLEEP_B&Q", ["D", "SLEEP_B", "Q"]) == {"D": 0, "SLEEP_B": 1, "Q": 1}
     with pytest.raises(CheckError, match="no pin"):
@@ -199,6 +211,18 @@ def cases_of(library, cell_name):
         function = None if card.latch else logic.Expression(card.functions[entry["output"]])
         cases += power.energy_cases(card, entry, function)
     return card, cases
+
+
+def test_a_window_scale_multiplies_the_settling_part_alone():
+    library = power.read_library(SAMPLE)
+    card, cases = cases_of(library, ISO0)
+    cell = library["cells"][ISO0]
+    found, start, stop = power.waveforms(card, library, cell, cases[0])
+    doubled, start_doubled, stop_doubled = power.waveforms(card, library, cell, cases[0], 2)
+    edge_end = found[cases[0]["related_pin"]][-1][0]
+    assert doubled == found and start_doubled == start
+    assert stop - edge_end == pytest.approx(power.SETTLE + power.SETTLE_PER_FARAD * cases[0]["load"])
+    assert stop_doubled - edge_end == pytest.approx(2 * (stop - edge_end))
 
 
 @pytest.mark.parametrize("cell_name", [ISO0, LATCH])
