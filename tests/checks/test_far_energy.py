@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from scaline import kit, netlist, plan, spice
+from scaline import kit, logic, netlist, plan, spice
 from scaline.cards import load as load_card
 from scaline.checks import power
 
@@ -58,7 +58,7 @@ def test_far_entry_holds_the_bound_against_a_settled_reference(ngspice, tmp_path
     library = power.read_library(ROOT / "lib" / f"scaline_lpflow__{corner_name}__plain.lib")
     entry = far_entry(library, cell_name)
     card = load_card(ROOT / "cells", cell_name)
-    cases = power.energy_cases(card, entry, None if card.latch else power.logic.Expression(card.functions["X"]))
+    cases = power.energy_cases(card, entry, logic.Expression(card.functions["X"]))
     assert len(cases) == 1
     reference, scale, figures = settled(card, library, library["cells"][cell_name], cases[0],
                                         plan.corner(corner_name), tmp_path)
